@@ -1,0 +1,57 @@
+* loop: regulator loop gain, broken between VQ and the sense input VFB, loaded by the core
+
+* BLOCKS WIRED AS IN BSM_TOP, WITH THE BREAK
+xref vdd 0 ib_reg ib_drv bsm_reference
+xreg vdd 0 ib_reg vfb vq bsm_regulator
+xcore ant data vq ib_drv 0 bsm_core
+
+* LOOP BREAK: DC THROUGH THE L, TEST SIGNAL THROUGH THE C
+lbreak vq vfb 1g
+cbreak vfb inj 1
+vinj inj 0 dc 0 ac 1
+
+* SUPPLY
+vsup vsup 0 dc {vdd}
+rsup vsup vdd 1
+
+* ANTENNA PORT, NO PROBE
+rant ant1 0 16
+lant ant1 ant 32n
+cfront ant 0 0.8p
+
+* DATA HELD
+vdin din 0 dc 0
+rdin din din_r 1k
+xdrv data din_r vdd 0 sg13g2_buf_1
+
+.nodeset v(vq)=0.75 v(vfb)=0.75 v(xreg.vref)=0.35
+.nodeset v(xref.ngate)=0.2 v(xref.pgate)={vdd-0.4} v(xref.rtop)=0.05 v(xref.start)={vdd}
+.csparam vdata={vdd}
+
+.control
+set num_threads=1
+foreach level 0 1
+  if $level = 1
+    alter vdin dc = $&vdata
+  end
+  op
+  echo "vq_v = $&v(vq)"
+  ac dec 40 1 100meg
+  let gain = -v(vq)/v(vfb)
+  let gain_db = db(gain)
+  let phase = 180/pi*cph(gain)
+  meas ac f_unity when gain_db=0 fall=1
+  meas ac phase_unity find phase at=f_unity
+  meas ac gain_dc find gain_db at=1
+  let margin = 180 + phase_unity
+
+  * positive feedback at low frequency is no margin at all
+  if abs(phase[0]) > 90
+    let margin = 0
+  end
+  echo "unity_hz = $&f_unity"
+  echo "dc_gain_db = $&gain_dc"
+  echo "phase_margin_deg = $&margin"
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+* pattern: eight bits at 40 kbps through the antenna model, read by 868 MHz probe bursts
+
+.include spice/bsm_top.spice
+
+.param fprobe=868e6
+.param omega={2*3.14159265358979*fprobe}
+.param qload=10
+.param cmean=1.05p
+.param la={1/(omega**2*cmean)}
+.param ra={omega*la/qload}
+.param pav_dbm=-20
+.param vpk={sqrt(8*ra*1e-3*10**(pav_dbm/10))}
+.param tbit=25u
+.param tburst={40/fprobe}
+
+* SUPPLY
+vsup vsup 0 dc {vdd}
+rsup vsup vdd 1
+
+* PROBE BURST AT THE END OF EVERY BIT
+venv env 0 pulse(0 1 {tbit-tburst-12n} 1n 1n {tburst} {tbit})
+bprobe src 0 v = {vpk}*v(env)*sin({omega}*time)
+
+* ANTENNA MODEL, LOADED Q 10
+rant src ant1 {ra}
+lant ant1 ant2 {la}
+vsense ant2 ant dc 0
+cfront ant 0 0.8p
+
+* DATA 10110010 FROM A KIT CELL ON VDD
+vdin din 0 pwl(0 {vdd} 25u {vdd} 25.001u 0 50u 0 50.001u {vdd} 100u {vdd} 100.001u 0 150u 0 150.001u {vdd} 175u {vdd} 175.001u 0)
+rdin din din_r 1k
+xdrv data din_r vdd 0 sg13g2_buf_1
+
+xdut ant data vdd 0 bsm_top
+
+.nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.35
+.nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
+.csparam vsupply={vdd}
+
+.save v(ant) i(vsense) v(data) v(env) v(xdut.vq)
+
+.control
+set num_threads=1
+tran 1n 200u 0 50n
+let ra_ohm = @rant[resistance]
+let la_h = @lant[inductance]
+echo "antenna_r_ohm = $&ra_ohm"
+echo "antenna_l_h = $&la_h"
+echo "vdd_v = $&vsupply"
+foreach tend 24.9u 49.9u 74.9u 99.9u 124.9u 149.9u 174.9u 199.9u
+  meas tran vqbit find v(xdut.vq) at=$tend
+  echo "vq_bit_v = $&vqbit"
+end
+set wr_singlescale
+set wr_vecnames
+wrdata pattern.txt v(ant) i(vsense) v(data) v(env)
+.endc
+.end

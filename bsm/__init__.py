@@ -1,0 +1,1 @@
+"""Measurements and plots for the bsm868 backscatter modulator."""

@@ -1,0 +1,65 @@
+"""Readers for what the benches write: ngspice wrdata tables and run logs."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """A waveform or log that cannot be measured."""
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: waveform file missing")
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unreadable row ({error})") from None
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: no header with time first")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns "
+                               f"under a header of {len(header)}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    columns = {"time": time}
+    for name in names:
+        if name not in header:
+            raise MeasurementError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name)]
+    return columns
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path, names):
+    """Last value of each named 'name = number' line of a run log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: run log missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{path}: {line.strip()!r} is no number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no figure {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise MeasurementError(f"{path}: figure {', '.join(bad)} is not finite")
+    return found

@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each entry is a failure met while the first-cut schematics were designed, with its cause and the
+fix that is now in the design.
+
+Reference
+---------
+
+Start-up pull-down leaked
+   The off NMOS that holds the start node low leaked 15 nA at fast_hot at 2u/0.5u, and still 0.7
+   to 0.9 nA at 0.3u/10u. Leakage of a narrow device does not scale with W/L. The pull-down is now
+   0.15u/60u, which leaks about 0.3 nA at fast_hot.
+
+Late start from the fast ramp
+   With no hold capacitor, the 10 us VDD ramp coupled the start node up to 0.92 V at slow_cold. The
+   injector was almost off and the reference started 0.6 ms late. A 96 fF cmim from the start node
+   to VSS holds it low through the ramp, and the reference now starts in 7 us.
+
+Beta-multiplier pair out of saturation
+   With the K = 4 pair at 4u/10u the NMOS gate line fell to 51 mV at fast_hot, which took the diode
+   out of saturation and stretched the current spread to 1.83:1. The units are now 1u/40u.
+
+Current spread over corners
+   The current is PTAT over rppd and spreads 1.68:1 from slow_cold to fast_hot, against the plan's
+   estimate of 1.5:1. Temperature and the rppd corners alone give 1.55:1 and no pair sizing brought
+   it under 1.69:1. The spread is left as it is because the gate edges still lie inside their window
+   at both ends.
+
+Parameter named ln
+   A deck parameter called ``ln`` clashes with the ngspice function of that name and gives
+   "Cannot compute substitute". Parameters avoid the names of ngspice functions.
+
+Regulator
+---------
+
+Wide single-finger PMOS
+   An lv PMOS drawn as one 40 um finger carried the current of a 1 um device, with no warning from
+   ngspice. Fingers of 10 and 20 um behave. Wide devices are split into fingers of 10 um or less.
+
+Low phase margin
+   With the cross-coupled pair at half a load and the OTA PMOS at L = 2 um, the pass-gate pole sat
+   too low and the margin was 40 degrees. The loads are now L = 1 um and the cross pair one third of
+   a load, for 72 to 80 degrees.
+
+Pass device leakage over the bleed
+   The lv PMOS pass device at L = 0.5 um leaked 7.7 to 10 nA at fast_hot, more than the 6 nA bleed,
+   so VQ would rise with no load. The pass device is now L = 1 um (4.9 nA) and the bleed 7.5 nA.
+
+Accumulation capacitor too small
+   An hv PMOS used as an accumulation capacitor gives only 2.7 fF/um2 at 0.75 V. C_Q is an hv NMOS
+   in inversion with its gate on VQ (3.5 fF/um2 at ss and 0 C) with MIM stacked above it.
+
+Ripple supply outside the range
+   The first ripple deck swung VDD down to 1.05 V at slow_cold. The square wave is now clamped
+   inside 1.1 to 1.32 V.
+
+Core
+----
+
+Gate edges too fast
+   With the planned 1:32 starve ratio the edges were 1.7 and 1.9 us at typical. The drain swing of
+   each starve device kicks its bias line at every edge (27 mV on the PMOS line and 19 mV on
+   IB_DRV), which roughly doubles the edge current. The ratios are now 1:21 (PMOS) and 1:24 (NMOS).
+
+M2 too low
+   The NMOS half of M2 at L = 2 um gave 67 to 73 kohm with G low, under the 100 kohm floor. It is
+   now L = 4 um.
+
+Pin direction mismatch in xschem
+   The core symbol had input pins while the schematic used inout pins, and xschem exited 10 while
+   still writing the netlist. The schematic now uses ipin for DATA and IB_DRV.
+
+Benches
+-------
+
+DATA state never changed
+   A ``.control`` loop that compared a string with ``if $state eq high`` never applied the change,
+   so both DATA states printed the same operating point. The benches now print VQ at each
+   operating point and use numeric loop variables.

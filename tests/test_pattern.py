@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from bsm import pattern
+from bsm.waveform import MeasurementError
+
+FREQUENCY = pattern.FREQUENCY
+OMEGA = 2 * np.pi * FREQUENCY
+R_ANT = 17.5
+L_ANT = 32e-9
+
+
+def chip_admittance(capacitance):
+    return 1j * OMEGA * capacitance + 1 / 30e3
+
+
+def synthetic_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2, data_high_is_c_high=True):
+    """A pattern run whose V(ANT) and I(ANT) follow a chip of known capacitance per bit."""
+    folder.mkdir(parents=True, exist_ok=True)
+    t_bit = 1e-6
+    t_burst = 40 / FREQUENCY
+    rows = []
+    for index, bit in enumerate(bits):
+        start = (index + 1) * t_bit - t_burst - 12e-9
+        high = bool(bit) == data_high_is_c_high
+        admittance = chip_admittance(c_high if high else c_low)
+        voltage = 0.2 * np.exp(1j * 0.3)
+        current = voltage * admittance
+        time = np.arange(start - 5e-9, start + t_burst + 5e-9, 1 / FREQUENCY / 50)
+        envelope = ((time >= start) & (time <= start + t_burst)).astype(float)
+        phase = np.exp(1j * OMEGA * time)
+        data = np.full(time.size, vdd if bit else 0.0)
+        rows.append(np.column_stack((time, np.real(voltage * phase) * envelope,
+                                     np.real(current * phase) * envelope, data, envelope)))
+    table = np.vstack(rows)
+    header = "time v(ant) i(vsense) v(data) v(env)"
+    np.savetxt(folder / "pattern.txt", table, header=header, comments=" ")
+    (folder / "run.log").write_text(f"antenna_r_ohm = {R_ANT}\nantenna_l_h = {L_ANT}\nvdd_v = {vdd}\n")
+    return folder
+
+
+BITS = [1, 0, 1, 1, 0, 0, 1, 0]
+
+
+def test_clean_pattern_decodes(tmp_path):
+    result = pattern.measure(synthetic_run(tmp_path, BITS))
+    assert result["sent"] == BITS
+    assert result["read"] == BITS
+    assert result["bit_errors"] == 0
+    assert result["capacitance_ff"][0] == pytest.approx(1150, rel=1e-3)
+    assert result["capacitance_ff"][1] == pytest.approx(950, rel=1e-3)
+
+
+def test_inverted_polarity_reads_every_bit_wrong(tmp_path):
+    result = pattern.measure(synthetic_run(tmp_path, BITS, data_high_is_c_high=False))
+    assert result["bit_errors"] == len(BITS)
+
+
+def test_small_split_counts_every_bit(tmp_path):
+    result = pattern.measure(synthetic_run(tmp_path, BITS, c_low=1.000e-12, c_high=1.004e-12))
+    assert result["split_deg"] < pattern.MIN_SPLIT_DEG
+    assert result["bit_errors"] == len(BITS)
+
+
+def test_reflection_of_conjugate_match_is_zero():
+    z_antenna = R_ANT + 1j * OMEGA * L_ANT
+    assert abs(pattern.reflection(np.conj(z_antenna), z_antenna)) < 1e-12
+    assert pattern.reflection(1e9, z_antenna) == pytest.approx(1, abs=1e-6)
+
+
+@pytest.mark.parametrize("angles", [[10, 12, 11, 50, 52, 51], [50, 52, 51, 10, 12, 11]])
+def test_clusters_either_order(angles):
+    labels, centres, split = pattern.two_clusters(angles)
+    assert split == pytest.approx(40, abs=1e-9)
+    assert len(set(labels[:3])) == 1 and len(set(labels[3:])) == 1
+    assert labels[0] != labels[3]
+
+
+def test_clusters_across_the_wrap():
+    labels, _, split = pattern.two_clusters([175, 178, -179, -120, -118, -121])
+    assert split == pytest.approx(62.3333, abs=0.01)
+    assert labels[0] == labels[2] != labels[3]
+
+
+@pytest.mark.parametrize("caps", [[1.0, 1.0, 1.0, 2.0, 2.0, 2.0], [2.0, 2.0, 2.0, 1.0, 1.0, 1.0]])
+def test_larger_capacitance_reads_as_one(caps):
+    read, _ = pattern.decode([10, 11, 12, 50, 51, 52], caps)
+    expected = [1 if c == 2.0 else 0 for c in caps]
+    assert list(read) == expected
+
+
+def test_missing_waveform_fails(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("antenna_r_ohm = 17\nantenna_l_h = 3e-8\nvdd_v = 1.2\n")
+    assert pattern.main([str(tmp_path)]) != 0
+    assert "waveform file missing" in capsys.readouterr().err
+
+
+def test_garbled_waveform_fails(tmp_path, capsys):
+    synthetic_run(tmp_path, BITS)
+    text = (tmp_path / "pattern.txt").read_text().splitlines()
+    text[40] = "0.1 0.2 garbage"
+    (tmp_path / "pattern.txt").write_text("\n".join(text))
+    assert pattern.main([str(tmp_path)]) != 0
+    assert "pattern:" in capsys.readouterr().err
+
+
+def test_missing_antenna_figure_fails(tmp_path):
+    synthetic_run(tmp_path, BITS)
+    (tmp_path / "run.log").write_text("vdd_v = 1.2\n")
+    with pytest.raises(MeasurementError, match="antenna_r_ohm"):
+        pattern.measure(tmp_path)
+
+
+def test_no_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert pattern.main([]) == 2
