@@ -21,9 +21,9 @@ VSS ──┴───────────────────┴──�
 
 ## Results
 
-All figures below come from the schematic (transistors, no layout extracted yet) in run A:
-`signoff run signoff/bsm868.toml` on 2026-12-24 on the first-cut cells of this repository, which
-ended SIGNOFF OPEN with every row met and only the model row open. Corners are typical (tt, 1.2 V,
+All figures below come from the schematic (transistors, no layout extracted yet) in run A, the
+`signoff run signoff/bsm868.toml` inside `bash .ci/run` on a clean clone of commit 12606fe on
+2026-12-24. It ended SIGNOFF OPEN with every row met and only the model row open. Corners are typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 Mismatch is 30 fixed-seed samples at typical.
 
@@ -42,8 +42,9 @@ Mismatch is 30 fixed-seed samples at typical.
 | pattern, bit errors | 0 | 0 | 0 | 0 | schematic, run A |
 | model_delta_c (%) | at most 5 | open | open | open | the model is not built yet |
 
-The planted fault bypass_pre_inverter (a patch that drives the starved inverter from DATA itself)
-fails pattern_typical in the same run.
+Two planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
+from DATA itself and fails pattern_typical. startup_wrong_line wires the start-up injector to the
+PMOS gate line and fails startup.
 
 ## Commands
 
@@ -88,4 +89,6 @@ One ngspice thread at typical, with no mismatch samples, measured with `/usr/bin
 | power | 15.8 |
 | pattern | 62.2 |
 
-The whole of run A took 2 min 48 s of wall time on 8 cores. CI_WALL_TIME
+Run A, the whole of `bash .ci/run` on a clean clone with an empty HOME, took 3 min 25 s of wall
+time on 8 cores. That covers the system and Python packages, the netlists, the 17 Python tests
+and the whole sign-off run with both planted faults.
