@@ -5,7 +5,8 @@ The plan of bsm868 was reviewed against the specification before design work sta
 findings below were made by hand from the plan and the kit's model cards, and each is tied to a
 bench or run of this project. A run named ``signoff sim BENCH`` is
 ``signoff sim signoff/bsm868.toml BENCH`` on the schematic. The runs were made on the
-first-cut schematics. Run A is ``signoff run signoff/bsm868.toml`` of 2026-12-24 at all three
+first-cut schematics. Run A is the ``signoff run signoff/bsm868.toml`` inside ``bash .ci/run`` on a
+clean clone of commit 12606fe on 2026-12-24, at all three
 corners with 30 mismatch samples. Findings that can only
 be shown on the drawn core or the model name the stage that will cover them.
 
