@@ -40,6 +40,10 @@ foreach level 0 1
   let gain = -v(vq)/v(vfb)
   let gain_db = db(gain)
   let phase = 180/pi*cph(gain)
+
+  * a loop with no unity crossing keeps these values, so its margin prints as 0
+  let f_unity = 0
+  let phase_unity = -180
   meas ac f_unity when gain_db=0 fall=1
   meas ac phase_unity find phase at=f_unity
   meas ac gain_dc find gain_db at=1

@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan of bsm868 was reviewed against the specification before design work started. The
-findings below were made by hand from the plan and the kit's model cards, and each is tied to a
-bench or run of this project. A run named ``signoff sim BENCH`` is
-``signoff sim signoff/bsm868.toml BENCH`` on the schematic. The runs were made on the
-first-cut schematics. Run A is the ``signoff run signoff/bsm868.toml`` inside ``bash .ci/run`` on a
-clean clone of commit 12606fe on 2026-12-24, at all three
-corners with 30 mismatch samples. Findings that can only
-be shown on the drawn core or the model name the stage that will cover them.
+findings below were worked out from the plan and the kit's model cards without simulation, and
+each is tied to a bench or run of this project. A run named ``signoff sim BENCH`` is
+``signoff sim signoff/bsm868.toml BENCH`` on the schematic. Run A is the
+``signoff run signoff/bsm868.toml`` inside ``bash .ci/run`` on a clean clone of commit RUN_COMMIT
+on 2026-12-24, at all three corners with 30 mismatch samples, on the first-cut schematics.
+Findings that can only be shown on the drawn core or the model name the stage that will cover
+them.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,54 @@ The first cut departs from the plan in four places. Each is covered by the bench
   current, and the OTA input pair is unequal in the same way. Each such difference stays within
   about 5 mV over corners, where a single gate-source voltage moves 70 to 90 mV and a PTAT term on
   rppd would need tens of Mohm.
-- The starve mirrors are 1:21 (PMOS) and 1:24 (NMOS) rather than 1:32, because the bias lines are
-  kicked at every edge and the edge current is about twice the mirrored value.
+- The starve mirrors are 1:21 (PMOS) and 1:24 (NMOS) rather than 1:32. The planned ratio gave
+  edges of 1.7 to 1.9 us at typical, well short of the plan's 2.8 to 3.0 us, and the ratios were
+  set by simulation to centre the typical edge near 2.7 us.
 - The reference current spreads 1.68:1 over corners rather than 1.5:1. The edges still lie between
   1.85 and 3.73 us.
+
+Review of the changes
+---------------------
+
+The first cut got the same review, independent of its design, against the specification, the
+plan and the netlists. The review's decks are not in the repository and the figures below come
+from them. The project's benches were then changed where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - VQ follows twice the difference between the hv and the lv NMOS gate-source voltages. The
+       kit's process statistics draw lv and hv parameters apart. At lv ss with hv ff, slow_cold,
+       1.1 V, VQ is 0.562 V and the rising gate edge takes 6.05 us. Over 30 process-statistics
+       draws VQ spreads with a sigma of 85 mV and three draws leave 0.60 to 0.90 V.
+     - breaks transition outside the three corners, which move lv and hv together
+     - None yet. Vref must rest on one device type with a PTAT term, or be trimmed. The case stays
+       open in the pending list as vref_process_skew.
+     - Not in CI: signoff corners set lv and hv together. The corners stage adds the skews as runs.
+   * - C2
+     - The transition bench ran only the RF flavour of M1, but extraction gives the plain device,
+       whose edges are faster: 1.77 us at fast_hot and 1.1 V, with 30 mismatch samples down to a
+       mean minus three sigma of 1.51 us.
+     - costs most of the fast margin of transition
+     - The transition bench now prints both edges on both flavours. The sizes are unchanged for now.
+     - ``signoff sim transition``: 1.73 us on the plain device at fast_hot.
+   * - C3
+     - The written reason for the starve ratios (a bias-line kick that doubles the edge current) is
+       wrong: the mid-edge current is only about 7 % above the mirrored value.
+     - a wrong note, no row
+     - The schematic note and the failure notes now give the measured reason.
+     - Read in the core schematic script.
+   * - C4
+     - If one DATA state of the loop bench had no unity crossing, its margin printed with no
+       number.
+     - a state could drop out unseen
+     - The bench sets the crossing to 0 and the phase to -180 degrees before each measure, so a
+       missing crossing prints a margin of 0.
+     - ``signoff sim loop``.

@@ -59,9 +59,12 @@ Core
 ----
 
 Gate edges too fast
-   With the planned 1:32 starve ratio the edges were 1.7 and 1.9 us at typical. The drain swing of
-   each starve device kicks its bias line at every edge (27 mV on the PMOS line and 19 mV on
-   IB_DRV), which roughly doubles the edge current. The ratios are now 1:21 (PMOS) and 1:24 (NMOS).
+   With the planned 1:32 starve ratio the edges were 1.7 and 1.9 us at typical, against the plan's
+   2.8 to 3.0 us. The first explanation, that the kick of the bias lines at every edge doubles the
+   edge current, was wrong: the mid-edge current is only about 7 % above the mirrored value
+   (25.8 and 22.3 times the diode current for ratios of 24 and 21). The plan's estimate of the edge
+   was short. The ratios are now 1:21 (PMOS) and 1:24 (NMOS), set by simulation to centre the typical
+   edge near 2.7 us.
 
 M2 too low
    The NMOS half of M2 at L = 2 um gave 67 to 73 kohm with G low, under the 100 kohm floor. It is

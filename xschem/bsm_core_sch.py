@@ -77,7 +77,7 @@ mos("sg13_lv_nmos", 250, -180, "MN_STARVE", "STARVE_N", "IB_DRV", "VSS", "VSS",
     SIZES["starve_w"], SIZES["mirror_l"], ng=SIZES["starve_ng"])
 text(330, -480, "21 units of MP_DIODE", 0.2)
 text(330, -180, "24 units of MN_DIODE", 0.2)
-text(330, -130, "The ratios sit under 1:32 because the starve drains kick both bias lines at every edge and raise the edge current.", 0.2)
+text(330, -130, "The ratios are set by simulation to centre the typical edge near 2.7 us. The planned 1:32 gave 1.7 to 1.9 us.", 0.2)
 
 # OUTPUT RESISTOR M2
 text(500, -560, "M2")
