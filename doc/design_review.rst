@@ -5,7 +5,7 @@ The plan of bsm868 was reviewed against the specification before design work sta
 findings below were worked out from the plan and the kit's model cards without simulation, and
 each is tied to a bench or run of this project. A run named ``signoff sim BENCH`` is
 ``signoff sim signoff/bsm868.toml BENCH`` on the schematic. Run A is the
-``signoff run signoff/bsm868.toml`` inside ``bash .ci/run`` on a clean clone of commit RUN_COMMIT
+``signoff run signoff/bsm868.toml`` inside ``bash .ci/run`` on a clean clone of commit 20b01dc
 on 2026-12-24, at all three corners with 30 mismatch samples, on the first-cut schematics.
 Findings that can only be shown on the drawn core or the model name the stage that will cover
 them.
@@ -52,7 +52,7 @@ them.
        the edge out of its window at both ends.
      - breaks transition at both ends
      - Temperature-compensated Vref. The edge is centred near 2.8 us at typical.
-     - ``signoff sim transition`` at every corner prints rail_v and both edges. In run A rail_v is 0.745, 0.760 and 0.766 V at slow_cold, typical and fast_hot, and the edges are 1.85 to 3.73 us.
+     - ``signoff sim transition`` at every corner prints rail_v and both edges. In run A rail_v is 0.745, 0.760 and 0.766 V at slow_cold, typical and fast_hot, and the edges are 1.73 to 3.73 us over both flavours.
    * - R6
      - The edge charge droops VQ by 9 to 10 % on 15 pF, and the 90 % point then rides the sagging
        rail.
@@ -97,7 +97,7 @@ them.
      - lets an edge out of its window
      - The transition bench prints t10_90_us once for the rising edge and once for the falling edge,
        and signoff judges every value printed under the name, in every mismatch sample as well.
-     - ``signoff sim transition``, rows transition and transition_mismatch. In run A the rising and falling edges are 2.67 and 2.72 us at typical, and the 60 edges of the mismatch run lie between 2.38 and 3.10 us.
+     - ``signoff sim transition``, rows transition and transition_mismatch. In run A the rising and falling edges are 2.67 and 2.72 us at typical on the RF device, and the 120 edges of the mismatch run (both flavours) lie between 2.26 and 3.10 us.
 
 Changes from the plan
 ---------------------
@@ -114,7 +114,7 @@ The first cut departs from the plan in four places. Each is covered by the bench
   edges of 1.7 to 1.9 us at typical, well short of the plan's 2.8 to 3.0 us, and the ratios were
   set by simulation to centre the typical edge near 2.7 us.
 - The reference current spreads 1.68:1 over corners rather than 1.5:1. The edges still lie between
-  1.85 and 3.73 us.
+  1.73 and 3.73 us.
 
 Review of the changes
 ---------------------

@@ -22,7 +22,7 @@ VSS ──┴───────────────────┴──�
 ## Results
 
 All figures below come from the schematic (transistors, no layout extracted yet) in run A, the
-`signoff run signoff/bsm868.toml` inside `bash .ci/run` on a clean clone of commit 12606fe on
+`signoff run signoff/bsm868.toml` inside `bash .ci/run` on a clean clone of commit 20b01dc on
 2026-12-24. It ended SIGNOFF OPEN with every row met and only the model row open. Corners are typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 Mismatch is 30 fixed-seed samples at typical.
@@ -34,8 +34,9 @@ Mismatch is 30 fixed-seed samples at typical.
 | delta_c_supply (%) | at most 5 | 0.09 | 0.10 | 0.08 | schematic, run A |
 | ripple (mV p-p) | at most 10 (stretch 5) | 0.13 | 0.14 | 0.18 | schematic, run A |
 | regulator_pm, worse DATA state (deg) | at least 45 | 65.6 | 65.7 | 81.9 | schematic, run A |
-| transition, rise and fall (us) | 1.5 to 5 | 2.67, 2.72 | 3.66, 3.73 | 1.85, 1.85 | schematic, run A |
-| transition_mismatch, every sample (us) | 1.5 to 5 | 2.38 to 3.10 | | | schematic, run A |
+| transition, rise and fall, rfmode 1 (us) | 1.5 to 5 | 2.67, 2.72 | 3.66, 3.73 | 1.85, 1.85 | schematic, run A |
+| transition, rise and fall, rfmode 0 (us) | 1.5 to 5 | 2.53, 2.58 | 3.51, 3.58 | 1.73, 1.74 | schematic, run A |
+| transition_mismatch, every edge of both flavours (us) | 1.5 to 5 | 2.26 to 3.10 | | | schematic, run A |
 | rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.733 to 0.785 | | | schematic, run A |
 | startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | schematic, run A |
 | power (nW) | at most 250 | 112.5 | | | schematic, run A |
@@ -77,18 +78,18 @@ OPEN means that everything that fails is listed in signoff/pending, which CI pri
 ## Bench CPU time
 
 One ngspice thread at typical, with no mismatch samples, measured with `/usr/bin/time` around
-`signoff sim signoff/bsm868.toml BENCH --corner typical --samples 0` on 2026-12-24.
+`signoff sim signoff/bsm868.toml BENCH --corner typical --samples 0` on 2026-12-24 (transition after it gained the rfmode 0 pass).
 
 | Bench | CPU time (s) |
 |---|---|
 | deltac | 3.1 |
-| transition | 5.5 |
+| transition | 9.6 |
 | ripple | 15.2 |
 | loop | 2.4 |
 | startup | 8.7 |
 | power | 15.8 |
 | pattern | 62.2 |
 
-Run A, the whole of `bash .ci/run` on a clean clone with an empty HOME, took 3 min 25 s of wall
+Run A, the whole of `bash .ci/run` on a clean clone with an empty HOME, took 3 min 54 s of wall
 time on 8 cores. That covers the system and Python packages, the netlists, the 17 Python tests
 and the whole sign-off run with both planted faults.
