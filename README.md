@@ -23,9 +23,9 @@ VSS ──┴───────────────────┴──�
 
 All figures below come from the schematic (transistors, no layout extracted yet) in run A, the
 `signoff run signoff/bsm868.toml` inside `bash .ci/run` on a clean clone of commit 20b01dc on
-2026-12-24. It ended SIGNOFF OPEN with every row met and only the model row open. Corners are typical (tt, 1.2 V,
-27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
-Mismatch is 30 fixed-seed samples at typical.
+2026-12-24. It ended SIGNOFF OPEN with every row met and only the model row open. Corners are
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V,
+70 C, bcs). Mismatch is 30 fixed-seed samples at typical.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -46,6 +46,12 @@ Mismatch is 30 fixed-seed samples at typical.
 Two planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
 from DATA itself and fails pattern_typical. startup_wrong_line wires the start-up injector to the
 PMOS gate line and fails startup.
+
+One weakness is known and open. VQ rests on the difference between hv and lv NMOS gate-source
+voltages, which cancels over the three corners because they move both device types together. A
+review deck outside the repository skewed them apart (lv ss, hv ff) at slow_cold and 1.1 V, and
+found VQ at 0.562 V and a rising gate edge of 6.05 us, over the 5 us limit. The case is listed in
+signoff/pending as vref_process_skew, and the design review keeps the details.
 
 ## Commands
 
