@@ -103,6 +103,8 @@ Changes from the plan
 ---------------------
 
 The first cut departs from the plan in four places. Each is covered by the benches named above.
+The figures in this list come from the block benches run while the cells were designed, which are
+not kept in the repository, except the edge times, which come from run A of the README.
 
 - bsm_regulator has a fifth port, VFB, the feedback input of the OTA. bsm_top ties it to VQ, and
   the loop bench breaks the loop between the two.

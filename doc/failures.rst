@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first-cut schematics were designed, with its cause and the
-fix that is now in the design.
+fix that is now in the design. Unless an entry names another run, its figures come from the short
+block benches that were run while each cell was designed; those decks are not kept in the
+repository, and the figures cannot be rerun from it.
 
 Reference
 ---------
@@ -61,7 +63,8 @@ Core
 Gate edges too fast
    With the planned 1:32 starve ratio the edges were 1.7 and 1.9 us at typical, against the plan's
    2.8 to 3.0 us. The first explanation, that the kick of the bias lines at every edge doubles the
-   edge current, was wrong: the mid-edge current is only about 7 % above the mirrored value
+   edge current, was wrong: the review deck of finding C3 of the design review (not kept in the
+   repository) measured the mid-edge current at only about 7 % above the mirrored value
    (25.8 and 22.3 times the diode current for ratios of 24 and 21). The plan's estimate of the edge
    was short. The ratios are now 1:21 (PMOS) and 1:24 (NMOS), set by simulation to centre the typical
    edge near 2.7 us.
@@ -81,3 +84,19 @@ DATA state never changed
    A ``.control`` loop that compared a string with ``if $state eq high`` never applied the change,
    so both DATA states printed the same operating point. The benches now print VQ at each
    operating point and use numeric loop variables.
+
+No pi in parameter expressions
+   A ``.param`` expression that used ``pi`` stopped the deck, because ngspice does not define it
+   there. The antenna decks now set an ``omega`` parameter from the number itself.
+
+Chip current sensed after the front end
+   The first pattern deck put its current sensor between the 0.8 pF front end and ANT, so the
+   chip impedance it computed missed the front end's share and the two phase clusters of the
+   decode sat only 2.3 degrees apart. The sensor now sits before the front end, where the antenna
+   sees the whole chip. The deltac deck keeps its sensor at ANT on purpose, since its rows read
+   the modulator's own admittance.
+
+Measure at the last time point
+   A ``.meas`` taken at the last time point of the startup deck failed with no value, because the
+   point can fall just past the last step. The transient now runs to 12.1 ms and the measure stays
+   at its time.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out bsm_core.sch and bsm_core.sym beside this script."""
+"""Type out bsm_core.sch and bsm_core.sym beside this script, or into the folder given as its one argument."""
 import sys
 from pathlib import Path
 
@@ -16,7 +16,6 @@ SIZES = {
 
 PR = "sg13g2_pr"
 sheet = Sheet("bsm_core_sch.py", -400, -640)
-lines = sheet.lines
 label = sheet.label
 
 
@@ -26,7 +25,7 @@ def text(x, y, words, size=0.3):
 
 def mos(sym, x, y, name, d, g, s, b, w, l, ng=1, model="sg13_lv_nmos", extra=""):
     attrs = f"name={name} l={l} w={w} ng={ng} m=1 model={model} spiceprefix=X{extra}"
-    lines.append(f"C {{{PR}/{sym}.sym}} {x} {y} 0 0 {{{attrs}}}")
+    sheet.place(f"{PR}/{sym}.sym", x, y, attrs)
     if sym.endswith("pmos"):
         label(x + 20, y + 30, d)
         label(x + 20, y - 30, s)
@@ -38,7 +37,7 @@ def mos(sym, x, y, name, d, g, s, b, w, l, ng=1, model="sg13_lv_nmos", extra="")
 
 
 def two_pin(sym, x, y, name, plus, minus, attrs):
-    lines.append(f"C {{{PR}/{sym}.sym}} {x} {y} 0 0 {{name={name} {attrs}}}")
+    sheet.place(f"{PR}/{sym}.sym", x, y, f"name={name} {attrs}")
     label(x, y - 30, plus)
     label(x, y + 30, minus)
 
@@ -46,7 +45,7 @@ def two_pin(sym, x, y, name, plus, minus, attrs):
 # PORTS
 for index, port in enumerate(["ANT", "DATA", "VQ", "IB_DRV", "VSS"]):
     pin = "ipin" if port in ("DATA", "IB_DRV") else "iopin"
-    lines.append(f"C {{{pin}.sym}} -400 {-300 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    sheet.place(f"{pin}.sym", -400, -300 + 40 * index, f"name=p{index + 1} lab={port}")
 
 # BIAS MIRROR
 text(-300, -560, "starve bias")
@@ -102,7 +101,7 @@ for index in range(SIZES["m1_count"]):
 text(-300, 400, "One instance per drawn RF cell. Splitting keeps the gate and bulk resistance low enough for the shunt resistance at ANT.", 0.2)
 
 # MODEL FLAVOUR
-lines.append('C {code.sym} -300 500 0 0 {name=flavour only_toplevel=false value=".param m1_rfmode=1"}')
+sheet.place("code.sym", -300, 500, 'name=flavour only_toplevel=false value=".param m1_rfmode=1"')
 
 # WIRE LOADS
 text(900, -560, "wire loads")
@@ -111,8 +110,7 @@ two_pin("cap_cpara", 1000, -450, "CP_G", "G", "VSS", "model=cparasitic C=30f spi
 two_pin("cap_cpara", 1100, -450, "CP_DRV", "DRV", "VSS", "model=cparasitic C=5f spiceprefix=X")
 
 out = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parent)
-with open(f"{out}/bsm_core.sch", "w") as handle:
-    handle.write("\n".join(lines) + "\n")
+sheet.write(f"{out}/bsm_core.sch")
 
 symbol = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
           'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-"""Type out bsm_reference.sch beside this script: kit devices with a label on every terminal."""
+"""Type out bsm_reference.sch beside this script, or into the folder given as its one argument: kit devices with a label on every terminal."""
 import sys
 from pathlib import Path
 
 from sheet import Sheet
 
 sheet = Sheet("bsm_reference_sch.py")
-lines = sheet.lines
 label = sheet.label
 
 
@@ -15,8 +14,8 @@ def text(x, y, words, size=0.2):
 
 
 def mos(kind, x, y, name, d, g, s, b, w, l, note=None):
-    lines.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng=1 m=1 "
-                 f"model=sg13_lv_{kind} spiceprefix=X}}")
+    sheet.place(f"sg13g2_pr/sg13_lv_{kind}.sym", x, y,
+                f"name={name} l={l} w={w} ng=1 m=1 model=sg13_lv_{kind} spiceprefix=X")
     dy = -30 if kind == "nmos" else 30
     label(x + 20, y + dy, d)
     label(x + 20, y - dy, s)
@@ -27,7 +26,7 @@ def mos(kind, x, y, name, d, g, s, b, w, l, note=None):
 
 
 def two_pin(symbol, x, y, attributes, top, bottom, note=None):
-    lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{attributes}}}")
+    sheet.place(f"sg13g2_pr/{symbol}.sym", x, y, attributes)
     label(x, y - 30, top)
     label(x, y + 30, bottom)
     if note:
@@ -36,7 +35,7 @@ def two_pin(symbol, x, y, attributes, top, bottom, note=None):
 
 # PORTS
 for index, port in enumerate(["VDD", "VSS", "IB_REG", "IB_DRV"]):
-    lines.append(f"C {{iopin.sym}} -400 {-300 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    sheet.place("iopin.sym", -400, -300 + 40 * index, f"name=p{index + 1} lab={port}")
 
 text(-400, -360, "PORTS", 0.3)
 
@@ -73,5 +72,5 @@ text(1100, 300, "WIRE LOAD", 0.3)
 two_pin("cap_cpara", 1100, 400, "name=C2 model=cparasitic C=10f spiceprefix=X", "pgate", "VSS")
 two_pin("cap_cpara", 1250, 400, "name=C3 model=cparasitic C=5f spiceprefix=X", "ngate", "VSS")
 
-out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent / "bsm_reference.sch"
-out.write_text("\n".join(lines) + "\n")
+out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
+sheet.write(out / "bsm_reference.sch")

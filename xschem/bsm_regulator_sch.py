@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out bsm_regulator.sch and .sym beside this script from the device table below."""
+"""Type out bsm_regulator.sch and .sym beside this script, or into the folder given as its one argument from the device table below."""
 import sys
 from pathlib import Path
 
@@ -113,6 +113,6 @@ def symbol():
 
 
 if __name__ == "__main__":
-    base = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parent / "bsm_regulator")
-    open(base + ".sch", "w").write(schematic())
-    open(base + ".sym", "w").write(symbol())
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
+    (out / "bsm_regulator.sch").write_text(schematic())
+    (out / "bsm_regulator.sym").write_text(symbol())
