@@ -99,3 +99,7 @@ One ngspice thread at typical, with no mismatch samples, measured with `/usr/bin
 Run A, the whole of `bash .ci/run` on a clean clone with an empty HOME, took 3 min 54 s of wall
 time on 8 cores. That covers the system and Python packages, the netlists, the 17 Python tests
 and the whole sign-off run with both planted faults.
+Run B, the same command on a clean clone of commit 2f17a75 (the schematic scripts reworked, with
+byte-identical schematics), took 92 s of wall time on the same machine and ended SIGNOFF OPEN in
+the same way, with the stretch figures of the table (23.8 kohm, 0.18 mV) printed again. Most of
+the difference from run A is in the package installs.
