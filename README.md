@@ -101,5 +101,5 @@ time on 8 cores. That covers the system and Python packages, the netlists, the 1
 and the whole sign-off run with both planted faults.
 Run B, the same command on a clean clone of commit 2f17a75 (the schematic scripts reworked, with
 byte-identical schematics), took 92 s of wall time on the same machine and ended SIGNOFF OPEN in
-the same way, with the stretch figures of the table (23.8 kohm, 0.18 mV) printed again. Most of
-the difference from run A is in the package installs.
+the same way, with the stretch figures of the table (23.8 kohm, 0.18 mV) printed again. Its log
+times only the whole run, so where the difference from run A lies was not measured.
