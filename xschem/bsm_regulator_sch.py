@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out bsm_regulator.sch and .sym beside this script, or into the folder given as its one argument from the device table below."""
+"""Type out bsm_regulator.sch and .sym from the device table below, beside this script or into the folder given as its one argument."""
 import sys
 from pathlib import Path
 
