@@ -16,7 +16,6 @@ SIZES = {
 
 PR = "sg13g2_pr"
 sheet = Sheet("bsm_core_sch.py", -400, -640)
-label = sheet.label
 
 
 def text(x, y, words, size=0.3):
@@ -25,21 +24,11 @@ def text(x, y, words, size=0.3):
 
 def mos(sym, x, y, name, d, g, s, b, w, l, ng=1, model="sg13_lv_nmos", extra=""):
     attrs = f"name={name} l={l} w={w} ng={ng} m=1 model={model} spiceprefix=X{extra}"
-    sheet.place(f"{PR}/{sym}.sym", x, y, attrs)
-    if sym.endswith("pmos"):
-        label(x + 20, y + 30, d)
-        label(x + 20, y - 30, s)
-    else:
-        label(x + 20, y - 30, d)
-        label(x + 20, y + 30, s)
-    label(x - 20, y, g)
-    label(x + 20, y, b)
+    sheet.mos(f"{PR}/{sym}.sym", x, y, attrs, d, g, s, b)
 
 
 def two_pin(sym, x, y, name, plus, minus, attrs):
-    sheet.place(f"{PR}/{sym}.sym", x, y, f"name={name} {attrs}")
-    label(x, y - 30, plus)
-    label(x, y + 30, minus)
+    sheet.two_pin(f"{PR}/{sym}.sym", x, y, f"name={name} {attrs}", plus, minus)
 
 
 # PORTS

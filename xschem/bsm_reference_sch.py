@@ -6,7 +6,6 @@ from pathlib import Path
 from sheet import Sheet
 
 sheet = Sheet("bsm_reference_sch.py")
-label = sheet.label
 
 
 def text(x, y, words, size=0.2):
@@ -14,21 +13,14 @@ def text(x, y, words, size=0.2):
 
 
 def mos(kind, x, y, name, d, g, s, b, w, l, note=None):
-    sheet.place(f"sg13g2_pr/sg13_lv_{kind}.sym", x, y,
-                f"name={name} l={l} w={w} ng=1 m=1 model=sg13_lv_{kind} spiceprefix=X")
-    dy = -30 if kind == "nmos" else 30
-    label(x + 20, y + dy, d)
-    label(x + 20, y - dy, s)
-    label(x - 20, y, g)
-    label(x + 20, y, b)
+    sheet.mos(f"sg13g2_pr/sg13_lv_{kind}.sym", x, y,
+              f"name={name} l={l} w={w} ng=1 m=1 model=sg13_lv_{kind} spiceprefix=X", d, g, s, b)
     if note:
         text(x - 40, y + 40, note)
 
 
 def two_pin(symbol, x, y, attributes, top, bottom, note=None):
-    sheet.place(f"sg13g2_pr/{symbol}.sym", x, y, attributes)
-    label(x, y - 30, top)
-    label(x, y + 30, bottom)
+    sheet.two_pin(f"sg13g2_pr/{symbol}.sym", x, y, attributes, top, bottom)
     if note:
         text(x - 40, y + 40, note)
 

@@ -18,6 +18,20 @@ class Sheet:
         self.labels += 1
         self.place("lab_pin.sym", x, y, f"name=l{self.labels} lab={net}")
 
+    def mos(self, symbol, x, y, attributes, d, g, s, b):
+        """A kit MOS with its drain, source, gate and bulk labelled; a PMOS has its source on top."""
+        self.place(symbol, x, y, attributes)
+        dy = 30 if symbol.endswith("pmos.sym") else -30
+        self.label(x + 20, y + dy, d)
+        self.label(x + 20, y - dy, s)
+        self.label(x - 20, y, g)
+        self.label(x + 20, y, b)
+
+    def two_pin(self, symbol, x, y, attributes, top, bottom):
+        self.place(symbol, x, y, attributes)
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bottom)
+
     def text(self, x, y, words, size=0.2):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
