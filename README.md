@@ -103,3 +103,5 @@ Run B, the same command on a clean clone of commit 2f17a75 (the schematic script
 byte-identical schematics), took 92 s of wall time on the same machine and ended SIGNOFF OPEN in
 the same way, with the stretch figures of the table (23.8 kohm, 0.18 mV) printed again. Its log
 times only the whole run, so where the difference from run A lies was not measured.
+Run C, the same command on a clean clone of commit 7d8da89 (terminal labelling moved into the
+shared sheet writer, schematics again byte-identical), took 105 s and ended the same way.
