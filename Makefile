@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test check clean
+.PHONY: all netlists venv test check crossings clean
 
 PATTERN_RUN := build/signoff/bsm868.sim.pattern/spec/pattern/typical
 
@@ -37,6 +37,10 @@ test: venv
 check: netlists test
 	signoff run signoff/bsm868.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Outside CI: every block's benches at the crossings, recorded in doc/crossings.rst
+crossings: netlists venv
+	$(PYTHON) -m bsm.crossings
 
 clean:
 	rm -rf build
