@@ -1,0 +1,341 @@
+# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bsm_core.tcl
+# Writes build/gds/bsm_core.gds. Coordinates are in um.
+
+set out [expr {[info exists env(BSM_GDS)] ? $env(BSM_GDS) : "build/gds/bsm_core.gds"}]
+drc off
+load bsm_core -force
+
+# DRAWING HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc label_pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+
+# one cut between two metals, with square landing pads on both
+set metals {metal1 metal2 metal3 metal4 metal5}
+proc via {lower x y {half 0.2}} {
+    global metals
+    set index [lsearch $metals $lower]
+    set upper [lindex $metals [expr {$index + 1}]]
+    rect $lower [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via[expr {$index + 1}] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {from to x y} {
+    global metals
+    for {set i [lsearch $metals $from]} {$i < [lsearch $metals $to]} {incr i} {
+        via [lindex $metals $i] $x $y
+    }
+}
+
+# a kit device centred on (x, y)
+proc place {name type x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$x - ($x1 + $x2) / 2.0}]um
+    move n [expr {$y - ($y1 + $y2) / 2.0}]um
+    select clear
+}
+
+# substrate or well tie strip with its own metal1
+proc tie {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {set diff psubdiff; set cont psc} else {set diff nsubdiff; set cont nsc}
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# small logic devices carry no vias of their own, since the generator's pads break M1.b and M2.b
+set bare {viasrc 0 viadrn 0 viagate 0}
+
+# body of the PMOS half of M2: VQ, or VDD once the core takes a supply pin
+set mp_m2_well VQ
+
+# C_IN
+# Bottom plate (Metal5) on ANT, so that its parasitic loads the antenna and not G.
+place C_IN cap_cmim 12.1 12.1 w 23 l 23
+rect metal5 -3.0 10.1 0.5 14.1
+label_pin ANT metal5 -2.0 12.1
+
+# top plate to G over the shortest path: TopMetal1 bridge, then down to the G bus
+rect metal6 22.0 10.2 27.6 14.0
+rect metal5 25.1 11.1 27.4 13.1
+rect via5 25.3 11.3 26.9 12.9
+foreach lower {metal2 metal3 metal4} upper {metal3 metal4 metal5} cut {via2 via3 via4} {
+    rect $lower 25.4 11.3 27.2 12.9
+    rect $upper 25.4 11.3 27.2 12.9
+}
+foreach cut {via2 via3 via4} {rect $cut 25.7 11.6 26.9 12.6}
+
+# M1 ARRAY
+# 16 RF cells, 3 um fingers, L = 1 um. Gate bars strapped on Metal2 at both ends of every cell.
+set pitch_x 2.92
+set pitch_y 4.18
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {12.1 + ($row - 1.5) * $pitch_y}]
+    for {set col 0} {$col < 4} {incr col} {
+        set x [expr {30.0 + $col * $pitch_x}]
+        place M1_[expr {4 * $row + $col + 1}] sg13_lv_rfnmos $x $y w 3 l 1 nf 1 viasrc 0 viadrn 0
+
+        # drain and source to the VSS grid on Metal3
+        foreach side {-1 1} {
+            set sx [expr {$x + $side * 0.69}]
+            rect metal2 [expr {$sx - 0.15}] [expr {$y - 1.1}] [expr {$sx + 0.15}] [expr {$y + 1.1}]
+            foreach dy {-0.8 0 0.8} {
+                rect via1 [expr {$sx - 0.1}] [expr {$y + $dy - 0.1}] [expr {$sx + 0.1}] [expr {$y + $dy + 0.1}]
+                rect via2 [expr {$sx - 0.1}] [expr {$y + $dy - 0.1}] [expr {$sx + 0.1}] [expr {$y + $dy + 0.1}]
+            }
+            rect metal3 [expr {$sx - 0.15}] 1.4 [expr {$sx + 0.15}] 22.8
+        }
+    }
+
+    # gate straps from the left G bus to the right one
+    rect metal2 26.4 [expr {$y + 1.62}] 44.0 [expr {$y + 1.82}]
+    rect metal2 26.4 [expr {$y - 1.82}] 44.0 [expr {$y - 1.62}]
+}
+
+# neighbouring cells share their guard rings, tied to the VSS grid at both ends of each row
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {12.1 + ($row - 1.5) * $pitch_y}]
+    foreach x [list [expr {30.0 - 1.74}] [expr {30.0 + 3 * $pitch_x + 1.74}]] {
+        stack metal1 metal3 $x $y
+    }
+}
+foreach x [list [expr {30.0 - 1.74}] [expr {30.0 + 3 * $pitch_x + 1.74}]] {
+    rect metal3 [expr {$x - 0.2}] 1.4 [expr {$x + 0.2}] 22.8
+}
+rect metal3 28.0 0.3 41.9 2.2
+rect metal3 28.0 22.0 41.9 22.8
+label_pin VSS metal3 35.0 1.8
+
+# G buses
+rect metal2 26.4 2.6 27.2 21.6
+rect metal2 43.2 2.6 44.0 18.9
+
+
+# STARVE MIRRORS
+# Unit devices of W/L = 0.5/8 in one column per type, the diode among its outputs and a dummy at
+# each end. Drains face the switches on the left, sources face the tie strip on the right.
+set unit_pitch 1.45
+
+proc mirror_unit {name type x y role} {
+    place $name $type $x $y w 0.5 l 8 nf 1
+    set left [expr {$x - 4.19}]
+    set right [expr {$x + 4.19}]
+
+    # pads widened outwards, clear of the gate bars
+    rect metal2 [expr {$left - 0.4}] [expr {$y - 0.22}] [expr {$left + 0.1}] [expr {$y + 0.22}]
+    rect metal2 [expr {$right - 0.1}] [expr {$y - 0.22}] [expr {$right + 0.4}] [expr {$y + 0.22}]
+    rect via2 [expr {$right - 0.1}] [expr {$y - 0.1}] [expr {$right + 0.1}] [expr {$y + 0.1}]
+    if {$role in {dummy diode}} {
+        rect metal2 [expr {$left - 0.4}] [expr {$y - 0.615}] [expr {$left + 0.39}] [expr {$y + 0.615}]
+    }
+    if {$role eq "dummy"} {
+        rect metal2 [expr {$right - 0.39}] [expr {$y - 0.615}] [expr {$right + 0.4}] [expr {$y + 0.615}]
+        return
+    }
+    if {$role eq "output"} {
+        rect via2 [expr {$left - 0.1}] [expr {$y - 0.1}] [expr {$left + 0.1}] [expr {$y + 0.1}]
+    }
+    foreach dy {-0.47 0.47} {
+        rect via2 [expr {$x - 0.1}] [expr {$y + $dy - 0.1}] [expr {$x + 0.1}] [expr {$y + $dy + 0.1}]
+    }
+}
+
+# tie strip beside a column, stitched to the metal3 rail above it
+proc tie_column {kind x y1 y2} {
+    tie $kind [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    for {set y [expr {$y1 + 0.9}]} {$y < $y2 - 0.5} {set y [expr {$y + 3.0}]} {
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# NMOS column: MN_STARVE (24 units), MN_DIODE and MN_LEG, with VSS on the right
+set nx 60.0
+set roles [concat dummy [lrepeat 12 output] diode [lrepeat 12 output] leg dummy]
+set count 0
+for {set i 0} {$i < [llength $roles]} {incr i} {
+    set role [lindex $roles $i]
+    set y [expr {2.0 + $i * $unit_pitch}]
+    switch $role {
+        output {set name MN_STARVE_[incr count]}
+        diode {set name MN_DIODE}
+        leg {set name MN_LEG}
+        dummy {set name MN_DUMMY_$i}
+    }
+    mirror_unit $name sg13_lv_nmos $nx $y $role
+
+    # BIAS_P leaves the leg over metal4, above the switches
+    if {$role eq "leg"} {
+        set bias_y $y
+        rect metal2 [expr {$nx - 6.0}] [expr {$y - 0.22}] [expr {$nx - 4.09}] [expr {$y + 0.22}]
+        stack metal2 metal4 [expr {$nx - 5.8}] $y
+        rect metal4 [expr {$nx - 6.0}] [expr {$y - 0.2}] 74.2 [expr {$y + 0.2}]
+    }
+}
+set top [expr {2.0 + ([llength $roles] - 1) * $unit_pitch + 0.62}]
+rect metal3 [expr {$nx - 4.34}] 1.0 [expr {$nx - 4.04}] $top
+rect metal3 [expr {$nx - 0.15}] 1.0 [expr {$nx + 0.15}] 44.0
+rect metal3 [expr {$nx + 4.04}] 0.3 [expr {$nx + 5.5}] $top
+tie_column p [expr {$nx + 5.3}] 1.6 [expr {$top - 0.6}]
+label_pin IB_DRV metal3 $nx 43.6
+
+# PMOS column: MP_STARVE (21 units) and MP_DIODE in one well on VQ
+set px 74.0
+set roles [concat dummy [lrepeat 10 output] diode [lrepeat 11 output] dummy]
+set count 0
+for {set i 0} {$i < [llength $roles]} {incr i} {
+    set role [lindex $roles $i]
+    switch $role {
+        output {set name MP_STARVE_[incr count]}
+        diode {set name MP_DIODE}
+        dummy {set name MP_DUMMY_$i}
+    }
+    mirror_unit $name sg13_lv_pmos $px [expr {2.0 + $i * $unit_pitch}] $role
+}
+set top [expr {2.0 + ([llength $roles] - 1) * $unit_pitch + 0.62}]
+rect nwell [expr {$px - 5.1}] 1.0 [expr {$px + 7.0}] [expr {$top + 0.6}]
+rect metal3 [expr {$px - 4.34}] 1.0 [expr {$px - 4.04}] $top
+rect metal3 [expr {$px - 0.15}] 1.0 [expr {$px + 0.15}] [expr {$bias_y + 0.2}]
+stack metal3 metal4 $px $bias_y
+rect metal3 [expr {$px + 4.04}] 1.0 [expr {$px + 6.2}] 42.7
+tie_column n [expr {$px + 5.9}] 1.6 [expr {$top - 0.2}]
+
+# SWITCHES, PRE-INVERTER AND M2
+# Each source, drain and gate is brought out on metal1 to a via of its own.
+proc bring_out {x y contact via_dx gate_edge gate_dy} {
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * ($contact + 0.05)}]
+        set outer [expr {$x + $side * $via_dx}]
+        rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.08}] [expr {max($inner, $outer)}] [expr {$y + 0.08}]
+        via metal1 $outer $y
+    }
+    set edge [expr {$y + ($gate_dy > 0 ? $gate_edge : -$gate_edge)}]
+    set end [expr {$y + $gate_dy}]
+    rect metal1 [expr {$x - 0.13}] [expr {min($edge, $end)}] [expr {$x + 0.13}] [expr {max($edge, $end)}]
+    via metal1 $x $end
+
+    # the unused gate contact is too small on its own for M1.d
+    set far [expr {2 * $y - $edge}]
+    set outside [expr {$far + ($gate_dy > 0 ? -0.4 : 0.4)}]
+    rect metal1 [expr {$x - 0.3}] [expr {min($far, $outside)}] [expr {$x + 0.3}] [expr {max($far, $outside)}]
+}
+
+# horizontal metal2 run between two x positions
+proc run2 {x1 x2 y} {
+    rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+}
+
+set vq_x 45.0
+set vss_x 46.2
+set vdd_x 47.4
+set drv_x 51.5
+set data_inv_x 54.6
+set small_x 52.7
+
+# MN_M2: S on G, D on DRV, gate on VQ
+place MN_M2 sg13_lv_nmos 48.5 3.0 w 0.15 l 4 nf 1 {*}$bare
+bring_out 48.5 3.0 2.09 3.0 0.225 1.0
+run2 43.6 45.5 3.0
+run2 $vq_x 48.5 4.0
+via metal2 $vq_x 4.0
+
+# MN_SWITCH: D on DRV, S on STARVE_N, gate on DATA_INV
+place MN_SWITCH sg13_lv_nmos $small_x 6.5 w 0.5 l 0.13 nf 1 {*}$bare
+bring_out $small_x 6.5 0.125 1.2 0.39 1.0
+via metal2 53.9 6.5
+rect metal3 53.7 6.3 [expr {$nx - 4.04}] 6.7
+run2 $small_x $data_inv_x 7.5
+
+# MP_SWITCH: D on DRV, S on STARVE_P, gate on DATA_INV
+place MP_SWITCH sg13_lv_pmos $small_x 11.0 w 0.5 l 0.13 nf 1 {*}$bare
+bring_out $small_x 11.0 0.125 1.2 0.39 1.0
+stack metal2 metal4 53.9 11.0
+rect metal4 53.7 10.8 [expr {$px - 3.99}] 11.2
+stack metal3 metal4 [expr {$px - 4.19}] 11.0
+run2 $small_x $data_inv_x 12.0
+
+# MP_M2: D on G, S on DRV, gate on VSS, in a well of its own
+place MP_M2 sg13_lv_pmos 50.0 17.5 w 0.15 l 1 nf 1 {*}$bare
+bring_out 50.0 17.5 0.59 1.5 0.225 1.0
+run2 43.6 48.5 17.5
+run2 $vss_x 50.0 18.5
+via metal2 $vss_x 18.5
+rect nwell 48.5 16.4 51.5 20.2
+tie n 48.9 19.3 51.1 19.8
+via metal1 49.3 19.55
+if {$mp_m2_well eq "VDD"} {
+    run2 $vdd_x 49.3 19.55
+    via metal2 $vdd_x 19.55
+} else {
+    run2 $vq_x 49.3 19.55
+    via metal2 $vq_x 19.55
+}
+
+# DRV trunk
+rect metal2 [expr {$drv_x - 0.2}] 2.8 [expr {$drv_x + 0.2}] 17.7
+
+# MP_SWITCH well on VQ
+rect nwell 50.2 10.0 53.5 14.0
+tie n 50.5 13.1 53.2 13.6
+via metal1 50.8 13.35
+run2 $vq_x 50.8 13.35
+via metal2 $vq_x 13.35
+
+# MN_PRE: D on DATA_INV, S on VSS, gate on DATA
+place MN_PRE sg13_lv_nmos $small_x 23.0 w 0.15 l 0.13 nf 1 {*}$bare
+bring_out $small_x 23.0 0.155 1.2 0.29 1.0
+run2 $vss_x 51.5 23.0
+via metal2 $vss_x 23.0
+run2 53.9 $data_inv_x 23.0
+via metal2 $small_x 24.0
+
+# MP_PRE: D on DATA_INV, S on VQ, gate on DATA
+place MP_PRE sg13_lv_pmos $small_x 27.0 w 0.15 l 0.13 nf 1 {*}$bare
+bring_out $small_x 27.0 0.155 1.2 0.29 -1.0
+run2 $vq_x 51.5 27.0
+via metal2 $vq_x 27.0
+run2 53.9 $data_inv_x 27.0
+via metal2 $small_x 26.0
+rect nwell 50.2 26.3 53.6 29.4
+tie n 50.5 28.5 53.3 29.0
+via metal1 50.8 28.75
+run2 $vq_x 50.8 28.75
+via metal2 $vq_x 28.75
+
+# DATA_INV trunk
+rect metal2 [expr {$data_inv_x - 0.2}] 7.3 [expr {$data_inv_x + 0.2}] 27.2
+
+# vertical rails of the driver
+rect metal3 [expr {$vq_x - 0.15}] 3.0 [expr {$vq_x + 0.15}] 44.0
+rect metal3 [expr {$vss_x - 0.15}] 0.3 [expr {$vss_x + 0.15}] 23.2
+rect metal3 [expr {$small_x - 0.15}] 23.8 [expr {$small_x + 0.15}] 44.0
+label_pin VQ metal3 $vq_x 43.6
+label_pin DATA metal3 $small_x 43.6
+if {$mp_m2_well eq "VDD"} {
+    rect metal3 [expr {$vdd_x - 0.15}] 19.35 [expr {$vdd_x + 0.15}] 44.0
+    label_pin VDD metal3 $vdd_x 43.6
+}
+
+# VQ across the top to the PMOS column, VSS along the bottom to the NMOS column
+rect metal4 [expr {$vq_x - 0.2}] 42.3 [expr {$px + 6.2}] 42.7
+stack metal3 metal4 $vq_x 42.5
+stack metal3 metal4 [expr {$px + 5.0}] 42.5
+rect metal4 28.0 0.3 [expr {$nx + 5.5}] 0.9
+foreach x [list 30.0 $vss_x [expr {$nx + 4.8}]] {
+    stack metal3 metal4 $x 0.6
+}
+
+select top cell
+gds write $out
+quit -noprompt
