@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv test check clean
+.PHONY: all netlists netlist-compare schematic-pngs venv test check clean
 
 PATTERN_RUN := build/signoff/bsm868.sim.pattern/spec/pattern/typical
 
@@ -18,11 +18,41 @@ all: netlists venv
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem
+# xschem fails on shorted labels and undriven inputs but passes an unconnected drain,
+# so every net of a leaf cell is named and an automatic name (net1) fails the build.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-		-o $(CURDIR)/$(@D) --netlist_filename $(@F) $<
+		-o $(CURDIR)/$(@D) --netlist_filename $(@F) -l $(CURDIR)/$(@D)/$*.log $< </dev/null \
+		|| { grep -E '^(Error|Warning)' $(@D)/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@if grep -nE '(^| )net[0-9]+( |$$)' $@; then echo "unnamed net in $@: an open pin or an unlabelled wire"; rm -f $@; exit 1; fi
+
+# NETLIST COMPARISON
+# Devices, sizes and nets against earlier netlists (BEFORE=folder), with line order ignored.
+netlist-compare: netlists
+	@test -n "$(BEFORE)" || { echo "netlist-compare needs BEFORE=folder of earlier netlists"; exit 1; }
+	@mkdir -p build/compare
+	@for cell in $(CELLS); do \
+		for side in before after; do \
+			if [ $$side = before ]; then file=$(BEFORE)/$$cell.spice; else file=build/netlist/$$cell.spice; fi; \
+			test -f $$file || { echo "missing $$file"; exit 1; }; \
+			{ grep '^\.subckt' $$file; grep -v -e '^\*' -e '^\.subckt' -e '^ *$$' $$file | sort; } > build/compare/$$cell.$$side; \
+		done; \
+		diff build/compare/$$cell.before build/compare/$$cell.after || { echo "$$cell: netlists differ"; exit 1; }; \
+		echo "$$cell: same devices, sizes and nets"; \
+	done
+
+# SCHEMATIC PICTURES
+schematic-pngs: $(CELLS:%=doc/%_sch.png)
+
+doc/%_sch.png: xschem/%.sch doc/svg_styles.awk
+	@mkdir -p build/svg $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+		--svg --plotfile $(CURDIR)/build/svg/$*.svg $< </dev/null >/dev/null
+	awk -f doc/svg_styles.awk build/svg/$*.svg > build/svg/$*.inline.svg
+	convert -density 200 build/svg/$*.inline.svg -trim -bordercolor white -border 10 -resize 1200x \
+		-depth 8 -colors 32 -set comment "Made by make schematic-pngs from xschem/$*.sch" $@
 
 venv: $(VENV)/.done
 
