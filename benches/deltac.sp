@@ -29,7 +29,6 @@ xdut ant data vdd 0 bsm_top
 
 .nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.35
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
-.csparam vcorner={vdd}
 
 .control
 set num_threads=1
@@ -66,21 +65,5 @@ end
 let spread = ($cmax - $cmin)/$cmin*100
 echo "supply_variation_pct = $&spread"
 
-* PLAIN DEVICE FLAVOUR AT THE CORNER SUPPLY
-* rfmode 0 shows less gate capacitance, so the depth must hold on it too
-alterparam bsm_core m1_rfmode=0
-reset
-op
-echo "vq_v = $&v(xdut.vq)"
-ac lin 1 868e6 868e6
-let c = imag(i(vsense)/v(ant))/w*1e15
-set c0 = "$&c"
-alter vdin dc = $&vcorner
-op
-echo "vq_v = $&v(xdut.vq)"
-ac lin 1 868e6 868e6
-let c = imag(i(vsense)/v(ant))/w*1e15
-let dc = c - $c0
-echo "delta_c_ff = $&dc"
 .endc
 .end

@@ -26,37 +26,28 @@ xdut ant data vdd 0 bsm_top
 .control
 set num_threads=1
 
-* rfmode 1 first, then the plain device flavour that extraction gives
-foreach flavour 1 0
-  if $flavour = 0
-    alterparam bsm_core m1_rfmode=0
-    reset
-  end
-  tran 10n 25u 0 20n
-  meas tran vq_before find v(xdut.vq) at=0.95u
-  meas tran vq_min min v(xdut.vq) from=1u to=13u
-  meas tran g_low find v(xdut.xcore.g) at=0.95u
-  meas tran g_high find v(xdut.xcore.g) at=12.95u
-  meas tran g_end find v(xdut.xcore.g) at=24.95u
-  let swing = g_high - g_low
-  let up10 = g_low + 0.1*swing
-  let up90 = g_low + 0.9*swing
-  let down90 = g_end + 0.9*(g_high - g_end)
-  let down10 = g_end + 0.1*(g_high - g_end)
-  meas tran rise10 when v(xdut.xcore.g)=$&up10 rise=1 from=1u to=13u
-  meas tran rise90 when v(xdut.xcore.g)=$&up90 rise=1 from=1u to=13u
-  meas tran fall90 when v(xdut.xcore.g)=$&down90 fall=1 from=13u to=25u
-  meas tran fall10 when v(xdut.xcore.g)=$&down10 fall=1 from=13u to=25u
-  let t_rise = (rise90 - rise10)*1e6
-  let t_fall = (fall10 - fall90)*1e6
-  let droop = (vq_before - vq_min)/vq_before*100
-  if $flavour = 1
-    echo "rail_v = $&vq_before"
-  end
-  echo "g_swing_v = $&swing"
-  echo "droop_pct = $&droop"
-  echo "t10_90_us = $&t_rise"
-  echo "t10_90_us = $&t_fall"
-end
+tran 10n 25u 0 20n
+meas tran vq_before find v(xdut.vq) at=0.95u
+meas tran vq_min min v(xdut.vq) from=1u to=13u
+meas tran g_low find v(xdut.xcore.g) at=0.95u
+meas tran g_high find v(xdut.xcore.g) at=12.95u
+meas tran g_end find v(xdut.xcore.g) at=24.95u
+let swing = g_high - g_low
+let up10 = g_low + 0.1*swing
+let up90 = g_low + 0.9*swing
+let down90 = g_end + 0.9*(g_high - g_end)
+let down10 = g_end + 0.1*(g_high - g_end)
+meas tran rise10 when v(xdut.xcore.g)=$&up10 rise=1 from=1u to=13u
+meas tran rise90 when v(xdut.xcore.g)=$&up90 rise=1 from=1u to=13u
+meas tran fall90 when v(xdut.xcore.g)=$&down90 fall=1 from=13u to=25u
+meas tran fall10 when v(xdut.xcore.g)=$&down10 fall=1 from=13u to=25u
+let t_rise = (rise90 - rise10)*1e6
+let t_fall = (fall10 - fall90)*1e6
+let droop = (vq_before - vq_min)/vq_before*100
+echo "rail_v = $&vq_before"
+echo "g_swing_v = $&swing"
+echo "droop_pct = $&droop"
+echo "t10_90_us = $&t_rise"
+echo "t10_90_us = $&t_fall"
 .endc
 .end

@@ -119,6 +119,8 @@ label_pin VSS metal3 35.0 1.8
 # G buses
 rect metal2 26.4 2.6 27.2 21.6
 rect metal2 43.2 2.6 44.0 18.9
+box 26.8um 20.0um 26.8um 20.0um
+label G FreeSans 0.3 0 0 0 c metal2
 
 
 # STARVE MIRRORS

@@ -25,17 +25,14 @@ kohm each way.} 800 -550 0 0 0.25 0.25 {}
 T {One instance per drawn RF
 cell. Splitting keeps the gate
 and bulk resistance low enough
-for the shunt resistance at ANT.} -200 210 0 0 0.25 0.25 {}
+for the shunt resistance at ANT.
+rfmode=1 is written out, so that
+the extracted M1 stays the RF
+device finger by finger.} -200 210 0 0 0.25 0.25 {}
 T {21 units of
 MP_DIODE} 705 -335 0 0 0.25 0.25 {}
 T {24 units of
 MN_DIODE} 705 -15 0 0 0.25 0.25 {}
-T {wire
-load} 740 -90 0 0 0.25 0.25 {}
-T {wire
-load} 1120 50 0 0 0.25 0.25 {}
-T {wire
-load} 1790 140 0 0 0.25 0.25 {}
 T {bottom plate on ANT
 keeps its parasitic off G} 1540 90 0 0 0.25 0.25 {}
 C {iopin.sym} 1840 60 0 0 {name=p1 lab=ANT}
@@ -88,8 +85,6 @@ C {lab_pin.sym} 580 0 0 0 {name=l8 lab=IB_DRV}
 N 620 0 620 120 {lab=VSS}
 N 620 -160 980 -160 {lab=DRV}
 C {lab_wire.sym} 700 -160 0 0 {name=l9 lab=DRV}
-C {sg13g2_pr/cap_cpara.sym} 720 -130 0 0 {name=CP_DRV model=cparasitic C=5f spiceprefix=X}
-N 720 -100 720 120 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MN_M2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 -160 820 -130 {lab=DRV}
 C {lab_pin.sym} 780 -100 0 0 {name=l10 lab=VQ}
@@ -102,65 +97,60 @@ C {lab_pin.sym} 980 -100 0 1 {name=l13 lab=VQ}
 N 980 -70 980 -40 {lab=G}
 N 820 -40 1660 -40 {lab=G}
 C {lab_wire.sym} 1260 -40 0 0 {name=l14 lab=G}
-C {sg13g2_pr/cap_cpara.sym} 1100 -10 0 0 {name=CP_G model=cparasitic C=30f spiceprefix=X}
-N 1100 20 1100 120 {lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1660 -10 0 0 {name=C_IN model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 N 1660 20 1660 60 {lab=ANT}
 N 1660 60 1840 60 {lab=ANT}
-C {sg13g2_pr/cap_cpara.sym} 1760 90 0 0 {name=CP_ANT model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1760 120 0 1 {name=l15 lab=VSS}
 N 1300 -40 1300 400 {lab=G}
 N 240 200 1300 200 {lab=G}
 N 240 400 1300 400 {lab=G}
 N 200 120 200 540 {lab=VSS}
 N 200 340 1190 340 {lab=VSS}
 N 200 540 1190 540 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 260 0 0 {name=M1_1 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 260 0 0 {name=M1_1 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 240 260 240 200 {lab=G}
 N 280 230 280 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 390 260 0 0 {name=M1_2 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 390 260 0 0 {name=M1_2 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 370 260 370 200 {lab=G}
 N 410 230 410 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 260 0 0 {name=M1_3 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 260 0 0 {name=M1_3 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 500 260 500 200 {lab=G}
 N 540 230 540 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 650 260 0 0 {name=M1_4 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 650 260 0 0 {name=M1_4 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 630 260 630 200 {lab=G}
 N 670 230 670 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 780 260 0 0 {name=M1_5 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 780 260 0 0 {name=M1_5 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 760 260 760 200 {lab=G}
 N 800 230 800 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 910 260 0 0 {name=M1_6 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 910 260 0 0 {name=M1_6 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 890 260 890 200 {lab=G}
 N 930 230 930 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 260 0 0 {name=M1_7 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 260 0 0 {name=M1_7 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 1020 260 1020 200 {lab=G}
 N 1060 230 1060 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1170 260 0 0 {name=M1_8 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1170 260 0 0 {name=M1_8 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 1150 260 1150 200 {lab=G}
 N 1190 230 1190 340 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 460 0 0 {name=M1_9 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 460 0 0 {name=M1_9 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 240 460 240 400 {lab=G}
 N 280 430 280 540 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 390 460 0 0 {name=M1_10 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 390 460 0 0 {name=M1_10 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 370 460 370 400 {lab=G}
 N 410 430 410 540 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 460 0 0 {name=M1_11 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 460 0 0 {name=M1_11 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 500 460 500 400 {lab=G}
 N 540 430 540 540 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 650 460 0 0 {name=M1_12 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 650 460 0 0 {name=M1_12 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 630 460 630 400 {lab=G}
 N 670 430 670 540 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 780 460 0 0 {name=M1_13 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 780 460 0 0 {name=M1_13 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 760 460 760 400 {lab=G}
 N 800 430 800 540 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 910 460 0 0 {name=M1_14 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 910 460 0 0 {name=M1_14 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 890 460 890 400 {lab=G}
 N 930 430 930 540 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 460 0 0 {name=M1_15 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 460 0 0 {name=M1_15 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 1020 460 1020 400 {lab=G}
 N 1060 430 1060 540 {lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1170 460 0 0 {name=M1_16 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=\{m1_rfmode\} lvs_model=rfnmos}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1170 460 0 0 {name=M1_16 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 N 1150 460 1150 400 {lab=G}
 N 1190 430 1190 540 {lab=VSS}
-C {code.sym} -180 380 0 0 {name=flavour only_toplevel=false value=".param m1_rfmode=1"}
