@@ -65,14 +65,11 @@ place C_IN cap_cmim 12.1 12.1 w 23 l 23
 rect metal5 -3.0 10.1 0.5 14.1
 label_pin ANT metal5 -2.0 12.1
 
-# top plate to G over the shortest path: TopMetal1 bridge, then down to the G bus
+# top plate to G over the shortest path: TopMetal1 bridge, then a via stack down to the G bus
 rect metal6 22.0 10.2 27.6 14.0
 rect metal5 25.1 11.1 27.4 13.1
 rect via5 25.3 11.3 26.9 12.9
-foreach lower {metal2 metal3 metal4} upper {metal3 metal4 metal5} cut {via2 via3 via4} {
-    rect $lower 25.4 11.3 27.2 12.9
-    rect $upper 25.4 11.3 27.2 12.9
-}
+foreach layer {metal2 metal3 metal4} {rect $layer 25.4 11.3 27.2 12.9}
 foreach cut {via2 via3 via4} {rect $cut 25.7 11.6 26.9 12.6}
 
 # M1 ARRAY
