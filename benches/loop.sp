@@ -24,7 +24,7 @@ vdin din 0 dc 0
 rdin din din_r 1k
 xdrv data din_r vdd 0 sg13g2_buf_1
 
-.nodeset v(vq)=0.75 v(vfb)=0.75 v(xreg.vref)=0.35
+.nodeset v(vq)=0.75 v(vfb)=0.75 v(xreg.vref)=0.72
 .nodeset v(xref.ngate)=0.2 v(xref.pgate)={vdd-0.4} v(xref.rtop)=0.05 v(xref.start)={vdd}
 .csparam vdata={vdd}
 

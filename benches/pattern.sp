@@ -34,7 +34,7 @@ xdrv data din_r vdd 0 sg13g2_buf_1
 
 xdut ant data vdd 0 bsm_top
 
-.nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.35
+.nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.72
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 .csparam vsupply={vdd}
 
