@@ -12,18 +12,22 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from bsm.flavour import plain_netlist
 from bsm.waveform import MeasurementError
 
 CONFIG = "signoff/bsm868.toml"
 LIMITS = "signoff/bsm868.limits.toml"
-BENCHES = ("deltac", "transition", "loop", "startup")
-EXPECTED = {
-    "deltac": ("delta_c_ff", "shunt_r_ohm", "supply_variation_pct", "vq_v"),
-    "transition": ("rail_v", "t10_90_us"),
-    "loop": ("phase_margin_deg", "vq_v"),
-    "startup": ("rail_ratio",),
+DECKS = ("deltac", "transition", "loop", "startup")
+# run name: the deck it comes from, M1 made the plain device, the figures it must print
+BENCHES = {
+    "deltac": ("deltac", False, ("delta_c_ff", "shunt_r_ohm", "supply_variation_pct", "vq_v")),
+    "deltac_plain": ("deltac", True, ("delta_c_ff", "vq_v")),
+    "transition": ("transition", False, ("rail_v", "t10_90_us")),
+    "transition_plain": ("transition", True, ("rail_v", "t10_90_us")),
+    "loop": ("loop", False, ("phase_margin_deg", "vq_v")),
+    "startup": ("startup", False, ("rail_ratio",)),
 }
-DRAW_BENCH = "transition"
+DRAW_BENCHES = ("transition", "transition_plain")
 DRAWS = 30
 PROBE_SWEEP = Path("build/probe/sweep.csv")
 PROBE_COLUMNS = ("corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg", "vq_min_v", "vq_max_v", "vdd_v")
@@ -160,7 +164,7 @@ def simulate(folder, bench, simulator=("ngspice", "-b", "run.sp")):
     cpu = usage.ru_utime + usage.ru_stime
     if process.returncode != 0:
         raise MeasurementError(f"{folder}: {simulator[0]} exited with {process.returncode}")
-    return read_log((folder / "run.log").read_text(errors="replace"), EXPECTED[bench], folder), cpu
+    return read_log((folder / "run.log").read_text(errors="replace"), BENCHES[bench][2], folder), cpu
 
 
 def run_case(template, work, case, bench, init, simulator=("ngspice", "-b", "run.sp")):
@@ -169,7 +173,10 @@ def run_case(template, work, case, bench, init, simulator=("ngspice", "-b", "run
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     try:
-        shutil.copy(template / "cells.spice", folder / "cells.spice")
+        cells = (template / "cells.spice").read_text()
+        if BENCHES[bench][1]:
+            cells = plain_netlist(cells)[0]
+        (folder / "cells.spice").write_text(cells)
         (folder / "run.sp").write_text(retarget((template / "run.sp").read_text(), case))
         (folder / ".spiceinit").write_text(init)
         figures, cpu = simulate(folder, bench, simulator)
@@ -227,15 +234,15 @@ def mark(values, bars):
 def draw_summary(runs):
     """Mean, sigma and the 3-sigma span of the rail over the draws, and the extreme edges."""
     good = [run for run in runs if not run.error]
-    if len(good) < 2:
-        raise MeasurementError(f"only {len(good)} process draws ran")
-    rails = [run.figures["rail_v"][0] for run in good]
+    rails = [run.figures["rail_v"][0] for run in good if run.bench == "transition"]
+    if len(rails) < 2:
+        raise MeasurementError(f"only {len(rails)} process draws ran")
     if len(set(rails)) == 1:
         raise MeasurementError("every process draw gave the same rail, so the draws did not move the devices")
     edges = [edge for run in good for edge in run.figures["t10_90_us"]]
     mean = statistics.fmean(rails)
     sigma = statistics.stdev(rails)
-    return {"count": len(good), "mean": mean, "sigma": sigma, "low": mean - 3 * sigma,
+    return {"count": len(rails), "mean": mean, "sigma": sigma, "low": mean - 3 * sigma,
             "high": mean + 3 * sigma, "edge_min": min(edges), "edge_max": max(edges),
             "rail_min": min(rails), "rail_max": max(rails)}
 
@@ -274,10 +281,12 @@ def _span(values):
 
 FIGURES = [
     ("deltac", "delta_c_ff", "delta-C (fF)"),
+    ("deltac_plain", "delta_c_ff", "delta-C, plain M1 (fF)"),
     ("deltac", "shunt_r_ohm", "shunt R (ohm)"),
     ("deltac", "supply_variation_pct", "delta-C over VDD (%)"),
     ("transition", "rail_v", "VQ (V)"),
     ("transition", "t10_90_us", "gate edges (us)"),
+    ("transition_plain", "t10_90_us", "gate edges, plain M1 (us)"),
     ("loop", "phase_margin_deg", "phase margin (deg)"),
     ("startup", "rail_ratio", "start-up ratio"),
 ]
@@ -292,8 +301,10 @@ def write_document(path, runs, draws, draw_runs, probe, bars, commit, date):
            "We run the deltac, transition, loop and startup benches once at each crossing of process, passives,",
            "temperature and supply that the specification's ranges allow, and at the four cases that set the lv",
            "and hv devices apart. Each deck is the one that ``signoff sim`` leaves at typical, with its model",
-           "sections, temperature, supply and seed rewritten. Every figure is marked against the specification's",
-           "bar for its row. The rail is marked against the window of the rail_mismatch row.", "",
+           "sections, temperature, supply and seed rewritten. The deltac and transition decks run a second time",
+           "with M1 as the plain device (rfmode 0), which gives the least depth and the fastest edge. Every",
+           "figure is marked against the specification's bar for its row, and the rail against the window of",
+           "the rail_mismatch row.", "",
            "Cases", "-----", ""]
     out += _table(["Case", "lv", "hv", "res", "cap", "Temp (C)", "VDD (V)", "What it covers"],
                   [[c.name, c.lv, c.hv, c.res, c.cap, f"{c.temp:g}", f"{c.vdd:g}", c.about] for c in CASES])
@@ -310,7 +321,7 @@ def write_document(path, runs, draws, draw_runs, probe, bars, commit, date):
                 rows.append([case.name, label, "no figure", "FAILED TO RUN"])
                 continue
             values = run.figures[figure]
-            verdict = mark(values, bars.get(f"{bench}.{figure}", []))
+            verdict = mark(values, bars.get(f"{BENCHES[bench][0]}.{figure}", []))
             if verdict.startswith("MISSED"):
                 misses.append(f"{case.name}: {label} {verdict}")
             rows.append([case.name, label, _span(values), verdict])
@@ -319,7 +330,7 @@ def write_document(path, runs, draws, draw_runs, probe, bars, commit, date):
     out += ["", "Process draws", "-------------", "",
             f"We draw the kit's process statistics (section mos_tt_stat of both MOS libraries) {DRAWS} times",
             "at typical with seeds 1 upwards, which moves the lv and hv devices apart, and run the transition",
-            "bench on each draw.", ""]
+            "bench on each draw with M1 as the RF and as the plain device.", ""]
     if draws is None:
         out += ["The draws did not give a summary, because too few of them ran.", ""]
     else:
@@ -394,7 +405,7 @@ def main(argv=None):
         commit = commit_name()
         date = datetime.date.today().isoformat()
         work = Path(args.work)
-        templates = {bench: prepare(bench, work / "templates") for bench in BENCHES}
+        templates = {deck: prepare(deck, work / "templates") for deck in DECKS}
         bars = limits_by_figure()
         probe = read_probe_sweep()
     except MeasurementError as error:
@@ -402,9 +413,9 @@ def main(argv=None):
         return 2
 
     jobs = [(case, bench) for case in CASES for bench in BENCHES]
-    jobs += [(case, DRAW_BENCH) for case in draw_cases(args.draws)]
+    jobs += [(case, bench) for case in draw_cases(args.draws) for bench in DRAW_BENCHES]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run_case(templates[job[1]], work, job[0], job[1], init), jobs))
+        results = list(pool.map(lambda job: run_case(templates[BENCHES[job[1]][0]], work, job[0], job[1], init), jobs))
     runs = [run for run in results if not run.case.name.startswith("draw_")]
     draw_runs = [run for run in results if run.case.name.startswith("draw_")]
     try:

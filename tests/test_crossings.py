@@ -145,13 +145,14 @@ def test_limits_come_from_the_locked_rows():
 
 
 # DRAWS
-def _draw(seed, rail, edges):
+def _draw(seed, rail, edges, bench="transition"):
     case = Case(f"draw_{seed}", "mos_tt_stat", "mos_tt_stat", "res_typ", "cap_typ", 27, 1.2, seed=seed)
-    return Run(case, "transition", {"rail_v": [rail], "t10_90_us": edges}, 1.0)
+    return Run(case, bench, {"rail_v": [rail], "t10_90_us": edges}, 1.0)
 
 
 def test_draw_statistics():
-    runs = [_draw(1, 0.70, [2.0, 2.2]), _draw(2, 0.80, [3.9, 2.1]), _draw(3, 0.75, [1.8, 2.5])]
+    runs = [_draw(1, 0.70, [2.0, 2.2]), _draw(2, 0.80, [3.9, 2.1]), _draw(3, 0.75, [1.9, 2.5]),
+            _draw(3, 0.75, [1.8, 2.4], "transition_plain")]
     summary = crossings.draw_summary(runs)
     assert summary["mean"] == pytest.approx(0.75)
     assert summary["sigma"] == pytest.approx(0.05)
@@ -191,7 +192,32 @@ def test_document_lists_a_failed_run(tmp_path):
     path = tmp_path / "crossings.rst"
     misses, failed = crossings.write_document(path, runs, None, [], None, {}, "abc1234", "2026-12-25")
     text = path.read_text()
-    assert len(failed) == 4
+    assert len(failed) == len(crossings.BENCHES)
     assert "FAILED TO RUN" in text
     assert "was not run for this record" in text
     assert "abc1234" in text
+
+
+# PLAIN DEVICE
+def _template(tmp_path, cells):
+    template = tmp_path / "template"
+    template.mkdir()
+    (template / "run.sp").write_text(DECK)
+    (template / "cells.spice").write_text(cells)
+    return template
+
+
+def test_plain_run_makes_m1_plain(tmp_path):
+    template = _template(tmp_path, "XM1_1 VSS G VSS VSS sg13_lv_nmos w=3u l=1u rfmode=1\n")
+    fake = (sys.executable, "-c", "print('delta_c_ff = 190'); print('vq_v = 0.74')")
+    run = crossings.run_case(template, tmp_path / "work", SKEW, "deltac_plain", "", fake)
+    assert run.error == ""
+    cells = (tmp_path / "work/skew/deltac_plain/cells.spice").read_text()
+    assert "rfmode=0" in cells and "rfmode=1" not in cells
+
+
+def test_plain_run_without_rf_device_fails(tmp_path):
+    template = _template(tmp_path, "XM1_1 VSS G VSS VSS sg13_lv_nmos w=3u l=1u\n")
+    fake = (sys.executable, "-c", "print('delta_c_ff = 190'); print('vq_v = 0.74')")
+    run = crossings.run_case(template, tmp_path / "work", SKEW, "deltac_plain", "", fake)
+    assert "rfmode=1" in run.error
