@@ -221,3 +221,12 @@ def test_plain_run_without_rf_device_fails(tmp_path):
     fake = (sys.executable, "-c", "print('delta_c_ff = 190'); print('vq_v = 0.74')")
     run = crossings.run_case(template, tmp_path / "work", SKEW, "deltac_plain", "", fake)
     assert "rfmode=1" in run.error
+
+
+def test_extracted_cells_are_named(tmp_path):
+    (tmp_path / "cells.spice").write_text("* bsm_core, extracted by Magic\n.subckt bsm_core A\n.ends\n"
+                                          "* bsm_regulator\n.subckt bsm_regulator A\n.ends\n")
+    assert crossings.extracted_cells(tmp_path) == ["bsm_core"]
+    path = tmp_path / "crossings.rst"
+    crossings.write_document(path, [], None, [], None, {}, "abc1234", "2026-12-25", ["bsm_core"])
+    assert "with bsm_core as extracted layout and the other cells as schematics" in path.read_text()
