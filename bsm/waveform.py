@@ -29,9 +29,16 @@ def read_wrdata(path, names):
                                f"under a header of {len(header)}")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
+
+    # wrdata keeps 9 significant digits, so sub-ps steps near 100 us print the same time twice.
+    # Keep the last row of each repeated time and refuse only a time that goes back.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasurementError(f"{path}: time goes back")
+    data = data[np.append(step > 0, True)]
+    if data.shape[0] < 2:
+        raise MeasurementError(f"{path}: fewer than two distinct time points")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
     columns = {"time": time}
     for name in names:
         if name not in header:

@@ -89,6 +89,16 @@ def test_larger_capacitance_reads_as_one(caps):
     assert list(read) == expected
 
 
+def test_repeated_time_points_still_decode(tmp_path):
+    synthetic_run(tmp_path, BITS)
+    lines = (tmp_path / "pattern.txt").read_text().splitlines()
+    repeated = lines[:1] + [line for line in lines[1:] for _ in (0, 1)]
+    (tmp_path / "pattern.txt").write_text("\n".join(repeated) + "\n")
+    result = pattern.measure(tmp_path)
+    assert result["read"] == BITS
+    assert result["bit_errors"] == 0
+
+
 def test_missing_waveform_fails(tmp_path, capsys):
     (tmp_path / "run.log").write_text("antenna_r_ohm = 17\nantenna_l_h = 3e-8\nvdd_v = 1.2\n")
     assert pattern.main([str(tmp_path)]) != 0
