@@ -24,17 +24,32 @@ vdin din 0 dc 0
 rdin din din_r 1k
 xdrv data din_r vdd 0 sg13g2_buf_1
 
+* EDGE LOAD ON VQ
+* 0.42 uA is the largest current that the core draws from VQ while a rising gate edge slews at
+* typical, leaving out the first 20 ns in which the pre-inverter switches
+iedge vq 0 dc 0
+.param edge_load=0.42u
+
 .nodeset v(vq)=0.75 v(vfb)=0.75 v(xreg.vref)=0.35
 .nodeset v(xref.ngate)=0.2 v(xref.pgate)={vdd-0.4} v(xref.rtop)=0.05 v(xref.start)={vdd}
 .csparam vdata={vdd}
+.csparam iedge_a={edge_load}
 
 .control
 set num_threads=1
+foreach load 0 1
 foreach level 0 1
   if $level = 1
     alter vdin dc = $&vdata
+  else
+    alter vdin dc = 0
+  end
+  if $load = 1
+    alter iedge dc = $&iedge_a
   end
   op
+  let load_ua = $load*iedge_a*1e6
+  echo "vq_load_ua = $&load_ua"
   echo "vq_v = $&v(vq)"
   ac dec 40 1 100meg
   let gain = -v(vq)/v(vfb)
@@ -56,6 +71,7 @@ foreach level 0 1
   echo "unity_hz = $&f_unity"
   echo "dc_gain_db = $&gain_dc"
   echo "phase_margin_deg = $&margin"
+end
 end
 .endc
 .end

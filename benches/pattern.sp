@@ -38,7 +38,7 @@ xdut ant data vdd 0 bsm_top
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 .csparam vsupply={vdd}
 
-.save v(ant) i(vsense) v(data) v(env) v(xdut.vq)
+.save v(ant) i(vsense) v(data) v(env) v(xdut.vq) v(xdut.xcore.g) v(vdd)
 
 .control
 set num_threads=1
@@ -48,10 +48,22 @@ let la_h = @lant[inductance]
 echo "antenna_r_ohm = $&ra_ohm"
 echo "antenna_l_h = $&la_h"
 echo "vdd_v = $&vsupply"
-foreach tend 24.9u 49.9u 74.9u 99.9u 124.9u 149.9u 174.9u 199.9u
+
+* rail after each burst, just before the next DATA edge
+foreach tend 24.995u 49.995u 74.995u 99.995u 124.995u 149.995u 174.995u 199.995u
   meas tran vqbit find v(xdut.vq) at=$tend
   echo "vq_bit_v = $&vqbit"
 end
+
+* gate to bulk of M1 and the supply under the field
+meas tran g_max max v(xdut.xcore.g)
+meas tran g_min min v(xdut.xcore.g)
+meas tran vq_max max v(xdut.vq)
+meas tran vdd_min min v(vdd)
+echo "g_max_v = $&g_max"
+echo "g_min_v = $&g_min"
+echo "vq_max_v = $&vq_max"
+echo "vdd_min_v = $&vdd_min"
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(ant) i(vsense) v(data) v(env)

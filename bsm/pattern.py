@@ -89,8 +89,10 @@ def measure(folder):
     if ends.size == 0:
         raise MeasurementError("no probe burst found")
 
-    gamma_deg, capacitance, sent = [], [], []
+    gamma_deg, capacitance, sent, peaks = [], [], [], []
     for t_end in ends:
+        window = (time >= t_end - CYCLES / FREQUENCY) & (time <= t_end)
+        peaks.append(float(np.max(np.abs(wave["v(ant)"][window]))))
         voltage = phasor(time, wave["v(ant)"], FREQUENCY, t_end, CYCLES)
         current = phasor(time, wave["i(vsense)"], FREQUENCY, t_end, CYCLES)
         if abs(current) == 0 or abs(voltage) == 0:
@@ -108,6 +110,7 @@ def measure(folder):
         "gamma_deg": gamma_deg,
         "capacitance_ff": [c * 1e15 for c in capacitance],
         "split_deg": split,
+        "ant_peak_v": max(peaks),
         "bit_errors": bit_errors(sent, read, split),
     }
 
@@ -129,6 +132,7 @@ def main(argv=None):
     print("bits_sent = " + "".join(str(bit) for bit in result["sent"]))
     print("bits_read = " + "".join(str(bit) for bit in result["read"]))
     print(f"split_deg = {result['split_deg']:.3f}")
+    print(f"ant_peak_v = {result['ant_peak_v']:.4f}")
     print(f"bit_errors = {result['bit_errors']}")
     return 0
 

@@ -14,7 +14,8 @@ def chip_admittance(capacitance):
     return 1j * OMEGA * capacitance + 1 / 30e3
 
 
-def synthetic_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2, data_high_is_c_high=True):
+def synthetic_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2, data_high_is_c_high=True,
+                  amplitudes=None):
     """A pattern run whose V(ANT) and I(ANT) follow a chip of known capacitance per bit."""
     folder.mkdir(parents=True, exist_ok=True)
     t_bit = 1e-6
@@ -24,7 +25,7 @@ def synthetic_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2, data_h
         start = (index + 1) * t_bit - t_burst - 12e-9
         high = bool(bit) == data_high_is_c_high
         admittance = chip_admittance(c_high if high else c_low)
-        voltage = 0.2 * np.exp(1j * 0.3)
+        voltage = (0.2 if amplitudes is None else amplitudes[index]) * np.exp(1j * 0.3)
         current = voltage * admittance
         time = np.arange(start - 5e-9, start + t_burst + 5e-9, 1 / FREQUENCY / 50)
         envelope = ((time >= start) & (time <= start + t_burst)).astype(float)
@@ -49,6 +50,17 @@ def test_clean_pattern_decodes(tmp_path):
     assert result["bit_errors"] == 0
     assert result["capacitance_ff"][0] == pytest.approx(1150, rel=1e-3)
     assert result["capacitance_ff"][1] == pytest.approx(950, rel=1e-3)
+
+
+@pytest.mark.parametrize("amplitudes", [[0.2] * 7 + [0.5], [0.5] + [0.2] * 7])
+def test_ant_peak_is_the_largest_burst(tmp_path, amplitudes):
+    result = pattern.measure(synthetic_run(tmp_path, BITS, amplitudes=amplitudes))
+    assert result["ant_peak_v"] == pytest.approx(0.5, rel=5e-3)
+
+
+def test_ant_peak_of_equal_bursts(tmp_path):
+    result = pattern.measure(synthetic_run(tmp_path, BITS))
+    assert result["ant_peak_v"] == pytest.approx(0.2, rel=5e-3)
 
 
 def test_inverted_polarity_reads_every_bit_wrong(tmp_path):
