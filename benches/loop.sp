@@ -3,7 +3,7 @@
 * BLOCKS WIRED AS IN BSM_TOP, WITH THE BREAK
 xref vdd 0 ib_reg ib_drv bsm_reference
 xreg vdd 0 ib_reg vfb vq bsm_regulator
-xcore ant data vq ib_drv 0 bsm_core
+xcore ant data vq ib_drv vdd 0 bsm_core
 
 * LOOP BREAK: DC THROUGH THE L, TEST SIGNAL THROUGH THE C
 lbreak vq vfb 1g

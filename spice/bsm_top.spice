@@ -2,5 +2,5 @@
 .subckt bsm_top ANT DATA VDD VSS
 xref VDD VSS IB_REG IB_DRV bsm_reference
 xreg VDD VSS IB_REG VQ VQ bsm_regulator
-xcore ANT DATA VQ IB_DRV VSS bsm_core
+xcore ANT DATA VQ IB_DRV VDD VSS bsm_core
 .ends bsm_top

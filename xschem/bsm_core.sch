@@ -20,8 +20,13 @@ to centre the typical edge near
 2.7 us. The planned 1:32 gave
 1.7 to 1.9 us.} 540 -550 0 0 0.25 0.25 {}
 T {NMOS passes the low level and
-PMOS the high one, 100 to 200
-kohm each way.} 800 -550 0 0 0.25 0.25 {}
+PMOS the high one.} 800 -550 0 0 0.25 0.25 {}
+T {MP_M2 has its well on VDD. On VQ
+its junctions at G and DRV rectify
+the field at ANT into VQ, which only
+the bleed drains. 0.4/0.5 um keeps
+R_M2 x C_G under 0.3 us against the
+body bias at slow_cold, VQ 0.6 V.} 1010 -330 0 0 0.25 0.25 {}
 T {One instance per drawn RF
 cell. Splitting keeps the gate
 and bulk resistance low enough
@@ -42,6 +47,7 @@ C {iopin.sym} 1840 60 0 0 {name=p1 lab=ANT}
 C {ipin.sym} 300 -160 0 0 {name=p2 lab=DATA}
 C {iopin.sym} -200 -400 0 1 {name=p3 lab=VQ}
 C {ipin.sym} -200 -20 0 0 {name=p4 lab=IB_DRV}
+C {iopin.sym} -200 -460 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -200 120 0 1 {name=p5 lab=VSS}
 N -200 -400 620 -400 {lab=VQ}
 N -200 120 1100 120 {lab=VSS}
@@ -95,10 +101,10 @@ N 820 -160 820 -130 {lab=DRV}
 C {lab_pin.sym} 780 -100 0 0 {name=l10 lab=VQ}
 C {lab_pin.sym} 820 -100 0 1 {name=l11 lab=VSS}
 N 820 -70 820 -40 {lab=G}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=MP_M2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=MP_M2 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 -160 980 -130 {lab=DRV}
 C {lab_pin.sym} 940 -100 0 0 {name=l12 lab=VSS}
-C {lab_pin.sym} 980 -100 0 1 {name=l13 lab=VQ}
+C {lab_pin.sym} 980 -100 0 1 {name=l13 lab=VDD}
 N 980 -70 980 -40 {lab=G}
 N 820 -40 1660 -40 {lab=G}
 C {lab_wire.sym} 1260 -40 0 0 {name=l14 lab=G}

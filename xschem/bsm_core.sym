@@ -22,6 +22,9 @@ T {VQ} -70 -6 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=IB_DRV dir=in}
 L 4 -80 40 -100 40 {}
 T {IB_DRV} -70 34 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VDD dir=inout}
+L 4 -80 80 -100 80 {}
+T {VDD} -70 74 0 0 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 L 4 80 40 100 40 {}
 T {VSS} 70 34 0 1 0.2 0.2 {}
