@@ -8,7 +8,9 @@
 .param cmean=1.05p
 .param la={1/(omega**2*cmean)}
 .param ra={omega*la/qload}
-.param pav_dbm=-10
+* -13.6 dBm gives 0.70 V peak at ANT. Above it the thin oxide of MN_M2, gate on VQ and drain on G,
+* sees more than 1.32 V in the low state
+.param pav_dbm=-13.6
 .param vpk={sqrt(8*ra*1e-3*10**(pav_dbm/10))}
 
 * SUPPLY
