@@ -10,9 +10,10 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with t
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists netlist-compare schematic-pngs gds rules layout-png venv test check crossings clean
+.PHONY: all netlists netlist-compare schematic-pngs gds rules layout-png venv test check crossings probe-sweep carrier clean
 
 PATTERN_RUN := build/signoff/bsm868.sim.pattern/spec/pattern/typical
+comma := ,
 
 all: netlists gds venv
 	signoff sim signoff/bsm868.toml pattern --corner typical --samples 0
@@ -88,8 +89,22 @@ check: netlists gds test rules
 	signoff run signoff/bsm_core.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# LONG RUNS OUTSIDE CI
+PROBE_CORNERS := typical,slow_cold
+
+probe-sweep: netlists venv
+	signoff sim signoff/bsm868.toml pattern --corner $(PROBE_CORNERS) --samples 0 -j 2
+	$(PYTHON) -m bsm.sweep --corners $(subst $(comma), ,$(PROBE_CORNERS)) --out build/probe
+
+carrier: netlists venv
+	/usr/bin/time -o build/carrier.time -f "carrier_cpu_s = %U" \
+		signoff sim signoff/bsm868.toml carrier --corner typical --samples 0
+	@cat build/carrier.time
+	@grep -E '^(ant_peak_v|g_max_v|g_min_v|vq_start_v|vq_min_v|vq_max_v|vq_end_v|vdd_min_v) =' \
+		build/signoff/bsm868.sim.carrier/spec/carrier/typical/run.log
+
 # Outside CI: every block's benches at the crossings, recorded in doc/crossings.rst
-crossings: netlists venv
+crossings: netlists venv probe-sweep
 	$(PYTHON) -m bsm.crossings
 
 clean:
