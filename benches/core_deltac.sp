@@ -32,7 +32,7 @@ vdin din 0 dc 0
 rdin din din_r 1k
 xdrv data din_r vdd 0 sg13g2_buf_1
 
-xdut ant data vq ib_drv 0 bsm_core
+xdut ant data vq ib_drv vdd 0 bsm_core
 
 .csparam vhigh={vdd}
 

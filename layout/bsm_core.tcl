@@ -56,8 +56,6 @@ proc tie {kind x1 y1 x2 y2} {
 # small logic devices carry no vias of their own, since the generator's pads break M1.b and M2.b
 set bare {viasrc 0 viadrn 0 viagate 0}
 
-# body of the PMOS half of M2: VQ, or VDD once the core takes a supply pin
-set mp_m2_well VQ
 
 # C_IN
 # Bottom plate (Metal5) on ANT, so that its parasitic loads the antenna and not G.
@@ -264,22 +262,18 @@ rect metal4 53.7 10.8 [expr {$px - 3.99}] 11.2
 stack metal3 metal4 [expr {$px - 4.19}] 11.0
 run2 $small_x $data_inv_x 12.0
 
-# MP_M2: D on G, S on DRV, gate on VSS, in a well of its own
-place MP_M2 sg13_lv_pmos 50.0 17.5 w 0.15 l 1 nf 1 {*}$bare
-bring_out 50.0 17.5 0.59 1.5 0.225 1.0
+# MP_M2: D on G, S on DRV, gate on VSS
+# Its well sits on VDD, so that the RF coupled onto G cannot pump VQ through its junctions.
+place MP_M2 sg13_lv_pmos 50.0 17.5 w 0.4 l 0.5 nf 1 {*}$bare
+bring_out 50.0 17.5 0.31 1.5 0.34 1.0
 run2 43.6 48.5 17.5
 run2 $vss_x 50.0 18.5
 via metal2 $vss_x 18.5
 rect nwell 48.5 16.4 51.5 20.2
 tie n 48.9 19.3 51.1 19.8
 via metal1 49.3 19.55
-if {$mp_m2_well eq "VDD"} {
-    run2 $vdd_x 49.3 19.55
-    via metal2 $vdd_x 19.55
-} else {
-    run2 $vq_x 49.3 19.55
-    via metal2 $vq_x 19.55
-}
+run2 $vdd_x 49.3 19.55
+via metal2 $vdd_x 19.55
 
 # DRV trunk
 rect metal2 [expr {$drv_x - 0.2}] 2.8 [expr {$drv_x + 0.2}] 17.7
@@ -321,10 +315,8 @@ rect metal3 [expr {$vss_x - 0.15}] 0.3 [expr {$vss_x + 0.15}] 23.2
 rect metal3 [expr {$small_x - 0.15}] 23.8 [expr {$small_x + 0.15}] 44.0
 label_pin VQ metal3 $vq_x 43.6
 label_pin DATA metal3 $small_x 43.6
-if {$mp_m2_well eq "VDD"} {
-    rect metal3 [expr {$vdd_x - 0.15}] 19.35 [expr {$vdd_x + 0.15}] 44.0
-    label_pin VDD metal3 $vdd_x 43.6
-}
+rect metal3 [expr {$vdd_x - 0.15}] 19.35 [expr {$vdd_x + 0.15}] 44.0
+label_pin VDD metal3 $vdd_x 43.6
 
 # VQ across the top to the PMOS column, VSS along the bottom to the NMOS column
 rect metal4 [expr {$vq_x - 0.2}] 42.3 [expr {$px + 6.2}] 42.7
