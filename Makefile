@@ -92,11 +92,11 @@ check: netlists gds test rules
 # LONG RUNS OUTSIDE CI
 PROBE_CORNERS := typical,slow_cold
 
-probe-sweep: netlists venv
+probe-sweep: netlists gds venv
 	signoff sim signoff/bsm868.toml pattern --corner $(PROBE_CORNERS) --samples 0 -j 2
 	$(PYTHON) -m bsm.sweep --corners $(subst $(comma), ,$(PROBE_CORNERS)) --out build/probe
 
-carrier: netlists venv
+carrier: netlists gds venv
 	/usr/bin/time -o build/carrier.time -f "carrier_cpu_s = %U" \
 		signoff sim signoff/bsm868.toml carrier --corner typical --samples 0
 	@cat build/carrier.time
@@ -104,7 +104,7 @@ carrier: netlists venv
 		build/signoff/bsm868.sim.carrier/spec/carrier/typical/run.log
 
 # Outside CI: every block's benches at the crossings, recorded in doc/crossings.rst
-crossings: netlists venv probe-sweep
+crossings: netlists gds venv probe-sweep
 	$(PYTHON) -m bsm.crossings
 
 clean:
