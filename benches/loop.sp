@@ -3,7 +3,8 @@
 * BLOCKS WIRED AS IN BSM_TOP, WITH THE BREAK
 xref vdd 0 ib_reg ib_drv bsm_reference
 xreg vdd 0 ib_reg vfb vq bsm_regulator
-xcore ant data vq ib_drv vdd 0 bsm_core
+xcore ant data vq_core ib_drv vdd 0 bsm_core
+vqsense vq vq_core dc 0
 
 * LOOP BREAK: DC THROUGH THE L, TEST SIGNAL THROUGH THE C
 lbreak vq vfb 1g
@@ -19,24 +20,34 @@ rant ant1 0 16
 lant ant1 ant 32n
 cfront ant 0 0.8p
 
-* DATA HELD
-vdin din 0 dc 0
+* DATA HELD, OR ONE RISING EDGE AT 2 US IN THE TRANSIENT
+vdin din 0 dc 0 pwl(0 0 2u 0 2.001u {vdd})
 rdin din din_r 1k
 xdrv data din_r vdd 0 sg13g2_buf_1
 
-* EDGE LOAD ON VQ
-* 0.42 uA is the largest current that the core draws from VQ while a rising gate edge slews at
-* typical, leaving out the first 20 ns in which the pre-inverter switches
+* EDGE LOAD ON VQ, SET FROM THE TRANSIENT BELOW
 iedge vq 0 dc 0
-.param edge_load=0.42u
 
 .nodeset v(vq)=0.75 v(vfb)=0.75 v(xreg.vref)=0.72
 .nodeset v(xref.ngate)=0.2 v(xref.pgate)={vdd-0.4} v(xref.rtop)=0.05 v(xref.start)={vdd}
 .csparam vdata={vdd}
-.csparam iedge_a={edge_load}
 
 .control
 set num_threads=1
+
+* peak current of a rising gate edge from VQ at this corner, with the loop closed
+* The first 50 ns are left out, in which the pre-inverter switches.
+alter lbreak = 1n
+alter cbreak = 1e-15
+tran 10n 8u 0 20n
+meas tran iedge_a max i(vqsense) from=2.05u to=8u
+let edge_ua = iedge_a*1e6
+echo "edge_load_ua = $&edge_ua"
+set edge_a = "$&iedge_a"
+set edge_ua = "$&edge_ua"
+alter lbreak = 1g
+alter cbreak = 1
+
 foreach load 0 1
 foreach level 0 1
   if $level = 1
@@ -45,10 +56,10 @@ foreach level 0 1
     alter vdin dc = 0
   end
   if $load = 1
-    alter iedge dc = $&iedge_a
+    alter iedge dc = $edge_a
   end
   op
-  let load_ua = $load*iedge_a*1e6
+  let load_ua = $load*$edge_ua
   echo "vq_load_ua = $&load_ua"
   echo "vq_v = $&v(vq)"
   ac dec 40 1 100meg

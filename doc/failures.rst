@@ -100,3 +100,66 @@ Measure at the last time point
    A ``.meas`` taken at the last time point of the startup deck failed with no value, because the
    point can fall just past the last step. The transient now runs to 12.1 ms and the measure stays
    at its time.
+
+Rail over the process
+---------------------
+
+The entries below were met while the reference of VQ was reworked on the drawn regulator sheet.
+Their figures come from ``signoff sim`` runs at single corners and from skew and draw decks built
+the same way as those of ``make crossings``; the decks themselves are not kept.
+
+Rail on two device types
+   VQ was twice the difference between an hv and an lv NMOS gate-source voltage, which signoff's
+   corners move together. With lv at ss and hv at ff (slow_cold, 1.1 V) VQ fell to 0.562 V and
+   the rising gate edge took 6.05 us. VREF is now one lv PMOS source-gate voltage plus the
+   reference's PTAT current in rppd, and the OTA's input pair is lv NMOS on both sides.
+
+PMOS in moderate inversion
+   A wide PMOS for the source-gate voltage gave 0.80 V at 0 C and 0.90 V at 70 C. A 0.3/40 um
+   device with a shorter rppd string brought VQ near 0.75 V with a gentle positive slope.
+
+Copy error on the PTAT current
+   The first VREF leg copied IB_REG through hv 2/4 um mirrors, and the PMOS source-gate voltage
+   added to their copy error: rail_mismatch widened to 0.688 to 0.826 V (sigma 23 mV). Long hv
+   units (L = 16 um) and a 4/40 um PMOS mirror bring the sigma to 11 mV. Shorter lv mirrors
+   matched better but copied 24 % high, because their drain voltages differ by 0.5 V.
+
+OTA offset from an unequal load
+   The symmetric lv input pair still leaves VQ about 30 mV above VREF, because the OTA works
+   unbalanced into the pass device. The rppd string is shortened to take it up.
+
+Drawn schematics
+----------------
+
+Unconnected drain netlists silently
+   With one wire of MP_M2 deleted, xschem exits 0 and names the loose drain net1. The netlist
+   build now fails on any automatic net name, so every net of a leaf cell carries a label.
+
+Schematic pictures lose their wire styles
+   ImageMagick drops the class styles of xschem's SVG, so wires vanish, and it gives up on the
+   core's sheet as nested too deeply. doc/svg_styles.awk writes each style onto its element
+   before the conversion.
+
+Layout
+------
+
+Generator vias on narrow devices
+   Magic's device generator puts Via1 and Metal2 on every source, drain and gate contact. For the
+   0.15 and 0.5 um devices at L = 0.13 um the kit's DRC deck then finds M1.b, M2.b, V1.b and
+   M2.d. The small devices are drawn without generator vias, and each terminal is brought out on
+   Metal1 to a via of its own.
+
+RF cell gate bars beside their drain strips
+   With source and drain vias, the RF cell's Metal2 gate bars lie 0.15 um from the drain and source
+   strips (M2.b asks 0.21 um). M1's cells are drawn without those vias, and our own Via1 and Via2
+   sit in the middle of each strip, well clear of the gate bars.
+
+Guard rings of neighbouring cells
+   Cells placed ring against ring left their active areas 0.06 um apart (Act.b), and a 0.52 um
+   Metal1 fill between the rings came 0.2 um from the gate ring over more than 1 um (M1.e).
+   Neighbouring cells now overlap so that they share one ring, tied to VSS at both ends of each row.
+
+Small slips in the first drawing
+   A dummy's Metal2 join stopped 0.01 um short of its gate bar, the unused gate contact of each
+   small device was below the Metal1 minimum area, and the well of MP_M2 enclosed its tie by only
+   0.2 um (NW.e). Each was widened.
