@@ -33,7 +33,7 @@ xdrv data din_r vdd 0 sg13g2_buf_1
 
 xdut ant data vdd 0 bsm_top
 
-.nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.35
+.nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.72
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 
 .save v(ant) v(vdd) v(xdut.vq) v(xdut.xcore.g)
@@ -41,6 +41,7 @@ xdut ant data vdd 0 bsm_top
 .control
 set num_threads=1
 tran 1n 25u 0 20n
+meas tran ant_peak_low max v(ant) from=0.5u to=1u
 meas tran ant_peak max v(ant) from=24u to=25u
 meas tran g_max max v(xdut.xcore.g)
 meas tran g_min min v(xdut.xcore.g)
@@ -49,6 +50,7 @@ meas tran vq_low min v(xdut.vq)
 meas tran vq_high max v(xdut.vq)
 meas tran vq_end find v(xdut.vq) at=25u
 meas tran vdd_min min v(vdd)
+echo "ant_peak_v = $&ant_peak_low"
 echo "ant_peak_v = $&ant_peak"
 echo "g_max_v = $&g_max"
 echo "g_min_v = $&g_min"
