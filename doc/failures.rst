@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first-cut schematics were designed, with its cause and the
-fix that is now in the design. Unless an entry names another run, its figures come from the short
-block benches that were run while each cell was designed; those decks are not kept in the
-repository, and the figures cannot be rerun from it.
+Each entry is a failure met while bsm868 was designed, with its cause and the fix that is now in
+the design. The sections up to Benches are from the first-cut schematics. Unless an entry or its
+section names another run, its figures come from the short block benches that were run while each
+cell was designed; those decks are not kept in the repository, and the figures cannot be rerun
+from it.
 
 Reference
 ---------
@@ -127,6 +128,33 @@ Copy error on the PTAT current
 OTA offset from an unequal load
    The symmetric lv input pair still leaves VQ about 30 mV above VREF, because the OTA works
    unbalanced into the pass device. The rppd string is shortened to take it up.
+
+Field at ANT
+------------
+
+The entries below come from ``signoff sim`` runs at single corners and from ``make probe-sweep``
+on the schematic core, on 2026-12-25.
+
+RF pumped into VQ
+   The PMOS half of M2 had its drain and source on G and DRV and its well on VQ. Its junctions
+   rectified the carrier coupled onto G into VQ, which only the bleed drains: at 0 dBm VQ rose from
+   0.841 to 0.990 V over eight bits. The well is now on VDD, which bsm_core takes as a sixth pin.
+
+Slow rising edge after the well moved
+   Body-biased from VDD, MP_M2 at 0.15/1 um came to 576 kohm at slow_cold with VQ at 0.60 V, so
+   R_M2 times C_G was 0.86 us. MP_M2 is now 0.4/0.5 um, 129 kohm and about 0.19 us.
+
+Reader refused a valid run
+   Under a strong probe the simulator takes steps under 1 ps and wrdata's nine digits repeat a time
+   value, so the pattern decoder stopped with "time does not increase". The reader now keeps the
+   last row of a repeated time and refuses only a time that goes back.
+
+Loop under a load it cannot carry
+   The loaded loop bench first drew a fixed 0.42 uA from VQ, the peak edge current at typical. At
+   slow_cold the regulator sources only about 0.37 uA in DC, so VQ collapsed to -0.06 V, the margin
+   measure found no crossing and the run was void. The edge draws only 0.30 uA at slow_cold, so the
+   bench now measures the peak edge current at its own corner in a transient first and loads the
+   loop with that.
 
 Drawn schematics
 ----------------
