@@ -43,19 +43,20 @@ def test_cases_cover_both_sides_of_every_rule():
         assert any(counts[rule] for counts in expected), f"no failing case for {rule}"
 
 
-def test_clean_gds_passes(tmp_path, capsys):
-    layout, _ = build((Path(__file__).parent / "cases" / "rules" / "m1_wide_gap_022.txt").read_text())
-    path = tmp_path / "clean.gds"
+def gds_of(case, folder):
+    layout, _ = build((Path(__file__).parent / "cases" / "rules" / f"{case}.txt").read_text())
+    path = folder / f"{case}.gds"
     layout.write(str(path))
-    assert rules.main([str(path)]) == 0
+    return str(path)
+
+
+def test_clean_gds_passes(tmp_path, capsys):
+    assert rules.main([gds_of("m1_wide_gap_022", tmp_path)]) == 0
     assert "rules: clean" in capsys.readouterr().out
 
 
 def test_violation_fails(tmp_path, capsys):
-    layout, _ = build((Path(__file__).parent / "cases" / "rules" / "m1_wide_gap_021.txt").read_text())
-    path = tmp_path / "bad.gds"
-    layout.write(str(path))
-    assert rules.main([str(path)]) == 1
+    assert rules.main([gds_of("m1_wide_gap_021", tmp_path)]) == 1
     assert "M1.wide = 1" in capsys.readouterr().out
 
 
