@@ -111,7 +111,8 @@ not kept in the repository, except the edge times, which come from run A of the 
 - Vref is the difference between the gate-source voltages of an hv and an lv NMOS at the same
   current, and the OTA input pair is unequal in the same way. Each such difference stays within
   about 5 mV over corners, where a single gate-source voltage moves 70 to 90 mV and a PTAT term on
-  rppd would need tens of Mohm.
+  rppd would need tens of Mohm. This reference did not hold when the kit draws lv and hv
+  apart, and was replaced (finding R11 below).
 - The starve mirrors are 1:21 (PMOS) and 1:24 (NMOS) rather than 1:32. The planned ratio gave
   edges of 1.7 to 1.9 us at typical, well short of the plan's 2.8 to 3.0 us, and the ratios were
   set by simulation to centre the typical edge near 2.7 us.
@@ -140,9 +141,9 @@ from them. The project's benches were then changed where the table says so.
        1.1 V, VQ is 0.562 V and the rising gate edge takes 6.05 us. Over 30 process-statistics
        draws VQ spreads with a sigma of 85 mV and three draws leave 0.60 to 0.90 V.
      - breaks transition outside the three corners, which move lv and hv together
-     - None yet. Vref must rest on one device type with a PTAT term, or be trimmed. The case stays
-       open in the pending list as vref_process_skew.
-     - Not in CI: signoff corners set lv and hv together. The corners stage adds the skews as runs.
+     - Vref now rests on one lv PMOS source-gate voltage with a PTAT term (finding R11 below).
+     - Not in CI, since signoff corners set lv and hv together: ``make crossings`` runs the skews
+       and process draws (R11).
    * - C2
      - The transition bench ran only the RF flavour of M1, but extraction gives the plain device,
        whose edges are faster: 1.77 us at fast_hot and 1.1 V, with 30 mismatch samples down to a
@@ -163,3 +164,121 @@ from them. The project's benches were then changed where the table says so.
      - The bench sets the crossing to 0 and the phase to -180 degrees before each measure, so a
        missing crossing prints a margin of 0.
      - ``signoff sim loop``.
+
+Review of the first cut and of the drawn core
+---------------------------------------------
+
+The first cut and the plan for the drawn core were reviewed again (findings R11 to R21). Where a
+row names ``make crossings`` or ``make probe-sweep``, the figures come from doc/crossings.rst,
+written by ``make crossings`` on commit a06f596 on 2026-12-25. Run E is the whole of
+``bash .ci/run`` on a clean clone of commit ae804eb on 2026-12-25, at all three corners with 30
+mismatch samples, with bsm_core extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - VQ was twice the difference between an hv and an lv NMOS gate-source voltage (finding C1).
+       The kit's process statistics draw lv and hv apart: at lv ss with hv ff, slow_cold, 1.1 V,
+       VQ was 0.562 V and the rising edge 6.05 us.
+     - breaks transition under process; the rail leaves its window
+     - VREF is one lv PMOS source-gate voltage (0.3/40 um) plus 20 nA of the reference's PTAT
+       current in 6.9 Mohm of rppd, the beta multiplier's own resistor type, and the OTA's input
+       pair is lv NMOS on both sides. The skews now move VQ only through the lv PMOS.
+     - ``make crossings``: VQ is 0.754 and 0.632 V at slow_cold and 0.868 and 0.743 V at fast_hot
+       (lv ss with hv ff, then lv ff with hv ss), and every edge of the four skews lies between
+       1.71 and 3.82 us over both flavours. Over 30 draws of the process statistics VQ has a mean
+       of 0.739 V and a sigma of 12.8 mV (mean plus and minus 3 sigma 0.700 to 0.777 V), with edges
+       of 2.40 to 2.86 us. The locked rows hold in run E.
+   * - R12
+     - Under a strong probe the reader refused runs whose time column repeats, and the junctions
+       of M2's PMOS, with its well on VQ, pumped the carrier into VQ: 0.99 V after eight bits at
+       0 dBm.
+     - breaks the read-out in a strong field; the rail is pumped above its window
+     - The reader keeps the last row of a repeated time and refuses a time that goes back (two
+       tests). MP_M2's well is on VDD (R18). The largest ANT amplitude is stated in the README.
+     - ``make probe-sweep`` at typical and slow_cold: eight bits decode up to -5 dBm (1.71 V peak
+       at ANT) with VQ within 3 mV of its quiet value, and VQ stays at least 0.33 V under VDD at
+       every level up to 0 dBm, where the depth collapses (split 0.3 degrees). ``make carrier`` at
+       -13.6 dBm on the schematic core (commit f5f7930): VQ 0.744 to 0.760 V over the bit.
+   * - R13
+     - Each leaf .sch was typed out by a Python writer and rendered as unconnected devices.
+     - a leaf cell that no designer can read or edit
+     - The three sheets are drawn in xschem with wires and a reason beside each size. The writers
+       are gone, the planted faults patch the .sch, and the netlist build fails on any unnamed net.
+     - ``make netlist-compare`` against the netlists of commit 6e5c350: all three cells have the
+       same devices, sizes and nets. deltac at typical gave the same figures before and after
+       (216.268 fF, 25014 ohm, 0.086979 %), and both planted faults were still caught.
+   * - R14
+     - The loop bench held DATA, so the pass device carried no load current.
+     - a margin not shown at the load that matters
+     - The loop bench first measures the peak current that a rising edge draws from VQ at its own
+       corner (0.30, 0.40 and 0.58 uA at slow_cold, typical and fast_hot), then prints the margin
+       with that load in both DATA states. Every margin is judged by regulator_pm.
+     - loop in run E: 64.0 to 89.6 degrees at typical, 64.9 to 89.2 at slow_cold and 80.7 to
+       90.9 at fast_hot, the loaded margins being the higher ones (89 to 91 degrees).
+   * - R15
+     - The crossings that the specification names were run only in review decks.
+     - crossings not run in the project
+     - ``make crossings`` runs deltac, transition (both flavours), loop and startup at 13 cases,
+       the 30 process draws and the probe-power sweep, and writes doc/crossings.rst.
+     - ``make crossings``: 13 cases, 30 draws and the sweep ran with no miss and no failed run.
+       The least depth is 178.1 fF (plain device, lv ss with hv ff, fast_hot), the edges lie
+       between 1.71 and 3.82 us, the margins between 59.8 and 91.0 degrees, VQ between 0.632 and
+       0.868 V and the shunt resistance above 19.5 kohm. An earlier run of the same record found
+       the loaded loop void at the three slow cases, which led to the load of R14.
+   * - R16
+     - The sizing of C_IN against W from the equations for delta-C and modulation power is not
+       derived in the project.
+     - a requirement with nothing behind it
+     - Comes with the model, whose fitted C(V) it needs.
+     - Listed as c_in_sizing in signoff/pending.
+   * - R17
+     - M1 carried ``rfmode={m1_rfmode}``. The extracted netlist has no such parameter, so the
+       ``alterparam`` of the benches would void the run, and M1 would extract as the plain device.
+     - voids every deck that touches M1 once drawn
+     - M1 carries a literal rfmode=1. The plain flavour runs in the command bench plain, which
+       rewrites rfmode=1 to rfmode=0 in its own copy of the netlist and runs deltac and transition
+       on it. Rows delta_c_plain, transition_plain and transition_plain_mismatch hold it to the
+       specification's limits. shunt_r is never taken from the plain device.
+     - Run D: in the extracted netlist M1 is 16 sg13_lv_nmos devices of W/L = 3/1 um with
+       rfmode=1, simulated as the RF device finger by finger. delta_c_plain is 183.0 to 203.8 fF and
+       transition_plain 1.70 to 3.69 us, and 2.09 to 3.01 us over 30 mismatch samples.
+   * - R18
+     - A well on VDD needs VDD inside bsm_core, and a body-biased MP_M2 of 0.15/1 um is 576 kohm
+       at slow_cold with VQ at 0.60 V, about 0.86 us with C_G.
+     - the fix for the pump cannot be built
+     - VDD is the sixth pin of bsm_core, carried by bsm_top, the loop and core benches and LVS.
+       MP_M2 is 0.4/0.5 um (129 kohm, about 0.19 us).
+     - transition in run E (1.80 to 3.81 us, slow_cold the slowest); LVS of the drawn core.
+   * - R19
+     - With gates strapped at both ends, one missing strap or one dropped tie row is caught by no
+       check.
+     - a planted layout fault that nothing catches
+     - The planted layout fault cin_plates_swapped wires C_IN the wrong way round (top plate on
+       ANT, bottom plate on G).
+     - signoff/bsm_core.toml: the fault fails lvs in run E.
+   * - R20
+     - A circuit slip moves the model and the transistors together, so their agreement row cannot
+       catch it.
+     - a planted model fault that cannot fail its row
+     - Comes with the model: the fault is aimed at the model's own delta-C.
+     - Listed as fault_model in signoff/pending.
+   * - R21
+     - The core's lock first gave fast_hot the top of the rail's window.
+     - the core's worst depth never run
+     - The lock gives vq = 0.60 V at both extremes. The core bench feeds VQ from {vq} through
+       20 kohm with 30 pF, and IB_DRV from 10 nA with 2 Gohm in parallel.
+     - signoff/bsm_core.toml in run E: 220.7 fF at typical (VQ 0.75 V), 221.2 fF at slow_cold
+       and 200.7 fF at fast_hot (VQ 0.60 V).
+
+The oxide at G also sets a limit that no finding named. In the low state MN_M2 has its gate on VQ
+and its drain on G, so its thin oxide sees VQ minus V(G), which reaches 1.32 V at 0.71 V peak on
+ANT at typical and 0.72 V at slow_cold (``make probe-sweep`` on the schematic core, 2026-12-25).
+The README states 0.70 V as the largest ANT amplitude.

@@ -191,3 +191,9 @@ Small slips in the first drawing
    A dummy's Metal2 join stopped 0.01 um short of its gate bar, the unused gate contact of each
    small device was below the Metal1 minimum area, and the well of MP_M2 enclosed its tie by only
    0.2 um (NW.e). Each was widened.
+
+Planted fault hidden by the drawn core
+   Once bsm868 simulated the extracted core, the planted fault bypass_pre_inverter, which patched
+   only the core's schematic, no longer changed any run, and the first whole CI run of the drawn
+   core (2026-12-25) reported it uncaught. The fault now makes the same slip in the schematic and
+   in the layout script, as a designer who draws from the wrong schematic would.

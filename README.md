@@ -2,10 +2,10 @@
 
 bsm868 is a PSK backscatter modulator macro for a passive 868 MHz UHF RFID tag on IHP SG13G2.
 An lv NMOS varactor M1, with drain, source and bulk at VSS, hangs off the antenna node ANT through
-a MIM capacitor C_IN. DATA moves the gate of M1 between VSS (depletion, low capacitance) and a
+a MIM capacitor C_IN. DATA moves the gate G of M1 between VSS (depletion, low capacitance) and a
 regulated quiet rail VQ near 0.75 V (strong inversion, high capacitance), so the antenna sees a
-capacitance step of more than 200 fF. The gate is driven from VQ and never from the logic supply,
-so noise on VDD stays off the reflected phase. The topology follows G. De Vita, F. Bellatalla and
+capacitance step of about 200 fF. The gate is driven from VQ and never from the logic supply, so
+noise on VDD stays off the reflected phase. The topology follows G. De Vita, F. Bellatalla and
 G. Iannaccone, "Ultra-low power PSK backscatter modulator for UHF and microwave RFID
 transponders", Microelectronics Journal, 2005, Section 2.
 
@@ -13,95 +13,190 @@ transponders", Microelectronics Journal, 2005, Section 2.
 VDD ──┬───────────────────┬──────────────────────────────────────────────┐
       │                   │                                              │
  bsm_reference ─IB_REG─► bsm_regulator ──VQ──► bsm_core                  │
- beta multiplier,         OTA with diode        DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─G─┬─ C_IN ─ ANT
- start-up ─────IB_DRV──────────────────────────► starve mirrors                                     M1
-      │                   │ PMOS pass, C_Q                                                         VSS
+ beta multiplier,         lv PMOS VSG + PTAT    DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─G─┬─ C_IN ─ ANT
+ start-up ─────IB_DRV──────────────────────────► starve mirrors        (PMOS well on VDD)          M1
+      │                   │ OTA, PMOS pass, C_Q                                                    VSS
 VSS ──┴───────────────────┴──────────────────────────────────────────────┘
 ```
 
+VQ rests on one lv PMOS source-gate voltage plus the reference's PTAT current in rppd, the
+resistor type of the beta multiplier, so it holds when the kit draws its lv and hv devices apart.
+The PMOS half of M2 has its well on VDD, which bsm_core takes as a sixth pin, so that the carrier
+coupled onto G through C_IN cannot pump VQ through its junctions.
+
+| Pin | Direction | Level |
+|---|---|---|
+| ANT | inout | RF, up to the stated maximum below |
+| DATA | input | 0 or VDD, from the tag's logic. High puts G at VQ (high capacitance) |
+| VDD | supply | 1.1 to 1.32 V, rectified and noisy |
+| VSS | ground | 0 V, substrate |
+
 ## Results
 
-All figures below come from the schematic (transistors, no layout extracted yet) in run A, the
-`signoff run signoff/bsm868.toml` inside `bash .ci/run` on a clean clone of commit 20b01dc on
-2026-12-24. It ended SIGNOFF OPEN with every row met and only the model row open. Corners are
-typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs) and fast_hot (ff, 1.32 V,
-70 C, bcs). Mismatch is 30 fixed-seed samples at typical.
+All figures below come from run E, the `signoff run` of both configurations inside `bash .ci/run`
+on a clean clone of commit ae804eb with an empty HOME, on 2026-12-25. It ended SIGNOFF OPEN for
+bsm868, with every row met and only the model row open, and SIGNOFF PASS for bsm_core. In
+bsm868 every bench runs with bsm_core extracted from its layout (each run's cells netlist says
+"bsm_core, extracted by Magic") and the reference and regulator as schematics. signoff's own
+table labels these rows "met on the schematic", because two of the cells are schematics. Corners
+are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs) and fast_hot (ff,
+1.32 V, 70 C, bcs). Mismatch is 30 fixed-seed samples at typical.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| delta_c, rfmode 1 / rfmode 0 (fF) | at least 174 | 240.3 / 216.3 | 248.4 / 222.2 | 226.5 / 204.8 | schematic, run A |
-| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 25.0 | 23.8 | 24.9 | schematic, run A |
-| delta_c_supply (%) | at most 5 | 0.09 | 0.10 | 0.08 | schematic, run A |
-| ripple (mV p-p) | at most 10 (stretch 5) | 0.13 | 0.14 | 0.18 | schematic, run A |
-| regulator_pm, worse DATA state (deg) | at least 45 | 65.6 | 65.7 | 81.9 | schematic, run A |
-| transition, rise and fall, rfmode 1 (us) | 1.5 to 5 | 2.67, 2.72 | 3.66, 3.73 | 1.85, 1.85 | schematic, run A |
-| transition, rise and fall, rfmode 0 (us) | 1.5 to 5 | 2.53, 2.58 | 3.51, 3.58 | 1.73, 1.74 | schematic, run A |
-| transition_mismatch, every edge of both flavours (us) | 1.5 to 5 | 2.26 to 3.10 | | | schematic, run A |
-| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.733 to 0.785 | | | schematic, run A |
-| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | schematic, run A |
-| power (nW) | at most 250 | 112.5 | | | schematic, run A |
-| pattern, bit errors | 0 | 0 | 0 | 0 | schematic, run A |
+| delta_c (fF) | at least 174 | 220.2 | 230.4 | 205.7 | extracted core, run E |
+| delta_c_plain, M1 as the plain device (fF) | at least 174 | 195.2 | 203.4 | 183.0 | extracted core, run E |
+| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 24.4 | 23.9 | 24.2 | extracted core, run E |
+| delta_c_supply (%) | at most 5 | 0.15 | 0.16 | 0.14 | extracted core, run E |
+| ripple (mV p-p) | at most 10 (stretch 5) | 0.60 | 0.56 | 0.27 | extracted core, run E |
+| regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 64.0 to 89.6 | 64.9 to 89.2 | 80.7 to 90.9 | extracted core, run E |
+| transition, rise and fall (us) | 1.5 to 5 | 2.63, 2.69 | 3.71, 3.81 | 1.80, 1.85 | extracted core, run E |
+| transition_plain, rise and fall (us) | 1.5 to 5 | 2.52, 2.58 | 3.59, 3.69 | 1.70, 1.75 | extracted core, run E |
+| transition_mismatch, every edge (us) | 1.5 to 5 | 2.19 to 3.14 | | | extracted core, run E |
+| transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.09 to 3.01 | | | extracted core, run E |
+| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run E |
+| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run E |
+| power (nW) | at most 250 | 146.6 | | | extracted core, run E |
+| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run E |
 | model_delta_c (%) | at most 5 | open | open | open | the model is not built yet |
+| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 220.7 (VQ 0.75 V) | 221.2 (VQ 0.60 V) | 200.7 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run E |
 
-Two planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
-from DATA itself and fails pattern_typical. startup_wrong_line wires the start-up injector to the
-PMOS gate line and fails startup.
+VQ is 0.740, 0.753 and 0.744 V at typical, slow_cold and fast_hot (transition bench). The loop
+bench loads VQ with the peak current of a rising edge at its own corner: 0.40, 0.30 and 0.58 uA.
+The core alone is clean in DRC, matches in LVS and has an area of 3696 um2.
 
-One weakness is known and open. VQ rests on the difference between hv and lv NMOS gate-source
-voltages, which cancels over the three corners because they move both device types together. A
-review deck outside the repository skewed them apart (lv ss, hv ff) at slow_cold and 1.1 V, and
-found VQ at 0.562 V and a rising gate edge of 6.05 us, over the 5 us limit. The case is listed in
-signoff/pending as vref_process_skew, and the design review keeps the details.
+Three planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
+from DATA in the schematic and the layout alike and fails pattern_typical. startup_wrong_line
+wires the start-up injector to the PMOS gate line and fails startup. cin_plates_swapped wires
+C_IN's top plate to ANT and fails LVS of the core.
+
+The specification's crossings, the four lv/hv skews, 30 draws of the kit's process statistics and
+the probe-power sweep were run by `make crossings` on commit a06f596 and are recorded in
+doc/crossings.rst. Every figure met its row there. The rail lies between 0.632 V (lv ff with hv ss,
+slow_cold) and 0.868 V (lv ss with hv ff, fast_hot), the edges between 1.71 and 3.82 us, and the
+least depth is 178.1 fF on the plain device with lv ss and hv ff at fast_hot. Over the 30 draws VQ
+has a sigma of 12.8 mV (mean plus and minus 3 sigma 0.700 to 0.777 V).
+
+## Largest ANT amplitude
+
+The largest amplitude that bsm868 accepts at ANT is 0.70 V peak. In the low state MN_M2, the
+NMOS half of M2, has its gate on VQ and its drain on G, so its thin gate oxide sees VQ minus V(G),
+and V(G) swings below VSS with the carrier. We hold the thin oxide to 1.32 V, the top of the
+specification's supply range, since the kit names it as the oxide for 1.2 V logic (IHP SG13G2
+Open PDK, README, section "SG13G2 Process Node"). On the schematic core that voltage reached
+1.32 V at 0.71 V peak on ANT at typical and 0.72 V at slow_cold (`make probe-sweep` on commit
+4d54308). On the drawn core, linear interpolation between the -15 and -10 dBm levels of the sweep
+in doc/crossings.rst puts it at 0.77 V at typical and 0.74 V at slow_cold. M1's own gate reaches
+1.32 V only near 1.55 V on ANT, and the read-out holds further still: eight bits decode with VQ
+within 3 mV of its quiet value up to -5 dBm, 1.71 V peak at ANT.
+
+Up to the stated amplitude VQ holds its window. At no level of the sweep, up to 0 dBm (2.55 V
+peak at ANT, where the two phase clusters merge), does VQ come within 0.33 V of VDD, because the
+PMOS half of M2 has its well on VDD.
+
+`make carrier` runs one bit (25 us, DATA rising at 1 us) under a continuous 868 MHz carrier of
+-13.6 dBm available power, the level at which G swings down to about -0.57 V. On the schematic
+core with the first-cut rail (commit f5f7930) it took 1569 s of CPU time: VQ started at 0.760 V,
+dipped to 0.744 V during the gate edge and ended the bit at 0.757 V, inside its window, and G
+ranged from -0.57 to 0.91 V. On the drawn core the first attempt (commit d5e6753) stopped at
+signoff's 40-minute limit for one run; the bench now has 120 minutes.
+
+## Layout
+
+bsm_core is drawn by layout/bsm_core.tcl with Magic's own device generators and wires placed by
+coordinate: C_IN as one 23 by 23 um cmim with its bottom plate (Metal5) on ANT and its top plate
+bridged on TopMetal1 straight to G, M1 as 16 RF cells in a 4 by 4 array that share their guard
+rings, with gates strapped on Metal2 at both ends of every cell, M2 and the driver on the far
+side of the array, and the starve mirrors as columns of W/L = 0.5/8 um units with the diode
+among its outputs and a dummy at each end. The core is clean in the kit's KLayout DRC deck,
+matches its schematic in LVS, and measures 3696 um2 (bsm_core.area_um2). Extraction keeps
+M1 as 16 sg13_lv_nmos devices of W/L = 3/1 um with rfmode=1, which signoff simulates as the RF
+device finger by finger. The extraction puts about 90 fF of wiring on G (the schematic had
+estimated 30 fF), which is the main reason the plain device's depth at fast_hot fell from 204.8
+to about 183 fF.
+
+![bsm_core layout](doc/bsm_core_layout.png)
+
+Our own rule script, layout/rules.py, measures LU.b and the wide-metal spacing rules on the GDS
+and prints a count per rule. It runs in `make check`.
+
+## Schematics
+
+Each leaf cell's .sch is its source, drawn in xschem with the reason for each size beside its
+device. The redraw was checked against the netlists of the typed-out sheets with
+`make netlist-compare` (devices, sizes and nets, order aside): all three cells came out the same.
+
+![bsm_reference](doc/bsm_reference_sch.png)
+![bsm_regulator](doc/bsm_regulator_sch.png)
+![bsm_core](doc/bsm_core_sch.png)
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells into build/netlist and runs the pattern bench at typical, printing the bits sent and read |
-| `make check` | Runs the Python tests and the whole of `signoff run signoff/bsm868.toml`, then prints signoff/pending |
+| `make` | Netlists the xschem cells into build/netlist, draws the core into build/gds and runs the pattern bench at typical, printing the bits sent and read |
+| `make check` | Runs the Python tests, the rule script on the core, `signoff run signoff/bsm868.toml` and `signoff run signoff/bsm_core.toml`, then prints signoff/pending |
+| `make crossings` | Outside CI: each block's benches at the crossings of the specification's ranges, the lv/hv skews, 30 process draws and the probe-power sweep, written to doc/crossings.rst |
+| `make probe-sweep` | Outside CI: the pattern bench from -30 dBm upwards in 5 dB steps at typical and slow_cold, into build/probe |
+| `make carrier` | Outside CI: one bit under a continuous carrier at the stated ANT maximum |
+| `make netlist-compare BEFORE=folder` | Compares the devices, sizes and nets of the netlists with earlier ones |
+| `make schematic-pngs`, `make layout-png` | Redraw the pictures in doc/ |
 
-Both install their Python packages into build/venv. `bash .ci/run` installs the system packages and
-calls `make check`.
+`make` and `make check` install their Python packages into build/venv. `bash .ci/run` installs
+the system packages and calls `make check`.
 
 ## Tools
 
-The build needs ngspice 45, xschem 3.4, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv,
-GNU make and patch, and `signoff`, the sign-off command of this machine. `signoff run` judges every
-row of the specification at every corner. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF
-OPEN means that everything that fails is listed in signoff/pending, which CI prints.
+The build needs ngspice 45, xschem 3.4, Magic 8.3 and Netgen (both through signoff), the IHP
+SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE`, Python 3 with
+venv, GNU make and patch, and `signoff`, the sign-off command of this machine. `signoff run`
+judges every row of the specification at every corner, and checks DRC, LVS and the extracted
+rows of the drawn core. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that
+everything that fails is listed in signoff/pending, which CI prints. The schematic pictures also
+need ImageMagick's `convert`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells bsm_reference, bsm_regulator and bsm_core with their symbols. Each .sch is typed out by the script beside it (`python3 xschem/CELL_sch.py`), which holds the sizes and their reasons |
+| xschem/ | Leaf cells bsm_reference, bsm_regulator and bsm_core with their symbols, drawn in xschem |
 | spice/ | bsm_top, hand-written |
-| benches/ | ngspice decks deltac, transition, ripple, loop, startup, power and pattern |
-| bsm/ | Python measurements (the pattern decoder), tests in tests/ |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review and failure notes |
+| layout/ | bsm_core.tcl (the drawn core), rules.py (LU.b and wide-metal spacing), render.py (the layout picture) |
+| benches/ | ngspice decks deltac, transition, ripple, loop, startup, power, pattern, carrier, and core_deltac for the core alone |
+| bsm/ | Python measurements: the pattern decoder, the plain-flavour bench, the probe-power sweep and the crossings; tests in tests/ |
+| signoff/ | The configurations, the locked limits and the pending list |
+| doc/ | Design review, failure notes, the crossings record and pictures |
 
 ## Bench CPU time
 
-One ngspice thread at typical, with no mismatch samples, measured with `/usr/bin/time` around
-`signoff sim signoff/bsm868.toml BENCH --corner typical --samples 0` on 2026-12-24 (transition after it gained the rfmode 0 pass).
+One ngspice thread at typical, with no mismatch samples, measured with `/usr/bin/time` (user plus
+system) around `signoff sim signoff/bsm868.toml BENCH --corner typical --samples 0` on
+2026-12-25, on the extracted core. core_deltac is the bench of signoff/bsm_core.toml. The carrier
+run is in its own section above.
 
 | Bench | CPU time (s) |
 |---|---|
-| deltac | 3.1 |
-| transition | 9.6 |
-| ripple | 15.2 |
-| loop | 2.4 |
-| startup | 8.7 |
-| power | 15.8 |
-| pattern | 62.2 |
+| deltac | 4.2 |
+| plain (deltac and transition with M1 as the plain device) | 7.8 |
+| transition | 7.2 |
+| ripple | 21.2 |
+| loop (with the edge transient) | 6.9 |
+| startup | 10.3 |
+| power | 19.1 |
+| pattern | 77.6 |
+| core_deltac | 3.4 |
 
-Run A, the whole of `bash .ci/run` on a clean clone with an empty HOME, took 3 min 54 s of wall
-time on 8 cores. That covers the system and Python packages, the netlists, the 17 Python tests
-and the whole sign-off run with both planted faults.
-Run B, the same command on a clean clone of commit 2f17a75 (the schematic scripts reworked, with
-byte-identical schematics), took 92 s of wall time on the same machine and ended SIGNOFF OPEN in
-the same way, with the stretch figures of the table (23.8 kohm, 0.18 mV) printed again. Its log
-times only the whole run, so where the difference from run A lies was not measured.
-Run C, the same command on a clean clone of commit 7d8da89 (terminal labelling moved into the
-shared sheet writer, schematics again byte-identical), took 105 s and ended the same way.
+## CI runs
+
+Run A, B and C were CI runs of the first cut (commits 20b01dc, 2f17a75 and 7d8da89), which took
+3 min 54 s, 92 s and 105 s of wall time on 8 cores and ended SIGNOFF OPEN on the schematics.
+
+Run D, the whole of `bash .ci/run` on a clean clone of commit b4e8ea6 with an empty HOME, failed:
+the planted fault bypass_pre_inverter patched only the core's schematic, which bsm868 no longer
+simulates, so nothing caught it. The fault now makes the same slip in the layout script.
+
+Run E, the same command on a clean clone of commit ae804eb on 2026-12-25, passed in 3 min 54 s of
+wall time on 8 cores (232 s for `make check`, 13 min 18 s of CPU). It covers the system packages,
+the netlists, the GDS, the 119 Python tests, the rule script on the core, the whole sign-off of
+bsm868 with 30 mismatch samples and three corners, and the sign-off of bsm_core, with all three
+planted faults. Later commits change only the documents.
