@@ -206,7 +206,8 @@ mismatch samples, with bsm_core extracted from its layout.
      - ``make probe-sweep`` at typical and slow_cold: eight bits decode up to -5 dBm (1.71 V peak
        at ANT) with VQ within 3 mV of its quiet value, and VQ stays at least 0.33 V under VDD at
        every level up to 0 dBm, where the depth collapses (split 0.3 degrees). ``make carrier`` at
-       -13.6 dBm on the schematic core (commit f5f7930): VQ 0.744 to 0.760 V over the bit.
+       -13.6 dBm on the drawn core (commit a4b7ed8): 0.674 V peak at ANT, G down to -0.555 V,
+       VQ 0.724 to 0.740 V over the bit.
    * - R13
      - Each leaf .sch was typed out by a Python writer and rendered as unconnected devices.
      - a leaf cell that no designer can read or edit

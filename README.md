@@ -95,11 +95,12 @@ peak at ANT, where the two phase clusters merge), does VQ come within 0.33 V of 
 PMOS half of M2 has its well on VDD.
 
 `make carrier` runs one bit (25 us, DATA rising at 1 us) under a continuous 868 MHz carrier of
--13.6 dBm available power, the level at which G swings down to about -0.57 V. On the schematic
-core with the first-cut rail (commit f5f7930) it took 1569 s of CPU time: VQ started at 0.760 V,
-dipped to 0.744 V during the gate edge and ended the bit at 0.757 V, inside its window, and G
-ranged from -0.57 to 0.91 V. On the drawn core the first attempt (commit d5e6753) stopped at
-signoff's 40-minute limit for one run; the bench now has 120 minutes.
+-13.6 dBm available power. On the drawn core (commit a4b7ed8, 2026-12-25) the carrier reached
+0.674 V peak at ANT in the low state and 0.381 V in the high state, and G ranged from -0.555 to
+0.891 V, so MN_M2's oxide saw at most 1.29 V. VQ started at 0.740 V, dipped to 0.724 V during the
+gate edge and ended the bit at 0.738 V, inside its window. The run took 2311 s of CPU time. A first
+attempt on commit d5e6753 stopped at signoff's 40-minute limit for one run, so the bench now has
+120 minutes.
 
 ## Layout
 
