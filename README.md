@@ -201,4 +201,4 @@ wall time on 8 cores (232 s for `make check`, 13 min 18 s of CPU). It covers the
 the netlists, the GDS, the 119 Python tests, the rule script on the core, the whole sign-off of
 bsm868 with 30 mismatch samples and three corners, and the sign-off of bsm_core, with all three
 planted faults. Later commits change the documents, the time limit of the carrier bench (which
-no row runs) and a helper inside the rule tests, which passed alone with the 119 other tests.
+no row runs) and a helper inside the rule tests, after which the 119 Python tests passed again.
