@@ -202,3 +202,5 @@ the netlists, the GDS, the 119 Python tests, the rule script on the core, the wh
 bsm868 with 30 mismatch samples and three corners, and the sign-off of bsm_core, with all three
 planted faults. Later commits change the documents, the time limit of the carrier bench (which
 no row runs) and a helper inside the rule tests, after which the 119 Python tests passed again.
+Run F, the same command on a clean clone of commit e0613ea, passed in 215 s of wall time with the
+same verdicts (SIGNOFF OPEN for bsm868 on the model row alone, SIGNOFF PASS for bsm_core).
