@@ -103,7 +103,7 @@ carrier: netlists gds venv
 	@grep -E '^(ant_peak_v|g_max_v|g_min_v|vq_start_v|vq_min_v|vq_max_v|vq_end_v|vdd_min_v) =' \
 		build/signoff/bsm868.sim.carrier/spec/carrier/typical/run.log
 
-# Outside CI: every block's benches at the crossings, recorded in doc/crossings.rst
+# every block's benches at the crossings, recorded in doc/crossings.rst
 crossings: netlists gds venv probe-sweep
 	$(PYTHON) -m bsm.crossings
 

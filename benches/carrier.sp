@@ -8,8 +8,8 @@
 .param cmean=1.05p
 .param la={1/(omega**2*cmean)}
 .param ra={omega*la/qload}
-* -13.6 dBm gives 0.70 V peak at ANT. Above it the thin oxide of MN_M2, gate on VQ and drain on G,
-* sees more than 1.32 V in the low state
+* -13.6 dBm gives about 0.67 V peak at ANT in the low state, just under the stated 0.70 V, above
+* which the thin oxide of MN_M2 (gate on VQ, drain on G) sees more than 1.32 V
 .param pav_dbm=-13.6
 .param vpk={sqrt(8*ra*1e-3*10**(pav_dbm/10))}
 

@@ -13,7 +13,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bsm.flavour import plain_netlist
-from bsm.waveform import MeasurementError
+from bsm.ngspice import simulate as run_deck
+from bsm.ngspice import spiceinit
+from bsm.waveform import MeasurementError, read_values
 
 CONFIG = "signoff/bsm868.toml"
 LIMITS = "signoff/bsm868.limits.toml"
@@ -31,8 +33,6 @@ DRAW_BENCHES = ("transition", "transition_plain")
 DRAWS = 30
 PROBE_SWEEP = Path("build/probe/sweep.csv")
 PROBE_COLUMNS = ("corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg", "vq_min_v", "vq_max_v", "vdd_v")
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
 
 @dataclass(frozen=True)
@@ -113,17 +113,6 @@ def retarget(deck, case):
     return text
 
 
-def spiceinit(pdk_root):
-    folder = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1"]
-    for name in OSDI:
-        path = folder / f"{name}.osdi"
-        if not path.is_file():
-            raise MeasurementError(f"{path}: OSDI model missing")
-        lines.append(f"osdi '{path}'")
-    return "\n".join(lines) + "\n"
-
-
 # RUNS
 @dataclass
 class Run:
@@ -134,37 +123,10 @@ class Run:
     error: str = ""
 
 
-def read_log(text, names, where):
-    """Every 'name = number' line of a run log, as lists; a missing, garbled or error-marked log fails."""
-    figures = {}
-    for line in text.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise MeasurementError(f"{where}: ngspice error: {line.strip()}")
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"{where}: {line.strip()!r} is no number") from None
-            if value != value or value in (float("inf"), float("-inf")):
-                raise MeasurementError(f"{where}: {line.strip()!r} is not finite")
-            figures.setdefault(match.group(1), []).append(value)
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MeasurementError(f"{where}: no figure {', '.join(missing)}")
-    return figures
-
-
 def simulate(folder, bench, simulator=("ngspice", "-b", "run.sp")):
     """Run one deck in its folder; return its figures and CPU seconds, or raise on a crash."""
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(simulator, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    if process.returncode != 0:
-        raise MeasurementError(f"{folder}: {simulator[0]} exited with {process.returncode}")
-    return read_log((folder / "run.log").read_text(errors="replace"), BENCHES[bench][2], folder), cpu
+    log, cpu = run_deck(folder, simulator)
+    return read_values(log, BENCHES[bench][2], folder), cpu
 
 
 def run_case(template, work, case, bench, init, simulator=("ngspice", "-b", "run.sp")):

@@ -7,11 +7,11 @@ on a copy of the netlist in which every rfmode=1 becomes rfmode=0.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from bsm.waveform import MeasurementError
+from bsm.ngspice import simulate, spiceinit
+from bsm.waveform import MeasurementError, read_values
 
 DECKS = {
     "deltac": ("delta_c_ff", "vq_v"),
@@ -19,8 +19,6 @@ DECKS = {
 }
 ROOT = Path(__file__).resolve().parents[1]
 RF_DEVICE = re.compile(r"(?<=\s)rfmode=1(?=\s|$)", re.MULTILINE)
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 def plain_netlist(text):
@@ -39,37 +37,11 @@ def deck(header, netlist, body):
                       f".include {ROOT / 'spice' / 'bsm_top.spice'}"] + rest) + "\n"
 
 
-def figures(log, names):
-    """Every value printed under each name, in order; a name that is missing fails."""
-    found = {name: [] for name in names}
-    for name, value in FIGURE.findall(log):
-        if name in found:
-            try:
-                found[name].append(float(value))
-            except ValueError:
-                raise MeasurementError(f"{name} = {value} is no number") from None
-    missing = [name for name, values in found.items() if not values]
-    if missing:
-        raise MeasurementError(f"no figure {', '.join(missing)} in the run")
-    return found
-
-
-def spiceinit(folder):
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = [f"osdi '{models / name}'" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def run(folder, name, text):
+    """Write and simulate one deck of the plain flavour; its log's text."""
     path = folder / f"plain_{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"plain_{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|Error|ERROR)", line)]
-    if result.returncode != 0 or errors:
-        raise MeasurementError(f"ngspice failed on {path.name}: {(errors or ['exit status %d' % result.returncode])[0]}")
-    return log
+    return simulate(folder, ("ngspice", "-b", path.name), f"plain_{name}.log")[0]
 
 
 def main():
@@ -86,11 +58,11 @@ def main():
         plain, count = plain_netlist(netlist.read_text())
         plain_path = folder / "plain.spice"
         plain_path.write_text(plain)
-        spiceinit(folder)
+        (folder / ".spiceinit").write_text(spiceinit(os.environ.get("PDK_ROOT", "")))
         print(f"plain_devices = {count}")
         for name, names in DECKS.items():
             body = (ROOT / "benches" / f"{name}.sp").read_text()
-            values = figures(run(folder, name, deck(header, plain_path, body)), names)
+            values = read_values(run(folder, name, deck(header, plain_path, body)), names, name)
             for figure in names:
                 for value in values[figure]:
                     print(f"{figure} = {value:.6g}")

@@ -10,7 +10,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bsm.waveform import MeasurementError, read_figures
+from bsm.ngspice import simulate, spiceinit
+from bsm.waveform import MeasurementError, read_values
 
 RAIL_WINDOW = (0.60, 0.90)
 QUIET_TOLERANCE_V = 0.010
@@ -20,7 +21,6 @@ SUMMARY_HEADER = ["corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg",
                   "vq_min_v", "vq_max_v", "vdd_v"]
 BIT_HEADER = ["corner", "pav_dbm", "bit", "vq_v"]
 DETAIL_HEADER = ["corner", "pav_dbm", "g_max_v", "g_min_v", "vq_peak_v", "cpu_s"]
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 def deck_at_level(deck, pav_dbm):
@@ -28,18 +28,6 @@ def deck_at_level(deck, pav_dbm):
     if len(LEVEL_LINE.findall(deck)) != 1:
         raise MeasurementError("the pattern deck has no single '.param pav_dbm=' line")
     return LEVEL_LINE.sub(f".param pav_dbm={pav_dbm:g}", deck)
-
-
-def spiceinit(pdk_root):
-    """The kit's .spiceinit, checked for the OSDI models that the deck needs."""
-    path = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise MeasurementError(f"{path}: kit .spiceinit missing")
-    text = path.read_text()
-    missing = [name for name in OSDI if f"{name}.osdi" not in text]
-    if missing:
-        raise MeasurementError(f"{path}: loads no {', '.join(missing)}")
-    return text
 
 
 def summarize(corner, pav_dbm, figures, decoded):
@@ -82,51 +70,13 @@ def accepted_peak(rows, rails):
     return best
 
 
-def log_values(path, name):
-    """Every value printed as 'name = number' in a run log, in order."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
-    values = []
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = pattern.match(line)
-        if match:
-            try:
-                values.append(float(match.group(1)))
-            except ValueError:
-                raise MeasurementError(f"{path}: {line.strip()!r} is no number") from None
-    return values
-
-
-def decoder_figures(text, source):
-    names = ("bit_errors", "split_deg", "ant_peak_v")
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if name in names:
-            try:
-                found[name] = float(value)
-            except ValueError:
-                raise MeasurementError(f"{source}: {line!r} is no number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"{source}: decoder printed no {', '.join(missing)}")
-    return found
-
-
 def run_level(source, folder, pav_dbm, init_text):
     """Simulate and decode one level in its own folder; returns the figures and the CPU time."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(source / "cells.spice", folder / "cells.spice")
     (folder / "run.sp").write_text(deck_at_level((source / "run.sp").read_text(), pav_dbm))
     (folder / ".spiceinit").write_text(init_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    if process.returncode != 0:
-        raise MeasurementError(f"{folder}: ngspice exited {process.returncode}, see run.log")
+    log, cpu = simulate(folder)
 
     decoded = subprocess.run([sys.executable, "-m", "bsm.pattern", str(folder)],
                              capture_output=True, text=True)
@@ -134,9 +84,12 @@ def run_level(source, folder, pav_dbm, init_text):
     if decoded.returncode != 0:
         raise MeasurementError(f"{folder}: decoder failed: {decoded.stderr.strip()}")
 
-    figures = read_figures(folder / "run.log", ("vdd_min_v", "vq_max_v", "g_max_v", "g_min_v"))
-    figures["vq_bit_v"] = log_values(folder / "run.log", "vq_bit_v")
-    return figures, decoder_figures(decoded.stdout, folder / "post.log"), cpu
+    names = ("vdd_min_v", "vq_max_v", "g_max_v", "g_min_v", "vq_bit_v")
+    values = read_values(log, names, folder / "run.log")
+    figures = {name: values[name][-1] for name in names}
+    figures["vq_bit_v"] = values["vq_bit_v"]
+    decoder = read_values(decoded.stdout, ("bit_errors", "split_deg", "ant_peak_v"), folder / "post.log")
+    return figures, {name: found[-1] for name, found in decoder.items()}, cpu
 
 
 def sweep_corner(corner, source, out, levels, init_text, report):

@@ -50,23 +50,32 @@ def read_wrdata(path, names):
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
+def read_values(text, names, where):
+    """Every value printed as 'name = number' for each name, in order. An ngspice error line, a
+    value that is no finite number and a name never printed fail."""
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        if line.lstrip().lower().startswith("error"):
+            raise MeasurementError(f"{where}: ngspice error: {line.strip()}")
+        match = FIGURE.match(line)
+        if match and match.group(1) in found:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{where}: {line.strip()!r} is no number") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{where}: figure {match.group(1)} is not finite")
+            found[match.group(1)].append(value)
+    missing = [name for name, values in found.items() if not values]
+    if missing:
+        raise MeasurementError(f"{where}: no figure {', '.join(missing)}")
+    return found
+
+
 def read_figures(path, names):
     """Last value of each named 'name = number' line of a run log."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: run log missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"{path}: {line.strip()!r} is no number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"{path}: no figure {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise MeasurementError(f"{path}: figure {', '.join(bad)} is not finite")
-    return found
+    values = read_values(path.read_text(errors="replace"), names, path)
+    return {name: values[name][-1] for name in names}

@@ -1,7 +1,5 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bsm_core.tcl
-# Writes build/gds/bsm_core.gds. Coordinates are in um.
+# Run by make gds from the project's root. Coordinates are in um.
 
-set out [expr {[info exists env(BSM_GDS)] ? $env(BSM_GDS) : "build/gds/bsm_core.gds"}]
 drc off
 load bsm_core -force
 
@@ -55,7 +53,6 @@ proc tie {kind x1 y1 x2 y2} {
 
 # small logic devices carry no vias of their own, since the generator's pads break M1.b and M2.b
 set bare {viasrc 0 viadrn 0 viagate 0}
-
 
 # C_IN
 # Bottom plate (Metal5) on ANT, so that its parasitic loads the antenna and not G.
@@ -116,7 +113,6 @@ rect metal2 26.4 2.6 27.2 21.6
 rect metal2 43.2 2.6 44.0 18.9
 box 26.8um 20.0um 26.8um 20.0um
 label G FreeSans 0.3 0 0 0 c metal2
-
 
 # STARVE MIRRORS
 # Unit devices of W/L = 0.5/8 in one column per type, the diode among its outputs and a dummy at
@@ -328,5 +324,5 @@ foreach x [list 30.0 $vss_x [expr {$nx + 4.8}]] {
 }
 
 select top cell
-gds write $out
+gds write build/gds/bsm_core.gds
 quit -noprompt

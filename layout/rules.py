@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Own measurement of two SG13G2 layout rules on a GDS: latch-up tie distance (LU.b) and wide-metal spacing."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -52,7 +53,6 @@ def region(layout, cell, name):
 
 def disc(radius, points=64):
     """Polygon of a circle, drawn outside the true circle so that no point within reach is missed."""
-    import math
     scale = 1.0 / math.cos(math.pi / points)
     return db.Polygon([db.Point(round(radius * scale * math.cos(2 * math.pi * k / points)),
                                 round(radius * scale * math.sin(2 * math.pi * k / points)))

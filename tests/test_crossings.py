@@ -68,29 +68,7 @@ def test_deck_without_temperature_fails():
         crossings.retarget(DECK.replace(".temp 27\n", ""), SKEW)
 
 
-# RUN LOGS
-def test_log_keeps_every_value_in_order():
-    text = "rail_v = 0.75\nt10_90_us = 2.5\nt10_90_us = 2.7\nother = 1\n"
-    figures = crossings.read_log(text, ("rail_v", "t10_90_us"), "run")
-    assert figures == {"rail_v": [0.75], "t10_90_us": [2.5, 2.7]}
-
-
-def test_log_missing_a_figure_fails():
-    with pytest.raises(MeasurementError, match="no figure t10_90_us"):
-        crossings.read_log("rail_v = 0.75\n", ("rail_v", "t10_90_us"), "run")
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(MeasurementError, match="is no number"):
-        crossings.read_log("rail_v = 0.7x5\n", ("rail_v",), "run")
-
-
-def test_log_with_ngspice_error_fails():
-    text = "Error: measure  rise90  :  out of interval\nrail_v = 0.75\n"
-    with pytest.raises(MeasurementError, match="ngspice error"):
-        crossings.read_log(text, ("rail_v",), "run")
-
-
+# RUNS
 def test_crashed_simulator_fails(tmp_path):
     template = tmp_path / "template"
     template.mkdir()

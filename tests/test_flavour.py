@@ -35,24 +35,8 @@ def test_deck_takes_header_and_netlist_in_place_of_its_include():
     assert sum(line.startswith(".include") for line in text) == 3
 
 
-def test_figures_keep_every_value_in_order():
-    log = "t10_90_us = 2.5\nnoise\nt10_90_us = 3.25\ndelta_c_ff = 201.5\n"
-    found = flavour.figures(log, ("t10_90_us", "delta_c_ff"))
-    assert found == {"t10_90_us": [2.5, 3.25], "delta_c_ff": [201.5]}
-
-
-def test_missing_figure_fails():
-    with pytest.raises(MeasurementError, match="no figure delta_c_ff"):
-        flavour.figures("t10_90_us = 2.5\n", ("t10_90_us", "delta_c_ff"))
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(MeasurementError, match="is no number"):
-        flavour.figures("delta_c_ff = abc\n", ("delta_c_ff",))
-
-
 def test_crashed_simulation_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="ngspice failed"):
+    with pytest.raises(MeasurementError, match="exited with|ngspice error"):
         flavour.run(tmp_path, "broken", "* broken\nr1 a 0 1k\n.include /no/such/file.spice\n.end\n")
 
 

@@ -1,6 +1,7 @@
 import pytest
 
 from bsm import sweep
+from bsm.ngspice import OSDI
 from bsm.waveform import MeasurementError
 
 DECK = "* pattern\n.param qload=10\n.param pav_dbm=-20\n.param vpk={sqrt(pav_dbm)}\n.end\n"
@@ -81,41 +82,11 @@ def test_accepted_peak_of_nothing_fails():
         sweep.accepted_peak([], {})
 
 
-def test_log_values_in_order(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("vq_bit_v = 0.75\nnoise\nvq_bit_v = 0.76\nvq_v = 1\n")
-    assert sweep.log_values(log, "vq_bit_v") == [0.75, 0.76]
-
-
-def test_garbled_log_value_fails(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("vq_bit_v = 0.75\nvq_bit_v = failed\n")
-    with pytest.raises(MeasurementError, match="no number"):
-        sweep.log_values(log, "vq_bit_v")
-
-
-def test_decoder_figures_missing_one_fails():
-    with pytest.raises(MeasurementError, match="ant_peak_v"):
-        sweep.decoder_figures("bit_errors = 0\nsplit_deg = 170.1\n", "post.log")
-
-
-def test_spiceinit_of_a_missing_kit_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="spiceinit missing"):
-        sweep.spiceinit(tmp_path / "nokit")
-
-
-def test_spiceinit_without_an_osdi_model_fails(tmp_path):
-    path = tmp_path / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    path.parent.mkdir(parents=True)
-    path.write_text("osdi 'psp103.osdi'\nosdi 'r3_cmc.osdi'\n")
-    with pytest.raises(MeasurementError, match="psp103_nqs, mosvar"):
-        sweep.spiceinit(tmp_path)
-
-
 def test_missing_pattern_run_fails(tmp_path, monkeypatch, capsys):
-    path = tmp_path / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    path.parent.mkdir(parents=True)
-    path.write_text("".join(f"osdi '{name}.osdi'\n" for name in sweep.OSDI))
+    models = tmp_path / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models.mkdir(parents=True)
+    for name in OSDI:
+        (models / f"{name}.osdi").write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert sweep.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]) == 2
     assert "run signoff sim for typical first" in capsys.readouterr().err

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bsm.waveform import MeasurementError, read_figures, read_wrdata
+from bsm.waveform import MeasurementError, read_figures, read_values, read_wrdata
 
 
 def write_table(path, rows, header="time v(a) v(b)"):
@@ -75,3 +75,32 @@ def test_garbled_figure_fails(tmp_path):
     log.write_text("vq_v = 0.7x5\n")
     with pytest.raises(MeasurementError, match="no number"):
         read_figures(log, ("vq_v",))
+
+
+# FIGURES PRINTED BY A RUN
+def test_values_keep_every_value_in_order():
+    text = "rail_v = 0.75\nt10_90_us = 2.5\nnoise\nt10_90_us = 2.7\nf_unity     =  1.2e+04\n"
+    found = read_values(text, ("rail_v", "t10_90_us", "f_unity"), "run")
+    assert found == {"rail_v": [0.75], "t10_90_us": [2.5, 2.7], "f_unity": [12000.0]}
+
+
+def test_value_never_printed_fails():
+    with pytest.raises(MeasurementError, match="no figure t10_90_us"):
+        read_values("rail_v = 0.75\n", ("rail_v", "t10_90_us"), "run")
+
+
+@pytest.mark.parametrize("value", ["0.7x5", "failed"])
+def test_garbled_value_fails(value):
+    with pytest.raises(MeasurementError, match="is no number"):
+        read_values(f"rail_v = {value}\n", ("rail_v",), "run")
+
+
+def test_value_that_is_not_finite_fails():
+    with pytest.raises(MeasurementError, match="not finite"):
+        read_values("rail_v = nan\n", ("rail_v",), "run")
+
+
+def test_ngspice_error_line_fails():
+    text = "Error: measure  rise90  :  out of interval\nrail_v = 0.75\n"
+    with pytest.raises(MeasurementError, match="ngspice error"):
+        read_values(text, ("rail_v",), "run")
