@@ -164,7 +164,7 @@ need ImageMagick's `convert`.
 | spice/ | bsm_top, hand-written |
 | layout/ | bsm_core.tcl (the drawn core), rules.py (LU.b and wide-metal spacing), render.py (the layout picture) |
 | benches/ | ngspice decks deltac, transition, ripple, loop, startup, power, pattern, carrier, and core_deltac for the core alone |
-| bsm/ | Python measurements: the pattern decoder, the plain-flavour bench, the probe-power sweep and the crossings; tests in tests/ |
+| bsm/ | Python measurements: the pattern decoder, the plain-flavour bench, the probe-power sweep and the crossings, with their shared reader and ngspice runner; tests in tests/ |
 | signoff/ | The configurations, the locked limits and the pending list |
 | doc/ | Design review, failure notes, the crossings record and pictures |
 
@@ -200,7 +200,10 @@ Run E, the same command on a clean clone of commit ae804eb on 2026-12-25, passed
 wall time on 8 cores (232 s for `make check`, 13 min 18 s of CPU). It covers the system packages,
 the netlists, the GDS, the 119 Python tests, the rule script on the core, the whole sign-off of
 bsm868 with 30 mismatch samples and three corners, and the sign-off of bsm_core, with all three
-planted faults. Later commits change the documents, the time limit of the carrier bench (which
-no row runs) and a helper inside the rule tests, after which the 119 Python tests passed again.
-Run F, the same command on a clean clone of commit e0613ea, passed in 215 s of wall time with the
-same verdicts (SIGNOFF OPEN for bsm868 on the model row alone, SIGNOFF PASS for bsm_core).
+planted faults.
+
+Runs F and G, the same command on clean clones of commits e0613ea and 00a1fa6, passed in 215 s
+and 235 s with the same verdicts. Between E and G the carrier bench got a longer time limit, the
+crossings, the sweep and the plain-flavour bench came to share one reader of printed figures and
+one ngspice runner, and the fault patches were written again against the layout script. Run G's
+tables of both configurations are identical to run E's, figure for figure.
