@@ -5,17 +5,18 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/gds/bsm_core.gds
+OSDI := build/model/bsm868.osdi
 VENV := build/venv
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with the klayout module))
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists netlist-compare schematic-pngs gds rules layout-png venv test check crossings probe-sweep carrier clean
+.PHONY: all netlists netlist-compare schematic-pngs gds model rules layout-png venv test check crossings probe-sweep carrier clean
 
 PATTERN_RUN := build/signoff/bsm868.sim.pattern/spec/pattern/typical
 comma := ,
 
-all: netlists gds venv
+all: netlists gds model venv
 	signoff sim signoff/bsm868.toml pattern --corner typical --samples 0
 	@grep -E '^(bits_sent|bits_read|bit_errors) =' $(PATTERN_RUN)/post.log
 
@@ -67,6 +68,13 @@ $(GDS): layout/bsm_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bsm_core.tcl > $(@D)/magic.log 2>&1
 	@test -s $@ || { echo "no $@: see $(@D)/magic.log"; exit 1; }
 
+# VERILOG-A MODEL
+model: $(OSDI)
+
+$(OSDI): model/bsm868.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 rules: $(GDS)
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
 
@@ -83,7 +91,7 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: netlists gds test rules
+check: netlists gds model test rules
 	status=0; \
 	signoff run signoff/bsm868.toml || status=1; \
 	signoff run signoff/bsm_core.toml || status=1; \
