@@ -117,3 +117,63 @@ crossings: netlists gds venv probe-sweep
 
 clean:
 	rm -rf build
+
+# DATASHEET CURVES AND NOISE
+# The decks that no row reads run as benches of a copy of the configuration in build/plots.
+# The stamp is taken once, as make starts, so that the first PNG written does not mark the
+# tree as changed for the next.
+PLOT_CORNERS := typical,slow_cold,fast_hot
+PLOT_CONFIG := build/plots/bsm868.toml
+PLOT_BENCHES := power_split supply_compare noise_resistor noise
+PLOT_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain --untracked-files=no 2>/dev/null),+changes)
+PLOT := $(PYTHON) -m bsm.plots --commit $(PLOT_COMMIT)
+
+.PHONY: plots plot-deltac plot-edge plot-loop plot-startup plot-constellation plot-power plot-cv supply-compare noise
+.NOTPARALLEL: plots noise
+
+$(PLOT_CONFIG): signoff/bsm868.toml Makefile
+	@mkdir -p $(@D)
+	{ cat signoff/bsm868.toml; for bench in $(PLOT_BENCHES); do \
+		printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench; done; } > $@
+
+plots: plot-deltac plot-edge plot-loop plot-startup plot-constellation plot-power supply-compare plot-cv
+
+plot-deltac: netlists gds venv
+	signoff sim signoff/bsm868.toml deltac --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PLOT) deltac_vdd
+
+plot-edge: netlists gds venv
+	signoff sim signoff/bsm868.toml transition --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PLOT) gate_edge
+
+plot-loop: netlists gds venv
+	signoff sim signoff/bsm868.toml loop --corner typical --samples 0
+	$(PLOT) loop
+
+plot-startup: netlists gds venv
+	signoff sim signoff/bsm868.toml startup --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PLOT) startup
+
+plot-constellation: netlists gds venv
+	signoff sim signoff/bsm868.toml pattern --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PLOT) constellation
+
+plot-power: netlists gds venv $(PLOT_CONFIG)
+	signoff sim $(PLOT_CONFIG) power_split --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PLOT) power_split
+
+# the model bench writes cv.csv into each corner's run folder
+plot-cv: netlists gds model venv
+	signoff sim signoff/bsm868.toml model --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PLOT) cv
+
+# bsm868 beside the same M1 and C_IN with the gate driven from VDD
+supply-compare: netlists gds venv $(PLOT_CONFIG)
+	signoff sim $(PLOT_CONFIG) supply_compare --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PLOT) supply
+
+# .noise estimate of VQ, written to build/noise/noise.txt
+noise: netlists gds venv $(PLOT_CONFIG)
+	signoff sim $(PLOT_CONFIG) noise_resistor --corner typical --samples 0
+	signoff sim $(PLOT_CONFIG) noise --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PYTHON) -m bsm.noise --commit $(PLOT_COMMIT)
