@@ -1,0 +1,710 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bsm import model, varactor
+from bsm.waveform import MeasurementError
+
+CASES = Path(__file__).parent / "cases" / "model"
+ROOT = Path(__file__).resolve().parents[1]
+CORE = (CASES / "core.spice").read_text()
+
+PARAMS = {"c_dep": 100e-15, "c_knee": 500e-15, "v_inv": 0.27, "s_inv": 0.07,
+          "c_inv": 680e-15, "v_tail": 0.52, "s_tail": 0.2,
+          "c_acc": 650e-15, "v_acc": -1.3, "s_acc": 0.6}
+
+
+def core():
+    return model.subckt(CORE, "bsm_core")
+
+
+# EXTRACTED NETLIST
+def test_continuation_lines_are_joined_and_comments_dropped():
+    lines = model.logical_lines("* title\nX1 a b\n+ w=1u\n\n  + l=2u\nR1 a 0 1k\n")
+    assert lines == ["X1 a b w=1u l=2u", "R1 a 0 1k"]
+
+
+def test_leading_continuation_fails():
+    with pytest.raises(MeasurementError, match="continuation"):
+        model.logical_lines("+ w=1u\n")
+
+
+def test_subckt_is_cut_out_whole():
+    lines = core()
+    assert lines[0] == ".subckt bsm_core ANT DATA VQ IB_DRV VDD VSS"
+    assert lines[-1] == ".ends bsm_core"
+    assert len(lines) == 13
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(MeasurementError, match="no subcircuit bsm_core"):
+        model.subckt(CORE.replace("bsm_core", "other_core"), "bsm_core")
+
+
+def test_subckt_without_ends_fails():
+    with pytest.raises(MeasurementError, match="no .ends"):
+        model.subckt(CORE.replace(".ends bsm_core", ""), "bsm_core")
+
+
+@pytest.mark.parametrize("text, value", [("23u", 23e-6), ("1.02p", 1.02e-12), ("0.67279m", 6.7279e-4),
+                                         ("3meg", 3e6), ("2.5", 2.5), ("1e-15", 1e-15),
+                                         ("4.7kohm", 4.7e3)])
+def test_si_numbers(text, value):
+    assert model.si(text) == pytest.approx(value)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(MeasurementError, match="no number"):
+        model.si("u23")
+
+
+def test_mos_reads_nodes_and_model():
+    assert model.mos("X4 drv VQ g VSS sg13_lv_nmos w=1u") == (["drv", "vq", "g", "vss"], "sg13_lv_nmos")
+    assert model.mos("X3 g ANT cap_cmim l=23u w=23u") is None
+    assert model.mos("Cw0 ANT VSS 7e-15") is None
+
+
+def test_m1_is_every_nmos_on_g_with_the_rest_on_vss():
+    devices = model.m1_devices(core())
+    assert [line.split()[0] for line in devices] == ["X0", "X2"]
+    assert devices[1].endswith("pre_layout=0 rfmode=1")
+
+
+def test_netlist_without_m1_fails():
+    text = CORE.replace("X0 VSS g VSS", "X0 VSS h VSS").replace("X2 VSS g VSS", "X2 drv g VSS")
+    with pytest.raises(MeasurementError, match="no M1 device"):
+        model.m1_devices(model.subckt(text, "bsm_core"))
+
+
+def test_c_in_area_from_its_size():
+    assert model.c_in_area(core()) == pytest.approx(529)
+    doubled = CORE.replace("X3 g ANT cap_cmim l=23u w=23u",
+                           "X3 g ANT cap_cmim l=23u w=23u\nX9 ANT g cap_cmim l=10u w=20u")
+    assert model.c_in_area(model.subckt(doubled, "bsm_core")) == pytest.approx(729)
+
+
+def test_netlist_without_c_in_fails():
+    text = CORE.replace("X3 g ANT cap_cmim", "X3 g VSS cap_cmim")
+    with pytest.raises(MeasurementError, match="no C_IN"):
+        model.c_in_area(model.subckt(text, "bsm_core"))
+
+
+def test_c_in_without_size_fails():
+    text = CORE.replace("cap_cmim l=23u w=23u", "cap_cmim l=23u")
+    with pytest.raises(MeasurementError, match="without w or l"):
+        model.c_in_area(model.subckt(text, "bsm_core"))
+
+
+def test_m2_is_the_pair_between_drv_and_g():
+    assert [line.split()[0] for line in model.m2_devices(core())] == ["X4", "X5"]
+
+
+def test_m2_on_another_net_fails():
+    text = CORE.replace("X5 drv VSS g VDD", "X5 drv bias_p g VDD")
+    with pytest.raises(MeasurementError, match="other than DRV"):
+        model.m2_devices(model.subckt(text, "bsm_core"))
+
+
+def test_netlist_without_m2_fails():
+    text = CORE.replace("X4 drv VQ g", "X4 drv VQ h").replace("X5 drv VSS g", "X5 drv VSS h")
+    with pytest.raises(MeasurementError, match="no M2"):
+        model.m2_devices(model.subckt(text, "bsm_core"))
+
+
+def test_fixed_core_drops_m1_and_brings_out_g():
+    lines = model.fixed_core(core()).splitlines()
+    assert lines[0] == ".subckt bsm_core_fixed ANT DATA VQ IB_DRV VDD VSS g"
+    assert lines[-1] == ".ends bsm_core_fixed"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert "X0" not in names and "X2" not in names
+    assert {"X3", "X4", "X5", "X6", "X7", "Cw1", "Cw2"} <= set(names)
+
+
+def test_fixed_top_takes_the_fixed_core():
+    lines = model.fixed_top((ROOT / "spice" / "bsm_top.spice").read_text()).splitlines()
+    assert lines[0] == ".subckt bsm_top_fixed ANT DATA VDD VSS G"
+    assert lines[-1] == ".ends bsm_top_fixed"
+    cores = [line for line in lines if "bsm_core" in line]
+    assert cores == ["xcore ANT DATA VQ IB_DRV VDD VSS G bsm_core_fixed"]
+
+
+def test_top_without_core_fails():
+    with pytest.raises(MeasurementError, match="0 instances of bsm_core"):
+        model.fixed_top(".subckt bsm_top ANT DATA VDD VSS\nxref VDD VSS a b bsm_reference\n.ends\n")
+
+
+# BENCH DECKS
+def bench(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def test_stimulus_is_the_bench_up_to_bsm_top():
+    lines = model.stimulus(bench("deltac"))
+    words = [line.split()[0] for line in lines if line.strip() and not line.startswith("*")]
+    assert {"vsup", "rsup", "vsrc", "lant", "cfront", "vsense", "vdin", "rdin", "xdrv"} <= set(words)
+    assert "xdut" not in words and ".include" not in words and ".control" not in words
+
+
+def test_bench_without_bsm_top_fails():
+    with pytest.raises(MeasurementError, match="no instance of bsm_top"):
+        model.stimulus("* title\nvsup vsup 0 dc 1\nxdut a b c d bsm_core\n")
+
+
+def test_nodesets_of_a_bench():
+    assert len(model.nodesets(bench("deltac"))) == 2
+    with pytest.raises(MeasurementError, match="no .nodeset"):
+        model.nodesets("* title\n.end\n")
+
+
+def test_deltac_cut_down_to_one_supply():
+    text = model.at_supply(bench("deltac"), 1.32)
+    assert "foreach vs 1.32\n" in text
+    assert "foreach vs 1.1 1.2 1.32" not in text
+
+
+def test_deltac_without_its_supply_loop_fails():
+    with pytest.raises(MeasurementError, match="foreach vs"):
+        model.at_supply("* title\n.control\nop\n.endc\n", 1.2)
+
+
+def test_transition_writes_its_waveform():
+    vectors = ("v(xdut.xcore.g)", "v(xdut.vq)", "i(vsup)")
+    lines = model.with_waveform(bench("transition"), vectors, "wave.txt").splitlines()
+    assert lines.count(".save v(xdut.xcore.g) v(xdut.vq) i(vsup)") == 1
+    index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[index + 3] == "wrdata wave.txt v(xdut.xcore.g) v(xdut.vq) i(vsup)"
+
+
+def test_transition_without_tran_fails():
+    with pytest.raises(MeasurementError, match="one .save line and one tran line"):
+        model.with_waveform(".save v(a)\n.control\nop\n.endc\n", ("v(a)",), "wave.txt")
+
+
+def test_cv_deck_sweeps_the_devices():
+    devices = model.m1_devices(core())
+    text = model.cv_deck("/run/header.spice", devices)
+    assert ".include /run/header.spice" in text
+    assert "\n".join([".subckt m1_array g vss", *devices, ".ends m1_array"]) in text
+    levels = next(line for line in text.splitlines() if line.startswith("foreach")).split()[2:]
+    assert len(levels) == 81 and float(levels[0]) == -0.7 and float(levels[-1]) == 1.3
+    assert "ac lin 1 868e6 868e6" in text
+
+
+def test_fixed_deck_drives_g_through_a_large_capacitor():
+    text = model.fixed_deck("/h.spice", "/n.spice", "/f.spice", bench("deltac"), 1.1)
+    assert "xdut ant data vdd 0 g bsm_top_fixed" in text
+    assert "cport gp g 1" in text
+    assert "foreach level 0 1.1" in text
+    assert text.count(".nodeset") == 2
+
+
+def test_m2_deck_at_both_levels():
+    text = model.m2_deck("/h.spice", model.m2_devices(core()), 0.74)
+    assert "vq vq 0 dc 0.74" in text
+    assert "foreach level 0 0.74" in text
+    assert ".subckt m2_pair drv g vq vdd vss" in text
+
+
+def test_model_card_names_every_parameter():
+    card = model.model_card({"b": 2.0, "a": 1e-15}, ["a", "b"]).splitlines()
+    assert card == [".model bsmmodel bsm868", "+ a=1e-15", "+ b=2"]
+
+
+def test_model_card_with_a_missing_or_unknown_parameter_fails():
+    with pytest.raises(MeasurementError, match="missing: \\['b'\\]"):
+        model.model_card({"a": 1.0}, ["a", "b"])
+    with pytest.raises(MeasurementError, match="unknown: \\['c'\\]"):
+        model.model_card({"a": 1.0, "b": 1.0, "c": 1.0}, ["a", "b"])
+
+
+def test_model_deck_keeps_the_bench_stimulus():
+    text = model.model_deck("/h.spice", "/n.spice", bench("transition"), ".model bsmmodel bsm868",
+                            model.model_edge_control("edge.txt"))
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert "n1 ant data vdd 0 bsmmodel" in lines
+    assert "xdrv data din_r vdd 0 sg13g2_buf_1" in lines
+    assert "bsm_top" not in text
+    assert lines[-3:] == ["wrdata edge.txt v(n1#g)", ".endc", ".end"]
+
+
+def test_model_deltac_control_runs_both_states():
+    control = model.model_deltac_control(1.2)
+    assert "foreach level 0 1.2" in control
+    assert '  echo "model_c_ff = $&c"' in control
+
+
+# MEASUREMENTS
+def test_va_parameters_of_the_model():
+    text = (ROOT / "model" / "bsm868.va").read_text()
+    params = model.va_parameters(text)
+    assert set(varactor.CV_PARAMETERS) <= set(params)
+    assert set(model.FIXED) <= set(params)
+    assert {"c_in", "c_g", "c_ant", "r_dep", "r_inv", "vq", "r_m2_high", "r_m2_low",
+            "i_rise", "i_fall", "i_supply"} <= set(params)
+    assert params["c_in"] == pytest.approx(800e-15)
+    assert list(params)[0] == "c_in"
+
+
+def test_every_va_parameter_has_units_and_desc():
+    lines = (ROOT / "model" / "bsm868.va").read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().startswith("parameter"):
+            assert "units =" in lines[index - 1] and "desc =" in lines[index - 1], line
+
+
+def test_va_without_parameters_fails():
+    with pytest.raises(MeasurementError, match="no parameter"):
+        model.va_parameters("module x(a); endmodule")
+
+
+def test_series_equivalent_of_a_known_branch():
+    c, r = 650e-15, 10.0
+    admittance = 1 / (r + 1 / (1j * model.OMEGA * c))
+    c_series, r_series = model.series_equivalent(admittance.imag / model.OMEGA, admittance.real)
+    assert c_series == pytest.approx(c, rel=1e-9)
+    assert r_series == pytest.approx(r, rel=1e-9)
+
+
+def test_inductive_admittance_fails():
+    with pytest.raises(MeasurementError, match="not capacitive"):
+        model.series_equivalent(-1e-13, 1e-5)
+
+
+def test_weights_peak_at_the_levels():
+    w = model.weights([0.0, 0.74, 0.4, -0.7], (0.0, 0.74))
+    assert w[0] == pytest.approx(10, rel=1e-3) and w[1] == pytest.approx(10, rel=1e-3)
+    assert w[2] == pytest.approx(1, abs=1e-3) and w[3] == pytest.approx(1, abs=1e-6)
+    assert model.weights([0.3], ()) == pytest.approx([1])
+
+
+def test_cv_fit_recovers_a_known_curve():
+    c = varactor.capacitance(model.SWEEP, PARAMS)
+    params, error = model.fit_cv(model.SWEEP, c, (0.0, 0.74))
+    assert error < 0.002
+    assert params["c_dep"] == pytest.approx(PARAMS["c_dep"], rel=0.05)
+    assert params["c_inv"] == pytest.approx(PARAMS["c_inv"], rel=0.02)
+    assert params["v_inv"] == pytest.approx(PARAMS["v_inv"], abs=0.01)
+    assert varactor.capacitance([0.0, 0.74], params) == pytest.approx(
+        varactor.capacitance([0.0, 0.74], PARAMS), rel=1e-3)
+
+
+def test_cv_fit_holds_the_weighted_levels_closer():
+    # a bump the model cannot follow, near VQ: the weighted fit keeps VQ closer
+    c = varactor.capacitance(model.SWEEP, PARAMS) * (1 + 0.03 * np.sin(8 * model.SWEEP))
+    plain, _ = model.fit_cv(model.SWEEP, c)
+    weighted, _ = model.fit_cv(model.SWEEP, c, (0.0, 0.74))
+    target = np.interp(0.74, model.SWEEP, c)
+    assert abs(varactor.capacitance(0.74, weighted) / target - 1) < \
+        abs(varactor.capacitance(0.74, plain) / target - 1)
+
+
+def test_cv_fit_of_a_shape_it_cannot_follow_fails():
+    c = 300e-15 * (1 + 0.5 * np.sin(12 * model.SWEEP))
+    with pytest.raises(MeasurementError, match="C\\(V\\) fit is poor"):
+        model.fit_cv(model.SWEEP, c)
+
+
+def test_cv_fit_of_a_short_or_negative_sweep_fails():
+    with pytest.raises(MeasurementError, match="too short"):
+        model.fit_cv(model.SWEEP[:5], np.full(5, 1e-13))
+    c = varactor.capacitance(model.SWEEP, PARAMS)
+    c[3] = -1e-15
+    with pytest.raises(MeasurementError, match="not positive"):
+        model.fit_cv(model.SWEEP, c)
+
+
+def test_cv_fit_without_scipy_fails(monkeypatch):
+    monkeypatch.setattr(model, "least_squares", None)
+    with pytest.raises(MeasurementError, match="scipy is missing"):
+        model.fit_cv(model.SWEEP, varactor.capacitance(model.SWEEP, PARAMS))
+
+
+def test_loss_fit_recovers_known_resistances():
+    blend = varactor.inversion(model.SWEEP, PARAMS)
+    r = 50 + (9 - 50) * blend
+    assert model.fit_loss(model.SWEEP, r, PARAMS, (0.0, 0.74)) == pytest.approx((50, 9), rel=1e-6)
+
+
+def test_loss_fit_of_a_negative_resistance_fails():
+    r = np.full(model.SWEEP.size, 10.0)
+    r[0] = -1
+    with pytest.raises(MeasurementError, match="not positive"):
+        model.fit_loss(model.SWEEP, r, PARAMS)
+
+
+def test_loss_fit_that_needs_a_negative_value_fails():
+    # 1 ohm a third of the way up the step and 0.01 ohm two thirds up, where the relative error
+    # weighs most, can only be met with r_inv below zero
+    blend = varactor.inversion(model.SWEEP, PARAMS)
+    r = np.full(model.SWEEP.size, 100.0)
+    r[np.argmin(abs(blend - 0.3))] = 1.0
+    r[np.argmin(abs(blend - 0.7))] = 0.01
+    with pytest.raises(MeasurementError, match="loss fit gives"):
+        model.fit_loss(model.SWEEP, r, PARAMS)
+
+
+def test_crossing_interpolates_both_ways():
+    time = np.linspace(0, 10, 11)
+    value = np.array([0, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0], dtype=float)
+    assert model.crossing(time, value, 2.5, True, 0, 10) == pytest.approx(2.5)
+    assert model.crossing(time, value, 2.5, False, 0, 10) == pytest.approx(7.5)
+    assert model.crossing(time, value, 4.5, False, 0, 10) == pytest.approx(5.5)
+
+
+def test_crossing_that_never_happens_fails():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        model.crossing(time, np.zeros(11), 0.5, True, 0, 10)
+    value = np.array([0, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0], dtype=float)
+    with pytest.raises(MeasurementError, match="no rising crossing of 2.5 between 6"):
+        model.crossing(time, value, 2.5, True, 6, 10)
+
+
+def gate(rise, fall, low=0.0, high=0.74, end=0.01):
+    """G ramping up linearly from 1 us over rise seconds and down from 13 us over fall seconds."""
+    time = np.linspace(0, 25e-6, 25001)
+    up = np.clip((time - 1e-6) / rise, 0, 1)
+    down = np.clip((time - 13e-6) / fall, 0, 1)
+    return time, low + (high - low) * up - (high - end) * down
+
+
+def test_edges_of_known_ramps():
+    time, g = gate(2e-6, 3e-6)
+    edge = model.edges(time, g)
+    assert edge["t_rise"] == pytest.approx(1.6e-6, rel=1e-3)
+    assert edge["t_fall"] == pytest.approx(2.4e-6, rel=1e-3)
+    assert (edge["low"], edge["high"], edge["end"]) == pytest.approx((0.0, 0.74, 0.01))
+    time, g = gate(3e-6, 2e-6)
+    edge = model.edges(time, g)
+    assert edge["t_rise"] == pytest.approx(2.4e-6, rel=1e-3)
+    assert edge["t_fall"] == pytest.approx(1.6e-6, rel=1e-3)
+
+
+def test_edges_of_a_short_record_fail():
+    time, g = gate(2e-6, 3e-6)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        model.edges(time[time < 20e-6], g[time < 20e-6])
+
+
+def test_edges_of_a_gate_that_stays_put_fail():
+    time = np.linspace(0, 25e-6, 101)
+    with pytest.raises(MeasurementError, match="does not swing"):
+        model.edges(time, np.full(101, 0.3))
+
+
+def test_supply_current_while_data_rests_low():
+    time = np.linspace(0, 25e-6, 25001)
+    current = np.where(time < 0.5e-6, -100e-9, -140e-9)
+    current[time > 1e-6] = -900e-9
+    expected = (100e-9 * 0.4e-6 + 140e-9 * 0.45e-6) / 0.85e-6
+    assert model.supply_current(time, current) == pytest.approx(expected, rel=2e-3)
+
+
+def test_supply_current_without_samples_fails():
+    with pytest.raises(MeasurementError, match="no samples"):
+        model.supply_current(np.array([0.0, 25e-6]), np.array([-1e-7, -1e-7]))
+
+
+def test_edge_current_of_a_fixed_capacitance():
+    # 1 pF over 80 % of 0.74 V in 2 us
+    params = dict(PARAMS, c_dep=1e-18, c_knee=1e-18, c_inv=1e-18, c_acc=1e-18)
+    current = model.edge_current(params, 1e-12, 0.0, 0.74, 2e-6)
+    assert current == pytest.approx(1e-12 * 0.8 * 0.74 / 2e-6, rel=1e-3)
+    assert model.edge_current(params, 1e-12, 0.74, 0.0, 1e-6) == pytest.approx(2 * current, rel=1e-3)
+
+
+def test_edge_current_counts_m1():
+    with_m1 = model.edge_current(PARAMS, 0.0, 0.0, 0.74, 1e-6)
+    moved = varactor.charge(0.666, PARAMS) - varactor.charge(0.074, PARAMS)
+    assert with_m1 == pytest.approx(moved / 1e-6, rel=1e-6)
+
+
+def test_edge_current_of_no_time_fails():
+    with pytest.raises(MeasurementError, match="not positive"):
+        model.edge_current(PARAMS, 1e-12, 0, 0.74, 0)
+
+
+def test_error_in_both_orders():
+    assert model.error_pct(105, 100) == pytest.approx(5)
+    assert model.error_pct(95, 100) == pytest.approx(5)
+    assert model.error_pct(100, 105) == pytest.approx(100 * 5 / 105)
+
+
+def test_error_against_zero_fails():
+    with pytest.raises(MeasurementError, match="zero"):
+        model.error_pct(1, 0)
+
+
+def test_model_branch_without_loss_is_its_capacitance():
+    params = dict(PARAMS, r_dep=1e-9, r_inv=1e-9)
+    c, g = model.model_y(params, model.SWEEP)
+    assert c == pytest.approx(varactor.capacitance(model.SWEEP, PARAMS), rel=1e-9)
+    assert np.all(g < 1e-12)
+
+
+# BENCH RUNS
+def test_run_reads_the_printed_figures(tmp_path):
+    runner = model.Bench(tmp_path, "/h", "/n", 1.2)
+    values = runner.run("echo", "* echo\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\n"
+                        "echo \"x_v = 0.5\"\n.endc\n.end\n", ("x_v",))
+    assert values == {"x_v": [0.5]}
+    assert (tmp_path / "model_echo.sp").is_file()
+
+
+def test_run_of_a_broken_deck_fails(tmp_path):
+    runner = model.Bench(tmp_path, "/h", "/n", 1.2)
+    with pytest.raises(MeasurementError, match="exited with|ngspice error|no figure"):
+        runner.run("broken", "* broken\n.include /no/such/file.spice\n.end\n", ("x_v",))
+
+
+def canned(values):
+    return lambda self, name, text, names: values
+
+
+def test_transistor_deltac_at_the_corner_supply(tmp_path, monkeypatch):
+    texts = []
+
+    def run(self, name, text, names):
+        texts.append(text)
+        return {"delta_c_ff": [220.3], "shunt_r_ohm": [6.1e4, 2.5e4], "vq_v": [0.74, 0.74]}
+
+    monkeypatch.setattr(model.Bench, "run", run)
+    delta, shunt = model.Bench(tmp_path, "/h", "/n", 1.1).transistor_deltac("rf", "/n")
+    assert (delta, shunt) == (220.3, [6.1e4, 2.5e4])
+    assert "foreach vs 1.1\n" in texts[0] and ".include /n" in texts[0]
+
+
+def test_transistor_deltac_over_the_whole_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Bench, "run", canned(
+        {"delta_c_ff": [220.3, 221.0, 221.5], "shunt_r_ohm": [6.1e4, 2.5e4] * 3, "vq_v": [0.74]}))
+    with pytest.raises(MeasurementError, match="once at one supply"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).transistor_deltac("rf", "/n")
+
+
+def test_cv_with_too_few_points_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Bench, "run", canned(
+        {"cv_v": [-0.7, 0.0], "cv_c_f": [1e-13, 1e-13], "cv_g_s": [1e-6, 1e-6]}))
+    with pytest.raises(MeasurementError, match="2 gate levels"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).cv("rf", ["X0 VSS g VSS VSS sg13_lv_nmos"])
+
+
+def test_cv_returns_the_sweep(tmp_path, monkeypatch):
+    c = list(varactor.capacitance(model.SWEEP, PARAMS))
+    monkeypatch.setattr(model.Bench, "run", canned(
+        {"cv_v": list(model.SWEEP), "cv_c_f": c, "cv_g_s": [1e-6] * len(c)}))
+    got_c, got_g = model.Bench(tmp_path, "/h", "/n", 1.2).cv("rf", [])
+    assert got_c == pytest.approx(c) and got_g.shape == got_c.shape
+
+
+def fixed_values(low_g=1e-5, high_g=0.7396):
+    return {"fixed_vq_v": [0.7396, 0.7396], "fixed_g_v": [low_g, high_g],
+            "fixed_c_in_f": [8e-13, 8e-13], "fixed_c_ant_f": [7e-15, 7e-15],
+            "fixed_c_g_f": [96e-15, 94e-15]}
+
+
+def test_fixed_writes_its_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Bench, "run", canned(fixed_values()))
+    values = model.Bench(tmp_path, "/h", "/n", 1.2).fixed(core())
+    assert values["fixed_c_g_f"] == [96e-15, 94e-15]
+    text = (tmp_path / "model_fixed.spice").read_text()
+    assert ".subckt bsm_core_fixed" in text and ".subckt bsm_top_fixed" in text
+
+
+@pytest.mark.parametrize("low_g, high_g", [(0.3, 0.7396), (0.0, 0.5)])
+def test_fixed_with_g_off_its_levels_fails(tmp_path, monkeypatch, low_g, high_g):
+    monkeypatch.setattr(model.Bench, "run", canned(fixed_values(low_g, high_g)))
+    with pytest.raises(MeasurementError, match="not at VSS and VQ"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).fixed(core())
+
+
+def test_fixed_with_one_state_fails(tmp_path, monkeypatch):
+    values = fixed_values()
+    values["fixed_c_g_f"] = [96e-15]
+    monkeypatch.setattr(model.Bench, "run", canned(values))
+    with pytest.raises(MeasurementError, match="both DATA states"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).fixed(core())
+
+
+def test_m2_with_a_negative_resistance_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [1.3e5, -4e4]}))
+    with pytest.raises(MeasurementError, match="two positive values"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).m2([], 0.74)
+
+
+def test_model_deltac_is_high_minus_low(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Bench, "run", canned(
+        {"model_c_ff": [172.5, 395.0], "model_shunt_r_ohm": [6e4, 2.8e4]}))
+    delta, shunt = model.Bench(tmp_path, "/h", "/n", 1.2).model_deltac("rf", ".model x")
+    assert delta == pytest.approx(222.5)
+    assert shunt == [6e4, 2.8e4]
+
+
+def test_model_deltac_with_one_state_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Bench, "run", canned(
+        {"model_c_ff": [172.5], "model_shunt_r_ohm": [6e4]}))
+    with pytest.raises(MeasurementError, match="both DATA states"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).model_deltac("rf", ".model x")
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]))
+
+
+def test_transistor_edge_checks_itself_against_the_bench(tmp_path, monkeypatch):
+    time, g = gate(2e-6, 3e-6)
+    supply = np.full(time.size, -120e-9)
+    write_table(tmp_path / "model_transition_rf.txt",
+                {"time": time, "v(xdut.xcore.g)": g, "v(xdut.vq)": np.full(time.size, 0.74),
+                 "i(vsup)": supply})
+    monkeypatch.setattr(model.Bench, "run", canned({"t10_90_us": [1.6, 2.4], "rail_v": [0.74]}))
+    edge = model.Bench(tmp_path, "/h", "/n", 1.2).transistor_edge("rf", "/n")
+    assert edge["t_rise"] == pytest.approx(1.6e-6, rel=1e-3)
+    assert edge["vq"] == 0.74 and edge["i_supply"] == pytest.approx(120e-9)
+
+    # the bench's edges swapped
+    monkeypatch.setattr(model.Bench, "run", canned({"t10_90_us": [2.4, 1.6], "rail_v": [0.74]}))
+    with pytest.raises(MeasurementError, match="from the waveform"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).transistor_edge("rf", "/n")
+
+
+def test_model_edge_reads_its_table(tmp_path, monkeypatch):
+    time, g = gate(2e-6, 3e-6)
+    write_table(tmp_path / "model_edge_rf.txt", {"time": time, "v(n1#g)": g})
+    monkeypatch.setattr(model, "simulate", lambda *args: ("", 0.0))
+    edge = model.Bench(tmp_path, "/h", "/n", 1.2).model_edge("rf", ".model x")
+    assert edge["t_fall"] == pytest.approx(2.4e-6, rel=1e-3)
+    assert (tmp_path / "model_edge_rf.sp").is_file()
+
+
+class FakeBench:
+    """Transistor figures from known parameters, and a model whose edge follows its current."""
+
+    def __init__(self, edge_scale=1.0, shunt_scale=1.0):
+        self.edge_scale = edge_scale
+        self.shunt_scale = shunt_scale
+
+    def transistor_edge(self, flavour, netlist):
+        return {"t_rise": 2.6e-6, "t_fall": 2.7e-6, "low": 0.0, "high": 0.74, "end": 0.0,
+                "vq": 0.74, "i_supply": 125e-9}
+
+    def transistor_deltac(self, flavour, netlist):
+        return 220.0, [6e4, 2.5e4]
+
+    def cv(self, flavour, devices):
+        c = varactor.capacitance(model.SWEEP, PARAMS)
+        r = 50 + (9 - 50) * varactor.inversion(model.SWEEP, PARAMS)
+        y = 1 / (r + 1 / (1j * model.OMEGA * c))
+        return y.imag / model.OMEGA, y.real
+
+    def model_edge(self, flavour, card):
+        values = dict(line[2:].split("=") for line in card.splitlines()[1:])
+        rise = 0.8 * 0.74 * 1.8e-12 / float(values["i_rise"]) * self.edge_scale
+        fall = 0.8 * 0.74 * 1.8e-12 / float(values["i_fall"]) * self.edge_scale
+        return {"t_rise": rise, "t_fall": fall}
+
+    def model_deltac(self, flavour, card):
+        return 222.0, [6e4 * self.shunt_scale, 2.5e4 * self.shunt_scale]
+
+
+DEFAULTS = model.va_parameters((ROOT / "model" / "bsm868.va").read_text())
+SHARED = {"c_in": 8e-13, "c_ant": 7e-15, "c_g": 95e-15, "r_m2_low": 1.3e5, "r_m2_high": 4e4}
+
+
+def test_flavour_fit_of_known_blocks():
+    result = model.fit_flavour(FakeBench(), "rf", [], "/n", SHARED, DEFAULTS)
+    values = result["values"]
+    assert set(values) == set(DEFAULTS)
+    assert values["c_inv"] == pytest.approx(PARAMS["c_inv"], rel=0.02)
+    assert (values["r_dep"], values["r_inv"]) == pytest.approx((50, 9), rel=0.01)
+    assert values["i_rise"] == pytest.approx(0.8 * 0.74 * 1.8e-12 / 2.6e-6, rel=0.01)
+    assert values["i_fall"] == pytest.approx(0.8 * 0.74 * 1.8e-12 / 2.7e-6, rel=0.01)
+    assert values["vq"] == 0.74 and values["c_in"] == 8e-13
+    assert values["v_sat"] == DEFAULTS["v_sat"]
+    assert "v_sat" not in result["fitted"] and "c_inv" in result["fitted"]
+    assert result["model"]["delta_c_ff"] == 222.0
+
+
+def test_flavour_fit_whose_edge_cannot_be_trimmed_fails(monkeypatch):
+    bench = FakeBench()
+    monkeypatch.setattr(bench, "model_edge", lambda flavour, card: {"t_rise": 3.5e-6,
+                                                                    "t_fall": 2.7e-6})
+    with pytest.raises(MeasurementError, match="rf: the model's rise of 3.5 us"):
+        model.fit_flavour(bench, "rf", [], "/n", SHARED, DEFAULTS)
+
+
+@pytest.mark.parametrize("scale", [0.4, 2.5])
+def test_flavour_fit_with_a_poor_loss_fails(scale):
+    with pytest.raises(MeasurementError, match="shunt resistance with DATA low"):
+        model.fit_flavour(FakeBench(shunt_scale=scale), "rf", [], "/n", SHARED, DEFAULTS)
+
+
+def results():
+    found = {}
+    for flavour, delta in (("rf", 222.0), ("plain", 197.0)):
+        result = model.fit_flavour(FakeBench(), flavour, [], "/n", SHARED, DEFAULTS)
+        result["model"]["delta_c_ff"] = delta
+        result["transistor"]["delta_c_ff"] = 220.0 if flavour == "rf" else 195.0
+        found[flavour] = result
+    return found
+
+
+def test_outputs_for_the_other_targets(tmp_path):
+    model.write_outputs(tmp_path, "typical", 1.2, 27.0, results())
+    summary = json.loads((tmp_path / "model.json").read_text())
+    assert (summary["corner"], summary["vdd"], summary["temp"]) == ("typical", 1.2, 27.0)
+    assert set(summary["rf"]) == set(DEFAULTS) == set(summary["plain"])
+    assert summary["transistor"]["delta_c_ff"] == 220.0
+    assert summary["transistor"]["delta_c_plain_ff"] == 195.0
+    assert summary["transistor"]["t_rise_us"] == pytest.approx(2.6)
+    assert summary["transistor"]["t_fall_us"] == pytest.approx(2.7)
+    assert summary["transistor"]["vq_v"] == 0.74
+    table = np.genfromtxt(tmp_path / "cv.csv", delimiter=",", names=True)
+    assert table.shape == (81,)
+    assert {"v_g", "c_rf_f", "c_plain_f", "g_rf_s", "r_rf_ohm", "c_rf_fit_f"} <= set(table.dtype.names)
+    assert table["c_rf_fit_f"] == pytest.approx(table["c_rf_f"], rel=0.01)
+
+
+def test_report_prints_the_rf_error_first():
+    lines = model.report(results()).splitlines()
+    figures = [line.split(" = ") for line in lines]
+    assert figures[0] == ["delta_c_error_pct", f"{100 * 2 / 220:.6g}"]
+    assert figures[1] == ["delta_c_error_pct", f"{100 * 2 / 195:.6g}"]
+    names = [name for name, _ in figures]
+    assert names.count("delta_c_ff") == 1 and names.count("delta_c_plain_ff") == 1
+    assert "fit_c_inv" in names and "fit_plain_c_inv" in names and "fit_v_sat" not in names
+    assert dict(figures)["delta_c_ff"] == "222"
+
+
+def test_main_without_its_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.main() == 2
+
+
+def environment(monkeypatch, folder, netlist):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.chdir(folder)
+
+
+def test_main_without_the_compiled_model_fails(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, CASES / "core.spice")
+    assert model.main() == 2
+    assert "compiled model missing" in capsys.readouterr().err
+
+
+def test_main_without_the_netlist_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "build" / "model").mkdir(parents=True)
+    (tmp_path / "build" / "model" / "bsm868.osdi").write_text("")
+    environment(monkeypatch, tmp_path, tmp_path / "missing.spice")
+    assert model.main() == 2
+    assert "netlist missing" in capsys.readouterr().err
