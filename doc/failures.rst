@@ -197,3 +197,24 @@ Planted fault hidden by the drawn core
    only the core's schematic, no longer changed any run, and the first whole CI run of the drawn
    core (2026-12-25) reported it uncaught. The fault now makes the same slip in the schematic and
    in the layout script, as a designer who draws from the wrong schematic would.
+
+Model
+-----
+
+The entries below were met while the model bench was written, on ``signoff sim`` runs of it at
+single corners on 2026-12-25.
+
+One inversion step missed the varactor's curve
+   A C(V) with a single tanh step from depletion to inversion missed M1's extracted sweep by up to
+   15 % near 0 V, and still by 9 % when fitted on the relative error, because the kit's curve
+   rises steeply from threshold and then creeps on towards its plateau for another 0.5 V. The model
+   now has a second, wider step for that creep. The fit was still 1.7 % high at VQ, which left the
+   model's delta-C 2.1 % high, so the sweep is weighted ten times near VSS and near VQ, the two
+   levels that set delta-C. The model's delta-C is now within 1.3 % of the transistors' and its
+   C(V) within 3.7 % anywhere on the sweep.
+
+No gmin on the model's internal nodes
+   With fitted parameters the operating point put G, GI and DRV near -1.5e12 V and the transient
+   stopped with a time step too small at 0.1 ns. ngspice adds no gmin to the internal nodes of a
+   compiled model, and the saturating driver current leaves them without a conductance to VSS
+   during the Newton steps. Each internal node now has 1 pS to VSS.
