@@ -140,6 +140,10 @@ device. The redraw was checked against the netlists of the typed-out sheets with
 | `make crossings` | Outside CI: each block's benches at the crossings of the specification's ranges, the lv/hv skews, 30 process draws and the probe-power sweep, written to doc/crossings.rst |
 | `make probe-sweep` | Outside CI: the pattern bench from -30 dBm upwards in 5 dB steps at typical and slow_cold, into build/probe |
 | `make carrier` | Outside CI: one bit under a continuous carrier at the stated ANT maximum |
+| `make model` | Compiles model/bsm868.va with OpenVAF into build/model |
+| `make plots` | Outside CI: the datasheet's curves from the benches at the three corners, into doc/ |
+| `make supply-compare` | Outside CI: the capacitance at ANT against VDD, bsm868 beside the same M1 and C_IN driven from VDD by a kit buffer |
+| `make noise` | Outside CI: the .noise estimate of VQ and the phase and edge jitter it gives, into build/noise |
 | `make netlist-compare BEFORE=folder` | Compares the devices, sizes and nets of the netlists with earlier ones |
 | `make schematic-pngs`, `make layout-png` | Redraw the pictures in doc/ |
 
@@ -148,7 +152,7 @@ the system packages and calls `make check`.
 
 ## Tools
 
-The build needs ngspice 45, xschem 3.4, Magic 8.3 and Netgen (both through signoff), the IHP
+The build needs ngspice 45, OpenVAF (openvaf, for the model), xschem 3.4, Magic 8.3 and Netgen (both through signoff), the IHP
 SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE`, Python 3 with
 venv, GNU make and patch, and `signoff`, the sign-off command of this machine. `signoff run`
 judges every row of the specification at every corner, and checks DRC, LVS and the extracted
@@ -162,11 +166,12 @@ need ImageMagick's `convert`.
 |---|---|
 | xschem/ | Leaf cells bsm_reference, bsm_regulator and bsm_core with their symbols, drawn in xschem |
 | spice/ | bsm_top, hand-written |
+| model/ | bsm868.va, the Verilog-A model of the modulator |
 | layout/ | bsm_core.tcl (the drawn core), rules.py (LU.b and wide-metal spacing), render.py (the layout picture) |
-| benches/ | ngspice decks deltac, transition, ripple, loop, startup, power, pattern, carrier, and core_deltac for the core alone |
-| bsm/ | Python measurements: the pattern decoder, the plain-flavour bench, the probe-power sweep and the crossings, with their shared reader and ngspice runner; tests in tests/ |
+| benches/ | ngspice decks deltac, transition, ripple, loop, startup, power, pattern, carrier, core_deltac for the core alone, and the decks of the datasheet's curves, the noise estimate and the model's records |
+| bsm/ | Python measurements: the pattern decoder, the plain-flavour bench, the model bench and its fits, the probe-power sweep, the crossings, the sizing of C_IN, the model's records, the noise estimate and the datasheet's plots, with their shared reader and ngspice runner; tests in tests/ |
 | signoff/ | The configurations, the locked limits and the pending list |
-| doc/ | Design review, failure notes, the crossings record and pictures |
+| doc/ | Datasheet, design review, failure notes, the crossings and model records, and pictures |
 
 ## Bench CPU time
 
@@ -186,6 +191,7 @@ run is in its own section above.
 | power | 19.1 |
 | pattern | 77.6 |
 | core_deltac | 3.4 |
+| model (fits, model runs and the transistor references) | 19.4 |
 
 ## CI runs
 
