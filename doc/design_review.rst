@@ -238,8 +238,13 @@ mismatch samples, with bsm_core extracted from its layout.
      - The sizing of C_IN against W from the equations for delta-C and modulation power is not
        derived in the project.
      - a requirement with nothing behind it
-     - Comes with the model, whose fitted C(V) it needs.
-     - Listed as c_in_sizing in signoff/pending.
+     - bsm/sizing.py sweeps C_IN against M1's gate area on the model's equations, with the
+       C(V) that the model bench fits at the worst corner, and finds the least-power point that
+       meets 174 fF with a 5 % margin.
+     - ``make sizing`` on commit 334323b: the worst case is the plain device at fast_hot, the
+       least-power point is 48.1 um2 of gate with C_IN 779.7 fF (a 22.8 um square), and the
+       design's 48 um2 and 23 um square draw 0.9 % (0.20 nW) more. The datasheet's section
+       "C_IN sizing" has the plot.
    * - R17
      - M1 carried ``rfmode={m1_rfmode}``. The extracted netlist has no such parameter, so the
        ``alterparam`` of the benches would void the run, and M1 would extract as the plain device.
@@ -269,8 +274,13 @@ mismatch samples, with bsm_core extracted from its layout.
      - A circuit slip moves the model and the transistors together, so their agreement row cannot
        catch it.
      - a planted model fault that cannot fail its row
-     - Comes with the model: the fault is aimed at the model's own delta-C.
-     - Listed as fault_model in signoff/pending.
+     - The model bench prints the model's own delta-C, held by the project's row
+       model_delta_c_depth to 174 fF at every corner, and the planted fault c_in_drawn_small
+       is aimed at that row.
+     - c_in_drawn_small draws C_IN 17 by 17 um in the schematic and the layout alike. In a
+       ``signoff run --only faults`` of the model's first cut (commit 24cea62) the model's
+       delta-C fell to 136.1, 146.7 and 122.6 fF at typical, slow_cold and fast_hot and failed
+       model_delta_c_depth, while delta_c_error_pct stayed at 0.80 to 1.12 %.
    * - R21
      - The core's lock first gave fast_hot the top of the rail's window.
      - the core's worst depth never run
