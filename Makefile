@@ -117,3 +117,35 @@ crossings: netlists gds venv probe-sweep
 
 clean:
 	rm -rf build
+
+# C_IN SIZING AND MODEL RECORDS
+# Both read model.json of each corner from MODEL_RUNS. Left at its default, the model bench is run
+# first at the corners needed. Given on the command line, the fits found there are used as they are.
+.PHONY: sizing record-pattern record-amplitude
+
+MODEL_RUNS ?= build/signoff/bsm868.sim.model/spec/model
+SIZING_CORNERS := typical,slow_cold,fast_hot
+RECORD_CORNERS := typical
+PATTERN_DBM := -13.6
+PROBE_SWEEP_CSV := build/probe/sweep.csv
+
+ifeq ($(origin MODEL_RUNS),file)
+fit_model = @grep -q '^name = "model"' signoff/bsm868.toml \
+		|| { echo "signoff/bsm868.toml has no model bench: give MODEL_RUNS=folder holding CORNER/model.json"; exit 1; }; \
+	signoff sim signoff/bsm868.toml model --corner $(1) --samples 0 -j 2
+else
+fit_model = @echo "model fits from $(MODEL_RUNS)"
+endif
+
+sizing: netlists gds model venv
+	$(call fit_model,$(SIZING_CORNERS))
+	$(PYTHON) -m bsm.sizing --runs $(MODEL_RUNS) --corners $(SIZING_CORNERS) --plot doc/sizing.png
+
+record-pattern: netlists gds model venv
+	$(call fit_model,$(RECORD_CORNERS))
+	$(PYTHON) -m bsm.records pattern --runs $(MODEL_RUNS) --corners $(RECORD_CORNERS) --pav-dbm $(PATTERN_DBM)
+
+record-amplitude: netlists gds model venv
+	$(call fit_model,$(firstword $(subst $(comma), ,$(RECORD_CORNERS))))
+	$(PYTHON) -m bsm.records amplitude --runs $(MODEL_RUNS) --corners $(firstword $(subst $(comma), ,$(RECORD_CORNERS))) \
+		--sweep $(PROBE_SWEEP_CSV) --plot doc/depth_vs_amplitude.png
