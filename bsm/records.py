@@ -41,7 +41,7 @@ SEED = 868
 CRC_POLYNOMIAL = 0x1021
 CRC_RESIDUE = 0x1D0F
 PATTERN_DBM = -13.6               # 0.67 V peak at ANT, the carrier bench's level
-STEPS_PER_CYCLE = 25
+STEPS_PER_CYCLE = 20
 WINDOW = (0.5, 0.96)              # part of each bit averaged, after the gate edge has settled
 
 # AMPLITUDE SWEEP
@@ -109,10 +109,9 @@ def model_card(parameters, names):
     """The .model line of bsm868 with every parameter of the Verilog-A model, and nothing else."""
     missing = [name for name in names if name not in parameters]
     extra = [name for name in parameters if name not in names]
-    if missing or extra:
-        raise MeasurementError("model parameters do not match the Verilog-A model: "
-                               + "; ".join(part for part in (f"missing {', '.join(missing)}" if missing else "",
-                                                             f"unknown {', '.join(extra)}" if extra else "") if part))
+    faults = ([f"missing {', '.join(missing)}"] if missing else []) + ([f"unknown {', '.join(extra)}"] if extra else [])
+    if faults:
+        raise MeasurementError("model parameters do not match the Verilog-A model, " + " and ".join(faults))
     lines = [".model bsmmodel bsm868"]
     lines += [f"+ {name}={float(parameters[name]):.9g}" for name in names]
     return "\n".join(lines) + "\n"
@@ -599,6 +598,7 @@ def main(argv=None):
     parser.add_argument("--sweep", default=SWEEP)
     parser.add_argument("--plot", default="doc/depth_vs_amplitude.png")
     parser.add_argument("--pav-dbm", type=float, default=PATTERN_DBM, help="carrier level of the pattern record")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="amplitude levels run at once")
     args = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT", "")
@@ -642,7 +642,7 @@ def main(argv=None):
         print("records: the amplitude record runs at one corner", file=sys.stderr)
         return 2
     model = models[corner]
-    points, failures = run_amplitude(model, work / corner, pdk_root, names)
+    points, failures = run_amplitude(model, work / corner, pdk_root, names, args.jobs)
     sweep = []
     try:
         sweep = read_sweep(args.sweep, corner)

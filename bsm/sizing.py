@@ -238,11 +238,15 @@ def report(result, devices):
         f"present_power_nw = {result.present_power * 1e9:.2f}",
         f"present_excess_nw = {excess * 1e9:.2f}",
         f"present_excess_pct = {excess / result.best_power * 100:.1f}",
+        f"charge_ratio = {result.best_power / result.present_power:.3f}",
     ]
     least_here = float(least_c_in(dev, PRESENT_AREA_UM2)) / dev.cap_scale
     if result.present_depth < target:
         lines.append(f"The present point gives {result.present_depth * 1e15:.1f} fF at {dev.corner} ({dev.flavour}), "
-                     f"under the {target * 1e15:.1f} fF that the margin asks for.")
+                     f"under the {target * 1e15:.1f} fF that the margin asks for. The least-power point that meets "
+                     f"it draws {-excess * 1e9:.2f} nW ({-excess / result.present_power * 100:.1f} %) more than the "
+                     f"present point. At {PRESENT_AREA_UM2:g} um2 the least C_IN with the margin is "
+                     f"{least_here * 1e15:.0f} fF.")
     elif abs(result.best_area - PRESENT_AREA_UM2) > 1 or excess > 0.01 * result.best_power:
         lines.append(f"The present point is not the least-power point: it draws {excess * 1e9:.2f} nW "
                      f"({excess / result.best_power * 100:.1f} %) more, with M1 at {PRESENT_AREA_UM2:g} "
@@ -251,6 +255,8 @@ def report(result, devices):
                      f"C_IN with the margin is {least_here * 1e15:.0f} fF.")
     else:
         lines.append("The present point is at the least-power point within 1 um2 and 1 %.")
+    lines.append("charge_ratio is the chosen point's charge per rising edge over the present one's. At a fixed "
+                 "starved current the gate edge scales with it.")
     return lines
 
 

@@ -146,12 +146,16 @@ def test_report_names_the_excess_of_the_present_point():
     assert "not the least-power point" in text
     excess = (result.present_power - result.best_power) * 1e9
     assert f"present_excess_nw = {excess:.2f}" in text
+    assert f"charge_ratio = {result.best_power / result.present_power:.3f}" in text
 
 
 def test_report_says_when_the_present_point_is_short():
     dev = sizing.device(sizing.load_model(CASES / "fast_hot" / "model.json"), "plain")
-    text = "\n".join(sizing.report(sizing.size(dev), [dev]))
+    result = sizing.size(dev)
+    text = "\n".join(sizing.report(result, [dev]))
     assert "under the 182.7 fF" in text
+    assert f"draws {(result.best_power - result.present_power) * 1e9:.2f} nW" in text
+    assert result.best_power > result.present_power
 
 
 # INPUTS
