@@ -444,6 +444,12 @@ INTRO = [
         "pattern benches with a loaded Q of 10. Each section names the make target, commit, date and model "
         "fits of its own run, and lists every run that failed.", 100),
     "",
+    *textwrap.wrap(
+        "Note that on the model the low state that a falling gate edge reaches under a continuous carrier "
+        "is sensitive to the integration. In four-bit runs on the Verilog-A model's default parameters at "
+        "-20 dBm, G came to rest near 0.45 V or near -0.2 V depending on the method and the step, so a pass "
+        "or a stalled low state in these records must be checked on transistors before it is believed.", 100),
+    "",
 ]
 
 
@@ -452,9 +458,11 @@ def section_text(name, lines):
 
 
 def write_section(path, name, lines):
-    """Replace one record's section of the document, keeping the other's."""
+    """Replace one record's section of the document, keeping the other's, under the current intro."""
     path = Path(path)
-    text = path.read_text() if path.is_file() else "\n".join(INTRO) + "\n"
+    text = path.read_text() if path.is_file() else ""
+    first = re.search(r"^\.\. record \w+ begin$", text, flags=re.M)
+    text = "\n".join(INTRO) + "\n" + (text[first.start():] if first else "")
     block = "\n".join(section_text(name, lines))
     marker = re.compile(rf"^\.\. record {name} begin$.*?^\.\. record {name} end$", re.M | re.S)
     if marker.search(text):

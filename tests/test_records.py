@@ -382,6 +382,17 @@ def test_sections_replace_only_themselves(tmp_path):
     assert "second pattern" in text and "first amplitude" in text
     assert "first pattern" not in text
     assert text.count(".. record pattern begin") == 1
+    assert text.count("Records on the model") == 1
+
+
+def test_sections_come_under_the_current_intro(tmp_path):
+    path = tmp_path / "records.rst"
+    path.write_text("an old intro\n\n.. record amplitude begin\n\nkept\n\n.. record amplitude end\n")
+    records.write_section(path, "pattern", ["new pattern"])
+    text = path.read_text()
+    assert "an old intro" not in text
+    assert text.startswith("\n".join(records.INTRO))
+    assert "kept" in text and "new pattern" in text
 
 
 def test_pattern_section_lists_failures():
