@@ -218,3 +218,16 @@ No gmin on the model's internal nodes
    stopped with a time step too small at 0.1 ns. ngspice adds no gmin to the internal nodes of a
    compiled model, and the saturating driver current leaves them without a conductance to VSS
    during the Newton steps. Each internal node now has 1 pS to VSS.
+
+Falling edge under a continuous carrier
+   In ``make record-amplitude`` at typical (2026-12-25) the model's gate stayed near VQ after a
+   falling edge with the carrier on from -15 to -10 dBm (0.64 to 1.09 V peak at ANT), and the
+   depth after that edge fell to nothing. Trial runs of the deck while it was written showed the
+   stall moving with the integration method, the step and a 0.37 ns shift of the DATA edge, and ``make
+   record-pattern`` at -13.6 dBm read all 152 bits. The transistors do not stall: the carrier bench
+   with DATA falling at -15 dBm took G to a mean of 0.108 V. A model in which M2's resistance
+   follows DATA rather than V(DRV) was tried at -15 and -10 dBm and stalled the same way (G at
+   0.94 V), so that was not the cause. The likely cause is the model's driver, whose saturating
+   current is DRV's only path to VSS, so the carrier that M2 carries onto DRV is not pulled down as
+   the triode switch of the transistors pulls it. Not fixed. The model's large-signal figures
+   above about 0.46 V peak are marked unusable in the datasheet.

@@ -1,0 +1,665 @@
+bsm868 datasheet
+================
+
+bsm868 is a PSK backscatter modulator macro for a passive 868 MHz UHF RFID tag on IHP SG13G2. An
+lv NMOS varactor M1 hangs off the antenna node ANT through a MIM capacitor C_IN. The tag's logic
+sets DATA, which moves M1's gate G between VSS (depletion, low capacitance) and a regulated quiet
+rail VQ near 0.74 V (strong inversion, high capacitance), so the capacitance at ANT steps by about
+220 fF and the reflected wave changes its phase. G is driven from VQ and never from the logic
+supply, so noise on VDD stays off the reflected phase. The macro draws about 147 nW at 1.2 V.
+
+The topology follows G. De Vita, F. Bellatalla and G. Iannaccone, "Ultra-low power PSK
+backscatter modulator for UHF and microwave RFID transponders", Microelectronics Journal, 2005,
+Section 2.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   VDD ──┬───────────────────┬──────────────────────────────────────────────┐
+         │                   │                                              │
+    bsm_reference ─IB_REG─► bsm_regulator ──VQ──► bsm_core                  │
+    beta multiplier,         lv PMOS VSG + PTAT    DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─G─┬─ C_IN ─ ANT
+    start-up ─────IB_DRV──────────────────────────► starve mirrors        (PMOS well on VDD)          M1
+         │                   │ OTA, PMOS pass, C_Q                                                    VSS
+   VSS ──┴───────────────────┴──────────────────────────────────────────────┘
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - bsm_reference
+     - Beta-multiplier current reference with rppd, start-up, PTAT currents IB_REG and IB_DRV
+   * - bsm_regulator
+     - VREF from one lv PMOS source-gate voltage plus a PTAT drop in rppd, OTA, PMOS pass device
+       and the rail capacitor C_Q, giving VQ
+   * - bsm_core
+     - Pre-inverter and current-starved inverter on VQ, transmission gate M2, M1 as 16 RF NMOS
+       cells of W/L = 3/1 um, C_IN as one 23 by 23 um cmim. Drawn in Magic, 3696 um2
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ANT
+     - inout
+     - Antenna node, RF up to 0.70 V peak
+   * - DATA
+     - input
+     - 0 or VDD from the tag's logic. High puts G at VQ (high capacitance)
+   * - VDD
+     - supply
+     - 1.1 to 1.32 V, rectified and noisy
+   * - VSS
+     - ground
+     - 0 V, substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Max
+     - Note
+   * - VDD
+     - 1.1 V
+     - 1.32 V
+     -
+   * - Temperature
+     - 0 C
+     - 70 C
+     -
+   * - ANT amplitude
+     -
+     - 0.70 V peak
+     - MN_M2's thin gate oxide, gate on VQ and drain on G, is held to 1.32 V
+   * - DATA rate
+     -
+     - 40 kbps
+     - 25 us bits. The gate edge takes 1.8 to 3.8 us
+
+The thin oxide is the kit's oxide for 1.2 V logic (IHP SG13G2 Open PDK, README, section "SG13G2
+Process Node"). The read-out itself holds much further: eight bits decode with VQ within 3 mV of its
+quiet value up to 1.71 V peak at ANT.
+
+Characteristics
+---------------
+
+Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, resistors and capacitors at
+their worst case) and fast_hot (ff, 1.32 V, 70 C, best case). Min and max are taken over the three
+corners, and the corner that sets each is named. Delta-C is Im(Y)/omega at ANT at 868 MHz, DATA
+high minus DATA low. Sources are the schematic, the extracted layout of bsm_core with the reference
+and regulator as schematics ("extracted core"), or the Verilog-A model fitted at the corner
+("model").
+
+Run H is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
+commit 49752e8 with an empty HOME, on 2026-12-25, which ended SIGNOFF PASS for bsm868 and for
+bsm_core. signoff's own table says "met on the schematic" for bsm868's rows because the reference
+and the regulator are schematics, while every run of bsm868 simulates bsm_core as extracted from
+its layout. The curves and the rows named after a make target come from that target's run on the
+commit given. The typical column is the value at the typical corner at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 12 7 13 12
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Delta-C, M1 as drawn (RF device), VDD 1.1 to 1.32 V
+     - 205.7 (fast_hot)
+     - 220.3
+     - 230.8 (slow_cold)
+     - fF
+     - extracted core
+     - H
+   * - Delta-C, M1 as the plain device
+     - 183.0 (fast_hot)
+     - 195.4
+     - 203.8 (slow_cold)
+     - fF
+     - extracted core
+     - H
+   * - Delta-C of the model
+     - 207.9 (fast_hot)
+     - 222.7
+     - 233.1 (slow_cold)
+     - fF
+     - model
+     - H
+   * - Model's delta-C against the transistors', RF and plain device
+     - 0.92 (fast_hot)
+     - 1.09, 1.17
+     - 1.24 (slow_cold)
+     - %
+     - model
+     - H
+   * - Delta-C over VDD 1.1 to 1.32 V, (largest - smallest) / smallest
+     - 0.14 (fast_hot)
+     - 0.15
+     - 0.16 (slow_cold)
+     - %
+     - extracted core
+     - H
+   * - Capacitance at ANT against VDD, DATA high
+     - 1.32 (fast_hot)
+     - 1.51
+     - 1.69 (slow_cold)
+     - fF/V
+     - extracted core
+     - supply-compare on 77f53c0
+   * - The same with G driven from VDD by sg13g2_buf_1, for comparison
+     - 15.3 (fast_hot)
+     - 15.9
+     - 17.3 (slow_cold)
+     - fF/V
+     - schematic
+     - supply-compare on 77f53c0
+   * - Shunt resistance at ANT, DATA high (the worse state)
+     - 23.9 (slow_cold)
+     - 24.6
+     - 24.9 (typical, 1.32 V)
+     - kohm
+     - extracted core
+     - H
+   * - Shunt resistance at ANT, DATA low
+     - 48.6 (fast_hot)
+     - 61.3
+     - 62.1 (slow_cold)
+     - kohm
+     - extracted core
+     - H
+   * - Quiet rail VQ
+     - 0.740 (typical)
+     - 0.740
+     - 0.753 (slow_cold)
+     - V
+     - extracted core
+     - H
+   * - VQ under mismatch, mean +/- 3 sigma of 30 samples
+     - 0.703
+     -
+     - 0.770
+     - V
+     - extracted core
+     - H
+   * - VQ ripple, VDD stepped 100 mV p-p at 1 MHz
+     - 0.15 (fast_hot)
+     - 0.60
+     - 0.60 (typical)
+     - mV p-p
+     - extracted core
+     - H
+   * - VQ droop on a rising gate edge
+     - 2.68 (typical)
+     - 2.68
+     - 2.69 (slow_cold)
+     - %
+     - extracted core
+     - H
+   * - Regulator phase margin, both DATA states, unloaded and under the edge current
+     - 64.0 (typical)
+     - 64.0 to 89.6
+     - 90.9 (fast_hot)
+     - deg
+     - extracted core
+     - H
+   * - Gate edge 10-90 %, rising and falling, RF device
+     - 1.80 (fast_hot)
+     - 2.63, 2.69
+     - 3.81 (slow_cold)
+     - us
+     - extracted core
+     - H
+   * - Gate edge 10-90 %, plain device
+     - 1.70 (fast_hot)
+     - 2.52, 2.58
+     - 3.69 (slow_cold)
+     - us
+     - extracted core
+     - H
+   * - Gate edge under mismatch, 30 samples, RF and plain device
+     - 2.09
+     -
+     - 3.14
+     - us
+     - extracted core
+     - H
+   * - Start-up, VQ after a 10 ms ramp over VQ after a 10 us ramp
+     - 1.00
+     - 1.00
+     - 1.00
+     -
+     - extracted core
+     - H
+   * - Start-up, VQ at 90 % after the 10 ms ramp starts
+     - 5.14 (fast_hot)
+     - 5.58
+     - 6.20 (slow_cold)
+     - ms
+     - extracted core
+     - plots on 77f53c0
+   * - Average power, 40 kbps alternating DATA, 1.2 V
+     -
+     - 146.6
+     -
+     - nW
+     - extracted core
+     - H
+   * - Average power at each corner's supply
+     - 110.9 (slow_cold)
+     - 146.5
+     - 212.7 (fast_hot)
+     - nW
+     - extracted core
+     - plots on 77f53c0
+   * - Bit errors, eight bits read by probe bursts
+     -
+     - 0
+     - 0
+     -
+     - extracted core
+     - H
+   * - Phase split of the reflection between the two states
+     - 155.4 (fast_hot)
+     - 172.5
+     - 179.6 (slow_cold)
+     - deg
+     - extracted core
+     - plots on 77f53c0
+   * - VQ noise, 10 Hz to 1 MHz, either DATA state
+     - 586 (fast_hot)
+     - 659, 667
+     - 667 (typical)
+     - uV rms
+     - extracted core, estimate from .noise
+     - noise on 77f53c0
+   * - Reflected-phase jitter from VQ noise, DATA high
+     - 0.0072 (fast_hot)
+     - 0.0083
+     - 0.0083 (typical)
+     - deg rms
+     - extracted core, estimate from .noise
+     - noise on 77f53c0
+   * - Delta-C of bsm_core alone, VQ from the core's corner (0.75, 0.60, 0.60 V)
+     - 200.7 (fast_hot)
+     - 220.7
+     - 221.2 (slow_cold)
+     - fF
+     - extracted core
+     - H
+   * - Area of bsm_core
+     -
+     - 3696
+     -
+     - um2
+     - layout
+     - H
+
+Curves
+------
+
+M1's gate capacitance against its gate voltage, from the model bench's sweep of the 16 extracted
+devices in both flavours. The RF device (rfmode 1, as drawn) shows the kit's extra gate
+capacitance of the RF model, and the plain device gives the least depth.
+
+.. image:: cv.png
+
+Delta-C over the supply range. The rail follows VDD by about 45 mV/V, so delta-C moves by at most
+0.16 % over 1.1 to 1.32 V.
+
+.. image:: deltac_vdd.png
+
+The gate edges and the quiet rail's droop on the rising edge. VQ falls by about 20 mV while the
+edge draws its charge, and is still 8 to 11 mV below its quiet level when DATA falls 12 us
+later (``make plots`` on commit 77f53c0).
+
+.. image:: gate_edge.png
+
+The regulator's loop gain and phase at typical, with DATA held in each state and with VQ loaded by
+the rising edge's current.
+
+.. image:: loop.png
+
+Start-up of the reference and the rail from a slow and a fast VDD ramp.
+
+.. image:: startup.png
+
+The reflection of the tag at 868 MHz for each bit of the pattern bench, with the antenna model of
+loaded Q 10 and the chip's other capacitance in front.
+
+.. image:: constellation.png
+
+Depth and phase split against the amplitude at ANT, on the model, with the transistor points of the
+probe-power sweep.
+
+.. image:: depth_vs_amplitude.png
+
+Supply sensitivity
+------------------
+
+The design's point is that the capacitance at ANT does not follow VDD. With the same M1 and C_IN
+and the gate driven from VDD by the kit buffer sg13g2_buf_1, as an inverter-output modulator would
+drive it, the high-state capacitance moves by 15.3 to 17.3 fF per volt of VDD. bsm868 moves by 1.3
+to 1.7 fF/V, ten to twelve times less, and what remains is the rail's own line sensitivity.
+
+.. image:: supply_sensitivity.png
+
+Power
+-----
+
+The average power at 40 kbps with alternating DATA, split by block. The reference and the
+regulator draw a standing current, and the core's share is the starved inverter's bias and the
+charge of each edge.
+
+.. image:: power_split.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
+VQ is an estimate from .noise on the whole macro with DATA held in each state. The kit's rppd and
+rhigh resistors were checked first, each alone, and give 4kTR in .noise. Integrated from 10 Hz to
+1 MHz, VQ carries 586 to 667 uV rms. In the high state G follows VQ, and the capacitance at ANT
+moves by 29 to 43 fF per volt of G, so the reflected phase jitters by at most 0.0083 degrees rms.
+The same noise over the slew of G moves the edge by at most 4.1 ns rms, against edges of 1.8 to
+3.8 us. These figures come from ``make noise`` on commit 77f53c0.
+
+.. list-table:: Noise estimate from .noise, 10 Hz to 1 MHz
+   :header-rows: 1
+
+   * - Corner
+     - VQ, DATA low / high (uV rms)
+     - dC_ANT/dV_G (fF/V)
+     - Phase jitter (deg rms)
+     - Edge jitter, falling edge (ns rms)
+   * - typical
+     - 667 / 659
+     - 36.5
+     - 0.0083
+     - 3.2
+   * - slow_cold
+     - 619 / 613
+     - 42.6
+     - 0.0081
+     - 4.1
+   * - fast_hot
+     - 586 / 621
+     - 29.4
+     - 0.0072
+     - 2.0
+
+.. image:: vq_noise.png
+
+Verilog-A model
+---------------
+
+model/bsm868.va is the modulator as the antenna and the tag's logic see it, with the pins ANT,
+DATA, VDD and VSS. C_IN sits between ANT and G, with fixed capacitances on ANT and on G. M1 is a
+charge Q(V) whose derivative is the fitted C(V): a depletion floor, a steep inversion step with a
+slower tail to the strong-inversion plateau, and an accumulation rise below VSS. Its shunt loss is
+a series resistance that moves from its depletion to its inversion value with the same step. The
+driver node DRV is pulled towards VQ or VSS by the starved current, which fades within v_sat of
+either rail, and M2 is a resistance between DRV and G that moves between its two measured values.
+The supply current is a constant. The model uses continuous-time constructs only, since OpenVAF
+compiles cross, timer, transition, idtmod and absdelay wrongly, and ``make model`` compiles it.
+
+The model bench (``signoff sim signoff/bsm868.toml model``, part of every ``signoff run``) fits the
+parameters at each corner from simulations of the blocks of the extracted core: M1's C-V in both
+flavours, C_IN and the fixed capacitance on G with M1 removed, M2's resistance in both states,
+and the gate edges, VQ and the supply current of the whole macro. It then runs the compiled model
+at the same corner and prints its delta-C beside the transistors'.
+
+In run H the model's delta-C is within 0.92 to 1.24 % of the transistors' at every corner, in both
+flavours, against the specification's 5 %. The largest C(V) misfit anywhere on the sweep is 3.7 %,
+and the model's edges agree with the transistors' within 0.1 %.
+
+.. list-table:: Model against transistors, run H
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Delta-C, transistors / model, RF device (fF)
+     - 220.3 / 222.7
+     - 230.4 / 233.1
+     - 206.0 / 207.9
+   * - Delta-C, transistors / model, plain device (fF)
+     - 195.4 / 197.7
+     - 203.4 / 205.9
+     - 183.3 / 185.1
+   * - Rising edge, transistors / model (us)
+     - 2.634 / 2.634
+     - 3.714 / 3.714
+     - 1.798 / 1.798
+   * - Shunt resistance, DATA high, transistors / model (kohm)
+     - 24.6 / 27.8
+     - 23.9 / 27.2
+     - 24.7 / 27.4
+
+.. list-table:: Fitted parameters of the model, M1 as the RF device, run H
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Unit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - c_in
+     - C_IN, ANT to G
+     - fF
+     - 799.5
+     - 878.7
+     - 720.2
+   * - c_ant
+     - fixed capacitance from ANT to VSS
+     - fF
+     - 7.097
+     - 7.097
+     - 7.097
+   * - c_g
+     - fixed capacitance from G to VSS, wiring and M2
+     - fF
+     - 95.13
+     - 95.08
+     - 95.42
+   * - c_dep
+     - M1 gate capacitance in depletion
+     - fF
+     - 98.92
+     - 97.31
+     - 98.09
+   * - c_knee
+     - M1 gate capacitance where the steep inversion step ends
+     - fF
+     - 517.4
+     - 507.9
+     - 516.1
+   * - v_inv
+     - gate voltage at the middle of the inversion step
+     - V
+     - 0.2601
+     - 0.3214
+     - 0.1865
+   * - s_inv
+     - width of the inversion step
+     - V
+     - 0.07326
+     - 0.06597
+     - 0.08153
+   * - c_inv
+     - M1 gate capacitance in strong inversion
+     - fF
+     - 679.7
+     - 658.1
+     - 699.9
+   * - v_tail
+     - gate voltage at the middle of the slow rise from c_knee to c_inv
+     - V
+     - 0.5409
+     - 0.5833
+     - 0.4814
+   * - s_tail
+     - width of the slow rise from c_knee to c_inv
+     - V
+     - 0.2217
+     - 0.1966
+     - 0.25
+   * - c_acc
+     - M1 gate capacitance in accumulation
+     - fF
+     - 831.3
+     - 805.2
+     - 856.9
+   * - v_acc
+     - gate voltage at the middle of the accumulation step
+     - V
+     - -1.404
+     - -1.463
+     - -1.332
+   * - s_acc
+     - width of the accumulation step
+     - V
+     - 0.6977
+     - 0.7321
+     - 0.674
+   * - r_dep
+     - M1 series resistance in depletion, the shunt loss at RF
+     - ohm
+     - 51.3
+     - 50.05
+     - 59.97
+   * - r_inv
+     - M1 series resistance in inversion
+     - ohm
+     - 9.517
+     - 9.157
+     - 10.42
+   * - vq
+     - quiet rail, the gate's high level
+     - V
+     - 0.7396
+     - 0.7529
+     - 0.7442
+   * - r_m2_high
+     - M2 resistance with G high
+     - kohm
+     - 41.11
+     - 42.57
+     - 37.37
+   * - r_m2_low
+     - M2 resistance with G low
+     - kohm
+     - 130.8
+     - 137.4
+     - 134.2
+   * - i_rise
+     - starved current on a rising edge
+     - nA
+     - 302
+     - 221.5
+     - 443.8
+   * - i_fall
+     - starved current on a falling edge
+     - nA
+     - 296.2
+     - 216
+     - 436.1
+   * - i_supply
+     - supply current of reference, regulator and driver
+     - nA
+     - 101.9
+     - 80.27
+     - 142.2
+
+v_sat, c_drv and v_data keep their defaults (50 mV, 5 fF and 20 mV), since no measured figure
+depends on them. c_g is the mean of the two DATA states, which differ by 1.8 fF. The model has no
+loss on the driver side of G, so its shunt resistance reads 13 % high in the high state with the
+RF device and up to 47 % high with the plain device, which has almost no gate loss of its own.
+
+C_IN sizing
+-----------
+
+C_IN and M1 are sized together. C_IN in series with M1 and the fixed capacitance C_P on G gives
+
+.. math::
+
+   \Delta C = \frac{C_{IN} (C_{on} + C_P)}{C_{IN} + C_{on} + C_P} - \frac{C_{IN} (C_{off} + C_P)}{C_{IN} + C_{off} + C_P}
+
+where C_on and C_off are M1's capacitance at G = VQ and G = 0 and scale with its gate area. Each
+rising edge takes the charge (C_IN + C_P) VQ plus M1's own charge from 0 to VQ out of VQ, which the
+regulator passes from VDD, and the falling edge returns it to VSS. With alternating bits at
+40 kbps this is 20,000 edges a second at 1.2 V. A larger C_IN lets a smaller M1 reach the depth,
+but both add charge, so for each gate area there is a least C_IN that meets the depth and one
+area where the power is least.
+
+``make sizing`` (bsm/sizing.py) sweeps M1's gate area from 10 to 120 um2 against C_IN from 200 fF
+to 2 pF with the C(V) that the model bench fits at each corner. The worst case is the plain device
+at fast_hot, and the target is 174 fF plus 5 %, the error the specification allows the model
+against the transistors, so that a point that meets the target on the model still meets 174 fF on
+the transistors. On commit 49752e8 the least-power point is 48.1 um2 of gate with C_IN 779.7 fF (a
+22.8 um square of cmim), at 22.0 nW of edge power. The design, 16 fingers of 3 by 1 um (48 um2)
+and a 23 um square (793.5 fF), gives 184.8 fF there and draws 0.20 nW (0.9 %) more, so it sits at
+the least-power point. M1's charge from 0 to VQ is 0.725 times C_on VQ, a little under the 0.8 of
+the first estimate.
+
+.. image:: sizing.png
+
+Long records on the model
+-------------------------
+
+The records too long for CI run on the compiled model with the fits of the model bench at typical,
+and are kept in doc/records.rst with their runs, failures included.
+
+``make record-pattern`` (commit 49752e8, with only documents changed in the tree) sent a frame of
+an 8-bit preamble, 128 random payload bits and a CRC-16, 152 bits at 40 kbps, under a continuous
+carrier of -13.6 dBm available power, with DATA from sg13g2_buf_1. All 152 bits were read with no
+error and the CRC held. The reflected phase split by 100.3 degrees, with ANT at 0.31 to 0.66 V
+peak, and the run took 1484 s of CPU time.
+
+``make record-amplitude`` (same run) stepped the carrier from -40 to -2.5 dBm over three bits
+each (low, high, low) and read the depth and the phase split, beside the transistor points of
+``make probe-sweep`` (commit 78aab63). Up to 0.33 V peak at ANT the model keeps 218 to 224 fF and a
+split of 171 to 176 degrees, in line with the transistors. From 0.64 V peak the model's gate does
+not come back to VSS after a falling edge under the carrier, so the depth after a falling edge
+collapses (3.6 fF at 0.64 V), and even from rest its split falls below the transistors' (125.6
+against 144.0 degrees near 0.62 V).
+The transistors do not show this. A transistor run of the same falling edge at -15 dBm (the
+carrier bench with DATA falling at 1 us, 1697 s of CPU, on commit 78aab63, not kept as a bench)
+brought G to a mean of 0.108 V over 10 to 12 us, with ANT at 0.58 V peak and VQ within 0.3 mV of
+its quiet value. The model is therefore fitted and judged for small-signal depth and for the edges,
+and its large-signal figures above about 0.46 V peak at ANT are not to be used. The record's
+failure stands as recorded, and its cause is in the failure notes under "Model".
+
+.. image:: depth_vs_amplitude.png
+
+Layout
+------
+
+bsm_core measures 3696 um2. C_IN's bottom plate (Metal5) is on ANT and its top plate is bridged on
+TopMetal1 to G. M1 is a 4 by 4 array of RF cells sharing their guard rings, with gates strapped at
+both ends, and M2, the driver and the starve mirrors sit on the far side of the array. The
+reference and the regulator are schematics.
+
+.. image:: bsm_core_layout.png
+
+Logic
+-----
+
+bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applies.

@@ -33,9 +33,10 @@ coupled onto G through C_IN cannot pump VQ through its junctions.
 
 ## Results
 
-All figures below come from run E, the `signoff run` of both configurations inside `bash .ci/run`
-on a clean clone of commit ae804eb with an empty HOME, on 2026-12-25. It ended SIGNOFF OPEN for
-bsm868, with every row met and only the model row open, and SIGNOFF PASS for bsm_core. In
+All figures below come from run H, the `signoff run` of both configurations inside `bash .ci/run`
+on a clean clone of commit 49752e8 with an empty HOME, on 2026-12-25. It ended SIGNOFF PASS for
+bsm868 and for bsm_core, with signoff/pending holding only the datasheet, which was written after
+the run. At the precision of the table the transistor rows read the same as in run E (commit ae804eb). In
 bsm868 every bench runs with bsm_core extracted from its layout (each run's cells netlist says
 "bsm_core, extracted by Magic") and the reference and regulator as schematics. signoff's own
 table labels these rows "met on the schematic", because two of the cells are schematics. Corners
@@ -44,31 +45,35 @@ are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs) and f
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| delta_c (fF) | at least 174 | 220.2 | 230.4 | 205.7 | extracted core, run E |
-| delta_c_plain, M1 as the plain device (fF) | at least 174 | 195.2 | 203.4 | 183.0 | extracted core, run E |
-| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 24.4 | 23.9 | 24.2 | extracted core, run E |
-| delta_c_supply (%) | at most 5 | 0.15 | 0.16 | 0.14 | extracted core, run E |
-| ripple (mV p-p) | at most 10 (stretch 5) | 0.60 | 0.56 | 0.27 | extracted core, run E |
-| regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 64.0 to 89.6 | 64.9 to 89.2 | 80.7 to 90.9 | extracted core, run E |
-| transition, rise and fall (us) | 1.5 to 5 | 2.63, 2.69 | 3.71, 3.81 | 1.80, 1.85 | extracted core, run E |
-| transition_plain, rise and fall (us) | 1.5 to 5 | 2.52, 2.58 | 3.59, 3.69 | 1.70, 1.75 | extracted core, run E |
-| transition_mismatch, every edge (us) | 1.5 to 5 | 2.19 to 3.14 | | | extracted core, run E |
-| transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.09 to 3.01 | | | extracted core, run E |
-| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run E |
-| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run E |
-| power (nW) | at most 250 | 146.6 | | | extracted core, run E |
-| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run E |
-| model_delta_c (%) | at most 5 | open | open | open | the model is not built yet |
-| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 220.7 (VQ 0.75 V) | 221.2 (VQ 0.60 V) | 200.7 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run E |
+| delta_c (fF) | at least 174 | 220.2 | 230.4 | 205.7 | extracted core, run H |
+| delta_c_plain, M1 as the plain device (fF) | at least 174 | 195.2 | 203.4 | 183.0 | extracted core, run H |
+| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 24.4 | 23.9 | 24.2 | extracted core, run H |
+| delta_c_supply (%) | at most 5 | 0.15 | 0.16 | 0.14 | extracted core, run H |
+| ripple (mV p-p) | at most 10 (stretch 5) | 0.60 | 0.56 | 0.27 | extracted core, run H |
+| regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 64.0 to 89.6 | 64.9 to 89.2 | 80.7 to 90.9 | extracted core, run H |
+| transition, rise and fall (us) | 1.5 to 5 | 2.63, 2.69 | 3.71, 3.81 | 1.80, 1.85 | extracted core, run H |
+| transition_plain, rise and fall (us) | 1.5 to 5 | 2.52, 2.58 | 3.59, 3.69 | 1.70, 1.75 | extracted core, run H |
+| transition_mismatch, every edge (us) | 1.5 to 5 | 2.19 to 3.14 | | | extracted core, run H |
+| transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.09 to 3.01 | | | extracted core, run H |
+| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run H |
+| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run H |
+| power (nW) | at most 250 | 146.6 | | | extracted core, run H |
+| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run H |
+| model_delta_c, RF and plain device (%) | at most 5 | 1.09, 1.17 | 1.16, 1.24 | 0.92, 0.99 | model against extracted core, run H |
+| model_delta_c_depth, the model's own delta-C (fF) | at least 174 | 222.7 | 233.1 | 207.9 | model, run H |
+| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 220.7 (VQ 0.75 V) | 221.2 (VQ 0.60 V) | 200.7 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run H |
 
 VQ is 0.740, 0.753 and 0.744 V at typical, slow_cold and fast_hot (transition bench). The loop
 bench loads VQ with the peak current of a rising edge at its own corner: 0.40, 0.30 and 0.58 uA.
 The core alone is clean in DRC, matches in LVS and has an area of 3696 um2.
 
-Three planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
+Four planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
 from DATA in the schematic and the layout alike and fails pattern_typical. startup_wrong_line
 wires the start-up injector to the PMOS gate line and fails startup. cin_plates_swapped wires
-C_IN's top plate to ANT and fails LVS of the core.
+C_IN's top plate to ANT and fails LVS of the core. c_in_drawn_small draws C_IN as a 17 um
+square in the schematic and the layout alike, which takes the model's own delta-C under 174 fF and
+fails model_delta_c_depth. The model is refitted to the slipped circuit, so its agreement with the
+transistors stays within 5 % and only the row on its own depth can catch the slip.
 
 The specification's crossings, the four lv/hv skews, 30 draws of the kit's process statistics and
 the probe-power sweep were run by `make crossings` on commit a06f596 and are recorded in
@@ -76,6 +81,18 @@ doc/crossings.rst. Every figure met its row there. The rail lies between 0.632 V
 slow_cold) and 0.868 V (lv ss with hv ff, fast_hot), the edges between 1.71 and 3.82 us, and the
 least depth is 178.1 fF on the plain device with lv ss and hv ff at fast_hot. Over the 30 draws VQ
 has a sigma of 12.8 mV (mean plus and minus 3 sigma 0.700 to 0.777 V).
+
+## Model and datasheet
+
+model/bsm868.va models the modulator as the antenna and the tag's logic see it: C_IN, M1's C(V)
+with its shunt loss, the fixed capacitance on G, M2 and the starved driver, with VQ and the supply
+current as parameters. `make model` compiles it with OpenVAF. The command bench `model` fits it at
+every corner from simulations of the extracted core's blocks and runs the compiled model beside
+the transistors, so model_delta_c and model_delta_c_depth are judged in every `signoff run`. The
+datasheet, doc/datasheet.rst, has the pins, operating conditions, every figure with its corner,
+source and run, the curves, the sizing of C_IN, the noise estimate and the model's parameters.
+
+bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applies to it.
 
 ## Largest ANT amplitude
 
@@ -144,6 +161,9 @@ device. The redraw was checked against the netlists of the typed-out sheets with
 | `make plots` | Outside CI: the datasheet's curves from the benches at the three corners, into doc/ |
 | `make supply-compare` | Outside CI: the capacitance at ANT against VDD, bsm868 beside the same M1 and C_IN driven from VDD by a kit buffer |
 | `make noise` | Outside CI: the .noise estimate of VQ and the phase and edge jitter it gives, into build/noise |
+| `make sizing` | Outside CI: runs the model bench at the three corners and sweeps C_IN against M1's gate area on the fits, into doc/sizing.png |
+| `make record-pattern` | Outside CI: a framed 152-bit pattern at 40 kbps under a continuous carrier on the model, recorded in doc/records.rst |
+| `make record-amplitude` | Outside CI: depth and phase split against ANT amplitude on the model, beside the probe-power sweep's transistor points, into doc/records.rst and doc/depth_vs_amplitude.png |
 | `make netlist-compare BEFORE=folder` | Compares the devices, sizes and nets of the netlists with earlier ones |
 | `make schematic-pngs`, `make layout-png` | Redraw the pictures in doc/ |
 
@@ -213,3 +233,8 @@ and 235 s with the same verdicts. Between E and G the carrier bench got a longer
 crossings, the sweep and the plain-flavour bench came to share one reader of printed figures and
 one ngspice runner, and the fault patches were written again against the layout script. Run G's
 tables of both configurations are identical to run E's, figure for figure.
+
+Run H, the same command on a clean clone of commit 49752e8 on 2026-12-25, passed in 218 s of wall
+time (11 min 52 s of CPU) with 415 Python tests. It is the first run with the model bench, its two
+rows and the planted fault c_in_drawn_small, and it ended SIGNOFF PASS for both configurations.
+At the precision of the table above its transistor rows read the same as run G's.
