@@ -344,10 +344,8 @@ loaded Q 10 and the chip's other capacitance in front.
 
 .. image:: constellation.png
 
-Depth and phase split against the amplitude at ANT, on the model, with the transistor points of the
-probe-power sweep.
-
-.. image:: depth_vs_amplitude.png
+The depth and the phase split against the amplitude at ANT are in the section "Long records on
+the model" below.
 
 Supply sensitivity
 ------------------
