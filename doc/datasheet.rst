@@ -104,7 +104,8 @@ and regulator as schematics ("extracted core"), or the Verilog-A model fitted at
 
 Run H is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
 commit 49752e8 with an empty HOME, on 2026-12-25, which ended SIGNOFF PASS for bsm868 and for
-bsm_core. signoff's own table says "met on the schematic" for bsm868's rows because the reference
+bsm_core. Once this datasheet was in and nothing was pending, ``signoff run --release`` of both
+configurations on commit dc1be10 also ended SIGNOFF PASS. signoff's own table says "met on the schematic" for bsm868's rows because the reference
 and the regulator are schematics, while every run of bsm868 simulates bsm_core as extracted from
 its layout. The curves and the rows named after a make target come from that target's run on the
 commit given. The typical column is the value at the typical corner at 1.2 V.

@@ -238,3 +238,10 @@ Run H, the same command on a clean clone of commit 49752e8 on 2026-12-25, passed
 time (11 min 52 s of CPU) with 415 Python tests. It is the first run with the model bench, its two
 rows and the planted fault c_in_drawn_small, and it ended SIGNOFF PASS for both configurations.
 At the precision of the table above its transistor rows read the same as run G's.
+
+Release run R, `signoff run signoff/bsm868.toml --release` and `signoff run
+signoff/bsm_core.toml --release` on a clean clone of commit dc1be10 with an empty HOME, after
+`make netlists gds model venv`, on 2026-12-25, came after the datasheet was written and
+signoff/pending had emptied. Both ended SIGNOFF PASS, with report.json giving release true, and
+the four planted faults were caught again. Between H and dc1be10 only documents, plots made by
+the make targets and the pending list changed.
