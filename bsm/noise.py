@@ -12,8 +12,8 @@ import numpy as np
 
 from bsm.pattern import FREQUENCY, reflection, wrap_deg
 from bsm.plots import (CORNER_COLOURS, CORNERS, FIGURE_SIZE, PLOT_CONFIG, commit_stamp, crossing, plt,
-                       read_table, run_folder, save_figure)
-from bsm.waveform import MeasurementError, read_values, read_wrdata
+                       run_folder, save_figure)
+from bsm.waveform import MeasurementError, read_table, read_values, read_wrdata
 
 BAND = (10.0, 1e6)
 RESISTORS = ("rppd", "rhigh", "plain")

@@ -89,7 +89,7 @@ def measure(folder):
     if ends.size == 0:
         raise MeasurementError("no probe burst found")
 
-    gamma_deg, capacitance, sent, peaks = [], [], [], []
+    gammas, gamma_deg, capacitance, sent, peaks = [], [], [], [], []
     for t_end in ends:
         window = (time >= t_end - CYCLES / FREQUENCY) & (time <= t_end)
         peaks.append(float(np.max(np.abs(wave["v(ant)"][window]))))
@@ -98,7 +98,8 @@ def measure(folder):
         if abs(current) == 0 or abs(voltage) == 0:
             raise MeasurementError(f"no RF at ANT in the burst ending at {t_end:.4g} s")
         z_chip = voltage / current
-        gamma_deg.append(np.degrees(np.angle(reflection(z_chip, z_antenna))))
+        gammas.append(reflection(z_chip, z_antenna))
+        gamma_deg.append(np.degrees(np.angle(gammas[-1])))
         capacitance.append(np.imag(1 / z_chip) / omega)
         level = np.interp(t_end - CYCLES / FREQUENCY / 2, time, wave["v(data)"])
         sent.append(int(level > figures["vdd_v"] / 2))
@@ -107,6 +108,7 @@ def measure(folder):
     return {
         "sent": sent,
         "read": [int(bit) for bit in read],
+        "gamma": gammas,
         "gamma_deg": gamma_deg,
         "capacitance_ff": [c * 1e15 for c in capacitance],
         "split_deg": split,

@@ -17,11 +17,10 @@ import numpy as np
 from PIL import Image
 from PIL.PngImagePlugin import PngInfo
 
-from bsm.demod import phasor
 from bsm.ngspice import simulate, spiceinit
-from bsm.pattern import COLUMNS as PATTERN_COLUMNS
-from bsm.pattern import CYCLES, FREQUENCY, burst_ends, reflection, two_clusters, wrap_deg
-from bsm.waveform import MeasurementError, read_figures, read_values, read_wrdata
+from bsm.pattern import measure as measure_pattern
+from bsm.pattern import two_clusters, wrap_deg
+from bsm.waveform import MeasurementError, read_figures, read_table, read_values, read_wrdata
 
 matplotlib.use("Agg")
 
@@ -79,35 +78,7 @@ def save_figure(figure, path, target, commit, title, generator="bsm/plots.py"):
     return size
 
 
-# TABLES AND DECKS
-def read_table(path, first, names):
-    """Columns of a wrdata table written with wr_singlescale and wr_vecnames, its scale named first."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: table missing")
-    with path.open() as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasurementError(f"{path}: unreadable row ({error})") from None
-    if not header or header[0] != first:
-        raise MeasurementError(f"{path}: no header with {first} first")
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise MeasurementError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns "
-                               f"under a header of {len(header)}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: {first} does not rise row by row")
-    columns = {first: data[:, 0]}
-    for name in names:
-        if name not in header:
-            raise MeasurementError(f"{path}: no column {name}")
-        columns[name] = data[:, header.index(name)]
-    return columns
-
-
+# DECKS
 def rewrite(text, pattern, replacement, what):
     """The deck with the one line matching pattern replaced; no match or several fail."""
     new, count = re.subn(pattern, lambda match: match.expand(replacement), text, flags=re.M)
@@ -464,25 +435,8 @@ def make_startup(corners, init, commit, out):
 # CONSTELLATION
 def burst_reflections(folder):
     """Complex reflection of the chip against the antenna and the bit sent, per probe burst."""
-    folder = Path(folder)
-    wave = read_wrdata(folder / "pattern.txt", PATTERN_COLUMNS)
-    figures = read_figures(folder / "run.log", ("antenna_r_ohm", "antenna_l_h", "vdd_v"))
-    omega = 2 * np.pi * FREQUENCY
-    z_antenna = figures["antenna_r_ohm"] + 1j * omega * figures["antenna_l_h"]
-    time = wave["time"]
-    ends = burst_ends(time, wave["v(env)"])
-    if ends.size == 0:
-        raise MeasurementError(f"{folder}: no probe burst found")
-    gammas, sent = [], []
-    for t_end in ends:
-        voltage = phasor(time, wave["v(ant)"], FREQUENCY, t_end, CYCLES)
-        current = phasor(time, wave["i(vsense)"], FREQUENCY, t_end, CYCLES)
-        if abs(current) == 0 or abs(voltage) == 0:
-            raise MeasurementError(f"{folder}: no RF at ANT in the burst ending at {t_end:.4g} s")
-        gammas.append(reflection(voltage / current, z_antenna))
-        level = np.interp(t_end - CYCLES / FREQUENCY / 2, time, wave["v(data)"])
-        sent.append(int(level > figures["vdd_v"] / 2))
-    return np.array(gammas), np.array(sent)
+    result = measure_pattern(folder)
+    return np.array(result["gamma"]), np.array(result["sent"])
 
 
 def plot_constellation(points, path, target, commit):

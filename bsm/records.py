@@ -16,7 +16,8 @@ import numpy as np
 from bsm import pattern
 from bsm.demod import phasor
 from bsm.ngspice import simulate, spiceinit
-from bsm.sizing import PRESENT_AREA_UM2, commit_stamp, depth, device, load_model, plt, save_figure
+from bsm.plots import commit_stamp
+from bsm.sizing import PRESENT_AREA_UM2, depth, device, load_model, plt, save_figure
 from bsm.waveform import MeasurementError, read_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -2,7 +2,6 @@ import argparse
 import io
 import json
 import math
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from bsm import varactor
+from bsm.plots import commit_stamp
 from bsm.waveform import MeasurementError
 
 TARGET_F = 174e-15
@@ -261,15 +261,6 @@ def report(result, devices):
 
 
 # FIGURE
-def commit_stamp():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        raise MeasurementError("git rev-parse failed: " + head.stderr.strip())
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + ("+changes" if dirty else "")
-
-
 def save_figure(figure, path, target, commit, note=""):
     """Write a PNG stamped with the make target and the commit, in its metadata and a footnote."""
     stamp = f"make {target}, commit {commit}"

@@ -11,24 +11,39 @@ class MeasurementError(Exception):
     """A waveform or log that cannot be measured."""
 
 
-def read_wrdata(path, names):
-    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+def _read_rows(path, first, what):
+    """Header and rows of a wrdata table with its scale, named first, in the first column."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path}: waveform file missing")
+        raise MeasurementError(f"{path}: {what} missing")
     with path.open() as handle:
         header = handle.readline().split()
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasurementError(f"{path}: unreadable row ({error})") from None
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: no header with time first")
+    if not header or header[0] != first:
+        raise MeasurementError(f"{path}: no header with {first} first")
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise MeasurementError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns "
                                f"under a header of {len(header)}")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
+    return header, data
+
+
+def _columns(path, header, data, names):
+    columns = {header[0]: data[:, 0]}
+    for name in names:
+        if name not in header:
+            raise MeasurementError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name)]
+    return columns
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+    header, data = _read_rows(path, "time", "waveform file")
 
     # wrdata keeps 9 significant digits, so sub-ps steps near 100 us print the same time twice.
     # Keep the last row of each repeated time and refuse only a time that goes back.
@@ -38,13 +53,15 @@ def read_wrdata(path, names):
     data = data[np.append(step > 0, True)]
     if data.shape[0] < 2:
         raise MeasurementError(f"{path}: fewer than two distinct time points")
-    time = data[:, 0]
-    columns = {"time": time}
-    for name in names:
-        if name not in header:
-            raise MeasurementError(f"{path}: no column {name}")
-        columns[name] = data[:, header.index(name)]
-    return columns
+    return _columns(path, header, data, names)
+
+
+def read_table(path, first, names):
+    """Columns of a wrdata table of another scale (frequency), which must rise row by row."""
+    header, data = _read_rows(path, first, "table")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: {first} does not rise row by row")
+    return _columns(path, header, data, names)
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
