@@ -245,3 +245,9 @@ signoff/bsm_core.toml --release` on a clean clone of commit dc1be10 with an empt
 signoff/pending had emptied. Both ended SIGNOFF PASS, with report.json giving release true, and
 the four planted faults were caught again. Between H and dc1be10 only documents, plots made by
 the make targets and the pending list changed.
+
+Run I, `bash .ci/run` on a clean clone of commit b111ad3 with an empty HOME on 2026-12-25, came
+after the plots, the noise estimate, the sizing and the records were made to share one table
+reader, the pattern decoder's reflections and one commit stamp. It passed in 186 s of wall time
+with 415 Python tests and SIGNOFF PASS for both configurations, and every value signoff recorded
+for both is the same as in run H.
