@@ -63,8 +63,7 @@ ciim2 iim2 0 10p
 
 .save v(vre2) v(vim2) v(ire2) v(iim2) v(data)
 
-* Every node starts at 0 V (uic), which is the state with DATA low. The model's operating point with
-* DATA low can put G at 1e12 V, because the saturating starved current is DRV's only path at DC.
+* Every node starts at 0 V (uic), which is the state with DATA low, so no operating point is solved.
 .control
 set num_threads=1
 tran 100n $&tstop 0 $&tmax uic

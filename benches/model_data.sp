@@ -23,8 +23,7 @@ n1 ant data vdd 0 bsmmodel
 
 .save v(data)
 
-* Every node starts at 0 V (uic), which is the state with DATA low. The model's operating point with
-* DATA low can put G at 1e12 V, because the saturating starved current is DRV's only path at DC.
+* Every node starts at 0 V (uic), which is the state with DATA low, so no operating point is solved.
 .control
 set num_threads=1
 tran 1n $&tstop 0 200n uic

@@ -298,10 +298,12 @@ def model_card(values, names):
     """The .model line of the compiled model with every parameter of the .va."""
     missing = [name for name in names if name not in values]
     unknown = [name for name in values if name not in names]
-    if missing or unknown:
-        raise MeasurementError(f"model parameters missing: {missing}, unknown: {unknown}")
+    faults = ([f"missing {', '.join(missing)}"] if missing else []) \
+        + ([f"unknown {', '.join(unknown)}"] if unknown else [])
+    if faults:
+        raise MeasurementError("model parameters do not match the Verilog-A model, " + " and ".join(faults))
     return "\n".join([".model bsmmodel bsm868"]
-                     + [f"+ {name}={values[name]:.9g}" for name in names])
+                      + [f"+ {name}={float(values[name]):.9g}" for name in names]) + "\n"
 
 
 def model_deck(header, netlist, body, card, control):

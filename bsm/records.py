@@ -15,6 +15,8 @@ import numpy as np
 
 from bsm import pattern
 from bsm.demod import phasor
+from bsm.model import model_card
+from bsm.model import va_parameters as va_defaults
 from bsm.ngspice import simulate, spiceinit
 from bsm.plots import commit_stamp
 from bsm.sizing import PRESENT_AREA_UM2, depth, device, load_model, plt, save_figure
@@ -100,22 +102,7 @@ def va_parameters(path=VERILOG_A):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: Verilog-A model missing")
-    names = re.findall(r"^\s*parameter\s+real\s+(\w+)\s*=", path.read_text(), flags=re.M)
-    if not names:
-        raise MeasurementError(f"{path}: no parameters found")
-    return names
-
-
-def model_card(parameters, names):
-    """The .model line of bsm868 with every parameter of the Verilog-A model, and nothing else."""
-    missing = [name for name in names if name not in parameters]
-    extra = [name for name in parameters if name not in names]
-    faults = ([f"missing {', '.join(missing)}"] if missing else []) + ([f"unknown {', '.join(extra)}"] if extra else [])
-    if faults:
-        raise MeasurementError("model parameters do not match the Verilog-A model, " + " and ".join(faults))
-    lines = [".model bsmmodel bsm868"]
-    lines += [f"+ {name}={float(parameters[name]):.9g}" for name in names]
-    return "\n".join(lines) + "\n"
+    return list(va_defaults(path.read_text()))
 
 
 def corner_process(corner, limits=LIMITS):

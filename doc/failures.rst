@@ -231,3 +231,18 @@ Falling edge under a continuous carrier
    current is DRV's only path to VSS, so the carrier that M2 carries onto DRV is not pulled down as
    the triode switch of the transistors pulls it. Not fixed. The model's large-signal figures
    above about 0.46 V peak are marked unusable in the datasheet.
+
+Loose tolerance on the model records
+   With reltol 1e-3 the framed-pattern deck on the model left G near 0.5 V after DATA fell, and
+   trapezoidal steps of a twentieth of a carrier cycle pumped G to -1 V. The model records now run
+   Gear steps with reltol 1e-4.
+
+Kit cell in the carrier deck
+   With sg13g2_buf_1 inside the carrier deck of the framed pattern, its four PSP devices took about
+   three quarters of each Newton iteration, and the run would have taken about an hour. The cell now
+   runs alone first, and its output is replayed into the carrier deck through the same 1 kohm. The
+   model's DATA pin draws no current, so DATA is unchanged.
+
+.noise refused under KLU
+   ngspice stopped the noise deck with ".noise not (yet) supported" when KLU was asked for. The
+   noise decks ask for the sparse solver and say why.

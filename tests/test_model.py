@@ -213,9 +213,9 @@ def test_model_card_names_every_parameter():
 
 
 def test_model_card_with_a_missing_or_unknown_parameter_fails():
-    with pytest.raises(MeasurementError, match="missing: \\['b'\\]"):
+    with pytest.raises(MeasurementError, match="missing b"):
         model.model_card({"a": 1.0}, ["a", "b"])
-    with pytest.raises(MeasurementError, match="unknown: \\['c'\\]"):
+    with pytest.raises(MeasurementError, match="unknown c"):
         model.model_card({"a": 1.0, "b": 1.0, "c": 1.0}, ["a", "b"])
 
 

@@ -99,20 +99,8 @@ def test_parameters_of_missing_or_empty_model_fail(tmp_path):
         records.va_parameters(tmp_path / "none.va")
     empty = tmp_path / "empty.va"
     empty.write_text("module x(a);\nendmodule\n")
-    with pytest.raises(MeasurementError, match="no parameters"):
+    with pytest.raises(MeasurementError, match="no parameter"):
         records.va_parameters(empty)
-
-
-def test_model_card_carries_every_parameter():
-    card = records.model_card({"c_in": 7.94e-13, "vq": 0.74}, ["c_in", "vq"])
-    assert card == ".model bsmmodel bsm868\n+ c_in=7.94e-13\n+ vq=0.74\n"
-
-
-@pytest.mark.parametrize("parameters, message", [({"c_in": 1e-12}, "missing vq"),
-                                                 ({"c_in": 1e-12, "vq": 0.7, "w": 1}, "unknown w")])
-def test_model_card_that_does_not_match_fails(parameters, message):
-    with pytest.raises(MeasurementError, match=message):
-        records.model_card(parameters, ["c_in", "vq"])
 
 
 def test_corner_process():
