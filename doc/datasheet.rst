@@ -90,7 +90,8 @@ Operating conditions
 
 The thin oxide is the kit's oxide for 1.2 V logic (IHP SG13G2 Open PDK, README, section "SG13G2
 Process Node"). The read-out itself holds much further: eight bits decode with VQ within 3 mV of its
-quiet value up to 1.71 V peak at ANT.
+quiet value up to 1.71 V peak at ANT (``make probe-sweep`` on commit a06f596, in the crossings
+record, and the same limit again on commit 78aab63).
 
 Characteristics
 ---------------
@@ -320,8 +321,8 @@ capacitance of the RF model, and the plain device gives the least depth.
 
 .. image:: cv.png
 
-Delta-C over the supply range. The rail follows VDD by about 45 mV/V, so delta-C moves by at most
-0.16 % over 1.1 to 1.32 V.
+Delta-C over the supply range. The rail follows VDD by about 45 mV/V (``make supply-compare`` on
+commit 77f53c0), so delta-C moves by at most 0.16 % over 1.1 to 1.32 V (run H).
 
 .. image:: deltac_vdd.png
 
@@ -354,7 +355,8 @@ Supply sensitivity
 The design's point is that the capacitance at ANT does not follow VDD. With the same M1 and C_IN
 and the gate driven from VDD by the kit buffer sg13g2_buf_1, as an inverter-output modulator would
 drive it, the high-state capacitance moves by 15.3 to 17.3 fF per volt of VDD. bsm868 moves by 1.3
-to 1.7 fF/V, ten to twelve times less, and what remains is the rail's own line sensitivity.
+to 1.7 fF/V, ten to twelve times less, and what remains is the rail's own line sensitivity. These
+figures come from ``make supply-compare`` on commit 77f53c0.
 
 .. image:: supply_sensitivity.png
 
@@ -651,7 +653,7 @@ failure stands as recorded, and its cause is in the failure notes under "Model".
 Layout
 ------
 
-bsm_core measures 3696 um2. C_IN's bottom plate (Metal5) is on ANT and its top plate is bridged on
+bsm_core measures 3696 um2 (run H). C_IN's bottom plate (Metal5) is on ANT and its top plate is bridged on
 TopMetal1 to G. M1 is a 4 by 4 array of RF cells sharing their guard rings, with gates strapped at
 both ends, and M2, the driver and the starve mirrors sit on the far side of the array. The
 reference and the regulator are schematics.
