@@ -251,3 +251,8 @@ after the plots, the noise estimate, the sizing and the records were made to sha
 reader, the pattern decoder's reflections and one commit stamp. It passed in 186 s of wall time
 with 415 Python tests and SIGNOFF PASS for both configurations, and every value signoff recorded
 for both is the same as in run H.
+
+Run J, the same command on a clean clone of commit 83c9410 on 2026-12-25, came after the model
+bench and the records were made to share one model card and one parameter reader. It passed in
+177 s with 412 Python tests (three tests of the records' own copies went with them) and SIGNOFF
+PASS for both configurations, again with every value the same as in run H.
