@@ -21,6 +21,12 @@ to centre the typical edge near
 1.7 to 1.9 us.} 540 -550 0 0 0.25 0.25 {}
 T {NMOS passes the low level and
 PMOS the high one.} 800 -550 0 0 0.25 0.25 {}
+T {MN_M2 is thick oxide, gated from VDD:
+G swings about 0.8 of ANT below VSS,
+and thin oxide from VQ to G capped ANT
+at 0.7 V peak. From VQ it would not
+conduct at slow_cold. L of 2 um is in
+the 3.3 V rating (L at least 0.6 um).} 1050 -560 0 0 0.25 0.25 {}
 T {MP_M2 has its well on VDD. On VQ
 its junctions at G and DRV rectify
 the field at ANT into VQ, which only
@@ -91,9 +97,9 @@ C {lab_pin.sym} 580 0 0 0 {name=l8 lab=IB_DRV}
 N 620 0 620 120 {lab=VSS}
 N 620 -160 980 -160 {lab=DRV}
 C {lab_wire.sym} 700 -160 0 0 {name=l9 lab=DRV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MN_M2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MN_M2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 820 -160 820 -130 {lab=DRV}
-C {lab_pin.sym} 780 -100 0 0 {name=l10 lab=VQ}
+C {lab_pin.sym} 780 -100 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 -100 0 1 {name=l11 lab=VSS}
 N 820 -70 820 -40 {lab=G}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=MP_M2 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
