@@ -236,12 +236,14 @@ set drv_x 51.5
 set data_inv_x 54.6
 set small_x 52.7
 
-# MN_M2: S on G, D on DRV, gate on VQ
-place MN_M2 sg13_lv_nmos 48.5 3.0 w 0.15 l 4 nf 1 {*}$bare
-bring_out 48.5 3.0 2.09 3.0 0.225 1.0
+# MN_M2: S on G, D on DRV, gate on VDD
+# Thick oxide, because G swings below VSS with the carrier. Gated from VQ it would hardly conduct at
+# slow_cold, so its gate goes to VDD.
+place MN_M2 sg13_hv_nmos 48.5 3.0 w 0.3 l 2 nf 1 {*}$bare
+bring_out 48.5 3.0 1.06 3.0 0.29 1.0
 run2 43.6 45.5 3.0
-run2 $vq_x 48.5 4.0
-via metal2 $vq_x 4.0
+run2 $vdd_x 48.5 4.0
+via metal2 $vdd_x 4.0
 
 # MN_SWITCH: D on DRV, S on STARVE_N, gate on DATA_INV
 place MN_SWITCH sg13_lv_nmos $small_x 6.5 w 0.5 l 0.13 nf 1 {*}$bare
@@ -306,12 +308,12 @@ via metal2 $vq_x 28.75
 rect metal2 [expr {$data_inv_x - 0.2}] 7.3 [expr {$data_inv_x + 0.2}] 27.2
 
 # vertical rails of the driver
-rect metal3 [expr {$vq_x - 0.15}] 3.0 [expr {$vq_x + 0.15}] 44.0
+rect metal3 [expr {$vq_x - 0.15}] 13.15 [expr {$vq_x + 0.15}] 44.0
 rect metal3 [expr {$vss_x - 0.15}] 0.3 [expr {$vss_x + 0.15}] 23.2
 rect metal3 [expr {$small_x - 0.15}] 23.8 [expr {$small_x + 0.15}] 44.0
 label_pin VQ metal3 $vq_x 43.6
 label_pin DATA metal3 $small_x 43.6
-rect metal3 [expr {$vdd_x - 0.15}] 19.35 [expr {$vdd_x + 0.15}] 44.0
+rect metal3 [expr {$vdd_x - 0.15}] 3.8 [expr {$vdd_x + 0.15}] 44.0
 label_pin VDD metal3 $vdd_x 43.6
 
 # VQ across the top to the PMOS column, VSS along the bottom to the NMOS column
