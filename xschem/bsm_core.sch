@@ -21,12 +21,12 @@ to centre the typical edge near
 1.7 to 1.9 us.} 540 -550 0 0 0.25 0.25 {}
 T {NMOS passes the low level and
 PMOS the high one.} 800 -550 0 0 0.25 0.25 {}
-T {MN_M2 is thick oxide, gated from VDD:
-G swings about 0.8 of ANT below VSS,
-and thin oxide from VQ to G capped ANT
-at 0.7 V peak. From VQ it would not
-conduct at slow_cold. L of 2 um is in
-the 3.3 V rating (L at least 0.6 um).} 1050 -560 0 0 0.25 0.25 {}
+T {MN_M2 is thick oxide, because G swings
+about 0.8 of ANT below VSS and a thin
+oxide from VQ to G capped ANT at 0.7 V
+peak. Gated from VQ it would not conduct
+at slow_cold, so its gate is on VDD. The
+3.3 V rating needs L of 0.6 um or more.} 1050 -560 0 0 0.25 0.25 {}
 T {MP_M2 has its well on VDD. On VQ
 its junctions at G and DRV rectify
 the field at ANT into VQ, which only
