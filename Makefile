@@ -105,11 +105,11 @@ probe-sweep: netlists gds venv
 	$(PYTHON) -m bsm.sweep --corners $(subst $(comma), ,$(PROBE_CORNERS)) --out build/probe
 
 carrier: netlists gds venv
-	/usr/bin/time -o build/carrier.time -f "carrier_cpu_s = %U" \
-		signoff sim signoff/bsm868.toml carrier --corner typical --samples 0
+	/usr/bin/time -o build/carrier.time -f "carrier_cpu_s = %U\ncarrier_system_s = %S" \
+		signoff sim signoff/bsm868.toml carrier --corner fast_hot --samples 0
 	@cat build/carrier.time
-	@grep -E '^(ant_peak_v|g_max_v|g_min_v|vq_start_v|vq_min_v|vq_max_v|vq_end_v|vdd_min_v) =' \
-		build/signoff/bsm868.sim.carrier/spec/carrier/typical/run.log
+	@grep -E '^(ant_peak_v|ant_peak_high_v|g_max_v|g_min_v|g_low_mean_v|g_high_mean_v|vq_start_v|vq_min_v|vq_max_v|vq_end_v|vdd_min_v|stress_[a-z0-9_]+_v) =' \
+		build/signoff/bsm868.sim.carrier/spec/carrier/fast_hot/run.log
 
 # every block's benches at the crossings, recorded in doc/crossings.rst
 crossings: netlists gds venv probe-sweep

@@ -1,4 +1,4 @@
-* carrier: one bit under a continuous 868 MHz carrier at the largest stated ANT amplitude
+* carrier: one bit under a continuous 868 MHz carrier at the largest stated ANT amplitude, fast_hot
 
 .include spice/bsm_top.spice
 
@@ -8,9 +8,8 @@
 .param cmean=1.05p
 .param la={1/(omega**2*cmean)}
 .param ra={omega*la/qload}
-* -13.6 dBm gives about 0.67 V peak at ANT in the low state, just under the stated 0.70 V, above
-* which the thin oxide of MN_M2 (gate on VQ, drain on G) sees more than 1.32 V
-.param pav_dbm=-13.6
+* level of the stated ANT maximum
+.param pav_dbm=-7.5
 .param vpk={sqrt(8*ra*1e-3*10**(pav_dbm/10))}
 
 * SUPPLY
@@ -26,8 +25,10 @@ lant ant1 ant2 {la}
 vsense ant2 ant dc 0
 cfront ant 0 0.8p
 
-* DATA RISES AT 1 US
-vdin din 0 pwl(0 0 1u 0 1.001u {vdd})
+* DATA RISES AT 3 US
+* The edge waits until G has settled under the carrier, so that its low-state mean is read from
+* 2 to 3 us.
+vdin din 0 pwl(0 0 3u 0 3.001u {vdd})
 rdin din din_r 1k
 xdrv data din_r vdd 0 sg13g2_buf_1
 
@@ -36,28 +37,84 @@ xdut ant data vdd 0 bsm_top
 .nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.72
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 
-.save v(ant) v(vdd) v(xdut.vq) v(xdut.xcore.g)
+.save v(ant) v(vdd) v(xdut.vq) v(xdut.xcore.g) v(xdut.xcore.drv)
 
 .control
 set num_threads=1
 tran 1n 25u 0 20n
-meas tran ant_peak_low max v(ant) from=0.5u to=1u
+
+* CARRIER AND RAIL
+meas tran ant_peak_low max v(ant) from=2u to=3u
 meas tran ant_peak max v(ant) from=24u to=25u
 meas tran g_max max v(xdut.xcore.g)
 meas tran g_min min v(xdut.xcore.g)
-meas tran vq_start find v(xdut.vq) at=0.95u
+meas tran g_low_mean avg v(xdut.xcore.g) from=2u to=3u
+meas tran g_high_mean avg v(xdut.xcore.g) from=22u to=25u
+meas tran vq_start find v(xdut.vq) at=2.95u
 meas tran vq_low min v(xdut.vq)
 meas tran vq_high max v(xdut.vq)
 meas tran vq_end find v(xdut.vq) at=25u
 meas tran vdd_min min v(vdd)
 echo "ant_peak_v = $&ant_peak_low"
-echo "ant_peak_v = $&ant_peak"
+echo "ant_peak_high_v = $&ant_peak"
 echo "g_max_v = $&g_max"
 echo "g_min_v = $&g_min"
+echo "g_low_mean_v = $&g_low_mean"
+echo "g_high_mean_v = $&g_high_mean"
 echo "vq_start_v = $&vq_start"
 echo "vq_min_v = $&vq_low"
 echo "vq_max_v = $&vq_high"
 echo "vq_end_v = $&vq_end"
 echo "vdd_min_v = $&vdd_min"
+
+* STRESS ON THE DEVICES ON G
+* Pins in netlist order (drain, gate, source, bulk or well). M1 has drain, source and bulk on VSS.
+let vss = 0 * v(ant)
+let g = v(xdut.xcore.g)
+let drv = v(xdut.xcore.drv)
+let supply = v(vdd)
+
+let stress_m1_dg = vecmax(abs(vss - g))
+let stress_m1_ds = vecmax(abs(vss - vss))
+let stress_m1_db = vecmax(abs(vss - vss))
+let stress_m1_gs = vecmax(abs(g - vss))
+let stress_m1_gb = vecmax(abs(g - vss))
+let stress_m1_sb = vecmax(abs(vss - vss))
+
+let stress_mn_m2_dg = vecmax(abs(drv - supply))
+let stress_mn_m2_ds = vecmax(abs(drv - g))
+let stress_mn_m2_db = vecmax(abs(drv - vss))
+let stress_mn_m2_gs = vecmax(abs(supply - g))
+let stress_mn_m2_gb = vecmax(abs(supply - vss))
+let stress_mn_m2_sb = vecmax(abs(g - vss))
+
+let stress_mp_m2_dg = vecmax(abs(g - vss))
+let stress_mp_m2_ds = vecmax(abs(g - drv))
+let stress_mp_m2_db = vecmax(abs(g - supply))
+let stress_mp_m2_gs = vecmax(abs(vss - drv))
+let stress_mp_m2_gb = vecmax(abs(vss - supply))
+let stress_mp_m2_sb = vecmax(abs(drv - supply))
+
+let stress_c_in_tb = vecmax(abs(g - v(ant)))
+
+echo "stress_m1_dg_v = $&stress_m1_dg"
+echo "stress_m1_ds_v = $&stress_m1_ds"
+echo "stress_m1_db_v = $&stress_m1_db"
+echo "stress_m1_gs_v = $&stress_m1_gs"
+echo "stress_m1_gb_v = $&stress_m1_gb"
+echo "stress_m1_sb_v = $&stress_m1_sb"
+echo "stress_mn_m2_dg_v = $&stress_mn_m2_dg"
+echo "stress_mn_m2_ds_v = $&stress_mn_m2_ds"
+echo "stress_mn_m2_db_v = $&stress_mn_m2_db"
+echo "stress_mn_m2_gs_v = $&stress_mn_m2_gs"
+echo "stress_mn_m2_gb_v = $&stress_mn_m2_gb"
+echo "stress_mn_m2_sb_v = $&stress_mn_m2_sb"
+echo "stress_mp_m2_dg_v = $&stress_mp_m2_dg"
+echo "stress_mp_m2_ds_v = $&stress_mp_m2_ds"
+echo "stress_mp_m2_db_v = $&stress_mp_m2_db"
+echo "stress_mp_m2_gs_v = $&stress_mp_m2_gs"
+echo "stress_mp_m2_gb_v = $&stress_mp_m2_gb"
+echo "stress_mp_m2_sb_v = $&stress_mp_m2_sb"
+echo "stress_c_in_tb_v = $&stress_c_in_tb"
 .endc
 .end

@@ -198,6 +198,15 @@ Planted fault hidden by the drawn core
    core (2026-12-25) reported it uncaught. The fault now makes the same slip in the schematic and
    in the layout script, as a designer who draws from the wrong schematic would.
 
+Fault patches after the redraw of M2
+   When MN_M2 was redrawn as a thick-oxide NMOS gated from VDD, the VQ rail lost its stub down to
+   the old gate and the VDD rail was taken down to the new one. bypass_pre_inverter then applied
+   to the layout script only with a fuzz of 2, because its context held those lines, and both it
+   and c_in_drawn_small applied to the schematic with an offset, because a note on MN_M2 had
+   been added to the sheet. A fuzzy hunk can land on the wrong line without a warning, so both
+   patches were written again and now apply exactly. Each still makes its slip, which was checked
+   by netlisting, drawing and extracting the patched copy.
+
 Model
 -----
 
