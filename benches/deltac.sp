@@ -1,4 +1,4 @@
-* deltac: admittance of bsm_top at ANT, 868 MHz, DATA held low and high, VDD 1.1 1.2 1.32 V
+* deltac: admittance of bsm_top at ANT, 868 MHz, DATA held low and high, VDD 1.1 1.2 1.32 V, and 2.45 GHz
 
 .include spice/bsm_top.spice
 
@@ -29,10 +29,12 @@ xdut ant data vdd 0 bsm_top
 
 .nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.72
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
+.csparam vsupply={vdd}
 
 .control
 set num_threads=1
 let w = 2*pi*868e6
+let w2g45 = 2*pi*2.45e9
 set cmin = 1e9
 set cmax = 0
 foreach vs 1.1 1.2 1.32
@@ -64,6 +66,27 @@ foreach vs 1.1 1.2 1.32
 end
 let spread = ($cmax - $cmin)/$cmin*100
 echo "supply_variation_pct = $&spread"
+
+* 2.45 GHZ AT THE CORNER'S OWN SUPPLY
+alter vsup dc = $&vsupply
+alter vdin dc = 0
+op
+echo "vq_2g45_v = $&v(xdut.vq)"
+ac lin 1 2.45e9 2.45e9
+let c = imag(i(vsense)/v(ant))/w2g45*1e15
+let r = 1/real(i(vsense)/v(ant))
+set c0 = "$&c"
+echo "shunt_r_2g45_ohm = $&r"
+
+alter vdin dc = $&vsupply
+op
+echo "vq_2g45_v = $&v(xdut.vq)"
+ac lin 1 2.45e9 2.45e9
+let c = imag(i(vsense)/v(ant))/w2g45*1e15
+let r = 1/real(i(vsense)/v(ant))
+echo "shunt_r_2g45_ohm = $&r"
+let dc = c - $c0
+echo "delta_c_2g45_ff = $&dc"
 
 .endc
 .end

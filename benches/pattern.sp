@@ -38,7 +38,7 @@ xdut ant data vdd 0 bsm_top
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 .csparam vsupply={vdd}
 
-.save v(ant) i(vsense) v(data) v(env) v(xdut.vq) v(xdut.xcore.g) v(vdd)
+.save v(ant) i(vsense) v(data) v(env) v(xdut.vq) v(xdut.xcore.g) v(xdut.xcore.drv) v(vdd)
 
 .control
 set num_threads=1
@@ -64,6 +64,75 @@ echo "g_max_v = $&g_max"
 echo "g_min_v = $&g_min"
 echo "vq_max_v = $&vq_max"
 echo "vdd_min_v = $&vdd_min"
+
+* STRESS ON THE DEVICES ON G
+* Each pair has its own result name because a failed meas keeps the old value of its name.
+let pin_g = v(xdut.xcore.g)
+let pin_drv = v(xdut.xcore.drv)
+let pin_vdd = v(vdd)
+let pin_ant = v(ant)
+let pin_vss = 0*time
+* m1: d vss, g g, s vss, b vss
+let across = abs(pin_vss - pin_g)
+meas tran m1_dg max across
+echo "stress_m1_dg_v = $&m1_dg"
+let across = abs(pin_vss - pin_vss)
+meas tran m1_ds max across
+echo "stress_m1_ds_v = $&m1_ds"
+let across = abs(pin_vss - pin_vss)
+meas tran m1_db max across
+echo "stress_m1_db_v = $&m1_db"
+let across = abs(pin_g - pin_vss)
+meas tran m1_gs max across
+echo "stress_m1_gs_v = $&m1_gs"
+let across = abs(pin_g - pin_vss)
+meas tran m1_gb max across
+echo "stress_m1_gb_v = $&m1_gb"
+let across = abs(pin_vss - pin_vss)
+meas tran m1_sb max across
+echo "stress_m1_sb_v = $&m1_sb"
+* mn_m2: d drv, g vdd, s g, b vss
+let across = abs(pin_drv - pin_vdd)
+meas tran mn_m2_dg max across
+echo "stress_mn_m2_dg_v = $&mn_m2_dg"
+let across = abs(pin_drv - pin_g)
+meas tran mn_m2_ds max across
+echo "stress_mn_m2_ds_v = $&mn_m2_ds"
+let across = abs(pin_drv - pin_vss)
+meas tran mn_m2_db max across
+echo "stress_mn_m2_db_v = $&mn_m2_db"
+let across = abs(pin_vdd - pin_g)
+meas tran mn_m2_gs max across
+echo "stress_mn_m2_gs_v = $&mn_m2_gs"
+let across = abs(pin_vdd - pin_vss)
+meas tran mn_m2_gb max across
+echo "stress_mn_m2_gb_v = $&mn_m2_gb"
+let across = abs(pin_g - pin_vss)
+meas tran mn_m2_sb max across
+echo "stress_mn_m2_sb_v = $&mn_m2_sb"
+* mp_m2: d g, g vss, s drv, b vdd
+let across = abs(pin_g - pin_vss)
+meas tran mp_m2_dg max across
+echo "stress_mp_m2_dg_v = $&mp_m2_dg"
+let across = abs(pin_g - pin_drv)
+meas tran mp_m2_ds max across
+echo "stress_mp_m2_ds_v = $&mp_m2_ds"
+let across = abs(pin_g - pin_vdd)
+meas tran mp_m2_db max across
+echo "stress_mp_m2_db_v = $&mp_m2_db"
+let across = abs(pin_vss - pin_drv)
+meas tran mp_m2_gs max across
+echo "stress_mp_m2_gs_v = $&mp_m2_gs"
+let across = abs(pin_vss - pin_vdd)
+meas tran mp_m2_gb max across
+echo "stress_mp_m2_gb_v = $&mp_m2_gb"
+let across = abs(pin_drv - pin_vdd)
+meas tran mp_m2_sb max across
+echo "stress_mp_m2_sb_v = $&mp_m2_sb"
+* c_in: t g, b ant
+let across = abs(pin_g - pin_ant)
+meas tran c_in_tb max across
+echo "stress_c_in_tb_v = $&c_in_tb"
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(ant) i(vsense) v(data) v(env)

@@ -32,6 +32,35 @@ def reflection(z_chip, z_antenna):
     return (z_chip - np.conj(z_antenna)) / (z_chip + z_antenna)
 
 
+def reflected_wave(voltage, current, z_antenna):
+    """Power wave leaving the chip towards the antenna, from peak phasors at ANT with the current
+    into the chip; |b|^2 / 2 is the reflected power in W."""
+    return (voltage - np.conj(z_antenna) * current) / (2 * np.sqrt(np.real(z_antenna)))
+
+
+def cluster_means(values, labels):
+    """Mean of the values read as 1 and of those read as 0."""
+    values = np.asarray(values)
+    labels = np.asarray(labels, dtype=int)
+    if values.size != labels.size:
+        raise MeasurementError(f"{values.size} bursts against {labels.size} labels")
+    if not np.any(labels == 1) or not np.any(labels == 0):
+        raise MeasurementError("every burst reads the same, so there is no second cluster")
+    return values[labels == 1].mean(), values[labels == 0].mean()
+
+
+def depth(capacitance, labels):
+    """Chip capacitance read as 1 minus that read as 0."""
+    high, low = cluster_means(capacitance, labels)
+    return float(high - low)
+
+
+def backscatter_difference(waves, labels):
+    """Power of the difference of the two states' mean reflected waves, |b1 - b0|^2 / 2, in W."""
+    high, low = cluster_means(waves, labels)
+    return float(abs(high - low) ** 2 / 2)
+
+
 def wrap_deg(angle):
     return (np.asarray(angle) + 180.0) % 360.0 - 180.0
 
@@ -81,6 +110,8 @@ def measure(folder):
     folder = Path(folder)
     wave = read_wrdata(folder / "pattern.txt", COLUMNS)
     figures = read_figures(folder / "run.log", ("antenna_r_ohm", "antenna_l_h", "vdd_v"))
+    if figures["antenna_r_ohm"] <= 0:
+        raise MeasurementError(f"antenna resistance {figures['antenna_r_ohm']:g} ohm is not positive")
     omega = 2 * np.pi * FREQUENCY
     z_antenna = figures["antenna_r_ohm"] + 1j * omega * figures["antenna_l_h"]
 
@@ -89,7 +120,7 @@ def measure(folder):
     if ends.size == 0:
         raise MeasurementError("no probe burst found")
 
-    gammas, gamma_deg, capacitance, sent, peaks = [], [], [], [], []
+    gammas, gamma_deg, capacitance, waves, sent, peaks = [], [], [], [], [], []
     for t_end in ends:
         window = (time >= t_end - CYCLES / FREQUENCY) & (time <= t_end)
         peaks.append(float(np.max(np.abs(wave["v(ant)"][window]))))
@@ -99,6 +130,7 @@ def measure(folder):
             raise MeasurementError(f"no RF at ANT in the burst ending at {t_end:.4g} s")
         z_chip = voltage / current
         gammas.append(reflection(z_chip, z_antenna))
+        waves.append(reflected_wave(voltage, current, z_antenna))
         gamma_deg.append(np.degrees(np.angle(gammas[-1])))
         capacitance.append(np.imag(1 / z_chip) / omega)
         level = np.interp(t_end - CYCLES / FREQUENCY / 2, time, wave["v(data)"])
@@ -112,6 +144,8 @@ def measure(folder):
         "gamma_deg": gamma_deg,
         "capacitance_ff": [c * 1e15 for c in capacitance],
         "split_deg": split,
+        "depth_ff": depth(capacitance, read) * 1e15,
+        "backscatter_diff_uw": backscatter_difference(waves, read) * 1e6,
         "ant_peak_v": max(peaks),
         "bit_errors": bit_errors(sent, read, split),
     }
@@ -134,6 +168,8 @@ def main(argv=None):
     print("bits_sent = " + "".join(str(bit) for bit in result["sent"]))
     print("bits_read = " + "".join(str(bit) for bit in result["read"]))
     print(f"split_deg = {result['split_deg']:.3f}")
+    print(f"depth_ff = {result['depth_ff']:.3f}")
+    print(f"backscatter_diff_uw = {result['backscatter_diff_uw']:.6g}")
     print(f"ant_peak_v = {result['ant_peak_v']:.4f}")
     print(f"bit_errors = {result['bit_errors']}")
     return 0

@@ -8,6 +8,7 @@ FREQUENCY = pattern.FREQUENCY
 OMEGA = 2 * np.pi * FREQUENCY
 R_ANT = 17.5
 L_ANT = 32e-9
+Z_ANT = R_ANT + 1j * OMEGA * L_ANT
 
 
 def chip_admittance(capacitance):
@@ -15,8 +16,9 @@ def chip_admittance(capacitance):
 
 
 def synthetic_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2, data_high_is_c_high=True,
-                  amplitudes=None):
-    """A pattern run whose V(ANT) and I(ANT) follow a chip of known capacitance per bit."""
+                  amplitudes=None, available_w=None):
+    """A pattern run whose V(ANT) and I(ANT) follow a chip of known capacitance per bit, at a fixed
+    V(ANT) or, given available_w, fed from the antenna as a source of that available power."""
     folder.mkdir(parents=True, exist_ok=True)
     t_bit = 1e-6
     t_burst = 40 / FREQUENCY
@@ -27,6 +29,10 @@ def synthetic_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2, data_h
         admittance = chip_admittance(c_high if high else c_low)
         voltage = (0.2 if amplitudes is None else amplitudes[index]) * np.exp(1j * 0.3)
         current = voltage * admittance
+        if available_w is not None:
+            source = np.sqrt(8 * R_ANT * available_w) * np.exp(1j * 0.3)
+            current = source / (1 / admittance + Z_ANT)
+            voltage = current / admittance
         time = np.arange(start - 5e-9, start + t_burst + 5e-9, 1 / FREQUENCY / 50)
         envelope = ((time >= start) & (time <= start + t_burst)).astype(float)
         phase = np.exp(1j * OMEGA * time)
@@ -72,6 +78,79 @@ def test_small_split_counts_every_bit(tmp_path):
     result = pattern.measure(synthetic_run(tmp_path, BITS, c_low=1.000e-12, c_high=1.004e-12))
     assert result["split_deg"] < pattern.MIN_SPLIT_DEG
     assert result["bit_errors"] == len(BITS)
+
+
+# DEPTH AND BACKSCATTER
+def chip_reflection(capacitance):
+    return pattern.reflection(1 / chip_admittance(capacitance), Z_ANT)
+
+
+def test_depth_is_one_minus_zero(tmp_path):
+    result = pattern.measure(synthetic_run(tmp_path, BITS))
+    assert result["depth_ff"] == pytest.approx(200, rel=1e-3)
+
+
+def test_depth_follows_the_bits_read_not_the_bits_sent(tmp_path):
+    result = pattern.measure(synthetic_run(tmp_path, BITS, data_high_is_c_high=False))
+    assert result["bit_errors"] == len(BITS)
+    assert result["depth_ff"] == pytest.approx(200, rel=1e-3)
+
+
+def test_backscatter_is_available_power_times_reflection_step(tmp_path):
+    available = 10e-6
+    result = pattern.measure(synthetic_run(tmp_path, BITS, available_w=available))
+    step = chip_reflection(1.15e-12) - chip_reflection(0.95e-12)
+    assert abs(step) > 0.5
+    assert result["backscatter_diff_uw"] == pytest.approx(available * abs(step) ** 2 * 1e6, rel=5e-3)
+
+
+def test_backscatter_grows_with_the_probe(tmp_path):
+    low = pattern.measure(synthetic_run(tmp_path / "low", BITS, available_w=1e-6))
+    high = pattern.measure(synthetic_run(tmp_path / "high", BITS, available_w=4e-6))
+    assert high["backscatter_diff_uw"] == pytest.approx(4 * low["backscatter_diff_uw"], rel=5e-3)
+
+
+def test_reflected_wave_of_known_loads():
+    source = 0.3 * np.exp(0.4j)
+    incident = source / (2 * np.sqrt(R_ANT))
+    for z_chip in (np.conj(Z_ANT), 50 - 300j, 1e3 + 1e3j):
+        current = source / (z_chip + Z_ANT)
+        wave = pattern.reflected_wave(current * z_chip, current, Z_ANT)
+        assert wave == pytest.approx(pattern.reflection(z_chip, Z_ANT) * incident, abs=1e-12)
+    assert abs(pattern.reflected_wave(source, 0, Z_ANT)) ** 2 / 2 == pytest.approx(0.09 / (8 * R_ANT))
+
+
+@pytest.mark.parametrize("labels", [[1, 1, 1, 1], [0, 0, 0, 0]])
+def test_one_cluster_has_no_depth(labels):
+    with pytest.raises(MeasurementError, match="no second cluster"):
+        pattern.depth([1.0, 2.0, 3.0, 4.0], labels)
+
+
+def test_labels_must_match_the_bursts():
+    with pytest.raises(MeasurementError, match="3 bursts against 4 labels"):
+        pattern.backscatter_difference([1j, 2j, 3j], [0, 1, 0, 1])
+
+
+def test_decoder_prints_depth_and_backscatter(tmp_path, capsys):
+    assert pattern.main([str(synthetic_run(tmp_path, BITS, available_w=10e-6))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    step = chip_reflection(1.15e-12) - chip_reflection(0.95e-12)
+    assert float(printed["depth_ff"]) == pytest.approx(200, rel=1e-3)
+    assert float(printed["backscatter_diff_uw"]) == pytest.approx(10 * abs(step) ** 2, rel=5e-3)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("antenna_r_ohm = 17.5\nvdd_v = 1.2\n", "antenna_l_h"),
+    ("antenna_r_ohm = 17.5\nantenna_l_h = 3.2e-8q\nvdd_v = 1.2\n", "is no number"),
+    ("antenna_r_ohm = 0\nantenna_l_h = 3.2e-8\nvdd_v = 1.2\n", "not positive"),
+])
+def test_bad_antenna_figures_print_nothing(tmp_path, capsys, log, message):
+    synthetic_run(tmp_path, BITS)
+    (tmp_path / "run.log").write_text(log)
+    assert pattern.main([str(tmp_path)]) == 2
+    output = capsys.readouterr()
+    assert message in output.err
+    assert "depth_ff" not in output.out and "backscatter_diff_uw" not in output.out
 
 
 def test_reflection_of_conjugate_match_is_zero():
