@@ -98,11 +98,16 @@ check: netlists gds model test rules
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # LONG RUNS OUTSIDE CI
-PROBE_CORNERS := typical,slow_cold
+# PROBE_CORE=--schematic sweeps the schematic core; PROBE_LAST bounds the levels (dBm)
+PROBE_CORNERS := typical,slow_cold,fast_hot
+PROBE_JOBS ?= 3
+PROBE_LAST ?= 20
+PROBE_CORE ?=
 
 probe-sweep: netlists gds venv
-	signoff sim signoff/bsm868.toml pattern --corner $(PROBE_CORNERS) --samples 0 -j 2
-	$(PYTHON) -m bsm.sweep --corners $(subst $(comma), ,$(PROBE_CORNERS)) --out build/probe
+	signoff sim signoff/bsm868.toml pattern --corner $(PROBE_CORNERS) --samples 0 -j $(PROBE_JOBS) $(PROBE_CORE)
+	$(PYTHON) -m bsm.sweep --corners $(subst $(comma), ,$(PROBE_CORNERS)) --start -30 --step 2.5 \
+		--last $(PROBE_LAST) --jobs $(PROBE_JOBS) --out build/probe
 
 carrier: netlists gds venv
 	/usr/bin/time -o build/carrier.time -f "carrier_cpu_s = %U" \
@@ -128,7 +133,8 @@ PLOT_BENCHES := power_split supply_compare noise_resistor noise
 PLOT_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain --untracked-files=no 2>/dev/null),+changes)
 PLOT := $(PYTHON) -m bsm.plots --commit $(PLOT_COMMIT)
 
-.PHONY: plots plot-deltac plot-edge plot-loop plot-startup plot-constellation plot-power plot-cv supply-compare noise
+.PHONY: plots plot-deltac plot-edge plot-loop plot-startup plot-constellation plot-power plot-cv supply-compare noise \
+	plot-depth-backscatter
 .NOTPARALLEL: plots noise
 
 $(PLOT_CONFIG): signoff/bsm868.toml Makefile
@@ -166,6 +172,10 @@ plot-power: netlists gds venv $(PLOT_CONFIG)
 plot-cv: netlists gds model venv
 	signoff sim signoff/bsm868.toml model --corner $(PLOT_CORNERS) --samples 0 -j 2
 	$(PLOT) cv
+
+# reads build/probe/sweep.csv as make probe-sweep left it, so run that first
+plot-depth-backscatter: venv
+	$(PLOT) depth_backscatter
 
 # bsm868 beside the same M1 and C_IN with the gate driven from VDD
 supply-compare: netlists gds venv $(PLOT_CONFIG)

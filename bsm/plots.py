@@ -647,6 +647,81 @@ def make_supply(corners, init, commit, out):
     return plot_supply(curves, out, "supply-compare", commit)
 
 
+# DEPTH AND BACKSCATTER AGAINST AMPLITUDE
+PROBE_SWEEP = Path("build/probe/sweep.csv")
+PROBE_COLUMNS = ("pav_dbm", "ant_peak_v", "bit_errors", "depth_ff", "backscatter_diff_uw")
+
+
+def read_probe_sweep(path=PROBE_SWEEP):
+    """The levels of the probe-power sweep by corner, in rising order, a column to an array."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} missing: run make probe-sweep first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in ("corner",) + PROBE_COLUMNS if name not in (reader.fieldnames or ())]
+        if missing:
+            raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+        rows = list(reader)
+    corners = {}
+    for row in rows:
+        try:
+            values = [float(row[name]) for name in PROBE_COLUMNS]
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{path}: a value that is no number at {row['corner']} {row['pav_dbm']}") from None
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{path}: a value that is not finite at {row['corner']} {row['pav_dbm']}")
+        corners.setdefault(row["corner"], []).append(values)
+    if not corners:
+        raise MeasurementError(f"{path}: no levels")
+    curves = {}
+    for corner, values in corners.items():
+        table = np.array(sorted(values))
+        if np.any(np.diff(table[:, 0]) <= 0):
+            raise MeasurementError(f"{path}: {corner} has a level twice")
+        curves[corner] = {name: table[:, index] for index, name in enumerate(PROBE_COLUMNS)}
+    return curves
+
+
+def plot_depth_backscatter(curves, path, target, commit):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
+    for corner, columns in curves.items():
+        colour = CORNER_COLOURS.get(corner)
+        peak = columns["ant_peak_v"]
+        wrong = columns["bit_errors"] > 0
+        top.plot(peak, columns["depth_ff"], "o-", color=colour, markersize=3, label=corner)
+        bottom.plot(peak, columns["backscatter_diff_uw"], "o-", color=colour, markersize=3, label=corner)
+        for axes, name in ((top, "depth_ff"), (bottom, "backscatter_diff_uw")):
+            axes.plot(peak[wrong], columns[name][wrong], "x", color=colour, markersize=8)
+    top.axhline(LEAST_DEPTH_FF, color="0.3", linestyle="--", linewidth=1,
+                label=f"the specification's least depth, {LEAST_DEPTH_FF:g} fF")
+    top.plot([], [], "x", color="0.3", label="bits read wrong")
+    top.set_ylabel("depth at 868 MHz (fF)")
+    top.set_title("Depth and backscattered difference against ANT amplitude, pattern bench", fontsize=10)
+    top.legend(fontsize=7)
+    bottom.set_yscale("log")
+    bottom.set_ylabel("|b1 - b0|^2 (uW)")
+    bottom.set_xlabel("ANT peak amplitude (V)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    return save_figure(figure, path, target, commit, "depth and backscatter against ANT amplitude")
+
+
+def make_depth_backscatter(corners, init, commit, out):
+    curves = read_probe_sweep(PROBE_SWEEP)
+    missing = [corner for corner in corners if corner not in curves]
+    if missing:
+        raise MeasurementError(f"{PROBE_SWEEP}: no levels at {', '.join(missing)}")
+    for corner in corners:
+        columns = curves[corner]
+        print(f"depth_backscatter {corner}: {columns['pav_dbm'].size} levels, ANT {columns['ant_peak_v'][0]:.3f} to "
+              f"{columns['ant_peak_v'][-1]:.3f} V, depth {columns['depth_ff'].min():.1f} to "
+              f"{columns['depth_ff'].max():.1f} fF")
+    return plot_depth_backscatter({corner: curves[corner] for corner in corners}, out,
+                                  "plot-depth-backscatter", commit)
+
+
 # COMMAND
 PLOTS = {
     "deltac_vdd": (make_deltac_vdd, "doc/deltac_vdd.png"),
@@ -657,6 +732,7 @@ PLOTS = {
     "power_split": (make_power_split, "doc/power_split.png"),
     "cv": (make_cv, "doc/cv.png"),
     "supply": (make_supply, "doc/supply_sensitivity.png"),
+    "depth_backscatter": (make_depth_backscatter, "doc/depth_backscatter.png"),
 }
 
 

@@ -1,4 +1,5 @@
-"""Probe-power sweep of the pattern bench: ANT amplitude, bit errors and the quiet rail per level."""
+"""Probe-power sweep of the pattern bench: ANT amplitude, depth, backscatter, quiet rail and the
+stress on every device on G, level by level at each corner, and the largest amplitude they allow."""
 
 import argparse
 import csv
@@ -7,29 +8,111 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from collections import defaultdict
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from bsm.ngspice import simulate, spiceinit
+from bsm.ngspice import spiceinit
 from bsm.waveform import MeasurementError, read_values
 
-RAIL_WINDOW = (0.60, 0.90)
-QUIET_TOLERANCE_V = 0.010
+CORNERS = ("typical", "slow_cold", "fast_hot")
 BITS = 8
-LEVEL_LINE = re.compile(r"^\.param pav_dbm=\S+$", re.MULTILINE)
-SUMMARY_HEADER = ["corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg",
-                  "vq_min_v", "vq_max_v", "vdd_v"]
+QUIET_TOLERANCE_V = 0.010
+
+# SG13G2 Process Specification, sections 2.1, 2.2 (thin oxide) and 2.4 (thick oxide, L >= 0.6 um)
+THIN_OXIDE_V = 1.65
+THICK_OXIDE_V = 3.3
+PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
+OXIDE_PAIRS = ("dg", "gs", "gb")
+OXIDE_LIMITS = {"m1": THIN_OXIDE_V, "mn_m2": THICK_OXIDE_V, "mp_m2": THIN_OXIDE_V}
+STRESS = [f"stress_{device}_{pair}_v" for device in OXIDE_LIMITS for pair in PAIRS] + ["stress_c_in_tb_v"]
+
+SUMMARY_HEADER = ["corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg", "depth_ff",
+                  "backscatter_diff_uw", "vq_min_v", "vq_max_v", "vdd_v"] + STRESS
 BIT_HEADER = ["corner", "pav_dbm", "bit", "vq_v"]
-DETAIL_HEADER = ["corner", "pav_dbm", "g_max_v", "g_min_v", "vq_peak_v", "cpu_s"]
+DETAIL_HEADER = ["corner", "pav_dbm", "g_max_v", "g_min_v", "vq_peak_v", "kit_lines_op", "kit_lines_tran",
+                 "cpu_s"]
+KIT_HEADER = ["corner", "pav_dbm", "instance", "quantity", "lines", "largest_v", "deck_figure", "deck_v"]
+
+LEVEL_LINE = re.compile(r"^\.param pav_dbm=\S+$", re.MULTILINE)
+DECODER_FIGURES = ("bit_errors", "split_deg", "ant_peak_v", "depth_ff", "backscatter_diff_uw")
+LOG_FIGURES = ("vdd_min_v", "vq_max_v", "g_max_v", "g_min_v", "vq_bit_v") + tuple(STRESS)
+
+# KIT'S OVER-VOLTAGE CHECK
+# The kit's PSP models print a line for every evaluation past their VGS_MAX-style limits once
+# SWSOA=1. The .param must follow the kit's .lib lines, because the libraries set SWSOA=0 and the
+# last definition wins. Evaluations include the Newton trial points of the operating point
+# (hundreds of volts), so only the transient's lines are compared with the deck's figures.
+KIT_SWITCH = ".param SWSOA=1"
+KIT_LINE = re.compile(r"OSDI\(debug\) n\.(\S+?)\.n\w+: \w+: (V[a-z]+)=(\S+) has exceeded \w+=(\S+)")
+TRANSIENT_START = "Initial Transient Solution"
+KIT_PAIRS = {"Vgs": "gs", "Vgd": "dg", "Vgb": "gb", "Vds": "ds", "Vdb": "db", "Vsb": "sb"}
+KIT_DEVICES = {"xdut.xcore.xm1_*": "m1", "xdut.xcore.xmn_m2": "mn_m2", "xdut.xcore.xmp_m2": "mp_m2"}
+FINGER = re.compile(r"^(xdut\.xcore\.xm1)_\d+$")
 
 
+# PER-LEVEL DECK
 def deck_at_level(deck, pav_dbm):
-    """The pattern deck with its probe's available power set to pav_dbm."""
+    """The pattern deck with its probe's available power set to pav_dbm and the kit's check on."""
     if len(LEVEL_LINE.findall(deck)) != 1:
         raise MeasurementError("the pattern deck has no single '.param pav_dbm=' line")
-    return LEVEL_LINE.sub(f".param pav_dbm={pav_dbm:g}", deck)
+    return LEVEL_LINE.sub(f".param pav_dbm={pav_dbm:g}\n{KIT_SWITCH}", deck)
 
 
+def kit_records(lines):
+    """Lines of the kit's check by phase with the first of each as printed, and per instance and
+    quantity the transient's count, largest magnitude and the model's limit. The fingers of M1
+    count as one instance."""
+    counts = {"op": 0, "tran": 0, "first_op": "", "first_tran": ""}
+    found = {}
+    phase = "op"
+    for line in lines:
+        if TRANSIENT_START in line:
+            phase = "tran"
+        match = KIT_LINE.search(line)
+        if not match:
+            continue
+        counts[phase] += 1
+        if not counts[f"first_{phase}"]:
+            counts[f"first_{phase}"] = match.group(0)
+        if phase != "tran":
+            continue
+        instance = FINGER.sub(r"\1_*", match.group(1))
+        key = (instance, match.group(2))
+        record = found.setdefault(key, {"lines": 0, "largest_v": 0.0, "limit_v": float(match.group(4))})
+        record["lines"] += 1
+        record["largest_v"] = max(record["largest_v"], abs(float(match.group(3))))
+    return counts, found
+
+
+def simulate(folder):
+    """ngspice on run.sp in its folder. The kit's lines are counted and kept out of run.log,
+    which they would swell to some 80 MB a level at 0 dBm. Returns the log's text, the kit's
+    records and the CPU seconds."""
+    kept = []
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(("ngspice", "-b", "run.sp"), cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+
+        def lines():
+            for line in process.stdout:
+                match = KIT_LINE.search(line)
+                rest = line[:match.start()] + line[match.end():] if match else line
+                if rest.strip():
+                    rest = rest if rest.endswith("\n") else rest + "\n"
+                    log.write(rest)
+                    kept.append(rest)
+                yield line
+
+        counts, found = kit_records(lines())
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise MeasurementError(f"{folder}: ngspice exited with {code}, see run.log")
+    return "".join(kept), (counts, found), usage.ru_utime + usage.ru_stime
+
+
+# ONE LEVEL
 def summarize(corner, pav_dbm, figures, decoded):
     """One row of sweep.csv and the end-of-bit rail levels, from a run's log and decoder output."""
     rails = figures["vq_bit_v"]
@@ -42,41 +125,36 @@ def summarize(corner, pav_dbm, figures, decoded):
         "ant_peak_v": decoded["ant_peak_v"],
         "bit_errors": int(decoded["bit_errors"]),
         "split_deg": decoded["split_deg"],
+        "depth_ff": decoded["depth_ff"],
+        "backscatter_diff_uw": decoded["backscatter_diff_uw"],
         "vq_min_v": min(rails),
         "vq_max_v": max(rails),
         "vdd_v": figures["vdd_min_v"],
     }
+    for name in STRESS:
+        row[name] = figures[name]
     return row, rails
 
 
-def fails(row):
-    """True where the level ends the sweep: a bit error or the rail outside its window."""
-    return row["bit_errors"] > 0 or row["vq_min_v"] < RAIL_WINDOW[0] or row["vq_max_v"] > RAIL_WINDOW[1]
+def kit_rows(corner, pav_dbm, found, row):
+    """Rows of kit_soa.csv: the kit's transient records beside the deck's own figure for the pair."""
+    rows = []
+    for (instance, quantity), record in sorted(found.items()):
+        device = KIT_DEVICES.get(instance)
+        figure = f"stress_{device}_{KIT_PAIRS[quantity]}_v" if device and quantity in KIT_PAIRS else ""
+        rows.append({"corner": corner, "pav_dbm": pav_dbm, "instance": instance, "quantity": quantity,
+                     "lines": record["lines"], "largest_v": round(record["largest_v"], 5),
+                     "deck_figure": figure, "deck_v": row[figure] if figure else ""})
+    return rows
 
 
-def accepted_peak(rows, rails):
-    """Largest ANT amplitude of a corner with every bit read and every end-of-bit rail within
-    QUIET_TOLERANCE_V of the lowest level's."""
-    if not rows:
-        raise MeasurementError("no levels to judge")
-    ordered = sorted(rows, key=lambda row: row["pav_dbm"])
-    quiet = rails[ordered[0]["pav_dbm"]]
-    best = None
-    for row in ordered:
-        shift = max(abs(a - b) for a, b in zip(rails[row["pav_dbm"]], quiet))
-        if row["bit_errors"] > 0 or shift > QUIET_TOLERANCE_V:
-            break
-        best = row
-    return best
-
-
-def run_level(source, folder, pav_dbm, init_text):
-    """Simulate and decode one level in its own folder; returns the figures and the CPU time."""
+def run_level(source, folder, corner, pav_dbm, init_text):
+    """Simulate and decode one level in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(source / "cells.spice", folder / "cells.spice")
     (folder / "run.sp").write_text(deck_at_level((source / "run.sp").read_text(), pav_dbm))
     (folder / ".spiceinit").write_text(init_text)
-    log, cpu = simulate(folder)
+    log, (counts, found), cpu = simulate(folder)
 
     decoded = subprocess.run([sys.executable, "-m", "bsm.pattern", str(folder)],
                              capture_output=True, text=True)
@@ -84,35 +162,163 @@ def run_level(source, folder, pav_dbm, init_text):
     if decoded.returncode != 0:
         raise MeasurementError(f"{folder}: decoder failed: {decoded.stderr.strip()}")
 
-    names = ("vdd_min_v", "vq_max_v", "g_max_v", "g_min_v", "vq_bit_v")
-    values = read_values(log, names, folder / "run.log")
-    figures = {name: values[name][-1] for name in names}
+    values = read_values(log, LOG_FIGURES, folder / "run.log")
+    figures = {name: values[name][-1] for name in LOG_FIGURES}
     figures["vq_bit_v"] = values["vq_bit_v"]
-    decoder = read_values(decoded.stdout, ("bit_errors", "split_deg", "ant_peak_v"), folder / "post.log")
-    return figures, {name: found[-1] for name, found in decoder.items()}, cpu
+    printed = read_values(decoded.stdout, DECODER_FIGURES, folder / "post.log")
+    row, rails = summarize(corner, pav_dbm, figures, {name: found_[-1] for name, found_ in printed.items()})
+    detail = {"corner": corner, "pav_dbm": pav_dbm, "g_max_v": figures["g_max_v"], "g_min_v": figures["g_min_v"],
+              "vq_peak_v": figures["vq_max_v"], "kit_lines_op": counts["op"], "kit_lines_tran": counts["tran"],
+              "cpu_s": round(cpu, 1)}
+    return {"row": row, "rails": rails, "detail": detail, "kit": kit_rows(corner, pav_dbm, found, row),
+            "kit_first": {phase: counts[f"first_{phase}"] for phase in ("op", "tran")}}
 
 
-def sweep_corner(corner, source, out, levels, init_text, report):
-    """Levels from the lowest up until one fails; a run that breaks ends the corner with its error."""
-    rows, rails, details = [], {}, []
-    for pav_dbm in levels:
-        try:
-            figures, decoded, cpu = run_level(source, out / corner / f"{pav_dbm:+g}dbm", pav_dbm,
-                                              init_text)
-        except MeasurementError as error:
-            return rows, rails, details, f"{pav_dbm:+g} dBm: {error}"
-        row, rail = summarize(corner, pav_dbm, figures, decoded)
-        rows.append(row)
-        rails[pav_dbm] = rail
-        details.append({"corner": corner, "pav_dbm": pav_dbm, "g_max_v": figures["g_max_v"],
-                        "g_min_v": figures["g_min_v"], "vq_peak_v": figures["vq_max_v"],
-                        "cpu_s": round(cpu, 1)})
-        report(f"{corner} {pav_dbm:+g} dBm: ANT {row['ant_peak_v']:.3f} V, {row['bit_errors']} errors, "
-               f"split {row['split_deg']:.1f} deg, VQ {row['vq_min_v']:.4f} to {row['vq_max_v']:.4f} V, "
-               f"G {figures['g_min_v']:.3f} to {figures['g_max_v']:.3f} V, {cpu:.0f} s")
-        if fails(row):
-            return rows, rails, details, None
-    return rows, rails, details, None
+# SCHEDULE
+def ends_corner(result):
+    """A level that reads a bit wrong or cannot run is the last one of its corner."""
+    return "error" in result or result["row"]["bit_errors"] > 0
+
+
+def sweep(corners, levels, run, jobs, report=print):
+    """run(corner, index) for each corner's levels from the lowest up, at most jobs at once, until a
+    level ends the corner. A free slot goes to the corner with the fewest runs going, so a corner
+    runs levels ahead while slots are free, and any above its last level are dropped."""
+    if jobs < 1:
+        raise MeasurementError(f"--jobs {jobs}: at least one simulation must run")
+    results = {corner: {} for corner in corners}
+    last = {corner: len(levels) - 1 for corner in corners}
+    queued = {corner: 0 for corner in corners}
+    going = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        while True:
+            while len(going) < jobs:
+                waiting = [corner for corner in corners if queued[corner] <= last[corner]]
+                if not waiting:
+                    break
+                corner = min(waiting, key=lambda name: sum(1 for c, _ in going.values() if c == name))
+                index = queued[corner]
+                queued[corner] += 1
+                going[pool.submit(run, corner, index)] = (corner, index)
+            if not going:
+                break
+            done, _ = wait(going, return_when=FIRST_COMPLETED)
+            for future in done:
+                corner, index = going.pop(future)
+                try:
+                    result = future.result()
+                except MeasurementError as error:
+                    result = {"error": str(error)}
+                results[corner][index] = result
+                report(corner, levels[index], result)
+                if ends_corner(result):
+                    last[corner] = min(last[corner], index)
+    return {corner: [(levels[index], results[corner][index]) for index in sorted(results[corner])
+                     if index <= last[corner]]
+            for corner in corners}
+
+
+# JUDGEMENT
+def level_failures(rows, rails, errors):
+    """What fails at each level of one corner: {pav_dbm: [(criterion, device, detail)]}. rows and
+    rails are keyed by level; errors holds the levels that could not run."""
+    failures = defaultdict(list)
+    for pav_dbm, error in errors.items():
+        failures[pav_dbm].append(("run failed", "-", error))
+    if not rows:
+        return failures
+    ordered = sorted(rows)
+    quiet = rails[ordered[0]]
+    below = None
+    for pav_dbm in ordered:
+        row = rows[pav_dbm]
+        for device, limit in OXIDE_LIMITS.items():
+            oxide = "thin" if limit == THIN_OXIDE_V else "thick"
+            for pair in OXIDE_PAIRS:
+                value = row[f"stress_{device}_{pair}_v"]
+                if value > limit:
+                    failures[pav_dbm].append((f"{oxide} oxide over {limit:g} V", f"{device} {pair}",
+                                              f"{value:.3f} V"))
+        if row["bit_errors"] > 0:
+            failures[pav_dbm].append(("bit errors", "-", f"{row['bit_errors']} of {BITS}"))
+        shifts = [abs(a - b) for a, b in zip(rails[pav_dbm], quiet)]
+        worst = max(range(len(shifts)), key=shifts.__getitem__)
+        if shifts[worst] > QUIET_TOLERANCE_V:
+            failures[pav_dbm].append((f"VQ more than {QUIET_TOLERANCE_V * 1e3:g} mV from {ordered[0]:+g} dBm",
+                                      "VQ", f"bit {worst + 1} moved {shifts[worst] * 1e3:.1f} mV"))
+        if below is not None and row["backscatter_diff_uw"] <= rows[below]["backscatter_diff_uw"]:
+            failures[pav_dbm].append(("backscatter not rising", "-",
+                                      f"{row['backscatter_diff_uw']:.4g} uW against "
+                                      f"{rows[below]['backscatter_diff_uw']:.4g} uW at {below:+g} dBm"))
+        below = pav_dbm
+    return failures
+
+
+def stated_maximum(levels, rows, failures):
+    """The highest level below the lowest failing one at any corner, every corner having run it.
+    rows and failures are keyed by corner and then by level. Returns the level (or None), the
+    lowest failing level (or None) and the ANT peaks at the stated level by corner."""
+    failing = [pav for corner in failures for pav, found in failures[corner].items() if found]
+    first_failing = min(failing) if failing else None
+    common = [pav for pav in levels if all(pav in rows[corner] for corner in rows)]
+    passing = [pav for pav in common if first_failing is None or pav < first_failing]
+    if not passing:
+        return None, first_failing, {}
+    stated = max(passing)
+    return stated, first_failing, {corner: rows[corner][stated]["ant_peak_v"] for corner in rows}
+
+
+def summary_lines(levels, rows, failures, ends, core, kit):
+    """The text of summary.txt."""
+    stated, first_failing, peaks = stated_maximum(levels, rows, failures)
+    out = [f"Core: {core}. Levels {levels[0]:+g} to {levels[-1]:+g} dBm in {levels[1] - levels[0]:g} dB steps."
+           if len(levels) > 1 else f"Core: {core}. One level, {levels[0]:+g} dBm."]
+    for corner, end in ends.items():
+        out.append(f"{corner}: {end}")
+    if stated is None:
+        out.append("Stated maximum: none, the lowest level already fails"
+                   if first_failing is not None else "Stated maximum: none, no level ran at every corner")
+    else:
+        least = min(peaks, key=peaks.get)
+        out.append(f"Stated maximum: {stated:+g} dBm available power, ANT peak "
+                   + ", ".join(f"{peaks[corner]:.3f} V at {corner}" for corner in peaks)
+                   + f". The stated ANT maximum is {peaks[least]:.3f} V peak ({least}).")
+        out.append("Depth there: " + ", ".join(f"{rows[corner][stated]['depth_ff']:.1f} fF at {corner}"
+                                               for corner in peaks) + ".")
+    if first_failing is None:
+        out.append(f"No criterion failed up to {levels[-1]:+g} dBm, so the stated maximum is a lower bound.")
+    else:
+        out.append(f"At {first_failing:+g} dBm:")
+        for corner in failures:
+            for criterion, device, detail in failures[corner].get(first_failing, []):
+                out.append(f"  {criterion}, {device}, {corner} ({detail})")
+    out += kit
+    return out
+
+
+def kit_summary(kit, details, first):
+    """What ngspice printed for the kit's check, for summary.txt. first holds the first line of
+    each phase as printed at the lowest level that printed one."""
+    op = sum(detail["kit_lines_op"] for detail in details)
+    tran = sum(detail["kit_lines_tran"] for detail in details)
+    out = [f"Kit's over-voltage check ({KIT_SWITCH} in every level's deck):"]
+    if op + tran == 0:
+        return out + ["  ngspice printed nothing at any level."]
+    out.append(f"  ngspice printed {op} lines before the transient (the operating point with its Newton trial "
+               f"points) and {tran} in the transient, summed over the levels (detail.csv has them level by level).")
+    for phase, where in (("op", "operating point"), ("tran", "transient")):
+        if first.get(phase):
+            pav_dbm, line = first[phase]
+            out.append(f"  First line of the {where}, at {pav_dbm:+g} dBm: {line}")
+    out.append("  The transient's largest value for each pair is in kit_soa.csv beside the deck's own figure.")
+    gaps = [(abs(row["largest_v"] - row["deck_v"]), row) for row in kit if row["deck_figure"]]
+    if gaps:
+        gap, row = max(gaps, key=lambda item: item[0])
+        lines = f"{row['lines']} line" + ("" if row["lines"] == 1 else "s")
+        out.append(f"  Where both name the same pair, the kit's largest transient value and the deck's figure "
+                   f"differ by at most {gap * 1e3:.1f} mV ({row['deck_figure']} at {row['corner']} "
+                   f"{row['pav_dbm']:+g} dBm, {lines}). The transient's lines include its Newton trial points too.")
+    return out
 
 
 def write_csv(path, header, rows):
@@ -122,66 +328,102 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
+def core_of(cells):
+    """Whether a run's cells hold the drawn core or the schematic's."""
+    return "drawn (extracted by Magic)" if "bsm_core, extracted by Magic" in cells else "schematic"
+
+
+# COMMAND
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bsm.sweep", description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=["typical", "slow_cold"])
+    parser = argparse.ArgumentParser(prog="build/venv/bin/python -m bsm.sweep", description=__doc__)
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--start", type=float, default=-30)
-    parser.add_argument("--step", type=float, default=5)
+    parser.add_argument("--step", type=float, default=2.5)
     parser.add_argument("--last", type=float, default=20,
-                        help="highest level tried when nothing fails before it")
+                        help="highest level tried when every bit still reads")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     parser.add_argument("--runs", default="build/signoff/bsm868.sim.pattern/spec/pattern",
                         help="folder of the pattern runs that signoff sim leaves, one per corner")
     parser.add_argument("--out", default="build/probe")
     args = parser.parse_args(argv)
 
     try:
+        if args.step <= 0 or args.last < args.start:
+            raise MeasurementError(f"no levels from {args.start:g} to {args.last:g} dBm in steps of {args.step:g}")
         init_text = spiceinit(os.environ.get("PDK_ROOT", ""))
-        sources = {}
+        sources, cores = {}, set()
         for corner in args.corners:
             source = Path(args.runs) / corner
             for name in ("run.sp", "cells.spice"):
                 if not (source / name).is_file():
                     raise MeasurementError(f"{source / name} missing: run signoff sim for {corner} first")
             sources[corner] = source
+            cores.add(core_of((source / "cells.spice").read_text()))
+        if len(cores) != 1:
+            raise MeasurementError(f"the corners' runs hold different cores: {', '.join(sorted(cores))}")
     except MeasurementError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 2
 
     count = int(round((args.last - args.start) / args.step)) + 1
-    levels = [args.start + index * args.step for index in range(count)]
+    levels = [round(args.start + index * args.step, 6) for index in range(count)]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    # one corner a worker, so never more than two simulators at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {corner: pool.submit(sweep_corner, corner, sources[corner], out, levels, init_text,
-                                    lambda line: print(line, flush=True))
-                for corner in args.corners}
-        results = {corner: job.result() for corner, job in jobs.items()}
+    def run(corner, index):
+        pav_dbm = levels[index]
+        return run_level(sources[corner], out / corner / f"{pav_dbm:+g}dbm", corner, pav_dbm, init_text)
 
-    rows, bits, details, summary, errors = [], [], [], [], []
+    def report(corner, pav_dbm, result):
+        if "error" in result:
+            print(f"{corner} {pav_dbm:+g} dBm: {result['error']}", flush=True)
+            return
+        row, detail = result["row"], result["detail"]
+        print(f"{corner} {pav_dbm:+g} dBm: ANT {row['ant_peak_v']:.3f} V, {row['bit_errors']} errors, "
+              f"depth {row['depth_ff']:.1f} fF, backscatter {row['backscatter_diff_uw']:.4g} uW, "
+              f"VQ {row['vq_min_v']:.4f} to {row['vq_max_v']:.4f} V, {detail['cpu_s']:.0f} s", flush=True)
+
+    try:
+        results = sweep(args.corners, levels, run, args.jobs, report)
+    except MeasurementError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 2
+
+    rows, bits, details, kit, errors, ends, first = [], [], [], [], [], {}, {}
+    by_corner, failures = {}, {}
     for corner in args.corners:
-        corner_rows, rails, corner_details, error = results[corner]
-        if error:
-            errors.append(f"sweep: {corner}: {error}")
-        if not corner_rows:
-            continue
-        rows += corner_rows
-        details += corner_details
-        for pav_dbm, rail in rails.items():
+        corner_rows, rails, corner_errors = {}, {}, {}
+        for pav_dbm, result in results[corner]:
+            if "error" in result:
+                corner_errors[pav_dbm] = result["error"]
+                errors.append(f"sweep: {corner} {pav_dbm:+g} dBm: {result['error']}")
+                continue
+            corner_rows[pav_dbm] = result["row"]
+            rails[pav_dbm] = result["rails"]
+            rows.append(result["row"])
+            details.append(result["detail"])
+            kit += result["kit"]
+            for phase, line in result["kit_first"].items():
+                if line and (phase not in first or pav_dbm < first[phase][0]):
+                    first[phase] = (pav_dbm, line)
             bits += [{"corner": corner, "pav_dbm": pav_dbm, "bit": index + 1, "vq_v": value}
-                     for index, value in enumerate(rail)]
-        best = accepted_peak(corner_rows, rails)
-        above = max(detail["vq_peak_v"] - row["vdd_v"] for detail, row in zip(corner_details, corner_rows))
-        last = corner_rows[-1]
-        state = "broke" if error else "ended" if fails(last) else "stopped at --last"
-        summary.append(f"{corner}: sweep {state} at {last['pav_dbm']:+g} dBm; "
-                       + (f"accepted up to {best['pav_dbm']:+g} dBm, ANT {best['ant_peak_v']:.3f} V peak"
-                          if best else "no level accepted")
-                       + f"; highest VQ minus lowest VDD {above:+.3f} V")
+                     for index, value in enumerate(result["rails"])]
+        by_corner[corner] = corner_rows
+        failures[corner] = level_failures(corner_rows, rails, corner_errors)
+        top, result = results[corner][-1]
+        if "error" in result:
+            ends[corner] = f"the run at {top:+g} dBm broke, so the corner ends there"
+        elif result["row"]["bit_errors"] > 0:
+            ends[corner] = f"bits fail at {top:+g} dBm ({result['row']['bit_errors']} of {BITS}), so the corner ends there"
+        else:
+            ends[corner] = f"every bit read up to {top:+g} dBm, the last level asked for"
+
+    core = cores.pop()
+    summary = summary_lines(levels, by_corner, failures, ends, core, kit_summary(kit, details, first))
     write_csv(out / "sweep.csv", SUMMARY_HEADER, rows)
     write_csv(out / "vq_bits.csv", BIT_HEADER, bits)
     write_csv(out / "detail.csv", DETAIL_HEADER, details)
+    write_csv(out / "kit_soa.csv", KIT_HEADER, kit)
     (out / "summary.txt").write_text("\n".join(summary + errors) + "\n")
     print("\n".join(summary))
     for error in errors:

@@ -550,3 +550,53 @@ def test_command_without_runs_fails_clearly(tmp_path, monkeypatch, capsys):
 def test_command_refuses_an_unknown_plot():
     with pytest.raises(SystemExit):
         plots.main(["bode"])
+
+
+# DEPTH AND BACKSCATTER AGAINST AMPLITUDE
+def test_probe_sweep_by_corner_in_rising_order():
+    curves = plots.read_probe_sweep(CASES / "probe_sweep.csv")
+    assert list(curves) == ["typical", "fast_hot"]
+    assert list(curves["typical"]["pav_dbm"]) == [-30, -25, -20]
+    assert list(curves["typical"]["depth_ff"]) == [262.0, 261.0, 259.3]
+    assert list(curves["typical"]["ant_peak_v"]) == [0.079, 0.140, 0.249]
+    assert list(curves["fast_hot"]["backscatter_diff_uw"]) == [3.1, 9.8, 20.5]
+    assert list(curves["fast_hot"]["bit_errors"]) == [0, 0, 2]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("probe_sweep_no_backscatter.csv", "no column backscatter_diff_uw"),
+    ("probe_sweep_garbled.csv", "no number at typical -25"),
+    ("probe_sweep_repeated_level.csv", "typical has a level twice"),
+    ("absent.csv", "absent.csv missing: run make probe-sweep first"),
+])
+def test_bad_probe_sweep_fails(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        plots.read_probe_sweep(CASES / name)
+
+
+def test_probe_sweep_without_levels_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text((CASES / "probe_sweep.csv").read_text().splitlines()[0] + "\n")
+    with pytest.raises(MeasurementError, match="no levels"):
+        plots.read_probe_sweep(path)
+
+
+def test_probe_sweep_with_an_infinite_value_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text((CASES / "probe_sweep.csv").read_text().replace("259.3", "inf"))
+    with pytest.raises(MeasurementError, match="not finite at typical -20"):
+        plots.read_probe_sweep(path)
+
+
+def test_depth_backscatter_needs_every_corner(monkeypatch):
+    monkeypatch.setattr(plots, "PROBE_SWEEP", CASES / "probe_sweep.csv")
+    with pytest.raises(MeasurementError, match="no levels at slow_cold"):
+        plots.make_depth_backscatter(["typical", "slow_cold"], "", "abc1234", "unused.png")
+
+
+def test_depth_backscatter_plot(tmp_path):
+    curves = plots.read_probe_sweep(CASES / "probe_sweep.csv")
+    plots.plot_depth_backscatter(curves, tmp_path / "d.png", "plot-depth-backscatter", "abc1234")
+    size, text = png_text(tmp_path / "d.png")
+    assert size == (800, 500)
+    assert text["Description"] == "Made by make plot-depth-backscatter (bsm/plots.py) on commit abc1234"
