@@ -700,7 +700,7 @@ def plot_depth_backscatter(curves, path, target, commit):
     top.set_title("Depth and backscattered difference against ANT amplitude, pattern bench", fontsize=10)
     top.legend(fontsize=7)
     bottom.set_yscale("log")
-    bottom.set_ylabel("|b1 - b0|^2 (uW)")
+    bottom.set_ylabel("backscattered difference (uW)")
     bottom.set_xlabel("ANT peak amplitude (V)")
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
