@@ -246,3 +246,42 @@ Kit cell in the carrier deck
 .noise refused under KLU
    ngspice stopped the noise deck with ".noise not (yet) supported" when KLU was asked for. The
    noise decks ask for the sparse solver and say why.
+
+Read-out under the field
+------------------------
+
+The entries below come from ``signoff sim`` runs at single corners on the schematic core, from
+decks of the kit's over-voltage check run by hand on the typical pattern deck, and from a short
+development sweep (``build/venv/bin/python -m bsm.sweep --start -20 --step 5 --last 0``) on the
+schematic core, on 2026-12-25.
+
+Command benches without the project's Python
+   Run from a shell whose PATH does not hold build/venv/bin, the model bench stopped with "scipy
+   is missing", because signoff runs a command bench and a post with the python3 it finds, and
+   the system's has no scipy. The plain, model and pattern benches now call build/venv/bin/python.
+
+Kit's over-voltage switch overridden
+   A ``.param SWSOA=1`` placed above the kit's ``.lib`` lines printed nothing, because the kit's
+   libraries set ``SWSOA = 0`` themselves and the last definition wins. The sweep puts the line
+   beside the level's ``pav_dbm``, below the kit's libraries.
+
+Kit's over-voltage check floods the log
+   With SWSOA=1 the PSP models print a line for every evaluation past their limits, the Newton
+   trial points included. At 0 dBm at typical the run printed 844039 lines (81 MB), and the
+   operating point alone showed Vgs up to 532 V on M1. The sweep reads ngspice's output through a
+   pipe, counts those lines by device and phase, and keeps them out of run.log. Only the
+   transient's lines are set beside the deck's own stress figures. Wherever ten or more lines
+   stand behind a pair, the two agree within 6 mV.
+
+Stress lines on the drawn core
+   The drawn core has no DRV label, so its extracted netlist names that net net_*, and the pattern
+   deck stops with ``RHS "v(xdut.xcore.drv)" invalid``. The model bench fails on the same missing
+   name. The redrawn core must label DRV. Until it lands, the pattern bench runs with
+   ``--schematic``.
+
+Depth under a strong probe
+   In the low state the positive half-cycles on G reach M1's inversion, so the depth that the
+   reader sees falls with amplitude. At -10 dBm (1.06 to 1.08 V peak at ANT) the schematic core
+   read 172.0 fF at typical and 153.6 fF at fast_hot, under the specification's 174 fF, while none
+   of the sweep's criteria failed until -5 dBm, where the backscattered difference fell at typical
+   and slow_cold. Not fixed. The stated amplitude must be read together with the depth at it.
