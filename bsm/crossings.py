@@ -32,7 +32,8 @@ BENCHES = {
 DRAW_BENCHES = ("transition", "transition_plain")
 DRAWS = 30
 PROBE_SWEEP = Path("build/probe/sweep.csv")
-PROBE_COLUMNS = ("corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg", "vq_min_v", "vq_max_v", "vdd_v")
+PROBE_COLUMNS = ("corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg", "depth_ff",
+                 "backscatter_diff_uw", "vq_min_v", "vq_max_v")
 
 
 @dataclass(frozen=True)
@@ -222,8 +223,9 @@ def read_probe_sweep(path=PROBE_SWEEP):
         return None
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != PROBE_COLUMNS:
-            raise MeasurementError(f"{path}: header {reader.fieldnames} is not {','.join(PROBE_COLUMNS)}")
+        missing = [name for name in PROBE_COLUMNS if name not in (reader.fieldnames or ())]
+        if missing:
+            raise MeasurementError(f"{path}: header {reader.fieldnames} lacks {','.join(missing)}")
         rows = list(reader)
     if not rows:
         raise MeasurementError(f"{path}: no rows")

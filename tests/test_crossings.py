@@ -153,15 +153,17 @@ def test_missing_probe_sweep_is_not_run(tmp_path):
 def test_probe_sweep_with_wrong_header_fails(tmp_path):
     path = tmp_path / "sweep.csv"
     path.write_text("corner,pav_dbm,bit_errors\ntypical,-20,0\n")
-    with pytest.raises(MeasurementError, match="header"):
+    with pytest.raises(MeasurementError, match="lacks ant_peak_v"):
         crossings.read_probe_sweep(path)
 
 
 def test_probe_sweep_rows_are_read(tmp_path):
     path = tmp_path / "sweep.csv"
-    path.write_text(",".join(crossings.PROBE_COLUMNS) + "\ntypical,-20,0.2,0,170,0.74,0.75,1.2\n")
+    path.write_text(",".join(crossings.PROBE_COLUMNS) + ",vdd_v,stress_m1_gb_v\n"
+                    "typical,-20,0.2,0,170,230.5,31.9,0.74,0.75,1.2,0.81\n")
     rows = crossings.read_probe_sweep(path)
     assert rows[0]["ant_peak_v"] == "0.2"
+    assert rows[0]["depth_ff"] == "230.5"
 
 
 def test_document_lists_a_failed_run(tmp_path):
