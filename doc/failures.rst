@@ -156,6 +156,33 @@ Loop under a load it cannot carry
    bench now measures the peak edge current at its own corner in a transient first and loads the
    loop with that.
 
+Thin oxide between VQ and G
+   MN_M2 was an lv NMOS with its gate on VQ and its drain on G. In the low state G swings about 0.8
+   of ANT below VSS, so that thin oxide reached 1.32 V at 0.71 V peak on ANT and set the stated
+   maximum at 0.70 V. MN_M2 is now a thick-oxide sg13_hv_nmos of 0.3/2 um gated from VDD, since
+   gated from VQ it barely conducts at slow_cold.
+
+Backscattered difference peaked under 1.5 V
+   With 16 RF cells the low state's positive half-cycles reach M1's inversion early, and the
+   backscattered difference of the pattern bench stopped rising at -7.5 dBm, 1.42 to 1.44 V peak
+   at ANT. Three resizes were tried on the schematic core with 90 fF of wiring added on G, at -10,
+   -7.5, -5 and -2.5 dBm at all three corners (trial decks, not kept):
+
+   - M1 as 24 cells with the starve mirrors 1.5 times wider and the antenna model left at 1.05 pF:
+     the peak moved to -5 dBm at slow_cold (1.53 V) and past -2.5 dBm elsewhere, but the
+     antenna sat 10 % below the chip's mean capacitance and the fast_hot edge fell to 1.33 us,
+     under the specification's 1.5 us.
+   - M1 as 24 cells, the mirrors as they were and the antenna model tuned to the chip's mean
+     (1.155 pF): the difference rose to -5 dBm at typical and fast_hot but fell 3 % there at
+     slow_cold, so the stated maximum stayed at -7.5 dBm (1.37 V), and the slow_cold edge was
+     4.54 us.
+   - M1 as 32 cells, the mirrors 1.3 times wider and the antenna tuned to 1.21 pF: the difference
+     rose up to -5 dBm (1.78 to 1.81 V peak) at every corner and fell at -2.5 dBm, with delta-C
+     241 fF at fast_hot, edges of 1.92 to 3.81 us and 155.5 nW at typical.
+
+   The design takes the third. M1 is 32 RF cells, MP_STARVE 27 units and MN_STARVE 31 units, and
+   the antenna model resonates the drawn core's mean chip capacitance.
+
 Drawn schematics
 ----------------
 
@@ -283,10 +310,11 @@ Kit's over-voltage check floods the log
    stand behind a pair, the two agree within 6 mV.
 
 Stress lines on the drawn core
-   The drawn core has no DRV label, so its extracted netlist names that net net_*, and the pattern
-   deck stops with ``RHS "v(xdut.xcore.drv)" invalid``. The model bench fails on the same missing
-   name. The redrawn core must label DRV. Until it lands, the pattern bench runs with
-   ``--schematic``.
+   While the schematic already had the new MN_M2 and the layout still drew the old one, the two
+   did not match in LVS, the extracted netlist kept Magic's own name net_* for DRV, and the
+   pattern deck stopped with ``RHS "v(xdut.xcore.drv)" invalid``. The model bench failed on the
+   same name. Once the layout drew the new MN_M2 the extracted netlist named the net drv again and
+   both benches ran on the drawn core.
 
 Depth under a strong probe
    In the low state the positive half-cycles on G reach M1's inversion, so the depth that the
