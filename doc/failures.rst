@@ -314,7 +314,7 @@ Stress lines on the drawn core
    did not match in LVS, the extracted netlist kept Magic's own name net_* for DRV, and the
    pattern deck stopped with ``RHS "v(xdut.xcore.drv)" invalid``. The model bench failed on the
    same name. Once the layout drew the new MN_M2 the extracted netlist named the net drv again and
-   both benches ran on the drawn core.
+   the pattern bench ran on the drawn core.
 
 Depth under a strong probe
    In the low state the positive half-cycles on G reach M1's inversion, so the depth that the
