@@ -180,8 +180,15 @@ Backscattered difference peaked under 1.5 V
      rose up to -5 dBm (1.78 to 1.81 V peak) at every corner and fell at -2.5 dBm, with delta-C
      241 fF at fast_hot, edges of 1.92 to 3.81 us and 155.5 nW at typical.
 
-   The design takes the third. M1 is 32 RF cells, MP_STARVE 27 units and MN_STARVE 31 units, and
-   the antenna model resonates the drawn core's mean chip capacitance.
+   The third was drawn (32 cells in 8 rows by 4, the mirrors at 27 and 31 units, the core 4645 um2,
+   clean in DRC and LVS), and on the extracted core delta-C was 224.4 to 270.9 fF and the edges
+   1.94 to 3.84 us. But the wiring on G doubled to 178 fF, and the larger edge draws a peak of
+   0.52, 0.39 and 0.75 uA from VQ at typical, slow_cold and fast_hot. The loop bench loads VQ with
+   that current in DC, which the regulator cannot source (it gives out near 0.45, 0.35 and 0.6 uA),
+   so VQ collapsed and regulator_pm had no value at any corner. Not fixed in the core. M1 stays at
+   16 cells, and the stated maximum stays where the backscattered difference peaks with them,
+   until the regulator carries its own load, as the review of the finished specification asks
+   (finding R25).
 
 Drawn schematics
 ----------------
