@@ -293,3 +293,87 @@ The oxide at G also sets a limit that no finding named. In the low state MN_M2 h
 and its drain on G, so its thin oxide sees VQ minus V(G), which reaches 1.32 V at 0.71 V peak on
 ANT at typical and 0.72 V at slow_cold (``make probe-sweep`` on the schematic core, 2026-12-25).
 The README states 0.70 V as the largest ANT amplitude.
+
+Review of the finished specification
+------------------------------------
+
+The finished design (every row met, SIGNOFF PASS and a release run of both configurations) was
+reviewed once more with its own decks run again and one setting changed at a time (findings R22
+to R29). The probe sweep named below is ``make probe-sweep`` on the drawn core of commit 3df83fe,
+on 2026-12-25, at typical, slow_cold and fast_hot in 2.5 dB steps from -30 dBm, and its figures
+are in the README's section "Largest ANT amplitude". Run K is the whole of ``bash .ci/run`` on a
+clean clone, named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - Delta-C is judged small-signal. At fast_hot with 0.71 V peak at ANT the pattern bench read
+       160 fF of depth against 205.7 fF from AC, because the low state's positive half-cycles
+       reach M1's inversion, and the probe sweep ran only at typical and slow_cold.
+     - depth lost in the field that the macro states it accepts
+     - The pattern decoder prints the depth that it reads (depth_ff) and the backscattered
+       difference (backscatter_diff_uw, the power of the difference between the two states'
+       reflected waves). The project's row pattern_depth holds the depth to the specification's
+       174 fF at every corner at the pattern bench's level (-20 dBm). The sweep runs at all three
+       corners and the stated maximum is the last level up to which the backscattered difference
+       rises at every corner. Three resizes of M1 were tried (Design failures, section "Field at
+       ANT"). The one that reached 1.78 V needs a regulator that
+       carries its own edge current (R25), so M1 stays at 16 cells for now.
+     - pattern_depth in run K. Probe sweep: the backscattered difference rises up to -7.5 dBm
+       at every corner and falls at -5 dBm at typical and slow_cold, so the stated maximum is
+       1.405 V peak (fast_hot). The depth there is 122.4 to 135.7 fF.
+   * - R23
+     - MN_M2's thin oxide sat between VQ and G and set the stated ANT maximum at 0.70 V peak.
+     - gate-oxide over-stress in normal use of a tag
+     - MN_M2 is a thick-oxide sg13_hv_nmos of 0.3/2 um gated from VDD. No thin-oxide device has
+       terminals on both VQ and G. The pattern deck prints the largest voltage across every
+       terminal pair of M1, both halves of M2 and C_IN, and the sweep holds the gate pairs to
+       1.65 V (thin oxide) and 3.3 V (thick oxide, L of 0.6 um or more), from the SG13G2
+       Process Specification, sections 2.1, 2.2 and 2.4.
+     - Probe sweep: at the stated maximum M1's thin oxide sees at most 1.21 V, MP_M2's at most
+       VDD (1.32 V at fast_hot, gate to well) and MN_M2's thick oxide 2.30 V (gate on VDD to G). ``make carrier`` at the
+       stated maximum at fast_hot (README).
+   * - R24
+     - From about 0.46 V peak under a carrier the model's G stalled after a falling edge, and its
+       supply current was a constant (122 nW against 146.6 nW).
+     - the model view fails where the macro is used
+     - MODEL_FIX
+     - MODEL_RUN
+   * - R25
+     - The regulator's pass current stops at about 48 times the OTA's bias, so VQ falls 3 % at
+       0.1 uA of DC load and collapses at 0.4 uA at slow_cold, while an edge draws 0.30 to 0.58 uA.
+     - the regulator cannot carry its own load
+     - Open. The bias is reworked before it is drawn. This also blocks the larger M1 of R22,
+       whose edge draws 0.39 to 0.75 uA.
+     - none yet
+   * - R26
+     - The power bench does not check VQ, so a reference that never starts passes the power row.
+     - a row that a dead bias passes
+     - Open, with the bias.
+     - none yet
+   * - R27
+     - Under 30-sample mismatch at the extreme corners the fastest edge is 1.548 us and the slowest
+       4.508 us, 3 % and 10 % inside the window.
+     - edges at the edge of the window under mismatch
+     - Open, with the bias.
+     - none yet
+   * - R28
+     - The undrawn regulator and reference hold an estimated 29,000 um2 of rppd and C_Q, against
+       the core's 3,696 um2.
+     - area hidden in the bias
+     - Open, with the bias.
+     - none yet
+   * - R29
+     - ``signoff run signoff/bsm868.toml`` outside make left both model rows unmeasured, because
+       the command benches called python3 from PATH, which lacks scipy.
+     - the sign-off fails when run as the README names it
+     - The command benches and the pattern bench's decoder run build/venv/bin/python, which
+       ``make`` builds.
+     - R29_RUN

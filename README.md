@@ -96,28 +96,69 @@ bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applie
 
 ## Largest ANT amplitude
 
-The largest amplitude that bsm868 accepts at ANT is 0.70 V peak. In the low state MN_M2, the
-NMOS half of M2, has its gate on VQ and its drain on G, so its thin gate oxide sees VQ minus V(G),
-and V(G) swings below VSS with the carrier. We hold the thin oxide to 1.32 V, the top of the
-specification's supply range, since the kit names it as the oxide for 1.2 V logic (IHP SG13G2
-Open PDK, README, section "SG13G2 Process Node"). On the schematic core that voltage reached
-1.32 V at 0.71 V peak on ANT at typical and 0.72 V at slow_cold (`make probe-sweep` on commit
-4d54308). On the drawn core, linear interpolation between the -15 and -10 dBm levels of the sweep
-in doc/crossings.rst puts it at 0.77 V at typical and 0.74 V at slow_cold. M1's own gate reaches
-1.32 V only near 1.55 V on ANT, and the read-out holds further still: eight bits decode with VQ
-within 3 mV of its quiet value up to -5 dBm, 1.71 V peak at ANT.
+The largest amplitude that bsm868 accepts at ANT is 1.405 V peak. It is set by the backscattered
+difference (the power of the difference between the two states' reflected waves at the antenna
+port), which stops rising at that level, and not by any oxide. The figures of this section come
+from `make probe-sweep` on the drawn core of commit 3df83fe on 2026-12-25 (the sweep below),
+except where another run is named.
 
-Up to the stated amplitude VQ holds its window. At no level of the sweep, up to 0 dBm (2.55 V
-peak at ANT, where the two phase clusters merge), does VQ come within 0.33 V of VDD, because the
-PMOS half of M2 has its well on VDD.
+The sweep runs the pattern bench at typical, slow_cold and fast_hot from -30 dBm of available
+probe power upwards in 2.5 dB steps, until bits fail. At each level it records the peak at ANT,
+the bit errors, the phase split, the depth that the decoder reads, the backscattered difference,
+VQ at the end of every bit, and the largest voltage across every terminal pair of M1, both halves
+of M2 and C_IN. A level fails where a thin oxide (M1, MP_M2) passes 1.65 V (SG13G2 Process
+Specification, sections 2.1 and 2.2), the thick oxide of MN_M2 passes 3.3 V (section 2.4, L of
+0.6 um or more), a bit is read wrong, VQ at the end of a bit moves more than 10 mV from its value at
+the lowest level, or the backscattered difference does not rise from the level below. The stated
+maximum is the last level below the first that fails at any corner.
 
-`make carrier` runs one bit (25 us, DATA rising at 1 us) under a continuous 868 MHz carrier of
--13.6 dBm available power. On the drawn core (commit a4b7ed8, 2026-12-25) the carrier reached
-0.674 V peak at ANT in the low state and 0.381 V in the high state, and G ranged from -0.555 to
-0.891 V, so MN_M2's oxide saw at most 1.29 V. VQ started at 0.740 V, dipped to 0.724 V during the
-gate edge and ended the bit at 0.738 V, inside its window. The run took 2311 s of CPU time. A first
-attempt on commit d5e6753 stopped at signoff's 40-minute limit for one run, so the bench now has
-120 minutes.
+| Level (dBm) | ANT peak (V), typical / slow_cold / fast_hot | Backscattered difference (uW) | Depth (fF) | Thin oxide, M1 (V) | Thick oxide, MN_M2 (V) |
+|---|---|---|---|---|---|
+| -20 | 0.321 / 0.320 / 0.328 | 32.8 / 34.3 / 28.9 | 224.1 / 240.2 / 195.7 | 0.84 / 0.86 / 0.86 | 1.45 / 1.36 / 1.57 |
+| -10 | 1.100 / 1.108 / 1.084 | 180.1 / 199.1 / 156.2 | 155.1 / 168.7 / 138.8 | 1.07 / 1.09 / 1.06 | 2.01 / 1.93 / 2.10 |
+| -7.5 | 1.415 / 1.422 / 1.405 | 230.6 / 241.5 / 209.0 | 132.3 / 135.7 / 122.4 | 1.18 / 1.21 / 1.17 | 2.22 / 2.15 / 2.30 |
+| -5 | 1.771 / 1.765 / 1.773 | 203.9 / 191.7 / 218.7 | 87.7 / 83.9 / 92.3 | 1.36 / 1.40 / 1.32 | 2.43 / 2.36 / 2.51 |
+
+At -5 dBm the backscattered difference falls at typical and slow_cold, so -7.5 dBm is the stated
+level, and its least ANT peak, 1.405 V at fast_hot, is the stated maximum. At that level M1's
+thin oxide sees at most 1.21 V (slow_cold), MP_M2's gate oxide the same G-to-VSS swing or VDD from
+its gate to its well, MN_M2's thick oxide 2.30 V from its gate on VDD to G (fast_hot), and C_IN
+1.19 V. The thin oxide would first pass 1.65 V at -2.5 dBm (1.68 V at slow_cold, 2.16 V peak at
+ANT) and the thick oxide at +2.5 dBm. Bits are read right at every corner up to 0 dBm (2.64 to
+2.74 V peak) and fail at +2.5 dBm. VQ at the end of every bit stays within 1.1 mV of its value
+at -30 dBm up to the stated level, and within 3.8 mV at every level of the sweep.
+The depth that the reader sees falls with amplitude, because the low state's positive
+half-cycles reach M1's inversion. The project's row pattern_depth holds it to 174 fF at the
+pattern bench's own level (-20 dBm), where it is 195.7 fF at fast_hot. The curves are in
+doc/depth_backscatter.png.
+
+The aim was 1.5 V. With 16 RF cells the gate swings about 0.8 of ANT in the low state, and the
+backscattered difference peaks near 1.4 V. Three resizes were tried (Design failures, section
+"Field at ANT"). M1 as 32 cells with wider starve mirrors kept the difference rising to -5 dBm
+(1.78 V) at every corner, and was drawn clean, but its larger edge current is more than the
+regulator can source in DC, so the loop bench's loaded margin was lost. M1 stays at 16 cells
+until the regulator carries its own edge current.
+
+Two junctions see more than the oxides. MP_M2's drain on G faces its well on VDD, and at the
+stated maximum that reverse bias reaches 2.30 V at fast_hot (2.22 V at typical). The kit's model
+flags it past its own 1.6 V limit (below). No junction rating was read in the Process
+Specification, so the figure is recorded and not judged.
+
+The kit's own over-voltage switch (`.param SWSOA=1`) is set in every level's deck of the sweep,
+below the kit's library lines, since the libraries set it to 0 themselves and the last
+definition wins. ngspice does report through it: the PSP models print an OSDI debug line for
+every evaluation past their limits (1.6 V on lv devices, 3.0 V on hv), 126,896 lines during the
+operating points (Newton trial points, up to hundreds of volts) and 5,497,691 in the transients
+over the whole sweep. The sweep keeps those lines out of the run logs, counts them by device and
+quantity, and sets the transient's largest value beside its own figure in build/probe/kit_soa.csv.
+Before the transient the lines say nothing about the circuit. In the transient they name MP_M2's
+drain-to-well junction above and the bench's own DATA buffer, whose gate-drain voltage overshoots
+1.6 V on each DATA edge.
+
+At no level of the sweep, up to +2.5 dBm (3.43 V peak at ANT), does VQ come within 0.34 V of VDD,
+because the PMOS half of M2 has its well on VDD.
+
+CARRIER_HERE
 
 ## Layout
 
