@@ -36,8 +36,9 @@ Block diagram
      - VREF from one lv PMOS source-gate voltage plus a PTAT drop in rppd, OTA, PMOS pass device
        and the rail capacitor C_Q, giving VQ
    * - bsm_core
-     - Pre-inverter and current-starved inverter on VQ, transmission gate M2, M1 as 16 RF NMOS
-       cells of W/L = 3/1 um, C_IN as one 23 by 23 um cmim. Drawn in Magic, 3696 um2
+     - Pre-inverter and current-starved inverter on VQ, M2 as a thick-oxide NMOS gated from VDD
+       beside an lv PMOS gated from VSS, M1 as 16 RF NMOS cells of W/L = 3/1 um, C_IN as one 23 by
+       23 um cmim. Drawn in Magic, 3696 um2
 
 Pins
 ----
@@ -50,7 +51,7 @@ Pins
      - Description
    * - ANT
      - inout
-     - Antenna node, RF up to 0.70 V peak
+     - Antenna node, RF up to 1.405 V peak
    * - DATA
      - input
      - 0 or VDD from the tag's logic. High puts G at VQ (high capacitance)
@@ -81,17 +82,21 @@ Operating conditions
      -
    * - ANT amplitude
      -
-     - 0.70 V peak
-     - MN_M2's thin gate oxide, gate on VQ and drain on G, is held to 1.32 V
+     - 1.405 V peak
+     - Where the backscattered difference stops rising (probe sweep, three corners)
    * - DATA rate
      -
      - 40 kbps
      - 25 us bits. The gate edge takes 1.8 to 3.8 us
 
-The thin oxide is the kit's oxide for 1.2 V logic (IHP SG13G2 Open PDK, README, section "SG13G2
-Process Node"). The read-out itself holds much further: eight bits decode with VQ within 3 mV of its
-quiet value up to 1.71 V peak at ANT (``make probe-sweep`` on commit a06f596, in the crossings
-record, and the same limit again on commit 78aab63).
+The stated ANT maximum comes from ``make probe-sweep`` on the drawn core of commit 3df83fe. The
+backscattered difference (the power of the difference between the two states' reflected waves)
+rises with the probe level up to -7.5 dBm of available power at every corner and falls at -5 dBm
+at typical and slow_cold, and the least ANT peak at -7.5 dBm is 1.405 V (fast_hot). There, M1's
+thin oxide sees at most 1.21 V and MN_M2's thick oxide 2.30 V, against 1.65 V and 3.3 V in the
+SG13G2 Process Specification (sections 2.1, 2.2 and 2.4). Bits still decode at 0 dBm (2.64 to
+2.74 V peak), and VQ moves by less than 4 mV at any level. The depth that a reader sees falls with amplitude:
+122.4 fF at the stated maximum at fast_hot, against 195.7 fF at -20 dBm.
 
 Characteristics
 ---------------
@@ -345,6 +350,13 @@ The reflection of the tag at 868 MHz for each bit of the pattern bench, with the
 loaded Q 10 and the chip's other capacitance in front.
 
 .. image:: constellation.png
+
+The depth that the reader sees and the backscattered difference against the peak at ANT, from the
+probe sweep at the three corners (``make probe-sweep`` on commit 3df83fe, drawn by
+``make plot-depth-backscatter``). The depth falls once the low state's positive half-cycles reach
+M1's inversion, while the backscattered difference rises up to 1.4 V peak and falls beyond.
+
+.. image:: depth_backscatter.png
 
 The depth and the phase split against the amplitude at ANT are in the section "Long records on
 the model" below.
