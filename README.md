@@ -21,12 +21,14 @@ VSS ──┴───────────────────┴──�
 
 VQ rests on one lv PMOS source-gate voltage plus the reference's PTAT current in rppd, the
 resistor type of the beta multiplier, so it holds when the kit draws its lv and hv devices apart.
-The PMOS half of M2 has its well on VDD, which bsm_core takes as a sixth pin, so that the carrier
+M2 is a thick-oxide NMOS (sg13_hv_nmos, 0.3/2 um) gated from VDD beside an lv PMOS gated from VSS.
+No thin oxide sits between VQ and G, whose RF swing is about 0.8 of ANT's in the low state. The
+PMOS half of M2 has its well on VDD, which bsm_core takes as a sixth pin, so that the carrier
 coupled onto G through C_IN cannot pump VQ through its junctions.
 
 | Pin | Direction | Level |
 |---|---|---|
-| ANT | inout | RF, up to the stated maximum below |
+| ANT | inout | RF, up to 1.405 V peak (section "Largest ANT amplitude") |
 | DATA | input | 0 or VDD, from the tag's logic. High puts G at VQ (high capacitance) |
 | VDD | supply | 1.1 to 1.32 V, rectified and noisy |
 | VSS | ground | 0 V, substrate |
@@ -158,7 +160,28 @@ drain-to-well junction above and the bench's own DATA buffer, whose gate-drain v
 At no level of the sweep, up to +2.5 dBm (3.43 V peak at ANT), does VQ come within 0.34 V of VDD,
 because the PMOS half of M2 has its well on VDD.
 
-CARRIER_HERE
+`make carrier` runs one bit (25 us, DATA rising at 3 us) under a continuous 868 MHz carrier at
+fast_hot, the corner with the least depth and the most junction current. Under a continuous
+carrier G's mean moves in both states (M2's two halves conduct unequally on the two half-cycles),
+so the chip detunes and a given available power puts less on ANT than the sweep's short bursts do.
+
+| Carrier level (dBm) | -7.5 | CARRIER2_LEVEL |
+|---|---|---|
+| ANT peak, low state, high state (V) | 1.248, 0.870 | CARRIER2_ANT |
+| G, lowest and highest (V) | -0.977, 1.033 | CARRIER2_G |
+| G's mean, low state (2 to 3 us), high state (22 to 25 us) (V) | 0.151, 0.605 | CARRIER2_MEAN |
+| VQ at the start, lowest, at the end of the bit (V) | 0.7443, 0.7329, 0.7390 | CARRIER2_VQ |
+| M1's thin oxide, largest (V) | 1.03 | CARRIER2_M1 |
+| MN_M2's thick oxide, gate on VDD to G (V) | 2.30 | CARRIER2_MN |
+| MP_M2, gate to well; drain on G to well (V) | 1.32; 2.30 | CARRIER2_MP |
+| C_IN (V) | 1.03 | CARRIER2_CIN |
+| CPU time (s) | 3826 | CARRIER2_CPU |
+
+The run at -7.5 dBm is `make carrier` on commit 3df83fe and the run at CARRIER2_LEVEL dBm is the
+same bench on commit 0fbb551, both on 2026-12-25. VQ dips 11 mV while the gate edge draws its
+charge and ends the bit within 6 mV of its start, inside its window. In the low state G's mean
+sits 0.15 V above VSS, so part of each positive half-cycle reaches M1's inversion, and in the
+high state it sits 0.14 V under VQ.
 
 ## Layout
 
@@ -166,7 +189,8 @@ bsm_core is drawn by layout/bsm_core.tcl with Magic's own device generators and 
 coordinate: C_IN as one 23 by 23 um cmim with its bottom plate (Metal5) on ANT and its top plate
 bridged on TopMetal1 straight to G, M1 as 16 RF cells in a 4 by 4 array that share their guard
 rings, with gates strapped on Metal2 at both ends of every cell, M2 and the driver on the far
-side of the array, and the starve mirrors as columns of W/L = 0.5/8 um units with the diode
+side of the array (MN_M2 as the kit's thick-oxide NMOS with its gate on the VDD rail), and the
+starve mirrors as columns of W/L = 0.5/8 um units with the diode
 among its outputs and a dummy at each end. The core is clean in the kit's KLayout DRC deck,
 matches its schematic in LVS, and measures 3696 um2 (bsm_core.area_um2). Extraction keeps
 M1 as 16 sg13_lv_nmos devices of W/L = 3/1 um with rfmode=1, which signoff simulates as the RF
@@ -196,8 +220,9 @@ device. The redraw was checked against the netlists of the typed-out sheets with
 | `make` | Netlists the xschem cells into build/netlist, draws the core into build/gds and runs the pattern bench at typical, printing the bits sent and read |
 | `make check` | Runs the Python tests, the rule script on the core, `signoff run signoff/bsm868.toml` and `signoff run signoff/bsm_core.toml`, then prints signoff/pending |
 | `make crossings` | Outside CI: each block's benches at the crossings of the specification's ranges, the lv/hv skews, 30 process draws and the probe-power sweep, written to doc/crossings.rst |
-| `make probe-sweep` | Outside CI: the pattern bench from -30 dBm upwards in 5 dB steps at typical and slow_cold, into build/probe |
-| `make carrier` | Outside CI: one bit under a continuous carrier at the stated ANT maximum |
+| `make probe-sweep` | Outside CI: the pattern bench from -30 dBm upwards in 2.5 dB steps at the three corners until bits fail, with the stress on every device on G and the stated maximum, into build/probe |
+| `make carrier` | Outside CI: one bit under a continuous carrier at the stated ANT maximum, at fast_hot |
+| `make plot-depth-backscatter` | Outside CI: the depth and the backscattered difference against ANT amplitude from build/probe/sweep.csv, into doc/ |
 | `make model` | Compiles model/bsm868.va with OpenVAF into build/model |
 | `make plots` | Outside CI: the datasheet's curves from the benches at the three corners, into doc/ |
 | `make supply-compare` | Outside CI: the capacitance at ANT against VDD, bsm868 beside the same M1 and C_IN driven from VDD by a kit buffer |
