@@ -180,19 +180,24 @@ noise: netlists gds venv $(PLOT_CONFIG)
 
 # C_IN SIZING AND MODEL RECORDS
 # Both read model.json of each corner from MODEL_RUNS. Left at its default, the model bench is run
-# first at the corners needed. Given on the command line, the fits found there are used as they are.
+# first at the corners needed, with MODEL_FLAGS (--schematic, say) added to signoff sim. Given on
+# the command line, the fits found there are used as they are.
 .PHONY: sizing record-pattern record-amplitude
 
 MODEL_RUNS ?= build/signoff/bsm868.sim.model/spec/model
+MODEL_FLAGS ?=
 SIZING_CORNERS := typical,slow_cold,fast_hot
 RECORD_CORNERS := typical
+AMPLITUDE_CORNERS := typical,slow_cold,fast_hot
+# top of the amplitude sweep and of its comparison with the transistors (V peak at ANT)
+AMPLITUDE_TOP_V ?= 1.5
 PATTERN_DBM := -13.6
-PROBE_SWEEP_CSV := build/probe/sweep.csv
+PROBE_SWEEP_CSV ?= build/probe/sweep.csv
 
 ifeq ($(origin MODEL_RUNS),file)
 fit_model = @grep -q '^name = "model"' signoff/bsm868.toml \
 		|| { echo "signoff/bsm868.toml has no model bench: give MODEL_RUNS=folder holding CORNER/model.json"; exit 1; }; \
-	signoff sim signoff/bsm868.toml model --corner $(1) --samples 0 -j 2
+	signoff sim signoff/bsm868.toml model --corner $(1) --samples 0 -j 2 $(MODEL_FLAGS)
 else
 fit_model = @echo "model fits from $(MODEL_RUNS)"
 endif
@@ -206,6 +211,6 @@ record-pattern: netlists gds model venv
 	$(PYTHON) -m bsm.records pattern --runs $(MODEL_RUNS) --corners $(RECORD_CORNERS) --pav-dbm $(PATTERN_DBM)
 
 record-amplitude: netlists gds model venv
-	$(call fit_model,$(firstword $(subst $(comma), ,$(RECORD_CORNERS))))
-	$(PYTHON) -m bsm.records amplitude --runs $(MODEL_RUNS) --corners $(firstword $(subst $(comma), ,$(RECORD_CORNERS))) \
-		--sweep $(PROBE_SWEEP_CSV) --plot doc/depth_vs_amplitude.png
+	$(call fit_model,$(AMPLITUDE_CORNERS))
+	$(PYTHON) -m bsm.records amplitude --runs $(MODEL_RUNS) --corners $(AMPLITUDE_CORNERS) \
+		--top-peak $(AMPLITUDE_TOP_V) --sweep $(PROBE_SWEEP_CSV) --plot doc/depth_vs_amplitude.png

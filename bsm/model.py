@@ -1,5 +1,6 @@
 """Command bench: fits model/bsm868.va to the blocks at one corner and compares the compiled model
-with the transistors on delta-C, once with M1 as the RF device and once as the plain device."""
+with the transistors on delta-C, once with M1 as the RF device and once as the plain device, and on
+the average power at 40 kbps."""
 
 import json
 import os
@@ -12,7 +13,7 @@ import numpy as np
 from bsm import varactor
 from bsm.flavour import deck, plain_netlist
 from bsm.ngspice import simulate, spiceinit
-from bsm.waveform import MeasurementError, read_values, read_wrdata
+from bsm.waveform import MeasurementError, read_table, read_values, read_wrdata
 
 try:
     from scipy.optimize import least_squares
@@ -31,12 +32,32 @@ EDGE_TOLERANCE = 0.05  # model edge against the transistors' edge
 LOSS_FACTOR = 2.0  # model shunt resistance at ANT against the transistors', either way
 CROSS_CHECK = 0.02  # own edge measurement against the transition bench's
 C_IN_WINDOW = (0.85, 1.2)  # measured C_IN over its drawn area at the typical density
+ZERO_CAPACITANCE = 0.01e-15  # a fixed capacitance this close to zero is taken as none
+M2_TOLERANCE = 0.15  # M2's channel current, relative to |I| + M2_FLOOR
+M2_FLOOR = 0.2e-6
+M2_REST_TOLERANCE = 0.1  # M2's resistance at rest against the small-signal one
+JUNCTION_TOLERANCE = 0.3  # forward junction current, relative, above JUNCTION_FLOOR
+JUNCTION_FLOOR = 1e-9
+DRIVER_TOLERANCE = 0.1  # driver current at DRV, relative to |I| + DRIVER_FLOOR
+DRIVER_FLOOR = 20e-9
+DRIVER_AC_TOLERANCE = 0.05  # driver admittance at DRV against its R-C fit, relative
+TRIM_WINDOW = (0.7, 2.0)  # edge-trimmed starved current over the one fitted to the DC sweep
 
 # the DATA edges of benches/transition.sp and the times at which it reads the levels of G
 RISE_AT, FALL_AT, END_AT, SETTLED = 1e-6, 13e-6, 25e-6, 50e-9
 
+# M2's gate and both sweeps of it
+G_SWEEP = (-1.2, 1.0, 0.025)  # from -1.2 V to VDD + 1.0 V in 25 mV steps
+M2_FIT_RANGE = (-1.0, 0.6)  # from -1.0 V to VDD + 0.6 V
+DRIVER_SWEEP = (-0.8, 1.6, 0.02)
+DRIVER_FIT_RANGE = (-0.8, 0.9)  # from its rail, towards DRV
+DRIVER_FREQUENCIES = (5, 1e6, 4e9)  # points a decade, first and last
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
 # the .va parameters that the bench does not fit, left at their defaults
-FIXED = ("v_sat", "c_drv", "v_data")
+FIXED = ("v_data", "slope_m2_nmos", "slope_m2_pmos")
 
 
 # EXTRACTED NETLIST
@@ -133,6 +154,68 @@ def m2_devices(core):
     if not found:
         raise MeasurementError("bsm_core has no M2 device between drv and g")
     return found
+
+
+def mos_kind(line):
+    """'nmos' or 'pmos', from the model name of a kit MOS instance."""
+    device = mos(line)
+    if device is None:
+        raise MeasurementError(f"no kit MOS instance: {line}")
+    for kind in ("nmos", "pmos"):
+        if device[1].endswith(kind):
+            return kind
+    raise MeasurementError(f"{device[1]} is neither an NMOS nor a PMOS")
+
+
+def m2_halves(core):
+    """M2's devices by kind, each NMOS with its bulk on VSS and each PMOS with its well on VDD."""
+    halves = {"nmos": [], "pmos": []}
+    for line in m2_devices(core):
+        kind = mos_kind(line)
+        bulk, expected = mos(line)[0][3], {"nmos": "vss", "pmos": "vdd"}[kind]
+        if bulk != expected:
+            raise MeasurementError(f"M2 {kind} with its bulk on {bulk}, not on {expected.upper()}: {line}")
+        halves[kind].append(line)
+    for kind, lines in halves.items():
+        if not lines:
+            raise MeasurementError(f"M2 has no {kind} half")
+    return halves
+
+
+def with_bulk(line, node):
+    """A kit MOS instance with its bulk terminal moved to node."""
+    words = line.split()
+    words[4] = node
+    return " ".join(words)
+
+
+def driver_core(core):
+    """bsm_core as bsm_core_driver: M2 left out, and DRV and G brought out as last ports."""
+    m2 = set(m2_devices(core))
+    ports = core[0].split()[2:]
+    return "\n".join([" ".join([".subckt bsm_core_driver", *ports, "drv", "g"])]
+                     + [line for line in core[1:-1] if line not in m2]
+                     + [".ends bsm_core_driver"]) + "\n"
+
+
+def driver_top(text, core):
+    """spice/bsm_top.spice as bsm_top_driver, on bsm_core_driver with DRV, G and the core's own
+    rail VQ_CORE as ports. The regulator runs on, unloaded, so that a source can hold VQ_CORE."""
+    top = subckt(text, "bsm_top")
+    cores = [index for index, line in enumerate(top) if line.split()[-1].lower() == "bsm_core"]
+    if len(cores) != 1:
+        raise MeasurementError(f"bsm_top has {len(cores)} instances of bsm_core, not one")
+    ports = [port.lower() for port in core[0].split()[2:]]
+    words = top[cores[0]].split()
+    terminals = words[1:-1]
+    if "vq" not in ports or len(terminals) != len(ports):
+        raise MeasurementError("the instance of bsm_core does not match its ports, or the core has no VQ")
+    terminals[ports.index("vq")] = "VQ_CORE"
+    lines = list(top)
+    lines[0] = re.sub(r"(?i)^\.subckt\s+bsm_top\b", ".subckt bsm_top_driver", lines[0]) + " DRV G VQ_CORE"
+    lines[cores[0]] = " ".join([words[0], *terminals, "DRV", "G", "bsm_core_driver"])
+    lines[-1] = ".ends bsm_top_driver"
+    return "\n".join(lines) + "\n"
 
 
 def fixed_core(core):
@@ -270,28 +353,62 @@ def fixed_deck(header, netlist, fixed, body, vdd):
         ".end"]) + "\n"
 
 
-def m2_deck(header, devices, vq):
-    """M2 alone with its gates as in the core, drain and source at 0 and at VQ."""
-    return "\n".join([
-        "* model: resistance of M2 at both gate levels",
-        f".include {header}",
-        ".subckt m2_pair drv g vq vdd vss", *devices, ".ends m2_pair",
-        f"vq vq 0 dc {vq:.6g}",
-        "vdd vdd 0 dc {vdd}",
-        "vdrv drv 0 dc 0 ac 1",
-        "vg g 0 dc 0",
-        "xm2 drv g vq vdd 0 m2_pair",
-        ".control",
-        "set num_threads=1",
-        f"foreach level 0 {vq:.6g}",
-        "  alter vdrv dc = $level",
-        "  alter vg dc = $level",
-        "  ac lin 1 1 1",
-        "  let r = 1/real(i(vg))",
-        '  echo "m2_r_ohm = $&r"',
-        "end",
-        ".endc",
-        ".end"]) + "\n"
+def m2_deck(header, halves, vq, vdd, tables):
+    """M2's halves alone, each with its own drain source and its bulk on a source of its own, at
+    rest with DRV and G at VSS and at VQ (resistance, and capacitance on the DRV side at 868 MHz),
+    then with G swept and DRV held at each level. tables names the two sweeps' wrdata files."""
+    top = vdd + G_SWEEP[1]
+    lines = ["* model: M2's halves and their junctions on G", f".include {header}"]
+    for kind, devices in halves.items():
+        lines += [f".subckt m2_{kind} drv g vq vdd vss bulk",
+                  *[with_bulk(device, "bulk") for device in devices], f".ends m2_{kind}"]
+    lines += [f"vq vq 0 dc {vq:.6g}", "vdd vdd 0 dc {vdd}", "vg g 0 dc 0",
+              "vdn drv_nmos 0 dc 0 ac 1", "vbn bulk_nmos 0 dc 0",
+              "vdp drv_pmos 0 dc 0 ac 1", "vwp bulk_pmos 0 dc {vdd}",
+              "xn drv_nmos g vq vdd 0 bulk_nmos m2_nmos",
+              "xp drv_pmos g vq vdd 0 bulk_pmos m2_pmos",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "let w = 2*pi*868e6"]
+    for level, table in zip((0.0, vq), tables):
+        lines += [f"alter vdn dc = {level:.6g}", f"alter vdp dc = {level:.6g}", f"alter vg dc = {level:.6g}",
+                  "ac lin 1 1 1",
+                  "let r = 1/real(i(vg))",
+                  'echo "m2_r_ohm = $&r"',
+                  "ac lin 1 868e6 868e6",
+                  "let cdrv = imag(-i(vdn) - i(vdp))/w",
+                  'echo "m2_c_drv_f = $&cdrv"',
+                  f"dc vg {G_SWEEP[0]:g} {top:.6g} {G_SWEEP[2]:g}",
+                  f"wrdata {table} i(vdn) i(vdp) i(vbn) i(vwp)"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def driver_deck(header, netlist, driver, body, vq, vdd, tables):
+    """The starved driver alone at DRV, M2 left out and the core's rail held at VQ, with DATA low
+    and high: its admittance at rest over frequency, then its current with DRV swept. tables holds
+    the (ac, dc) wrdata files of each state."""
+    lines = ["* model: the starved driver at DRV, M2 left out and VQ held",
+             f".include {header}", f".include {netlist}", f".include {driver}",
+             "vsup vdd 0 dc {vdd}",
+             f"vq vq_core 0 dc {vq:.6g}",
+             "vdin din 0 dc 0",
+             "rdin din din_r 1k",
+             "xdrv data din_r vdd 0 sg13g2_buf_1",
+             "vant ant 0 dc 0",
+             "vg g 0 dc 0",
+             "vdrv drv 0 dc 0 ac 1",
+             "xdut ant data vdd 0 drv g vq_core bsm_top_driver",
+             *nodesets(body),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for (state, data, rest), (ac_table, dc_table) in zip((("low", 0.0, 0.0), ("high", vdd, vq)), tables):
+        lines += [f"alter vdin dc = {data:g}", f"alter vdrv dc = {rest:.6g}", "op",
+                  f"ac dec {DRIVER_FREQUENCIES[0]:g} {DRIVER_FREQUENCIES[1]:g} {DRIVER_FREQUENCIES[2]:g}",
+                  f"let y_re_{state} = real(-i(vdrv))",
+                  f"let y_im_{state} = imag(-i(vdrv))",
+                  f"wrdata {ac_table} y_re_{state} y_im_{state}",
+                  f"dc vdrv {DRIVER_SWEEP[0]:g} {DRIVER_SWEEP[1]:g} {DRIVER_SWEEP[2]:g}",
+                  f"let i_{state} = -i(vdrv)",
+                  f"wrdata {dc_table} i_{state}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def model_card(values, names):
@@ -306,12 +423,12 @@ def model_card(values, names):
                       + [f"+ {name}={float(values[name]):.9g}" for name in names]) + "\n"
 
 
-def model_deck(header, netlist, body, card, control):
-    """The compiled model on a bench's own antenna and DATA driver."""
+def model_deck(header, netlist, body, card, control, supply="vdd"):
+    """The compiled model on a bench's own antenna and DATA driver, fed from the node supply."""
     return "\n".join(["* model: the compiled model of bsm868",
                       f".include {header}", f".include {netlist}",
                       *stimulus(body),
-                      "n1 ant data vdd 0 bsmmodel", card,
+                      f"n1 ant data {supply} 0 bsmmodel", card,
                       ".control", "set num_threads=1", *control, ".endc", ".end"]) + "\n"
 
 
@@ -332,6 +449,26 @@ def model_deltac_control(vdd):
 def model_edge_control(name):
     return ["tran 10n 25u 0 20n", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name} v(n1#g)"]
+
+
+POWER_LINES = ("tran ", "let p =", "meas tran p_avg ", "let p_nw =", 'echo "avg_power_nw =')
+
+
+def power_control(body):
+    """The power bench's own transient, average and print, for the model's run of it."""
+    lines = body.splitlines()
+    try:
+        first = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
+        last = next(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
+    except StopIteration:
+        raise MeasurementError("the power bench has no .control block") from None
+    found = []
+    for start in POWER_LINES:
+        matches = [line.strip() for line in lines[first + 1:last] if line.strip().startswith(start)]
+        if len(matches) != 1:
+            raise MeasurementError(f"the power bench has {len(matches)} lines starting {start.strip()!r}, not one")
+        found.append(matches[0])
+    return found
 
 
 # MEASUREMENTS
@@ -471,20 +608,187 @@ def supply_current(time, current):
     return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def edge_current(params, c_fixed, start, stop, seconds):
-    """Current that moves the charge of G (M1 by its fitted C(V), plus c_fixed) from 10 to 90 %
-    of the way from start to stop in the given time."""
-    if seconds <= 0:
-        raise MeasurementError(f"edge time {seconds:.3g} s is not positive")
-    v10, v90 = start + 0.1 * (stop - start), start + 0.9 * (stop - start)
-    moved = abs(float(varactor.charge(v90, params) - varactor.charge(v10, params)))
-    return (moved + c_fixed * abs(v90 - v10)) / seconds
+# DRIVE EQUATIONS, AS IN THE .VA
+def thermal_voltage(temp):
+    """kT/q (V) at temp degrees C."""
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def channel(v_p, v_s, v_d, i_spec, theta, u_t):
+    """Channel current from drain to source, EKV interpolation, terminal voltages from the bulk."""
+    q_s = softplus((v_p - np.asarray(v_s, dtype=float)) / (2 * u_t))
+    q_d = softplus((v_p - np.asarray(v_d, dtype=float)) / (2 * u_t))
+    return i_spec * (q_s ** 2 - q_d ** 2) / (1 + theta * u_t * (q_s + q_d))
+
+
+def pinch_off(i_sat, i_spec, u_t):
+    """Pinch-off voltage of a channel with its source on the rail that saturates at i_sat."""
+    return 2 * u_t * np.log(np.expm1(np.sqrt(i_sat / i_spec)))
+
+
+def junction(v, i_s, n, r, u_t):
+    """Forward current of a junction, exponential at low current and limited by r at high current."""
+    x = np.asarray(v, dtype=float) / (n * u_t)
+    i_lin = n * u_t / r
+    a = i_s / i_lin
+    high = i_lin * (x + np.log(a + (1 - a) * np.exp(-np.abs(x))))
+    low = i_lin * np.log1p(a * np.expm1(np.minimum(x, 30.0)))
+    return np.where(x > 30.0, high, low)
+
+
+def switch_spec(g_rest, v_p, u_t):
+    """Specific current of a switch whose conductance at rest, both ends on the rail, is g_rest."""
+    q = softplus(v_p / (2 * u_t))
+    return g_rest * u_t / (q * -np.expm1(-q))
+
+
+def half_driver(x, i_spec, i_sat, v_p_switch, i_spec_switch, u_t):
+    """Current from the rail to DRV of one half of the driver, its switch in series with its
+    starve device, with DRV at x from the rail. The node between them is found by bisection."""
+    x = np.asarray(x, dtype=float)
+    v_p = pinch_off(i_sat, i_spec, u_t)
+    low, high = np.minimum(x, 0.0), np.maximum(x, 0.0)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        excess = channel(v_p_switch, middle, x, i_spec_switch, 0, u_t) - channel(v_p, 0, middle, i_spec, 0, u_t)
+        low, high = np.where(excess > 0, middle, low), np.where(excess > 0, high, middle)
+    return channel(v_p, 0, 0.5 * (low + high), i_spec, 0, u_t)
+
+
+def m2_current(kind, params, v_g, v_drv, vdd, u_t):
+    """Current from DRV to G of one half of M2."""
+    v_p = (vdd - params["v_t0"]) / params["slope"]
+    if kind == "nmos":
+        return channel(v_p, v_g, v_drv, params["i_spec"], params["theta"], u_t)
+    return channel(v_p, vdd - np.asarray(v_drv), vdd - np.asarray(v_g), params["i_spec"], params["theta"], u_t)
+
+
+# DRIVE FITS
+def fit_m2_half(kind, v_g, v_drv, current, vdd, slope, u_t):
+    """i_spec, v_t0 and theta of one half of M2 from its current over G swept at DRV's levels."""
+    if least_squares is None:
+        raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
+    v_g, v_drv, current = (np.asarray(a, dtype=float) for a in (v_g, v_drv, current))
+    scale = np.abs(current) + M2_FLOOR
+
+    def relative(p):
+        params = {"i_spec": np.exp(p[0]), "v_t0": vdd - slope * p[1], "slope": slope, "theta": p[2]}
+        return (m2_current(kind, params, v_g, v_drv, vdd, u_t) - current) / scale
+
+    best = None
+    for start in (-0.2, 0.1, 0.4, 0.7):
+        result = least_squares(relative, [np.log(1e-7), start, 0.1],
+                               bounds=([np.log(1e-10), -1.0, 0.0], [np.log(1e-3), 2.0, 10.0]),
+                               x_scale=[1.0, 0.1, 0.1])
+        if best is None or result.cost < best.cost:
+            best = result
+    error = float(np.max(np.abs(relative(best.x))))
+    if error > M2_TOLERANCE:
+        raise MeasurementError(f"M2 {kind} fit is poor: {error:.1%} off somewhere on the sweep "
+                               f"(at most {M2_TOLERANCE:.0%} of |I| + {M2_FLOOR * 1e6:g} uA)")
+    return {"i_spec": float(np.exp(best.x[0])), "v_t0": float(vdd - slope * best.x[1]), "slope": slope,
+            "theta": float(best.x[2])}, error
+
+
+def m2_rest_resistance(halves, level, vdd, u_t, step=1e-4):
+    """Small-signal resistance of both halves of M2 together with DRV and G at level."""
+    conductance = sum((m2_current(kind, params, level - step, level, vdd, u_t)
+                       - m2_current(kind, params, level + step, level, vdd, u_t)) / (2 * step)
+                      for kind, params in halves.items())
+    if conductance <= 0:
+        raise MeasurementError(f"the fitted M2 does not conduct at {level:.3g} V")
+    return float(1 / conductance)
+
+
+def fit_junction(v, current, u_t):
+    """i_s, n and r of a junction from its forward current (v across it, anode positive)."""
+    if least_squares is None:
+        raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
+    v, current = np.asarray(v, dtype=float), np.asarray(current, dtype=float)
+    forward = (v > 0) & (current > JUNCTION_FLOOR)
+    if np.count_nonzero(forward) < 5:
+        raise MeasurementError(f"only {np.count_nonzero(forward)} points of forward junction current "
+                               f"above {JUNCTION_FLOOR:g} A")
+    v, current = v[forward], current[forward]
+
+    def log_error(p):
+        return np.log(junction(v, np.exp(p[0]), p[1], np.exp(p[2]), u_t) / current)
+
+    result = least_squares(log_error, [np.log(1e-19), 1.1, np.log(1e4)],
+                           bounds=([np.log(1e-30), 0.8, np.log(1.0)], [np.log(1e-9), 2.5, np.log(1e9)]))
+    error = float(np.max(np.abs(np.expm1(log_error(result.x)))))
+    if error > JUNCTION_TOLERANCE:
+        raise MeasurementError(f"junction fit is poor: {error:.1%} off somewhere (at most {JUNCTION_TOLERANCE:.0%})")
+    return {"i_s": float(np.exp(result.x[0])), "n": float(result.x[1]), "r": float(np.exp(result.x[2]))}, error
+
+
+def fit_driver_ac(frequency, admittance):
+    """DRV's own capacitance, the switch's resistance and the starve device's capacitance and
+    conductance at rest, from the admittance Y = jwC_drv + 1/(R + 1/(G + jwC_starve))."""
+    if least_squares is None:
+        raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+
+    def model(p):
+        c_drv, r, c_starve, g = p[0] * 1e-15, p[1] * 1e3, p[2] * 1e-15, p[3] * 1e-6
+        return 1j * omega * c_drv + 1 / (r + 1 / (g + 1j * omega * c_starve))
+
+    def relative(p):
+        error = (model(p) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    low = admittance[0]
+    start = [1.0, 5.0, low.imag / omega[0] * 1e15, max(low.real, 1e-9) * 1e6]
+    result = least_squares(relative, start, bounds=([0, 0, 0, 0], [1e3, 1e4, 1e4, 1e4]))
+    error = float(np.max(np.abs((model(result.x) - admittance) / np.abs(admittance))))
+    if error > DRIVER_AC_TOLERANCE:
+        raise MeasurementError(f"the driver's admittance at DRV does not follow its R-C fit: {error:.1%} off")
+    c_drv, r, c_starve, g = result.x * [1e-15, 1e3, 1e-15, 1e-6]
+    return {"c_drv": float(c_drv), "r_switch": float(r), "c_starve": float(c_starve), "g_rest": float(g)}, error
+
+
+def fit_driver_dc(x, current, r_switch, u_t):
+    """Specific and saturated current of a starve device and the pinch-off voltage of its switch,
+    from the half's current from the rail with DRV at x from the rail. The switch's specific
+    current follows from its resistance at rest."""
+    if least_squares is None:
+        raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
+    x, current = np.asarray(x, dtype=float), np.asarray(current, dtype=float)
+    scale = np.abs(current) + DRIVER_FLOOR
+
+    def unpack(p):
+        i_spec, i_sat, v_p_switch = np.exp(p[0]), np.exp(p[1]), p[2]
+        return i_spec, i_sat, v_p_switch, switch_spec(1 / r_switch, v_p_switch, u_t)
+
+    def relative(p):
+        return (half_driver(x, *unpack(p), u_t) - current) / scale
+
+    saturated = float(np.max(current))
+    best = None
+    for start in (-0.1, 0.1, 0.3):
+        result = least_squares(relative, [np.log(2 * saturated), np.log(saturated), start],
+                               bounds=([np.log(1e-10), np.log(1e-10), -0.5], [np.log(1e-2), np.log(1e-4), 1.0]),
+                               x_scale=[1.0, 1.0, 0.1])
+        if best is None or result.cost < best.cost:
+            best = result
+    error = float(np.max(np.abs(relative(best.x))))
+    if error > DRIVER_TOLERANCE:
+        raise MeasurementError(f"driver fit is poor: {error:.1%} off somewhere on the sweep "
+                               f"(at most {DRIVER_TOLERANCE:.0%} of |I| + {DRIVER_FLOOR * 1e9:g} nA)")
+    i_spec, i_sat, v_p_switch, i_spec_switch = unpack(best.x)
+    return {"i_spec": float(i_spec), "i_sat": float(i_sat), "v_p_switch": float(v_p_switch),
+            "i_spec_switch": float(i_spec_switch)}, error
 
 
 def error_pct(model, transistor):
     """Absolute error of the model against the transistors, in per cent of the latter."""
     if transistor == 0:
-        raise MeasurementError("the transistors' delta-C is zero")
+        raise MeasurementError("the transistors' figure is zero")
     return abs(model - transistor) / abs(transistor) * 100
 
 
@@ -556,12 +860,67 @@ class Bench:
                                    "not at VSS and VQ")
         return values
 
-    def m2(self, devices, vq):
-        values = self.run("m2", m2_deck(self.header, devices, vq), ("m2_r_ohm",))
-        resistance = values["m2_r_ohm"]
+    def m2(self, halves, vq):
+        """M2's resistance and DRV-side capacitance at rest, and its sweeps with DRV at 0 and VQ:
+        a table of G, DRV, each half's current from DRV to G and each junction's forward current."""
+        tables = ("model_m2_low.txt", "model_m2_high.txt")
+        values = self.run("m2", m2_deck(self.header, halves, vq, self.vdd, tables), ("m2_r_ohm", "m2_c_drv_f"))
+        resistance, capacitance = values["m2_r_ohm"], values["m2_c_drv_f"]
         if len(resistance) != 2 or min(resistance) <= 0:
             raise MeasurementError(f"M2 resistance {resistance} is not two positive values")
-        return resistance
+        if len(capacitance) != 2 or min(capacitance) < 0:
+            raise MeasurementError(f"M2's capacitance at DRV {capacitance} is not two values of zero or more")
+        names = ("i(vdn)", "i(vdp)", "i(vbn)", "i(vwp)")
+        sweep = {"v_g": [], "v_drv": [], "nmos": [], "pmos": [], "nplus": [], "pplus": []}
+        for level, table in zip((0.0, vq), tables):
+            columns = read_table(self.folder / table, "v-sweep", names)
+            count = columns["v-sweep"].size
+            expected = int(round((self.vdd + G_SWEEP[1] - G_SWEEP[0]) / G_SWEEP[2])) + 1
+            if abs(count - expected) > 1:
+                raise MeasurementError(f"{table}: {count} points of G, not {expected}")
+            sweep["v_g"] += list(columns["v-sweep"])
+            sweep["v_drv"] += [level] * count
+            sweep["nmos"] += list(-columns["i(vdn)"])
+            sweep["pmos"] += list(-columns["i(vdp)"])
+            sweep["nplus"] += list(-columns["i(vbn)"])
+            sweep["pplus"] += list(columns["i(vwp)"])
+        sweep = {name: np.array(value) for name, value in sweep.items()}
+        return {"r_rest": resistance, "c_drv": capacitance, "sweep": sweep}
+
+    def driver(self, core, vq):
+        """The driver's admittance at DRV over frequency and its current against DRV in each DATA
+        state, M2 left out and the core's rail held at vq."""
+        path = self.folder / "model_driver.spice"
+        path.write_text(driver_core(core) + driver_top((ROOT / "spice" / "bsm_top.spice").read_text(), core))
+        body = (ROOT / "benches" / "deltac.sp").read_text()
+        tables = [(f"model_driver_ac_{state}.txt", f"model_driver_dc_{state}.txt") for state in ("low", "high")]
+        text = driver_deck(self.header, self.netlist, path, body, vq, self.vdd, tables)
+        deck_path = self.folder / "model_driver.sp"
+        deck_path.write_text(text)
+        simulate(self.folder, ("ngspice", "-b", deck_path.name), "model_driver.log")
+        found = {}
+        for state, (ac_table, dc_table) in zip(("low", "high"), tables):
+            ac = read_table(self.folder / ac_table, "frequency", (f"y_re_{state}", f"y_im_{state}"))
+            dc = read_table(self.folder / dc_table, "v-sweep", (f"i_{state}",))
+            found[state] = {"frequency": ac["frequency"],
+                            "admittance": ac[f"y_re_{state}"] + 1j * ac[f"y_im_{state}"],
+                            "v_drv": dc["v-sweep"], "current": dc[f"i_{state}"]}
+        return found
+
+    def transistor_power(self):
+        body = (ROOT / "benches" / "power.sp").read_text()
+        values = self.run("power", deck(self.header, self.netlist, body), ("avg_power_nw", "vq_v"))
+        if len(values["avg_power_nw"]) != 1:
+            raise MeasurementError("the power bench did not print one average power")
+        return values["avg_power_nw"][0]
+
+    def model_power(self, card):
+        body = (ROOT / "benches" / "power.sp").read_text()
+        text = model_deck(self.header, self.netlist, body, card, power_control(body), supply="vdd_macro")
+        values = self.run("model_power", text, ("avg_power_nw",))
+        if len(values["avg_power_nw"]) != 1:
+            raise MeasurementError("the model's power deck did not print one average power")
+        return values["avg_power_nw"][0]
 
     def model_deltac(self, flavour, card):
         body = (ROOT / "benches" / "deltac.sp").read_text()
@@ -583,6 +942,52 @@ class Bench:
         return edges(wave["time"], wave["v(n1#g)"])
 
 
+def fit_drive(m2, driver, vq, vdd, u_t, defaults):
+    """The .va parameters of M2, its junctions on G and the driver, from the M2 and driver runs,
+    with the fits' largest errors."""
+    values, errors = {}, {}
+    sweep = m2["sweep"]
+    low, high = M2_FIT_RANGE
+    inside = (sweep["v_g"] >= low) & (sweep["v_g"] <= vdd + high)
+    halves = {}
+    for kind in ("nmos", "pmos"):
+        slope = defaults[f"slope_m2_{kind}"]
+        halves[kind], errors[f"m2_{kind}"] = fit_m2_half(kind, sweep["v_g"][inside], sweep["v_drv"][inside],
+                                                         sweep[kind][inside], vdd, slope, u_t)
+        values.update({f"i_spec_m2_{kind}": halves[kind]["i_spec"], f"v_t0_m2_{kind}": halves[kind]["v_t0"],
+                       f"theta_m2_{kind}": halves[kind]["theta"]})
+    for level, measured in zip((0.0, vq), m2["r_rest"]):
+        fitted = m2_rest_resistance(halves, level, vdd, u_t)
+        if abs(fitted / measured - 1) > M2_REST_TOLERANCE:
+            raise MeasurementError(f"the fitted M2 has {fitted:.4g} ohm at rest at {level:.3g} V against "
+                                   f"{measured:.4g} ohm (at most {M2_REST_TOLERANCE:.0%} apart)")
+    errors["m2_rest"] = [m2_rest_resistance(halves, level, vdd, u_t) for level in (0.0, vq)]
+
+    # the n+ is forward with G below VSS, the p+ with G above VDD; take each from DRV at 0
+    at_rest = sweep["v_drv"] == 0
+    for name, across in (("nplus", -sweep["v_g"]), ("pplus", sweep["v_g"] - vdd)):
+        found, errors[name] = fit_junction(across[at_rest], sweep[name][at_rest], u_t)
+        values.update({f"i_s_{name}": found["i_s"], f"n_{name}": found["n"], f"r_{name}": found["r"]})
+
+    own = []
+    for state, edge, rail in (("low", "fall", 0.0), ("high", "rise", vq)):
+        run = driver[state]
+        ac, errors[f"driver_ac_{state}"] = fit_driver_ac(run["frequency"], run["admittance"])
+        if state == "low":
+            x, current = run["v_drv"], run["current"]
+        else:
+            x, current = vq - run["v_drv"], -run["current"]
+        inside = (x >= DRIVER_FIT_RANGE[0]) & (x <= DRIVER_FIT_RANGE[1])
+        dc, errors[f"driver_dc_{state}"] = fit_driver_dc(x[inside], current[inside], ac["r_switch"], u_t)
+        values.update({f"i_{edge}": dc["i_sat"], f"i_spec_{edge}": dc["i_spec"],
+                       f"c_starve_{edge}": ac["c_starve"], f"i_spec_switch_{edge}": dc["i_spec_switch"],
+                       f"v_p_switch_{edge}": dc["v_p_switch"]})
+        errors[f"g_rest_{state}"] = ac["g_rest"]
+        own.append(ac["c_drv"])
+    values["c_drv"] = float(np.mean(own) + np.mean(m2["c_drv"]))
+    return values, errors
+
+
 def fit_flavour(bench, flavour, devices, netlist, shared, defaults):
     """Every parameter of the .va for one flavour of M1, and the model against the transistors."""
     names = list(defaults)
@@ -600,11 +1005,9 @@ def fit_flavour(bench, flavour, devices, netlist, shared, defaults):
     values["vq"] = edge["vq"]
     values["i_supply"] = edge["i_supply"]
 
-    # starved currents from the charge that the fitted C(V) moves, then trimmed on the model's edge
-    c_fixed = values["c_in"] + values["c_g"] + values["c_drv"]
-    values["i_rise"] = edge_current(params, c_fixed, edge["low"], edge["high"], edge["t_rise"])
-    values["i_fall"] = edge_current(params, c_fixed, edge["high"], edge["end"], edge["t_fall"])
-    for _ in range(3):
+    # starved currents from the driver's DC sweep, trimmed on the model's edge
+    swept = {key: values[f"i_{key}"] for key in ("rise", "fall")}
+    for _ in range(4):
         model = bench.model_edge(flavour, model_card(values, names))
         ratios = {key: model[f"t_{key}"] / edge[f"t_{key}"] for key in ("rise", "fall")}
         if all(abs(ratio - 1) < 0.01 for ratio in ratios.values()):
@@ -618,6 +1021,10 @@ def fit_flavour(bench, flavour, devices, netlist, shared, defaults):
             raise MeasurementError(f"{flavour}: the model's {key} of {model[f't_{key}'] * 1e6:.3g} us "
                                    f"is more than {EDGE_TOLERANCE:.0%} off the transistors' "
                                    f"{edge[f't_{key}'] * 1e6:.3g} us")
+        trim = values[f"i_{key}"] / swept[key]
+        if not TRIM_WINDOW[0] <= trim <= TRIM_WINDOW[1]:
+            raise MeasurementError(f"{flavour}: the {key} needs {trim:.3g} times the starved current of the "
+                                   f"DC sweep, outside {TRIM_WINDOW[0]:g} to {TRIM_WINDOW[1]:g}")
 
     model_delta_c, model_shunt_r = bench.model_deltac(flavour, model_card(values, names))
     for state, model_r, transistor_r in zip(("low", "high"), model_shunt_r, shunt_r):
@@ -626,6 +1033,7 @@ def fit_flavour(bench, flavour, devices, netlist, shared, defaults):
                                    f"{model_r:.3g} ohm against the transistors' {transistor_r:.3g}")
     return {"values": values, "fitted": [name for name in names if name not in FIXED],
             "cv": (c, g, r_series), "cv_error": cv_error,
+            "trim": {key: values[f"i_{key}"] / swept[key] for key in swept},
             "transistor": {"delta_c_ff": delta_c, "shunt_r_ohm": shunt_r, **edge},
             "model": {"delta_c_ff": model_delta_c, "shunt_r_ohm": model_shunt_r, **model}}
 
@@ -638,7 +1046,17 @@ def model_y(params, v):
     return y.imag / OMEGA, y.real
 
 
-def write_outputs(folder, corner, vdd, temp, results):
+def fixed_capacitance(name, value):
+    """A fixed capacitance from the deck with M1 left out; one within ZERO_CAPACITANCE of zero,
+    as on a schematic without wiring, is none."""
+    if abs(value) < ZERO_CAPACITANCE:
+        return 0.0
+    if value < 0:
+        raise MeasurementError(f"{name} of {value * 1e15:.4g} fF is negative")
+    return float(value)
+
+
+def write_outputs(folder, corner, vdd, temp, results, power):
     """model.json with every parameter of both flavours and the transistors' figures, and cv.csv
     with M1's sweep and the fitted curves."""
     rf, plain = results["rf"], results["plain"]
@@ -654,7 +1072,8 @@ def write_outputs(folder, corner, vdd, temp, results):
             "t_fall_plain_us": plain["transistor"]["t_fall"] * 1e6,
             "vq_v": rf["transistor"]["vq"],
             "i_supply_a": rf["transistor"]["i_supply"],
-            "shunt_r_ohm": rf["transistor"]["shunt_r_ohm"]},
+            "shunt_r_ohm": rf["transistor"]["shunt_r_ohm"],
+            "power_nw": power["transistor"]},
         "model": {
             "delta_c_ff": rf["model"]["delta_c_ff"],
             "delta_c_plain_ff": plain["model"]["delta_c_ff"],
@@ -662,7 +1081,8 @@ def write_outputs(folder, corner, vdd, temp, results):
             "t_fall_us": rf["model"]["t_fall"] * 1e6,
             "t_rise_plain_us": plain["model"]["t_rise"] * 1e6,
             "t_fall_plain_us": plain["model"]["t_fall"] * 1e6,
-            "shunt_r_ohm": rf["model"]["shunt_r_ohm"]}}
+            "shunt_r_ohm": rf["model"]["shunt_r_ohm"],
+            "power_nw": power["model"]}}
     (Path(folder) / "model.json").write_text(json.dumps(summary, indent=2) + "\n")
 
     columns = {"v_g": SWEEP}
@@ -678,8 +1098,9 @@ def write_outputs(folder, corner, vdd, temp, results):
                comments="", fmt="%.9g")
 
 
-def report(results):
-    """The figures as 'name = number' lines, the RF device first."""
+def report(results, power, drive):
+    """The figures as 'name = number' lines, the RF device first, then the power and the fits of
+    the drive."""
     lines = []
     for flavour in ("rf", "plain"):
         result = results[flavour]
@@ -697,8 +1118,18 @@ def report(results):
                   (f"cv_error{suffix}_pct", result["cv_error"] * 100)]
         lines += [(f"shunt_r{suffix}_ohm", value) for value in transistor["shunt_r_ohm"]]
         lines += [(f"model_shunt_r{suffix}_ohm", value) for value in model["shunt_r_ohm"]]
+        lines += [(f"edge_trim_{key}{suffix}", value) for key, value in result["trim"].items()]
         prefix = "fit_" if flavour == "rf" else "fit_plain_"
         lines += [(prefix + name, result["values"][name]) for name in result["fitted"]]
+    lines += [("power_error_pct", error_pct(power["model"], power["transistor"])),
+              ("power_nw", power["transistor"]), ("model_power_nw", power["model"])]
+    for name, value in drive.items():
+        if name == "m2_rest":
+            lines += [(f"model_r_m2_{state}_ohm", r) for state, r in zip(("low", "high"), value)]
+        elif name.startswith("g_rest"):
+            lines.append((f"driver_{name}_us", value * 1e6))
+        else:
+            lines.append((f"{name}_error_pct", value * 100))
     return "\n".join(f"{name} = {value:.6g}" for name, value in lines)
 
 
@@ -739,20 +1170,25 @@ def main():
             raise MeasurementError(f"C_IN of {c_in * 1e15:.4g} fF does not fit its drawn "
                                    f"{area:.4g} um2")
         vq = fixed["fixed_vq_v"][1]
-        r_m2_low, r_m2_high = bench.m2(m2_devices(core), vq)
-        shared = {"c_in": c_in, "c_ant": float(np.mean(fixed["fixed_c_ant_f"])),
-                  "c_g": float(np.mean(fixed["fixed_c_g_f"])),
-                  "r_m2_low": r_m2_low, "r_m2_high": r_m2_high}
+        m2 = bench.m2(m2_halves(core), vq)
+        driver = bench.driver(core, vq)
+        shared, drive = fit_drive(m2, driver, vq, vdd, thermal_voltage(temp), defaults)
+        shared.update({"c_in": c_in, "c_ant": fixed_capacitance("c_ant", np.mean(fixed["fixed_c_ant_f"])),
+                       "c_g": fixed_capacitance("c_g", np.mean(fixed["fixed_c_g_f"]))})
 
         results = {"rf": fit_flavour(bench, "rf", devices, netlist, shared, defaults),
                    "plain": fit_flavour(bench, "plain", plain_devices.splitlines(), plain_path,
                                         shared, defaults)}
+        power = {"transistor": bench.transistor_power(),
+                 "model": bench.model_power(model_card(results["rf"]["values"], list(defaults)))}
         print(f"m1_devices = {len(devices)}")
         print(f"c_in_drawn_um2 = {area:.6g}")
         for state, value in zip(("low", "high"), fixed["fixed_c_g_f"]):
             print(f"c_g_{state}_ff = {value * 1e15:.6g}")
-        print(report(results))
-        write_outputs(folder, corner, vdd, temp, results)
+        for state, value in zip(("low", "high"), m2["r_rest"]):
+            print(f"r_m2_{state}_ohm = {value:.6g}")
+        print(report(results, power, drive))
+        write_outputs(folder, corner, vdd, temp, results, power)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2

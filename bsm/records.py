@@ -15,7 +15,7 @@ import numpy as np
 
 from bsm import pattern
 from bsm.demod import phasor
-from bsm.model import model_card
+from bsm.model import model_card, stimulus
 from bsm.model import va_parameters as va_defaults
 from bsm.ngspice import simulate, spiceinit
 from bsm.plots import commit_stamp
@@ -50,14 +50,26 @@ WINDOW = (0.5, 0.96)              # part of each bit averaged, after the gate ed
 # AMPLITUDE SWEEP
 AMPLITUDE_BITS = (0, 1, 0)        # low from rest, high after a rising edge, low after a falling one
 AMPLITUDE_STEPS_PER_CYCLE = 50
-FIRST_DBM = -40.0
+AMPLITUDE_CORNERS = ("typical", "slow_cold", "fast_hot")
+FIRST_DBM = -30.0
 STEP_DB = 2.5
 LAST_DBM = 5.0
-TOP_PEAK_V = 1.7                  # the sweep ends at the first level that reaches this at ANT
+TOP_PEAK_V = 1.5                  # the sweep ends at the first level whose burst reaches this at ANT
 SETTLED_F = 0.5e-15               # largest change of C between the halves of a bit's window
-STATED_PEAK_V = 0.70
+STALL_FRACTION = 0.05             # low state after a falling edge against the one from rest, of the depth
+STALL_FLOOR_F = 2e-15
+DEPTH_TOLERANCE_PCT = 10.0        # model's burst depth against the transistors'
 SWEEP = "build/probe/sweep.csv"
-SWEEP_COLUMNS = ("corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg")
+SWEEP_COLUMNS = ("corner", "pav_dbm", "ant_peak_v", "depth_ff")
+PATTERN_DECK = ROOT / "benches" / "pattern.sp"
+
+# PROBE BURSTS AS THE PATTERN BENCH SENDS THEM
+# The pattern bench's probe burst is read with the error control's own steps there. On the model
+# those steps are longer than on the transistors and read the chip several fF high, so the model's
+# bursts run at a fixed short step.
+BURST_LEAD = 10e-9
+BURST_STEP = 2e-12
+BURST_TAIL = 2e-9
 
 
 # FRAME
@@ -341,12 +353,116 @@ def run_level(model, folder, pav_dbm, pdk_root, names):
     return point
 
 
-def run_amplitude(model, work, pdk_root, names, jobs=2):
-    """Levels from small signal upwards, two at a time, until ANT reaches TOP_PEAK_V; a level
-    whose run fails keeps its error and the sweep goes on."""
+def burst_deck(body, pav_dbm, high):
+    """The pattern bench's antenna, probe and DATA cell with one probe burst after BURST_LEAD and
+    DATA held low or high, on the model, every node starting from its operating point."""
+    lines = stimulus(body)
+    found = {"venv": 0, "vdin": 0, ".param pav_dbm": 0}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == "venv":
+            match = re.search(r"(?i)pulse\((.*)\)", line)
+            arguments = match.group(1).split() if match else []
+            if len(arguments) != 7:
+                raise MeasurementError(f"the pattern bench's probe envelope is no 7-argument pulse: {line}")
+            arguments[2], arguments[6] = f"{BURST_LEAD:.6g}", "1"
+            lines[index] = f"{words[0]} {words[1]} {words[2]} pulse({' '.join(arguments)})"
+            found["venv"] += 1
+        elif words[0].lower() == "vdin":
+            lines[index] = f"{words[0]} {words[1]} {words[2]} dc {{vdd}}" if high else f"{words[0]} {words[1]} {words[2]} dc 0"
+            found["vdin"] += 1
+        elif line.lower().startswith(".param pav_dbm="):
+            lines[index] = f".param pav_dbm={pav_dbm:g}"
+            found[".param pav_dbm"] += 1
+    missing = [name for name, count in found.items() if count != 1]
+    if missing:
+        raise MeasurementError(f"the pattern bench has no single {', '.join(missing)} line")
+    tburst = re.search(r"(?im)^\.param\s+tburst\s*=\s*\{\s*(\d+)\s*/\s*fprobe\s*\}", "\n".join(lines))
+    if not tburst:
+        raise MeasurementError("the pattern bench has no tburst parameter of whole cycles")
+    stop = BURST_LEAD + int(tburst.group(1)) / FREQUENCY + BURST_TAIL
+    return "\n".join([
+        f"* model burst: one probe burst of the pattern bench with DATA {'high' if high else 'low'}, on the model",
+        ".include header.spice", ".include model.spice", *lines,
+        "n1 ant data vdd 0 bsmmodel",
+        ".csparam vsupply={vdd}",
+        ".option reltol=1e-4 method=gear",
+        ".control", "set num_threads=1",
+        f"tran 1p {stop:.6g} 0 {BURST_STEP:.3g}",
+        "let ra_ohm = @rant[resistance]", "let la_h = @lant[inductance]",
+        'echo "antenna_r_ohm = $&ra_ohm"', 'echo "antenna_l_h = $&la_h"', 'echo "vdd_v = $&vsupply"',
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata burst.txt v(ant) i(vsense) v(data) v(env)",
+        ".endc", ".end"]) + "\n"
+
+
+def read_burst(folder, high):
+    """Chip capacitance, reflected phase and ANT peak of a burst run, read as the pattern decoder
+    reads each of its bursts."""
+    folder = Path(folder)
+    wave = read_wrdata(folder / "burst.txt", ("v(ant)", "i(vsense)", "v(data)", "v(env)"))
+    figures = read_figures(folder / "run.log", ("antenna_r_ohm", "antenna_l_h", "vdd_v"))
+    time = wave["time"]
+    ends = pattern.burst_ends(time, wave["v(env)"])
+    if ends.size != 1:
+        raise MeasurementError(f"{folder}: {ends.size} probe bursts, not one")
+    t_end = float(ends[0])
+    window = (time >= t_end - pattern.CYCLES / FREQUENCY) & (time <= t_end)
+    voltage = phasor(time, wave["v(ant)"], FREQUENCY, t_end, pattern.CYCLES)
+    current = phasor(time, wave["i(vsense)"], FREQUENCY, t_end, pattern.CYCLES)
+    if abs(voltage) == 0 or abs(current) == 0:
+        raise MeasurementError(f"{folder}: no RF at ANT in the burst")
+    level = np.interp(t_end - pattern.CYCLES / FREQUENCY / 2, time, wave["v(data)"])
+    if (level > figures["vdd_v"] / 2) != high:
+        raise MeasurementError(f"{folder}: DATA at {level:.3g} V during a burst meant to be {'high' if high else 'low'}")
+    z_antenna = figures["antenna_r_ohm"] + 1j * OMEGA * figures["antenna_l_h"]
+    capacitance, phase = chip(voltage, current, z_antenna)
+    return {"c_f": capacitance, "phase_deg": phase, "ant_peak_v": float(np.max(np.abs(wave["v(ant)"][window])))}
+
+
+def run_bursts(model, folder, pav_dbm, pdk_root, names, body):
+    """Depth and split of the pattern bench's probe bursts on the model at one level, one burst
+    in each DATA state from rest."""
+    states, cpu = {}, 0.0
+    for high in (False, True):
+        run = Path(folder) / ("high" if high else "low")
+        if run.exists():
+            shutil.rmtree(run)
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(burst_deck(body, pav_dbm, high))
+        (run / "header.spice").write_text(kit_header(model, pdk_root))
+        (run / "model.spice").write_text(model_card(model[FLAVOUR], names))
+        (run / ".spiceinit").write_text(init_text(pdk_root))
+        cpu += simulate(run)[1]
+        states[high] = read_burst(run, high)
+    low, high = states[False], states[True]
+    return {"burst_depth_ff": (high["c_f"] - low["c_f"]) * 1e15,
+            "burst_split_deg": abs(float(pattern.wrap_deg(high["phase_deg"] - low["phase_deg"]))),
+            "burst_ant_peak_v": max(low["ant_peak_v"], high["ant_peak_v"]),
+            "burst_cpu_s": cpu}
+
+
+def stalled(point):
+    """Whether the low state that a falling edge reaches under the carrier is off the one from rest."""
+    gap = abs(point["depth_ff"] - point["depth_rest_ff"]) * 1e-15
+    return gap > STALL_FRACTION * abs(point["depth_rest_ff"]) * 1e-15 + STALL_FLOOR_F
+
+
+def run_amplitude(model, work, pdk_root, names, top_peak=TOP_PEAK_V, cover_dbm=None, jobs=2):
+    """Levels from small signal upwards, two at a time, each with its probe bursts and its three
+    bits under a continuous carrier, until a level's bursts reach top_peak at ANT and every level
+    up to cover_dbm has run. A level whose run fails keeps its error and the sweep goes on."""
+    body = PATTERN_DECK.read_text()
+
     def one(level):
+        folder = work / f"{level:+.1f}dbm"
         try:
-            return run_level(model, work / f"{level:+.1f}dbm", level, pdk_root, names), None
+            point = run_level(model, folder / "carrier", level, pdk_root, names)
+            point.update(run_bursts(model, folder / "burst", level, pdk_root, names, body))
+            point["stalled"] = stalled(point)
+            return point, None
         except MeasurementError as error:
             return level, str(error)
 
@@ -355,18 +471,22 @@ def run_amplitude(model, work, pdk_root, names, jobs=2):
     points, failures = [], []
     with ThreadPoolExecutor(jobs) as pool:
         for first in range(0, len(levels), jobs):
-            for result, error in pool.map(one, levels[first:first + jobs]):
+            batch = levels[first:first + jobs]
+            for result, error in pool.map(one, batch):
                 if error:
                     failures.append(f"{result:+.1f} dBm: {error}")
                 else:
                     points.append(result)
-            if any(point["ant_peak_v"] >= TOP_PEAK_V for point in points):
+            reached = any(point["burst_ant_peak_v"] >= top_peak for point in points)
+            if reached and (cover_dbm is None or batch[-1] >= cover_dbm):
                 break
+    if not any(point["burst_ant_peak_v"] >= top_peak for point in points):
+        failures.append(f"no level reached {top_peak:g} V peak at ANT")
     return points, failures
 
 
 def read_sweep(path, corner):
-    """Transistor points of one corner from the probe-power sweep."""
+    """Transistor points of one corner from the probe-power sweep, by column name."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: probe-power sweep missing (make probe-sweep)")
@@ -380,39 +500,87 @@ def read_sweep(path, corner):
             if row["corner"] != corner:
                 continue
             try:
-                rows.append({"pav_dbm": float(row["pav_dbm"]), "ant_peak_v": float(row["ant_peak_v"]),
-                             "bit_errors": int(row["bit_errors"]), "split_deg": float(row["split_deg"])})
-            except ValueError:
+                found = {name: float(row[name]) for name in SWEEP_COLUMNS[1:]}
+                if "split_deg" in row:
+                    found["split_deg"] = float(row["split_deg"])
+                if "bit_errors" in row:
+                    found["bit_errors"] = int(row["bit_errors"])
+            except (TypeError, ValueError):
                 raise MeasurementError(f"{path}: unreadable row {row}") from None
+            rows.append(found)
     if not rows:
         raise MeasurementError(f"{path}: no rows at {corner}")
-    return rows
+    return sorted(rows, key=lambda row: row["pav_dbm"])
 
 
-def plot_amplitude(points, sweep, corner, small_signal, path, commit, source):
-    """Depth and split against ANT amplitude; small_signal holds labelled depths drawn at the left."""
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
-    peaks = [point["ant_peak_v"] for point in points]
-    top.plot(peaks, [point["depth_ff"] for point in points], "o-", ms=3, label="model, low after a falling edge")
-    top.plot(peaks, [point["depth_rest_ff"] for point in points], ".--", ms=3, lw=0.8, label="model, low from rest")
-    for (label, value), marker in zip(small_signal.items(), ("s", "D")):
-        top.plot(min(peaks), value, marker, color="black", ms=4, label=label)
-    top.axhline(174, color="red", lw=0.8, ls=":", label="174 fF")
-    top.set_ylabel("delta-C (fF)")
-    bottom.plot(peaks, [point["split_deg"] for point in points], "o-", ms=3, label="model, low after a falling edge")
-    bottom.plot(peaks, [point["split_rest_deg"] for point in points], ".--", ms=3, lw=0.8, label="model, low from rest")
-    if sweep:
-        bottom.plot([row["ant_peak_v"] for row in sweep], [row["split_deg"] for row in sweep], "s",
-                    color="black", ms=4, label="transistors, probe-power sweep")
-    bottom.set_ylabel("phase split (deg)")
-    bottom.set_xlabel("ANT amplitude, fundamental peak (V)")
-    for axis in (top, bottom):
-        axis.axvline(STATED_PEAK_V, color="0.5", lw=0.8, ls="--")
-        axis.set_xscale("log")
-        axis.grid(alpha=0.3, which="both")
-        axis.legend(fontsize=6, loc="lower left")
-    top.text(STATED_PEAK_V, top.get_ylim()[1], " stated maximum, 0.70 V", fontsize=7, va="top", color="0.3")
-    top.set_title(f"Depth and phase split against ANT amplitude, model at {corner}", fontsize=9)
+def compare(points, rows, top_peak):
+    """The model's burst depth against each transistor point up to top_peak at ANT, at the same
+    available power (linear in dBm between the model's levels): rows of both and the difference
+    in per cent of the transistors'. A point outside the model's levels fails."""
+    if not points:
+        raise MeasurementError("no model level to compare")
+    ordered = sorted(points, key=lambda point: point["pav_dbm"])
+    levels = np.array([point["pav_dbm"] for point in ordered])
+    compared = []
+    for row in rows:
+        if row["ant_peak_v"] > top_peak:
+            continue
+        if not levels[0] - 1e-9 <= row["pav_dbm"] <= levels[-1] + 1e-9:
+            raise MeasurementError(f"the transistor point at {row['pav_dbm']:+g} dBm lies outside the model's "
+                                   f"levels, {levels[0]:+g} to {levels[-1]:+g} dBm")
+        depth = float(np.interp(row["pav_dbm"], levels, [point["burst_depth_ff"] for point in ordered]))
+        peak = float(np.interp(row["pav_dbm"], levels, [point["burst_ant_peak_v"] for point in ordered]))
+        if row["depth_ff"] == 0:
+            raise MeasurementError(f"the transistors' depth at {row['pav_dbm']:+g} dBm is zero")
+        compared.append({"pav_dbm": row["pav_dbm"], "ant_peak_v": row["ant_peak_v"], "depth_ff": row["depth_ff"],
+                         "model_ant_peak_v": peak, "model_depth_ff": depth,
+                         "difference_pct": (depth - row["depth_ff"]) / abs(row["depth_ff"]) * 100})
+    if not compared:
+        raise MeasurementError(f"no transistor point at or under {top_peak:g} V peak")
+    return compared
+
+
+def worst(comparisons):
+    """The corner and row of the largest difference, either sign."""
+    found = [(corner, row) for corner, rows in comparisons.items() for row in rows]
+    if not found:
+        raise MeasurementError("no comparison to judge")
+    return max(found, key=lambda item: abs(item[1]["difference_pct"]))
+
+
+def plot_amplitude(results, top_peak, path, commit, source):
+    """Depth and split against ANT amplitude, a row of two panels for each corner. results holds
+    for each corner its points, its transistor rows and its small-signal depths."""
+    figure, axes = plt.subplots(len(results), 2, figsize=(9, 2.6 * len(results)), squeeze=False)
+    for (corner, result), (top, bottom) in zip(results.items(), axes):
+        points, sweep = result["points"], result["sweep"]
+        bursts = [point["burst_ant_peak_v"] for point in points]
+        carrier = [point["ant_peak_v"] for point in points]
+        top.plot(bursts, [point["burst_depth_ff"] for point in points], "o-", ms=3, label="model, probe bursts")
+        top.plot(carrier, [point["depth_ff"] for point in points], ".--", ms=3, lw=0.8,
+                 label="model, carrier, low after a falling edge")
+        top.plot(carrier, [point["depth_rest_ff"] for point in points], ":", lw=0.8, label="model, carrier, low from rest")
+        if sweep:
+            top.plot([row["ant_peak_v"] for row in sweep], [row["depth_ff"] for row in sweep], "s", color="black",
+                     ms=4, label="transistors, probe-power sweep")
+        for (label, value), marker in zip(result["small_signal"].items(), ("^", "D")):
+            top.plot(min(bursts), value, marker, color="0.4", ms=4, label=label)
+        top.axhline(174, color="red", lw=0.8, ls=":")
+        top.set_ylabel(f"{corner}\ndelta-C (fF)")
+        bottom.plot(bursts, [point["burst_split_deg"] for point in points], "o-", ms=3, label="model, probe bursts")
+        bottom.plot(carrier, [point["split_deg"] for point in points], ".--", ms=3, lw=0.8, label="model, carrier")
+        if sweep and all("split_deg" in row for row in sweep):
+            bottom.plot([row["ant_peak_v"] for row in sweep], [row["split_deg"] for row in sweep], "s",
+                        color="black", ms=4, label="transistors")
+        bottom.set_ylabel("phase split (deg)")
+        for axis in (top, bottom):
+            axis.axvline(top_peak, color="0.5", lw=0.8, ls="--")
+            axis.set_xscale("log")
+            axis.grid(alpha=0.3, which="both")
+            axis.legend(fontsize=5, loc="lower left")
+    for axis in axes[-1]:
+        axis.set_xlabel("ANT amplitude, fundamental peak (V)")
+    axes[0][0].set_title(f"Depth against ANT amplitude, model and transistors; sweep top {top_peak:g} V", fontsize=8)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     save_figure(figure, path, "record-amplitude", commit, f"model fits from {source}")
     plt.close(figure)
@@ -538,47 +706,75 @@ def pattern_section(results, failures, commit, date, sources, notes=(), pav_dbm=
     return lines
 
 
-def amplitude_section(corner, points, sweep, failures, commit, date, source, sweep_path, small_signal, notes=()):
+def amplitude_section(results, comparisons, failures, commit, date, sources, sweep_path, top_peak, notes=()):
+    worst_text = ""
+    if comparisons:
+        corner, row = worst(comparisons)
+        worst_text = (f" The largest difference is {row['difference_pct']:+.1f} % at {corner}, {row['pav_dbm']:+g} dBm "
+                      f"({row['ant_peak_v']:.3f} V peak on the transistors), against the "
+                      f"{DEPTH_TOLERANCE_PCT:g} % allowed.")
     text = (
-        f"Made by ``make record-amplitude`` on commit {commit} on {date}, at {corner}, with the model fits "
-        f"of {source}.{''.join(' ' + note for note in notes)} "
-        "Each level of available power runs three bits under a continuous carrier, after "
-        f"{T_LEAD * 1e6:g} us with DATA low. The bits are low, high and low, with DATA from a 1 ns PWL "
-        "through 1 kohm. Every node starts at 0 V, so the first bit is the low state from rest, and the "
-        "third is the low state that a falling gate edge reaches under the carrier. Each bit is read from "
-        "its filtered I/Q as in the pattern record. The depth is the high bit's Im(Y)/omega less the third "
-        "bit's, and the split is the angle between their reflection coefficients against the antenna model. "
-        "The same figures against the first bit are given as from rest. The amplitude is the largest "
-        "fundamental of V(ANT) over the three bits. A bit whose capacitance moves by more than "
-        f"{SETTLED_F * 1e15:g} fF between the halves of its window is marked as not settled.")
-    reference = (
-        f"The stated largest amplitude at ANT is {STATED_PEAK_V:.2f} V peak. The transistor points are the "
-        f"rows of the probe-power sweep ({sweep_path}) at the same corner, read from 40-cycle probe bursts "
-        "at the end of each bit, with the carrier off during the gate edges.")
+        f"Made by ``make record-amplitude`` on commit {commit} on {date}, at {', '.join(results)}, with the model "
+        f"fits of {', '.join(sources)}.{''.join(' ' + note for note in notes)} "
+        f"Levels of available power run from {FIRST_DBM:g} dBm in {STEP_DB:g} dB steps until the model's probe "
+        f"bursts reach {top_peak:g} V peak at ANT, the top given to the target.")
+    bursts = (
+        "The depth is compared with the transistors' on the footing of the probe-power sweep. The pattern bench "
+        "reads each bit from a 40-cycle probe burst at its end, with the carrier off for the 25 us before it, "
+        "so every burst starts with G at rest in its DATA state. The model therefore runs the pattern bench's "
+        "own antenna, probe envelope and DATA cell (benches/pattern.sp) with one burst in each DATA state, "
+        "started from the operating point, and reads each burst as the pattern decoder does: the V and I "
+        f"phasors over the last {pattern.CYCLES} cycles, the chip's Im(1/Z)/omega and its reflection against "
+        "the antenna model. The depth is the high burst's capacitance less the low burst's, at the same "
+        "available power as the transistor point. The model's bursts run at a fixed step of "
+        f"{BURST_STEP * 1e12:g} ps, because the chip's capacitance read from a burst depends on the step and "
+        "the error control's steps on the model read it several fF high (Design failures, section Model). "
+        "The transistor points carry the pattern bench's own steps." + worst_text)
+    carrier = (
+        "Each level also runs three bits under a continuous carrier, after "
+        f"{T_LEAD * 1e6:g} us with DATA low: low, high and low, with DATA from a 1 ns PWL through 1 kohm. "
+        "Every node starts at 0 V, so the first bit is the low state from rest, and the third is the low "
+        "state that a falling gate edge reaches under the carrier. Each bit is read from its filtered I/Q as "
+        "in the pattern record. A level has stalled when the depth after the falling edge differs from the "
+        f"depth from rest by more than {STALL_FRACTION * 100:g} % of the latter plus {STALL_FLOOR_F * 1e15:g} fF, "
+        f"and a bit whose capacitance moves by more than {SETTLED_F * 1e15:g} fF between the halves of its "
+        "window is marked as not settled. The amplitude of these runs is the largest fundamental of V(ANT) "
+        "over the three bits.")
     lines = ["Depth and phase split against ANT amplitude", "-------------------------------------------", "",
-             *wrap(text), "", *wrap(reference), "",
+             *wrap(text), "", *wrap(bursts), "", *wrap(carrier), "",
              ".. image:: depth_vs_amplitude.png", ""]
-    if small_signal:
-        lines += ["Small-signal depth at the same corner for comparison:", ""]
-        lines += table(["Source", "delta-C (fF)"], [[label, f"{value:.1f}"] for label, value in small_signal.items()])
-        lines.append("")
-    rows = [[f"{point['pav_dbm']:+.1f}", f"{point['ant_peak_v']:.3f}", f"{point['depth_ff']:.1f}",
-             f"{point['split_deg']:.2f}", f"{point['depth_rest_ff']:.1f}", f"{point['split_rest_deg']:.2f}",
-             "yes" if point["settled"] else "NO", f"{point['cpu_s']:.0f}"] for point in points]
+    rows = []
+    for corner, rows_of_corner in comparisons.items():
+        rows += [[corner, f"{row['pav_dbm']:+g}", f"{row['ant_peak_v']:.3f}", f"{row['depth_ff']:.1f}",
+                  f"{row['model_ant_peak_v']:.3f}", f"{row['model_depth_ff']:.1f}", f"{row['difference_pct']:+.1f}"]
+                 for row in rows_of_corner]
     if rows:
-        lines += table(["Available power (dBm)", "ANT peak (V)", "delta-C (fF)", "Split (deg)",
-                        "delta-C from rest (fF)", "Split from rest (deg)", "Settled", "CPU (s)"], rows)
+        lines += [f"Probe-burst depth, model against the transistor points ({sweep_path}) up to {top_peak:g} V peak:", ""]
+        lines += table(["Corner", "Available power (dBm)", "Transistors, ANT peak (V)", "Transistors, delta-C (fF)",
+                        "Model, ANT peak (V)", "Model, delta-C (fF)", "Difference (%)"], rows)
         lines.append("")
-    if sweep:
-        lines += ["Transistor points:", ""]
-        lines += table(["Available power (dBm)", "ANT peak (V)", "Phase split (deg)", "Bit errors"],
-                       [[f"{row['pav_dbm']:+g}", f"{row['ant_peak_v']:.3f}", f"{row['split_deg']:.2f}",
-                         row["bit_errors"]] for row in sweep])
-        lines.append("")
-    lines += [f"The model runs took {sum(point['cpu_s'] for point in points):.0f} s of CPU time in all.", "",
-              "Failures", "~~~~~~~~", ""]
+    for corner, result in results.items():
+        title = f"Model at {corner}"
+        lines += [title, "~" * len(title), ""]
+        if result["small_signal"]:
+            lines += table(["Small-signal depth", "delta-C (fF)"],
+                           [[label, f"{value:.1f}"] for label, value in result["small_signal"].items()])
+            lines.append("")
+        body = [[f"{point['pav_dbm']:+.1f}", f"{point['burst_ant_peak_v']:.3f}", f"{point['burst_depth_ff']:.1f}",
+                 f"{point['burst_split_deg']:.2f}", f"{point['ant_peak_v']:.3f}", f"{point['depth_ff']:.1f}",
+                 f"{point['depth_rest_ff']:.1f}", "yes" if point["stalled"] else "no",
+                 "yes" if point["settled"] else "NO", f"{point['burst_cpu_s'] + point['cpu_s']:.0f}"]
+                for point in result["points"]]
+        if body:
+            lines += table(["Available power (dBm)", "Bursts, ANT peak (V)", "Bursts, delta-C (fF)",
+                            "Bursts, split (deg)", "Carrier, ANT peak (V)", "Carrier, delta-C (fF)",
+                            "Carrier, delta-C from rest (fF)", "Stalled", "Settled", "CPU (s)"], body)
+            lines.append("")
+    cpu = sum(point["burst_cpu_s"] + point["cpu_s"] for result in results.values() for point in result["points"])
+    lines += [f"The model runs took {cpu:.0f} s of CPU time in all.", "", "Failures", "~~~~~~~~", ""]
     if not failures:
-        lines.append("None: every level ran and the transistor points were read.")
+        lines.append("None: every level ran, none stalled, and every compared depth is within "
+                     f"{DEPTH_TOLERANCE_PCT:g} % of the transistors'.")
     lines += [f"- {line}" for line in failures]
     return lines
 
@@ -599,6 +795,8 @@ def main(argv=None):
     parser.add_argument("--plot", default="doc/depth_vs_amplitude.png")
     parser.add_argument("--pav-dbm", type=float, default=PATTERN_DBM, help="carrier level of the pattern record")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="amplitude levels run at once")
+    parser.add_argument("--top-peak", type=float, default=TOP_PEAK_V,
+                        help="ANT amplitude (V peak) at which the amplitude sweep ends, and up to which it is compared")
     args = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT", "")
@@ -637,35 +835,55 @@ def main(argv=None):
         print(f"records: wrote the pattern section of {args.document}")
         return 1 if bad else 0
 
-    corner = corners[0]
-    if len(corners) > 1:
-        print("records: the amplitude record runs at one corner", file=sys.stderr)
-        return 2
-    model = models[corner]
-    points, failures = run_amplitude(model, work / corner, pdk_root, names, args.jobs)
-    sweep = []
-    try:
-        sweep = read_sweep(args.sweep, corner)
-    except MeasurementError as error:
-        failures.append(f"transistor points: {error}")
-    equations = device(model, FLAVOUR)
-    small_signal = {"model equations, C_IN in series with C(V)":
-                    float(depth(equations, equations.c_in, PRESENT_AREA_UM2)) * 1e15}
-    if "delta_c_ff" in model["transistor"]:
-        small_signal["transistors, model bench"] = float(model["transistor"]["delta_c_ff"])
-    for point in points:
-        print(f"amplitude {corner} {point['pav_dbm']:+.1f} dBm: ant_peak_v = {point['ant_peak_v']:.3f}, "
-              f"depth_ff = {point['depth_ff']:.1f}, split_deg = {point['split_deg']:.2f}, "
-              f"depth_rest_ff = {point['depth_rest_ff']:.1f}, settled = {point['settled']}, "
-              f"cpu_s = {point['cpu_s']:.0f}")
-    if points:
-        source = str(Path(model["path"]).parent.parent) + (" (a test input, not a fit)" if model.get("note") else "")
-        plot_amplitude(points, sweep, corner, small_signal, args.plot, commit, source)
+    results, comparisons, failures = {}, {}, []
+    for corner, model in models.items():
+        sweep, cover = None, None
+        try:
+            sweep = read_sweep(args.sweep, corner)
+            cover = max((row["pav_dbm"] for row in sweep if row["ant_peak_v"] <= args.top_peak), default=None)
+        except MeasurementError as error:
+            failures.append(f"{corner}: transistor points: {error}")
+        points, errors = run_amplitude(model, work / corner, pdk_root, names, args.top_peak, cover, args.jobs)
+        failures += [f"{corner}: {error}" for error in errors]
+        if sweep is not None:
+            try:
+                comparisons[corner] = compare(points, sweep, args.top_peak)
+            except MeasurementError as error:
+                failures.append(f"{corner}: transistor points: {error}")
+        equations = device(model, FLAVOUR)
+        small_signal = {"model equations, C_IN in series with C(V)":
+                        float(depth(equations, equations.c_in, PRESENT_AREA_UM2)) * 1e15}
+        if "delta_c_ff" in model["transistor"]:
+            small_signal["transistors, model bench"] = float(model["transistor"]["delta_c_ff"])
+        results[corner] = {"points": points, "sweep": sweep or [], "small_signal": small_signal}
+        for point in points:
+            print(f"amplitude {corner} {point['pav_dbm']:+.1f} dBm: burst_ant_peak_v = {point['burst_ant_peak_v']:.3f}, "
+                  f"burst_depth_ff = {point['burst_depth_ff']:.1f}, ant_peak_v = {point['ant_peak_v']:.3f}, "
+                  f"depth_ff = {point['depth_ff']:.1f}, depth_rest_ff = {point['depth_rest_ff']:.1f}, "
+                  f"stalled = {point['stalled']}, cpu_s = {point['burst_cpu_s'] + point['cpu_s']:.0f}")
+            if point["stalled"]:
+                failures.append(f"{corner}: {point['pav_dbm']:+.1f} dBm stalled after the falling edge, "
+                                f"{point['depth_ff']:.1f} fF against {point['depth_rest_ff']:.1f} fF from rest")
+        for row in comparisons.get(corner, []):
+            print(f"compare {corner} {row['pav_dbm']:+g} dBm: depth_ff = {row['depth_ff']:.1f}, "
+                  f"model_depth_ff = {row['model_depth_ff']:.1f}, difference_pct = {row['difference_pct']:+.2f}")
+    if comparisons:
+        corner, row = worst(comparisons)
+        print(f"worst_depth_difference_pct = {row['difference_pct']:+.2f} ({corner}, {row['pav_dbm']:+g} dBm)")
+        failures += [f"{corner}: {row['pav_dbm']:+g} dBm: the model's depth is {row['difference_pct']:+.1f} % off "
+                     f"the transistors' (at most {DEPTH_TOLERANCE_PCT:g} %)"
+                     for corner, rows in comparisons.items() for row in rows
+                     if abs(row["difference_pct"]) > DEPTH_TOLERANCE_PCT]
+    if any(result["points"] for result in results.values()):
+        sources = [str(Path(model["path"]).parent.parent) for model in models.values()]
+        source = ", ".join(sorted(set(sources))) + (" (a test input, not a fit)" if any(m.get("note") for m in models.values()) else "")
+        plot_amplitude({corner: result for corner, result in results.items() if result["points"]},
+                       args.top_peak, args.plot, commit, source)
     else:
         failures.append("no level ran, so there is no figure")
     write_section(args.document, "amplitude", amplitude_section(
-        corner, points, sweep, failures, commit, date, model["path"], args.sweep, small_signal,
-        note_lines({corner: model.get("note", "")})))
+        results, comparisons, failures, commit, date, [model["path"] for model in models.values()], args.sweep,
+        args.top_peak, note_lines({corner: model.get("note", "") for corner, model in models.items()})))
     for line in failures:
         print(f"records: amplitude: {line}", file=sys.stderr)
     print(f"records: wrote the amplitude section of {args.document}")

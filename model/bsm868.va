@@ -6,7 +6,7 @@
 module bsm868(ANT, DATA, VDD, VSS);
     inout ANT, DATA, VDD, VSS;
     electrical ANT, DATA, VDD, VSS;
-    electrical G, GI, DRV;
+    electrical G, GI, DRV, SN, SP;
 
     // ANTENNA SIDE
     (* units = "F", desc = "C_IN, ANT to G" *)
@@ -42,26 +42,68 @@ module bsm868(ANT, DATA, VDD, VSS);
     (* units = "Ohm", desc = "M1 series resistance in inversion" *)
     parameter real r_inv = 9.5 from (0:inf);
 
-    // GATE DRIVE
+    // STARVED DRIVER
     (* units = "V", desc = "quiet rail, the gate's high level" *)
     parameter real vq = 0.74 from (0:inf);
-    (* units = "Ohm", desc = "M2 resistance with G high" *)
-    parameter real r_m2_high = 41e3 from (0:inf);
-    (* units = "Ohm", desc = "M2 resistance with G low" *)
-    parameter real r_m2_low = 131e3 from (0:inf);
-    (* units = "A", desc = "starved current on a rising edge" *)
-    parameter real i_rise = 0.30e-6 from (0:inf);
-    (* units = "A", desc = "starved current on a falling edge" *)
-    parameter real i_fall = 0.30e-6 from (0:inf);
-    (* units = "V", desc = "headroom over which the starved current fades at either rail" *)
-    parameter real v_sat = 0.05 from (0:inf);
-    (* units = "F", desc = "capacitance of the driver output DRV" *)
-    parameter real c_drv = 5e-15 from (0:inf);
     (* units = "V", desc = "width of the DATA threshold about VDD/2" *)
     parameter real v_data = 0.02 from (0:inf);
+    (* units = "F", desc = "capacitance of the driver output DRV" *)
+    parameter real c_drv = 2e-15 from (0:inf);
+    (* units = "A", desc = "saturated current of the PMOS starve device, which sets the rising edge" *)
+    parameter real i_rise = 0.24e-6 from (0:inf);
+    (* units = "A", desc = "specific current of the PMOS starve device" *)
+    parameter real i_spec_rise = 0.19e-6 from (0:inf);
+    (* units = "F", desc = "capacitance of the PMOS starve device's drain, behind the PMOS switch" *)
+    parameter real c_starve_rise = 89e-15 from (0:inf);
+    (* units = "A", desc = "specific current of the PMOS switch" *)
+    parameter real i_spec_switch_rise = 1e-6 from (0:inf);
+    (* units = "V", desc = "pinch-off voltage of the PMOS switch, from VQ" *)
+    parameter real v_p_switch_rise = 0.3;
+    (* units = "A", desc = "saturated current of the NMOS starve device, which sets the falling edge" *)
+    parameter real i_fall = 0.26e-6 from (0:inf);
+    (* units = "A", desc = "specific current of the NMOS starve device" *)
+    parameter real i_spec_fall = 0.59e-6 from (0:inf);
+    (* units = "F", desc = "capacitance of the NMOS starve device's drain, behind the NMOS switch" *)
+    parameter real c_starve_fall = 65e-15 from (0:inf);
+    (* units = "A", desc = "specific current of the NMOS switch" *)
+    parameter real i_spec_switch_fall = 2e-6 from (0:inf);
+    (* units = "V", desc = "pinch-off voltage of the NMOS switch, from VSS" *)
+    parameter real v_p_switch_fall = 0.3;
+
+    // TRANSMISSION GATE M2
+    (* units = "A", desc = "specific current of MN_M2" *)
+    parameter real i_spec_m2_nmos = 38e-9 from (0:inf);
+    (* units = "V", desc = "threshold of MN_M2 from VSS" *)
+    parameter real v_t0_m2_nmos = 0.57;
+    (* units = "", desc = "slope factor of MN_M2" *)
+    parameter real slope_m2_nmos = 1.3 from (0:inf);
+    (* units = "1/V", desc = "mobility reduction of MN_M2" *)
+    parameter real theta_m2_nmos = 0.11 from [0:inf);
+    (* units = "A", desc = "specific current of MP_M2" *)
+    parameter real i_spec_m2_pmos = 125e-9 from (0:inf);
+    (* units = "V", desc = "threshold of MP_M2 from its well on VDD" *)
+    parameter real v_t0_m2_pmos = 0.25;
+    (* units = "", desc = "slope factor of MP_M2" *)
+    parameter real slope_m2_pmos = 1.3 from (0:inf);
+    (* units = "1/V", desc = "mobility reduction of MP_M2" *)
+    parameter real theta_m2_pmos = 0.1 from [0:inf);
+
+    // JUNCTIONS ON G
+    (* units = "A", desc = "saturation current of the n+ of MN_M2 on G, to VSS" *)
+    parameter real i_s_nplus = 3e-20 from (0:inf);
+    (* units = "", desc = "ideality of the n+ of MN_M2 on G" *)
+    parameter real n_nplus = 1.0 from (0:inf);
+    (* units = "Ohm", desc = "resistance that limits the forward current of the n+ of MN_M2" *)
+    parameter real r_nplus = 45e3 from (0:inf);
+    (* units = "A", desc = "saturation current of the p+ of MP_M2 on G, to its well on VDD" *)
+    parameter real i_s_pplus = 3e-20 from (0:inf);
+    (* units = "", desc = "ideality of the p+ of MP_M2 on G" *)
+    parameter real n_pplus = 1.0 from (0:inf);
+    (* units = "Ohm", desc = "resistance that limits the forward current of the p+ of MP_M2" *)
+    parameter real r_pplus = 45e3 from (0:inf);
 
     // SUPPLY
-    (* units = "A", desc = "supply current of reference, regulator and driver" *)
+    (* units = "A", desc = "standing supply current of reference, regulator and driver" *)
     parameter real i_supply = 102e-9 from [0:inf);
 
     // ln(cosh(x)) without overflow
@@ -75,9 +117,60 @@ module bsm868(ANT, DATA, VDD, VSS);
         end
     endfunction
 
-    real v, q_m1, step_inv, r_m1, state, r_m2, fraction;
+    // ln(1 + exp(x)) without overflow
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+        end
+    endfunction
+
+    // Channel current from drain to source, EKV interpolation with the terminal voltages taken
+    // from the bulk (from the well, sign reversed, for a PMOS)
+    analog function real channel;
+        input v_p, v_s, v_d, i_spec, theta, u_t;
+        real v_p, v_s, v_d, i_spec, theta, u_t;
+        real q_s, q_d;
+        begin
+            q_s = softplus((v_p - v_s) / (2 * u_t));
+            q_d = softplus((v_p - v_d) / (2 * u_t));
+            channel = i_spec * (q_s * q_s - q_d * q_d) / (1 + theta * u_t * (q_s + q_d));
+        end
+    endfunction
+
+    // pinch-off voltage of a channel with its source on the rail that saturates at i_sat
+    analog function real pinch_off;
+        input i_sat, i_spec, u_t;
+        real i_sat, i_spec, u_t;
+        begin
+            pinch_off = 2 * u_t * ln(exp(sqrt(i_sat / i_spec)) - 1);
+        end
+    endfunction
+
+    // Forward current of a junction, exponential at low current and limited by r at high current:
+    // i = (n u_t / r) ln(1 + (r i_s / n u_t) (exp(v / n u_t) - 1))
+    analog function real junction;
+        input v, i_s, n, r, u_t;
+        real v, i_s, n, r, u_t;
+        real x, i_lin, a;
+        begin
+            x = v / (n * u_t);
+            i_lin = n * u_t / r;
+            a = i_s / i_lin;
+            if (x > 0)
+                junction = i_lin * (x + ln(a + (1 - a) * exp(-x)));
+            else
+                junction = i_lin * ln(1 + a * (exp(x) - 1));
+        end
+    endfunction
+
+    real u_t, v, q_m1, step_inv, r_m1, state, v_vdd;
 
     analog begin
+        u_t = $vt;
+        v_vdd = V(VDD, VSS);
+
         // VARACTOR CHARGE
         // Integral of C(v) = c_dep + (c_knee - c_dep) s((v - v_inv)/s_inv)
         //                  + (c_inv - c_knee) s((v - v_tail)/s_tail)
@@ -97,22 +190,44 @@ module bsm868(ANT, DATA, VDD, VSS);
         I(ANT, G) <+ ddt(c_in * V(ANT, G));
         I(ANT, VSS) <+ ddt(c_ant * V(ANT, VSS));
         I(G, VSS) <+ ddt(c_g * V(G, VSS));
-
-        // STARVED DRIVER AND M2
-        state = 0.5 * (1 + tanh((V(DATA, VSS) - 0.5 * V(VDD, VSS)) / v_data));
         I(DRV, VSS) <+ ddt(c_drv * V(DRV, VSS));
-        I(DRV, VSS) <+ -state * i_rise * tanh((vq - V(DRV, VSS)) / v_sat);
-        I(DRV, VSS) <+ (1 - state) * i_fall * tanh(V(DRV, VSS) / v_sat);
 
-        fraction = min(max(V(DRV, VSS) / vq, 0), 1);
-        r_m2 = r_m2_low + (r_m2_high - r_m2_low) * fraction;
-        I(DRV, G) <+ V(DRV, G) / r_m2;
+        // STARVED DRIVER
+        // Each half is its switch in series with its starve device. The starve device draws the
+        // saturated current on an edge and, in triode at its rail, holds DRV under the carrier.
+        // The pull-up's current comes from VDD, which feeds VQ through the regulator.
+        state = 0.5 * (1 + tanh((V(DATA, VSS) - 0.5 * v_vdd) / v_data));
+
+        I(DRV, SN) <+ (1 - state) * channel(v_p_switch_fall, V(SN, VSS), V(DRV, VSS),
+                                            i_spec_switch_fall, 0, u_t);
+        I(SN, VSS) <+ channel(pinch_off(i_fall, i_spec_fall, u_t), 0, V(SN, VSS), i_spec_fall, 0, u_t);
+        I(SN, VSS) <+ ddt(c_starve_fall * V(SN, VSS));
+
+        I(SP, DRV) <+ state * channel(v_p_switch_rise, vq - V(SP, VSS), vq - V(DRV, VSS),
+                                      i_spec_switch_rise, 0, u_t);
+        I(VDD, SP) <+ channel(pinch_off(i_rise, i_spec_rise, u_t), 0, vq - V(SP, VSS), i_spec_rise, 0, u_t);
+        I(SP, VSS) <+ ddt(c_starve_rise * V(SP, VSS));
+
+        // M2
+        // MN_M2 is gated from VDD with its bulk on VSS, MP_M2 from VSS with its well on VDD.
+        // Either end of each can be the source, so the halves conduct unequally on the two
+        // half-cycles of a carrier on G.
+        I(DRV, G) <+ channel((v_vdd - v_t0_m2_nmos) / slope_m2_nmos, V(G, VSS), V(DRV, VSS),
+                             i_spec_m2_nmos, theta_m2_nmos, u_t);
+        I(DRV, G) <+ channel((v_vdd - v_t0_m2_pmos) / slope_m2_pmos, V(VDD, DRV), V(VDD, G),
+                             i_spec_m2_pmos, theta_m2_pmos, u_t);
+
+        // JUNCTIONS ON G
+        I(VSS, G) <+ junction(V(VSS, G), i_s_nplus, n_nplus, r_nplus, u_t);
+        I(G, VDD) <+ junction(V(G, VDD), i_s_pplus, n_pplus, r_pplus, u_t);
 
         // ngspice adds no gmin to the internal nodes of a compiled model, and without a path
         // to VSS the operating point can stop on a singular matrix, so each node gets 1 pS.
         I(G, VSS) <+ 1e-12 * V(G, VSS);
         I(GI, VSS) <+ 1e-12 * V(GI, VSS);
         I(DRV, VSS) <+ 1e-12 * V(DRV, VSS);
+        I(SN, VSS) <+ 1e-12 * V(SN, VSS);
+        I(SP, VSS) <+ 1e-12 * V(SP, VSS);
 
         // SUPPLY
         I(VDD, VSS) <+ i_supply;

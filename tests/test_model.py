@@ -108,9 +108,60 @@ def test_m2_on_another_net_fails():
 
 
 def test_netlist_without_m2_fails():
-    text = CORE.replace("X4 drv VQ g", "X4 drv VQ h").replace("X5 drv VSS g", "X5 drv VSS h")
+    text = CORE.replace("X4 drv VDD g", "X4 drv VDD h").replace("X5 drv VSS g", "X5 drv VSS h")
     with pytest.raises(MeasurementError, match="no M2"):
         model.m2_devices(model.subckt(text, "bsm_core"))
+
+
+def test_mos_kind_from_the_model_name():
+    assert model.mos_kind("X4 drv VDD g VSS sg13_hv_nmos w=0.3u") == "nmos"
+    assert model.mos_kind("X5 drv VSS g VDD sg13_lv_pmos w=0.4u") == "pmos"
+    with pytest.raises(MeasurementError, match="neither"):
+        model.mos_kind("X9 a b c d sg13_lv_other w=1u")
+    with pytest.raises(MeasurementError, match="no kit MOS"):
+        model.mos_kind("R1 a b 1k")
+
+
+def test_m2_halves_by_kind():
+    halves = model.m2_halves(core())
+    assert [line.split()[0] for line in halves["nmos"]] == ["X4"]
+    assert [line.split()[0] for line in halves["pmos"]] == ["X5"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X4 drv VDD g VSS sg13_hv_nmos", "X4 drv VDD g VDD sg13_hv_nmos", "nmos with its bulk on vdd"),
+    ("X5 drv VSS g VDD sg13_lv_pmos", "X5 drv VSS g VQ sg13_lv_pmos", "pmos with its bulk on vq"),
+    ("X5 drv VSS g VDD sg13_lv_pmos", "X5 drv VSS g VSS sg13_lv_nmos", "no pmos half"),
+])
+def test_m2_halves_on_the_wrong_bulk_or_missing_fail(old, new, message):
+    with pytest.raises(MeasurementError, match=message):
+        model.m2_halves(model.subckt(CORE.replace(old, new), "bsm_core"))
+
+
+def test_with_bulk_moves_the_fourth_terminal():
+    assert model.with_bulk("X4 drv VDD g VSS sg13_hv_nmos w=0.3u", "bulk") == "X4 drv VDD g bulk sg13_hv_nmos w=0.3u"
+
+
+def test_driver_core_drops_m2_and_brings_out_drv_and_g():
+    lines = model.driver_core(core()).splitlines()
+    assert lines[0] == ".subckt bsm_core_driver ANT DATA VQ IB_DRV VDD VSS drv g"
+    assert lines[-1] == ".ends bsm_core_driver"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert "X4" not in names and "X5" not in names
+    assert {"X0", "X2", "X3", "X6"} <= set(names)
+
+
+def test_driver_top_holds_the_core_rail_apart():
+    lines = model.driver_top((ROOT / "spice" / "bsm_top.spice").read_text(), core()).splitlines()
+    assert lines[0] == ".subckt bsm_top_driver ANT DATA VDD VSS DRV G VQ_CORE"
+    assert "xcore ANT DATA VQ_CORE IB_DRV VDD VSS DRV G bsm_core_driver" in lines
+    assert "xreg VDD VSS IB_REG VQ VQ bsm_regulator" in lines
+
+
+def test_driver_top_with_a_core_of_other_ports_fails():
+    other = model.subckt(CORE.replace("ANT DATA VQ IB_DRV VDD VSS", "ANT DATA VQ IB_DRV VDD VSS EXTRA"), "bsm_core")
+    with pytest.raises(MeasurementError, match="does not match its ports"):
+        model.driver_top((ROOT / "spice" / "bsm_top.spice").read_text(), other)
 
 
 def test_fixed_core_drops_m1_and_brings_out_g():
@@ -201,10 +252,28 @@ def test_fixed_deck_drives_g_through_a_large_capacitor():
 
 
 def test_m2_deck_at_both_levels():
-    text = model.m2_deck("/h.spice", model.m2_devices(core()), 0.74)
-    assert "vq vq 0 dc 0.74" in text
-    assert "foreach level 0 0.74" in text
-    assert ".subckt m2_pair drv g vq vdd vss" in text
+    text = model.m2_deck("/h.spice", model.m2_halves(core()), 0.74, 1.2, ("low.txt", "high.txt"))
+    lines = text.splitlines()
+    assert "vq vq 0 dc 0.74" in lines
+    assert ".subckt m2_nmos drv g vq vdd vss bulk" in lines and ".subckt m2_pmos drv g vq vdd vss bulk" in lines
+    assert "X4 drv VDD g bulk sg13_hv_nmos w=0.3u l=2u pre_layout=0" in lines
+    assert "vwp bulk_pmos 0 dc {vdd}" in lines and "vbn bulk_nmos 0 dc 0" in lines
+    assert lines.count("dc vg -1.2 2.2 0.025") == 2
+    assert "alter vdn dc = 0.74" in lines and "alter vg dc = 0" in lines
+    assert lines.index("wrdata low.txt i(vdn) i(vdp) i(vbn) i(vwp)") < lines.index("alter vdn dc = 0.74")
+    assert lines.count('echo "m2_r_ohm = $&r"') == 2 and lines.count('echo "m2_c_drv_f = $&cdrv"') == 2
+
+
+def test_driver_deck_in_both_states():
+    tables = [("ac_low.txt", "dc_low.txt"), ("ac_high.txt", "dc_high.txt")]
+    lines = model.driver_deck("/h.spice", "/n.spice", "/d.spice", bench("deltac"), 0.74, 1.32, tables).splitlines()
+    assert "xdut ant data vdd 0 drv g vq_core bsm_top_driver" in lines
+    assert "vq vq_core 0 dc 0.74" in lines
+    assert ["alter vdin dc = 0", "alter vdrv dc = 0"] == lines[lines.index("alter vdin dc = 0"):][:2]
+    assert ["alter vdin dc = 1.32", "alter vdrv dc = 0.74"] == lines[lines.index("alter vdin dc = 1.32"):][:2]
+    assert "wrdata ac_high.txt y_re_high y_im_high" in lines and "wrdata dc_low.txt i_low" in lines
+    assert lines.count("dc vdrv -0.8 1.6 0.02") == 2
+    assert sum(line.startswith(".nodeset") for line in lines) == 2
 
 
 def test_model_card_names_every_parameter():
@@ -230,6 +299,28 @@ def test_model_deck_keeps_the_bench_stimulus():
     assert lines[-3:] == ["wrdata edge.txt v(n1#g)", ".endc", ".end"]
 
 
+def test_model_deck_on_another_supply_node():
+    text = model.model_deck("/h.spice", "/n.spice", bench("power"), ".model bsmmodel bsm868", [],
+                            supply="vdd_macro")
+    assert "n1 ant data vdd_macro 0 bsmmodel" in text.splitlines()
+    assert "vmacro vdd vdd_macro dc 0" in text.splitlines()
+
+
+def test_power_control_is_the_power_bench_own():
+    control = model.power_control(bench("power"))
+    assert control == ["tran 10n 275u 0 50n", "let p = v(vdd_macro)*i(vmacro)",
+                       "meas tran p_avg avg p from=75u to=275u", "let p_nw = p_avg*1e9",
+                       'echo "avg_power_nw = $&p_nw"']
+
+
+def test_power_control_without_its_average_fails():
+    body = bench("power").replace("meas tran p_avg", "* meas tran p_avg")
+    with pytest.raises(MeasurementError, match="0 lines starting 'meas tran p_avg'"):
+        model.power_control(body)
+    with pytest.raises(MeasurementError, match="no .control"):
+        model.power_control("* title\n.end\n")
+
+
 def test_model_deltac_control_runs_both_states():
     control = model.model_deltac_control(1.2)
     assert "foreach level 0 1.2" in control
@@ -242,8 +333,10 @@ def test_va_parameters_of_the_model():
     params = model.va_parameters(text)
     assert set(varactor.CV_PARAMETERS) <= set(params)
     assert set(model.FIXED) <= set(params)
-    assert {"c_in", "c_g", "c_ant", "r_dep", "r_inv", "vq", "r_m2_high", "r_m2_low",
-            "i_rise", "i_fall", "i_supply"} <= set(params)
+    assert {"c_in", "c_g", "c_ant", "r_dep", "r_inv", "vq", "c_drv", "i_rise", "i_fall", "i_spec_rise",
+            "i_spec_fall", "c_starve_rise", "c_starve_fall", "i_spec_switch_rise", "v_p_switch_fall",
+            "i_spec_m2_nmos", "v_t0_m2_pmos", "theta_m2_nmos", "i_s_nplus", "r_pplus", "i_supply"} <= set(params)
+    assert not {"r_m2_high", "r_m2_low", "v_sat"} & set(params)
     assert params["c_in"] == pytest.approx(800e-15)
     assert list(params)[0] == "c_in"
 
@@ -408,23 +501,196 @@ def test_supply_current_without_samples_fails():
         model.supply_current(np.array([0.0, 25e-6]), np.array([-1e-7, -1e-7]))
 
 
-def test_edge_current_of_a_fixed_capacitance():
-    # 1 pF over 80 % of 0.74 V in 2 us
-    params = dict(PARAMS, c_dep=1e-18, c_knee=1e-18, c_inv=1e-18, c_acc=1e-18)
-    current = model.edge_current(params, 1e-12, 0.0, 0.74, 2e-6)
-    assert current == pytest.approx(1e-12 * 0.8 * 0.74 / 2e-6, rel=1e-3)
-    assert model.edge_current(params, 1e-12, 0.74, 0.0, 1e-6) == pytest.approx(2 * current, rel=1e-3)
+# DRIVE EQUATIONS
+U_T = model.thermal_voltage(27.0)
+NMOS = {"i_spec": 4e-8, "v_t0": 1.2 - 1.3 * 0.48, "slope": 1.3, "theta": 0.12}
+PMOS = {"i_spec": 1.2e-7, "v_t0": 1.2 - 1.3 * 0.73, "slope": 1.3, "theta": 0.1}
 
 
-def test_edge_current_counts_m1():
-    with_m1 = model.edge_current(PARAMS, 0.0, 0.0, 0.74, 1e-6)
-    moved = varactor.charge(0.666, PARAMS) - varactor.charge(0.074, PARAMS)
-    assert with_m1 == pytest.approx(moved / 1e-6, rel=1e-6)
+def test_thermal_voltage_at_room_temperature():
+    assert U_T == pytest.approx(0.025865, rel=1e-4)
+    assert model.thermal_voltage(70.0) / U_T == pytest.approx(343.15 / 300.15)
 
 
-def test_edge_current_of_no_time_fails():
-    with pytest.raises(MeasurementError, match="not positive"):
-        model.edge_current(PARAMS, 1e-12, 0, 0.74, 0)
+def test_channel_is_antisymmetric_and_zero_at_rest():
+    forward = model.channel(0.3, 0.0, 0.5, 1e-7, 0.1, U_T)
+    assert forward > 0
+    assert model.channel(0.3, 0.5, 0.0, 1e-7, 0.1, U_T) == pytest.approx(-forward)
+    assert model.channel(0.3, 0.2, 0.2, 1e-7, 0.1, U_T) == 0
+
+
+def test_channel_in_weak_and_strong_inversion():
+    # weak inversion: the drain current saturates as 1 - exp(-V_DS/U_T)
+    saturated = model.channel(-0.3, 0.0, 1.0, 1e-7, 0, U_T)
+    assert saturated == pytest.approx(1e-7 * np.exp(-0.3 / U_T), rel=0.01)
+    assert model.channel(-0.3, 0.0, U_T, 1e-7, 0, U_T) == pytest.approx(saturated * (1 - np.exp(-1)), rel=0.01)
+    # strong inversion: I_spec ((V_P - V_S)^2 - (V_P - V_D)^2) / (4 U_T^2)
+    expected = 1e-7 * (0.8 ** 2 - 0.5 ** 2) / (4 * U_T ** 2)
+    assert model.channel(0.8, 0.0, 0.3, 1e-7, 0, U_T) == pytest.approx(expected, rel=0.01)
+
+
+def test_mobility_reduction_lowers_the_current():
+    plain = model.channel(0.8, 0.0, 1.0, 1e-7, 0, U_T)
+    q = 0.8 / (2 * U_T)
+    assert model.channel(0.8, 0.0, 1.0, 1e-7, 0.5, U_T) == pytest.approx(plain / (1 + 0.5 * U_T * q), rel=1e-3)
+
+
+def test_pinch_off_gives_the_saturated_current():
+    for i_sat in (0.05e-6, 0.3e-6, 3e-6):
+        v_p = model.pinch_off(i_sat, 0.6e-6, U_T)
+        assert model.channel(v_p, 0.0, 2.0, 0.6e-6, 0, U_T) == pytest.approx(i_sat, rel=1e-9)
+
+
+def test_junction_in_its_three_regions():
+    i_s, n, r = 1e-19, 1.05, 5e4
+    low = model.junction(0.4, i_s, n, r, U_T)
+    assert low == pytest.approx(i_s * np.expm1(0.4 / (n * U_T)), rel=1e-6)
+    # well above the knee the forward current rises by 1/r
+    slope = (model.junction(1.4, i_s, n, r, U_T) - model.junction(1.3, i_s, n, r, U_T)) / 0.1
+    assert slope == pytest.approx(1 / r, rel=0.02)
+    assert model.junction(-0.5, i_s, n, r, U_T) == pytest.approx(-i_s, rel=1e-6)
+    # the two forms of the forward current meet 30 n U_T above zero
+    knee = 30 * n * U_T
+    assert model.junction(knee - 1e-6, i_s, n, r, U_T) == pytest.approx(model.junction(knee + 1e-6, i_s, n, r, U_T), rel=1e-4)
+
+
+def test_switch_spec_sets_the_conductance_at_rest():
+    for v_p in (-0.05, 0.1, 0.4):
+        i_spec = model.switch_spec(2e-4, v_p, U_T)
+        step = 1e-5
+        conductance = (model.channel(v_p, 0.0, step, i_spec, 0, U_T) - model.channel(v_p, 0.0, -step, i_spec, 0, U_T)) / (2 * step)
+        assert conductance == pytest.approx(2e-4, rel=1e-4)
+
+
+def test_half_driver_is_its_starve_device_behind_a_strong_switch():
+    x = np.linspace(-0.8, 0.9, 35)
+    strong = model.half_driver(x, 0.6e-6, 0.26e-6, 0.5, 1.0, U_T)
+    alone = model.channel(model.pinch_off(0.26e-6, 0.6e-6, U_T), 0.0, x, 0.6e-6, 0, U_T)
+    assert strong == pytest.approx(alone, rel=1e-3, abs=1e-12)
+    # a weak switch limits the reverse current
+    weak = model.half_driver(x, 0.6e-6, 0.26e-6, 0.0, 2e-7, U_T)
+    assert np.all(np.abs(weak) <= np.abs(alone) + 1e-15)
+    assert abs(weak[0]) < 0.5 * abs(alone[0])
+
+
+def test_m2_halves_conduct_each_way():
+    # G below DRV: current from DRV to G; the PMOS conducts only with one end well above VSS
+    assert model.m2_current("nmos", NMOS, -0.3, 0.0, 1.2, U_T) > 0
+    assert model.m2_current("nmos", NMOS, 0.3, 0.0, 1.2, U_T) < 0
+    assert model.m2_current("pmos", PMOS, 1.2, 0.74, 1.2, U_T) < 0
+    assert abs(model.m2_current("pmos", PMOS, -0.3, 0.0, 1.2, U_T)) < 1e-12
+    # the NMOS conducts more with G as its source
+    assert model.m2_current("nmos", NMOS, -0.3, 0.0, 1.2, U_T) > -model.m2_current("nmos", NMOS, 0.3, 0.0, 1.2, U_T)
+
+
+def m2_sweep(kind, params, vdd=1.2, vq=0.74):
+    v_g = np.tile(np.arange(-1.0, vdd + 0.6, 0.025), 2)
+    v_drv = np.repeat([0.0, vq], v_g.size // 2)
+    return v_g, v_drv, model.m2_current(kind, params, v_g, v_drv, vdd, U_T)
+
+
+@pytest.mark.parametrize("kind, params", [("nmos", NMOS), ("pmos", PMOS)])
+def test_m2_fit_recovers_known_halves(kind, params):
+    found, error = model.fit_m2_half(kind, *m2_sweep(kind, params), 1.2, 1.3, U_T)
+    assert error < 1e-3
+    assert found["i_spec"] == pytest.approx(params["i_spec"], rel=0.01)
+    assert found["v_t0"] == pytest.approx(params["v_t0"], abs=2e-3)
+    assert found["theta"] == pytest.approx(params["theta"], abs=0.01)
+
+
+def test_m2_fit_of_a_shape_it_cannot_follow_fails():
+    v_g, v_drv, current = m2_sweep("nmos", NMOS)
+    current = current * (1 + 0.6 * np.sin(6 * v_g))
+    with pytest.raises(MeasurementError, match="M2 nmos fit is poor"):
+        model.fit_m2_half("nmos", v_g, v_drv, current, 1.2, 1.3, U_T)
+
+
+def test_m2_rest_resistance_of_both_halves():
+    halves = {"nmos": NMOS, "pmos": PMOS}
+    step = 1e-4
+    for level in (0.0, 0.74):
+        conductance = sum((model.m2_current(k, p, level - step, level, 1.2, U_T)
+                           - model.m2_current(k, p, level + step, level, 1.2, U_T)) / (2 * step) for k, p in halves.items())
+        assert model.m2_rest_resistance(halves, level, 1.2, U_T) == pytest.approx(1 / conductance, rel=1e-6)
+    # with G at 0 only the NMOS conducts, at VQ mostly the PMOS
+    assert model.m2_rest_resistance({"nmos": NMOS, "pmos": PMOS}, 0.0, 1.2, U_T) == pytest.approx(
+        model.m2_rest_resistance({"nmos": NMOS, "pmos": dict(PMOS, i_spec=1e-15)}, 0.0, 1.2, U_T), rel=1e-3)
+
+
+def test_m2_that_does_not_conduct_fails():
+    off = {"nmos": dict(NMOS, i_spec=0.0), "pmos": dict(PMOS, i_spec=0.0)}
+    with pytest.raises(MeasurementError, match="does not conduct"):
+        model.m2_rest_resistance(off, 0.0, 1.2, U_T)
+
+
+def test_junction_fit_recovers_a_known_diode():
+    v = np.arange(-0.2, 1.2, 0.025)
+    found, error = model.fit_junction(v, model.junction(v, 5e-20, 1.03, 5e4, U_T), U_T)
+    assert error < 1e-3
+    assert found["n"] == pytest.approx(1.03, rel=1e-3)
+    assert found["r"] == pytest.approx(5e4, rel=0.01)
+    assert found["i_s"] == pytest.approx(5e-20, rel=0.05)
+
+
+def test_junction_fit_without_forward_current_fails():
+    v = np.arange(-0.5, 0.6, 0.025)
+    with pytest.raises(MeasurementError, match="points of forward junction current"):
+        model.fit_junction(v, model.junction(v, 5e-20, 1.03, 5e4, U_T), U_T)
+
+
+def test_junction_fit_of_a_current_it_cannot_follow_fails():
+    v = np.arange(0.5, 1.2, 0.025)
+    current = 1e-9 * np.exp(3 * np.sin(8 * v)) + 1e-9
+    with pytest.raises(MeasurementError, match="junction fit is poor"):
+        model.fit_junction(v, current, U_T)
+
+
+FREQUENCY = np.logspace(6, np.log10(4e9), 18)
+
+
+def driver_admittance(c_drv=0.9e-15, r=4.8e3, c_starve=69e-15, g=7.4e-6):
+    omega = 2 * np.pi * FREQUENCY
+    return 1j * omega * c_drv + 1 / (r + 1 / (g + 1j * omega * c_starve))
+
+
+def test_driver_ac_fit_recovers_a_known_network():
+    found, error = model.fit_driver_ac(FREQUENCY, driver_admittance())
+    assert error < 1e-4
+    assert found["c_drv"] == pytest.approx(0.9e-15, rel=0.01)
+    assert found["r_switch"] == pytest.approx(4.8e3, rel=1e-3)
+    assert found["c_starve"] == pytest.approx(69e-15, rel=1e-3)
+    assert found["g_rest"] == pytest.approx(7.4e-6, rel=1e-3)
+
+
+def test_driver_ac_fit_of_another_network_fails():
+    admittance = driver_admittance() * (1 + 0.3 * np.sin(np.log(FREQUENCY)))
+    with pytest.raises(MeasurementError, match="does not follow its R-C fit"):
+        model.fit_driver_ac(FREQUENCY, admittance)
+
+
+def test_driver_dc_fit_recovers_a_known_half():
+    x = np.arange(-0.8, 0.9, 0.02)
+    switch = model.switch_spec(1 / 4.8e3, 0.07, U_T)
+    current = model.half_driver(x, 0.68e-6, 0.26e-6, 0.07, switch, U_T)
+    found, error = model.fit_driver_dc(x, current, 4.8e3, U_T)
+    assert error < 0.01
+    assert found["i_sat"] == pytest.approx(0.26e-6, rel=0.01)
+    assert found["i_spec"] == pytest.approx(0.68e-6, rel=0.05)
+    assert found["i_spec_switch"] == pytest.approx(switch, rel=0.1)
+
+
+def test_driver_dc_fit_of_a_shape_it_cannot_follow_fails():
+    x = np.arange(-0.8, 0.9, 0.02)
+    current = 0.26e-6 * np.sign(np.sin(10 * x))
+    with pytest.raises(MeasurementError, match="driver fit is poor"):
+        model.fit_driver_dc(x, current, 4.8e3, U_T)
+
+
+def test_fixed_capacitance_of_none_and_of_a_negative_one():
+    assert model.fixed_capacitance("c_ant", -4e-20) == 0.0
+    assert model.fixed_capacitance("c_ant", 7.1e-15) == 7.1e-15
+    with pytest.raises(MeasurementError, match="c_g of -2 fF is negative"):
+        model.fixed_capacitance("c_g", -2e-15)
 
 
 def test_error_in_both_orders():
@@ -434,7 +700,7 @@ def test_error_in_both_orders():
 
 
 def test_error_against_zero_fails():
-    with pytest.raises(MeasurementError, match="zero"):
+    with pytest.raises(MeasurementError, match="figure is zero"):
         model.error_pct(1, 0)
 
 
@@ -528,10 +794,121 @@ def test_fixed_with_one_state_fails(tmp_path, monkeypatch):
         model.Bench(tmp_path, "/h", "/n", 1.2).fixed(core())
 
 
+def write_sweep(path, v_g, columns):
+    with open(path, "w") as handle:
+        handle.write("v-sweep " + " ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack([v_g] + list(columns.values())))
+
+
+def m2_tables(folder, vdd=1.2, vq=0.74, count=None):
+    v_g = np.arange(-1.2, vdd + 1.0 + 1e-9, 0.025)[:count]
+    for name, level in (("low", 0.0), ("high", vq)):
+        write_sweep(folder / f"model_m2_{name}.txt", v_g, {
+            "i(vdn)": -model.m2_current("nmos", NMOS, v_g, level, vdd, U_T),
+            "i(vdp)": -model.m2_current("pmos", PMOS, v_g, level, vdd, U_T),
+            "i(vbn)": -model.junction(-v_g, 5e-20, 1.03, 5e4, U_T),
+            "i(vwp)": model.junction(v_g - vdd, 2e-20, 1.0, 10.0, U_T)})
+    return v_g
+
+
+def test_m2_reads_its_sweeps(tmp_path, monkeypatch):
+    v_g = m2_tables(tmp_path)
+    monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [7.5e4, 4.1e4], "m2_c_drv_f": [1.4e-15, 1.3e-15]}))
+    found = model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74)
+    assert found["r_rest"] == [7.5e4, 4.1e4]
+    sweep = found["sweep"]
+    assert sweep["v_g"].size == 2 * v_g.size
+    assert np.all(sweep["v_drv"][:v_g.size] == 0) and np.all(sweep["v_drv"][v_g.size:] == 0.74)
+    # the NMOS's current from DRV to G, with G below DRV, is positive
+    assert sweep["nmos"][0] > 0 and sweep["nplus"][0] > 0 and sweep["pplus"][-1] > 0
+
+
+def test_m2_with_a_short_sweep_fails(tmp_path, monkeypatch):
+    m2_tables(tmp_path, count=40)
+    monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [7.5e4, 4.1e4], "m2_c_drv_f": [1.4e-15, 1.3e-15]}))
+    with pytest.raises(MeasurementError, match="points of G"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74)
+
+
 def test_m2_with_a_negative_resistance_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [1.3e5, -4e4]}))
+    monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [1.3e5, -4e4], "m2_c_drv_f": [1e-15, 1e-15]}))
     with pytest.raises(MeasurementError, match="two positive values"):
-        model.Bench(tmp_path, "/h", "/n", 1.2).m2([], 0.74)
+        model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74)
+
+
+def driver_tables(folder, vq=0.74):
+    v = np.arange(-0.8, 1.6 + 1e-9, 0.02)
+    halves = {"low": (v, 0.68e-6, 0.26e-6, 0.07, 4.8e3, 1), "high": (vq - v, 0.18e-6, 0.24e-6, -0.02, 9.1e3, -1)}
+    for state, (x, i_spec, i_sat, v_p, r, sign) in halves.items():
+        current = sign * model.half_driver(x, i_spec, i_sat, v_p, model.switch_spec(1 / r, v_p, U_T), U_T)
+        write_sweep(folder / f"model_driver_dc_{state}.txt", v, {f"i_{state}": current})
+        admittance = driver_admittance(r=r)
+        with open(folder / f"model_driver_ac_{state}.txt", "w") as handle:
+            handle.write(f"frequency y_re_{state} y_im_{state}\n")
+            np.savetxt(handle, np.column_stack([FREQUENCY, admittance.real, admittance.imag]))
+
+
+def test_driver_reads_both_states(tmp_path, monkeypatch):
+    driver_tables(tmp_path)
+    monkeypatch.setattr(model, "simulate", lambda *args: ("", 0.0))
+    found = model.Bench(tmp_path, "/h", "/n", 1.2).driver(core(), 0.74)
+    assert set(found) == {"low", "high"}
+    assert found["high"]["admittance"] == pytest.approx(driver_admittance(r=9.1e3))
+    assert found["low"]["current"][-1] > 0 and found["high"]["current"][0] < 0
+    text = (tmp_path / "model_driver.spice").read_text()
+    assert ".subckt bsm_core_driver" in text and ".subckt bsm_top_driver" in text
+    assert "vq vq_core 0 dc 0.74" in (tmp_path / "model_driver.sp").read_text()
+
+
+def test_drive_fit_of_known_blocks(tmp_path, monkeypatch):
+    m2_tables(tmp_path)
+    driver_tables(tmp_path)
+    halves = {"nmos": NMOS, "pmos": PMOS}
+    rest = [model.m2_rest_resistance(halves, level, 1.2, U_T) for level in (0.0, 0.74)]
+    monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": rest, "m2_c_drv_f": [1.4e-15, 1.2e-15]}))
+    monkeypatch.setattr(model, "simulate", lambda *args: ("", 0.0))
+    bench = model.Bench(tmp_path, "/h", "/n", 1.2)
+    values, errors = model.fit_drive(bench.m2(model.m2_halves(core()), 0.74), bench.driver(core(), 0.74),
+                                     0.74, 1.2, U_T, DEFAULTS)
+    assert values["i_spec_m2_nmos"] == pytest.approx(NMOS["i_spec"], rel=0.01)
+    assert values["v_t0_m2_pmos"] == pytest.approx(PMOS["v_t0"], abs=2e-3)
+    assert values["r_nplus"] == pytest.approx(5e4, rel=0.02)
+    assert values["i_fall"] == pytest.approx(0.26e-6, rel=0.01) and values["i_rise"] == pytest.approx(0.24e-6, rel=0.01)
+    assert values["c_starve_fall"] == pytest.approx(69e-15, rel=1e-3)
+    assert values["c_drv"] == pytest.approx(0.9e-15 + 1.3e-15, rel=0.01)
+    assert set(values) | set(model.FIXED) | {"c_in", "c_ant", "c_g", "vq", "i_supply", "r_dep", "r_inv",
+                                              *model.varactor.CV_PARAMETERS} == set(DEFAULTS)
+
+
+def test_drive_fit_against_another_rest_resistance_fails(tmp_path, monkeypatch):
+    m2_tables(tmp_path)
+    driver_tables(tmp_path)
+    monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [1.2e5, 4e4], "m2_c_drv_f": [1e-15, 1e-15]}))
+    monkeypatch.setattr(model, "simulate", lambda *args: ("", 0.0))
+    bench = model.Bench(tmp_path, "/h", "/n", 1.2)
+    with pytest.raises(MeasurementError, match="at rest at 0 V"):
+        model.fit_drive(bench.m2(model.m2_halves(core()), 0.74), bench.driver(core(), 0.74), 0.74, 1.2, U_T, DEFAULTS)
+
+
+def test_power_of_both_sides(tmp_path, monkeypatch):
+    texts = []
+
+    def run(self, name, text, names):
+        texts.append(text)
+        return {"avg_power_nw": [146.6], "vq_v": [0.74]} if name == "power" else {"avg_power_nw": [144.0]}
+
+    monkeypatch.setattr(model.Bench, "run", run)
+    bench = model.Bench(tmp_path, "/h", "/n", 1.2)
+    assert bench.transistor_power() == 146.6
+    assert bench.model_power(".model bsmmodel bsm868") == 144.0
+    assert "xdut ant data vdd_macro 0 bsm_top" in texts[0]
+    assert "n1 ant data vdd_macro 0 bsmmodel" in texts[1] and "meas tran p_avg avg p from=75u to=275u" in texts[1]
+
+
+def test_power_printed_twice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Bench, "run", canned({"avg_power_nw": [146.6, 150.0], "vq_v": [0.74]}))
+    with pytest.raises(MeasurementError, match="one average power"):
+        model.Bench(tmp_path, "/h", "/n", 1.2).transistor_power()
 
 
 def test_model_deltac_is_high_minus_low(tmp_path, monkeypatch):
@@ -613,7 +990,9 @@ class FakeBench:
 
 
 DEFAULTS = model.va_parameters((ROOT / "model" / "bsm868.va").read_text())
-SHARED = {"c_in": 8e-13, "c_ant": 7e-15, "c_g": 95e-15, "r_m2_low": 1.3e5, "r_m2_high": 4e4}
+OWN = set(model.FIXED) | set(varactor.CV_PARAMETERS) | {"r_dep", "r_inv", "vq", "i_supply"}
+SHARED = dict({name: value for name, value in DEFAULTS.items() if name not in OWN},
+              c_in=8e-13, c_ant=7e-15, c_g=95e-15, i_rise=0.38e-6, i_fall=0.4e-6)
 
 
 def test_flavour_fit_of_known_blocks():
@@ -624,9 +1003,10 @@ def test_flavour_fit_of_known_blocks():
     assert (values["r_dep"], values["r_inv"]) == pytest.approx((50, 9), rel=0.01)
     assert values["i_rise"] == pytest.approx(0.8 * 0.74 * 1.8e-12 / 2.6e-6, rel=0.01)
     assert values["i_fall"] == pytest.approx(0.8 * 0.74 * 1.8e-12 / 2.7e-6, rel=0.01)
+    assert result["trim"]["rise"] == pytest.approx(values["i_rise"] / 0.38e-6)
     assert values["vq"] == 0.74 and values["c_in"] == 8e-13
-    assert values["v_sat"] == DEFAULTS["v_sat"]
-    assert "v_sat" not in result["fitted"] and "c_inv" in result["fitted"]
+    assert values["v_data"] == DEFAULTS["v_data"] and values["i_spec_m2_nmos"] == DEFAULTS["i_spec_m2_nmos"]
+    assert "v_data" not in result["fitted"] and "c_inv" in result["fitted"] and "i_spec_rise" in result["fitted"]
     assert result["model"]["delta_c_ff"] == 222.0
 
 
@@ -636,6 +1016,12 @@ def test_flavour_fit_whose_edge_cannot_be_trimmed_fails(monkeypatch):
                                                                     "t_fall": 2.7e-6})
     with pytest.raises(MeasurementError, match="rf: the model's rise of 3.5 us"):
         model.fit_flavour(bench, "rf", [], "/n", SHARED, DEFAULTS)
+
+
+@pytest.mark.parametrize("i_fall, message", [(0.1e-6, r"fall needs 3.9\d times"), (0.9e-6, r"fall needs 0.4[34]\d times")])
+def test_flavour_fit_far_from_the_dc_sweep_fails(i_fall, message):
+    with pytest.raises(MeasurementError, match=message):
+        model.fit_flavour(FakeBench(), "rf", [], "/n", dict(SHARED, i_fall=i_fall), DEFAULTS)
 
 
 @pytest.mark.parametrize("scale", [0.4, 2.5])
@@ -654,8 +1040,12 @@ def results():
     return found
 
 
+POWER = {"transistor": 146.6, "model": 141.0}
+DRIVE = {"m2_nmos": 0.11, "m2_rest": [7.7e4, 4.0e4], "g_rest_low": 7.4e-6, "driver_dc_low": 0.055}
+
+
 def test_outputs_for_the_other_targets(tmp_path):
-    model.write_outputs(tmp_path, "typical", 1.2, 27.0, results())
+    model.write_outputs(tmp_path, "typical", 1.2, 27.0, results(), POWER)
     summary = json.loads((tmp_path / "model.json").read_text())
     assert (summary["corner"], summary["vdd"], summary["temp"]) == ("typical", 1.2, 27.0)
     assert set(summary["rf"]) == set(DEFAULTS) == set(summary["plain"])
@@ -664,21 +1054,27 @@ def test_outputs_for_the_other_targets(tmp_path):
     assert summary["transistor"]["t_rise_us"] == pytest.approx(2.6)
     assert summary["transistor"]["t_fall_us"] == pytest.approx(2.7)
     assert summary["transistor"]["vq_v"] == 0.74
+    assert (summary["transistor"]["power_nw"], summary["model"]["power_nw"]) == (146.6, 141.0)
     table = np.genfromtxt(tmp_path / "cv.csv", delimiter=",", names=True)
     assert table.shape == (81,)
     assert {"v_g", "c_rf_f", "c_plain_f", "g_rf_s", "r_rf_ohm", "c_rf_fit_f"} <= set(table.dtype.names)
     assert table["c_rf_fit_f"] == pytest.approx(table["c_rf_f"], rel=0.01)
 
 
-def test_report_prints_the_rf_error_first():
-    lines = model.report(results()).splitlines()
+def test_report_prints_the_rf_error_first_and_the_power():
+    lines = model.report(results(), POWER, DRIVE).splitlines()
     figures = [line.split(" = ") for line in lines]
     assert figures[0] == ["delta_c_error_pct", f"{100 * 2 / 220:.6g}"]
     assert figures[1] == ["delta_c_error_pct", f"{100 * 2 / 195:.6g}"]
     names = [name for name, _ in figures]
     assert names.count("delta_c_ff") == 1 and names.count("delta_c_plain_ff") == 1
-    assert "fit_c_inv" in names and "fit_plain_c_inv" in names and "fit_v_sat" not in names
-    assert dict(figures)["delta_c_ff"] == "222"
+    assert "fit_c_inv" in names and "fit_plain_c_inv" in names and "fit_v_data" not in names
+    values = dict(figures)
+    assert values["delta_c_ff"] == "222"
+    assert names.count("power_error_pct") == 1
+    assert float(values["power_error_pct"]) == pytest.approx(100 * 5.6 / 146.6, rel=1e-5)
+    assert values["m2_nmos_error_pct"] == "11" and values["model_r_m2_high_ohm"] == "40000"
+    assert values["driver_g_rest_low_us"] == "7.4"
 
 
 def test_main_without_its_environment_fails(monkeypatch):

@@ -311,31 +311,140 @@ def test_amplitude_run_reads_three_bits(tmp_path, kit, monkeypatch):
     assert ".param pav_dbm=-20" in (tmp_path / "level" / "stimulus.spice").read_text()
 
 
+def burst_wave(folder, capacitance, high, vdd=1.2, amplitude=0.3, bursts=1):
+    """burst.txt and run.log as the burst deck writes them: a chip of the given capacitance with
+    30 kohm across it, probed by bursts of 40 cycles."""
+    lead, length = records.BURST_LEAD, 40 / records.FREQUENCY
+    stop = lead + bursts * (length + 20e-9) + records.BURST_TAIL
+    time = np.arange(0, stop, 1 / records.FREQUENCY / 64)
+    envelope = np.zeros_like(time)
+    for index in range(bursts):
+        start = lead + index * (length + 20e-9)
+        envelope[(time >= start) & (time < start + length)] = 1.0
+    voltage = amplitude * envelope * np.sin(OMEGA * time)
+    current = envelope * amplitude * (OMEGA * capacitance * np.cos(OMEGA * time) + np.sin(OMEGA * time) / 30e3)
+    data = np.full_like(time, vdd if high else 0.0)
+    write_table(Path(folder) / "burst.txt", {"time": time, "v(ant)": voltage, "i(vsense)": current, "v(data)": data,
+                                             "v(env)": envelope}, ["v(ant)", "i(vsense)", "v(data)", "v(env)"])
+    (Path(folder) / "run.log").write_text(f"antenna_r_ohm = {R_ANT}\nantenna_l_h = {L_ANT}\nvdd_v = {vdd}\n")
+
+
+def test_burst_deck_is_the_pattern_bench_with_one_burst():
+    body = records.PATTERN_DECK.read_text()
+    lines = records.burst_deck(body, -7.5, True).splitlines()
+    assert lines[0].startswith("* model burst")
+    assert "venv env 0 pulse(0 1 1e-08 1n 1n {tburst} 1)" in lines
+    assert "vdin din 0 dc {vdd}" in lines
+    assert ".param pav_dbm=-7.5" in lines and not any(line.startswith(".param pav_dbm=-20") for line in lines)
+    assert "n1 ant data vdd 0 bsmmodel" in lines
+    for line in ("rant src ant1 {ra}", "vsense ant2 ant dc 0", "cfront ant 0 0.8p", "xdrv data din_r vdd 0 sg13g2_buf_1"):
+        assert line in lines
+    stop = 10e-9 + 40 / records.FREQUENCY + 2e-9
+    assert f"tran 1p {stop:.6g} 0 2e-12" in lines
+    assert "xdut" not in "\n".join(lines)
+    assert "vdin din 0 dc 0" in records.burst_deck(body, -20, False).splitlines()
+
+
+@pytest.mark.parametrize("old, message", [("venv env 0", "no single venv"), (".param tburst={40/fprobe}", "tburst")])
+def test_burst_deck_of_another_bench_fails(old, message):
+    body = records.PATTERN_DECK.read_text().replace(old, "* " + old)
+    with pytest.raises(MeasurementError, match=message):
+        records.burst_deck(body, -20, False)
+
+
+def test_read_burst_recovers_the_chip(tmp_path):
+    burst_wave(tmp_path, 0.95e-12, False)
+    found = records.read_burst(tmp_path, False)
+    assert found["c_f"] == pytest.approx(0.95e-12, rel=1e-3)
+    assert found["ant_peak_v"] == pytest.approx(0.3, rel=1e-3)
+    z_chip = 1 / (1j * OMEGA * 0.95e-12 + 1 / 30e3)
+    assert found["phase_deg"] == pytest.approx(np.degrees(np.angle(pattern.reflection(z_chip, Z_ANT))), abs=0.05)
+
+
+def test_read_burst_in_the_wrong_state_or_with_two_bursts_fails(tmp_path):
+    burst_wave(tmp_path, 0.95e-12, False)
+    with pytest.raises(MeasurementError, match="meant to be high"):
+        records.read_burst(tmp_path, True)
+    burst_wave(tmp_path, 0.95e-12, False, bursts=2)
+    with pytest.raises(MeasurementError, match="2 probe bursts"):
+        records.read_burst(tmp_path, False)
+
+
+def burst_simulate(low_f, high_f):
+    def simulate(folder, command=("ngspice", "-b", "run.sp"), log="run.log"):
+        high = "vdin din 0 dc {vdd}" in (Path(folder) / "run.sp").read_text()
+        burst_wave(folder, high_f if high else low_f, high)
+        return "", 2.0
+    return simulate
+
+
+def test_bursts_of_one_level(tmp_path, kit, monkeypatch):
+    monkeypatch.setattr(records, "simulate", burst_simulate(0.92e-12, 1.17e-12))
+    model = sizing.load_model(CASES / "sizing" / "typical" / "model.json")
+    point = records.run_bursts(model, tmp_path, -10, kit, records.va_parameters(), records.PATTERN_DECK.read_text())
+    assert point["burst_depth_ff"] == pytest.approx(250, rel=1e-3)
+    assert point["burst_cpu_s"] == 4.0
+    assert 0 < point["burst_split_deg"] < 180
+    assert ".param pav_dbm=-10" in (tmp_path / "high" / "run.sp").read_text()
+    assert "+ c_in=7.94e-13" in (tmp_path / "low" / "model.spice").read_text()
+
+
+@pytest.mark.parametrize("after, rest, expected", [(200.0, 200.0, False), (195.0, 200.0, False),
+                                                   (180.0, 200.0, True), (220.0, 200.0, True), (3.6, 174.7, True)])
+def test_stall_either_way(after, rest, expected):
+    assert records.stalled({"depth_ff": after, "depth_rest_ff": rest}) is expected
+
+
 def test_amplitude_sweep_stops_at_the_top_and_keeps_failures(tmp_path, monkeypatch):
     def level(model, folder, pav_dbm, pdk_root, names):
-        if pav_dbm == -35:
+        if pav_dbm == -25:
             raise MeasurementError("timestep too small")
-        return {"pav_dbm": pav_dbm, "ant_peak_v": 0.03 * 10 ** ((pav_dbm + 40) / 20)}
+        return {"pav_dbm": pav_dbm, "ant_peak_v": 0.1, "depth_ff": 200.0, "depth_rest_ff": 200.0}
+
+    def bursts(model, folder, pav_dbm, pdk_root, names, body):
+        return {"burst_ant_peak_v": 0.1 * 10 ** ((pav_dbm + 30) / 20), "burst_depth_ff": 250.0}
+
     monkeypatch.setattr(records, "run_level", level)
-    points, failures = records.run_amplitude({}, tmp_path, "", [])
-    assert failures == ["-35.0 dBm: timestep too small"]
-    # 1.7 V is first passed at -2.5 dBm, the second level of its pair
+    monkeypatch.setattr(records, "run_bursts", bursts)
+    points, failures = records.run_amplitude({}, tmp_path, "", [], top_peak=1.5)
+    assert failures == ["-25.0 dBm: timestep too small"]
+    # 1.5 V is first passed at -5 dBm (1.78 V), the first level of its pair
     levels = [point["pav_dbm"] for point in points]
     assert levels[-1] == -2.5
-    assert levels == [-40 + 2.5 * k for k in range(16) if k != 2]
+    assert levels == [-30 + 2.5 * k for k in range(12) if k != 2]
+    # a transistor point further up keeps the sweep going
+    points, _ = records.run_amplitude({}, tmp_path, "", [], top_peak=1.5, cover_dbm=2.5)
+    assert points[-1]["pav_dbm"] == 2.5
+
+
+def test_amplitude_sweep_that_never_reaches_the_top_says_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "run_level", lambda *args: {"ant_peak_v": 0.1, "depth_ff": 1.0, "depth_rest_ff": 1.0,
+                                                             "pav_dbm": args[2]})
+    monkeypatch.setattr(records, "run_bursts", lambda *args: {"burst_ant_peak_v": 0.2, "burst_depth_ff": 1.0})
+    points, failures = records.run_amplitude({}, tmp_path, "", [], top_peak=1.5)
+    assert failures == ["no level reached 1.5 V peak at ANT"]
+    assert points[-1]["pav_dbm"] == 5.0
 
 
 def test_sweep_rows_of_one_corner():
     rows = records.read_sweep(SWEEP, "typical")
-    assert len(rows) == 7
-    assert rows[3] == {"pav_dbm": -15.0, "ant_peak_v": 0.6143, "bit_errors": 0, "split_deg": 143.981}
+    assert [row["pav_dbm"] for row in rows] == [-20, -15, -10, -5]
+    assert rows[1] == {"pav_dbm": -15.0, "ant_peak_v": 0.507, "depth_ff": 226.94, "split_deg": 173.542, "bit_errors": 0}
     assert len(records.read_sweep(SWEEP, "slow_cold")) == 2
 
 
+def test_sweep_rows_in_another_column_order(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("depth_ff,corner,ant_peak_v,pav_dbm\n171.9,typical,1.075,-10\n226.9,typical,0.507,-15\n")
+    rows = records.read_sweep(path, "typical")
+    assert [row["depth_ff"] for row in rows] == [226.9, 171.9]
+
+
 @pytest.mark.parametrize("text, message", [
-    ("corner,pav_dbm,ant_peak_v,bit_errors\ntypical,-30,0.1,0\n", "no column split_deg"),
-    ("corner,pav_dbm,ant_peak_v,bit_errors,split_deg\ntypical,-30,0.1,zero,170\n", "unreadable row"),
-    ("corner,pav_dbm,ant_peak_v,bit_errors,split_deg\nfast_hot,-30,0.1,0,170\n", "no rows at typical"),
+    ("corner,pav_dbm,ant_peak_v,bit_errors,split_deg\ntypical,-30,0.1,0,170\n", "no column depth_ff"),
+    ("corner,pav_dbm,ant_peak_v,depth_ff\ntypical,-30,0.1,two hundred\n", "unreadable row"),
+    ("corner,pav_dbm,ant_peak_v,depth_ff\ntypical,-30,0.1\n", "unreadable row"),
+    ("corner,pav_dbm,ant_peak_v,depth_ff\nfast_hot,-30,0.1,250\n", "no rows at typical"),
 ])
 def test_garbled_sweep_fails(tmp_path, text, message):
     path = tmp_path / "sweep.csv"
@@ -349,16 +458,62 @@ def test_missing_sweep_fails(tmp_path):
         records.read_sweep(tmp_path / "sweep.csv", "typical")
 
 
+def model_points(depths):
+    return [{"pav_dbm": level, "burst_depth_ff": depth, "burst_ant_peak_v": 0.1 * 10 ** ((level + 30) / 20)}
+            for level, depth in depths]
+
+
+def test_comparison_at_the_same_power():
+    rows = records.read_sweep(SWEEP, "typical")
+    points = model_points([(-22.5, 265.0), (-20.0, 250.0), (-17.5, 240.0), (-15.0, 220.0), (-12.5, 190.0),
+                           (-10.0, 160.0), (-7.5, 120.0)])
+    compared = records.compare(points, rows, 1.5)
+    assert [row["pav_dbm"] for row in compared] == [-20, -15, -10]
+    assert compared[0]["difference_pct"] == pytest.approx((250 - 259.308) / 259.308 * 100)
+    assert compared[2]["model_depth_ff"] == 160.0
+    # between the model's levels the depth is linear in dBm
+    between = records.compare(model_points([(-20.0, 250.0), (-10.0, 150.0)]),
+                              [{"pav_dbm": -15.0, "ant_peak_v": 0.5, "depth_ff": 200.0}], 1.5)
+    assert between[0]["model_depth_ff"] == pytest.approx(200.0)
+    assert between[0]["difference_pct"] == pytest.approx(0.0)
+
+
+def test_comparison_outside_the_model_levels_or_empty_fails():
+    rows = records.read_sweep(SWEEP, "typical")
+    with pytest.raises(MeasurementError, match="outside the model's levels"):
+        records.compare(model_points([(-17.5, 240.0), (-10.0, 160.0)]), rows, 1.5)
+    with pytest.raises(MeasurementError, match="no transistor point at or under 0.2 V"):
+        records.compare(model_points([(-20.0, 250.0)]), rows, 0.2)
+
+
+def test_worst_difference_either_sign():
+    first = {"typical": [{"difference_pct": -4.0}, {"difference_pct": 6.5}], "fast_hot": [{"difference_pct": -6.0}]}
+    second = {"typical": [{"difference_pct": 4.0}, {"difference_pct": -6.5}], "fast_hot": [{"difference_pct": 6.0}]}
+    assert records.worst(first) == ("typical", {"difference_pct": 6.5})
+    assert records.worst(second) == ("typical", {"difference_pct": -6.5})
+    with pytest.raises(MeasurementError, match="no comparison"):
+        records.worst({"typical": []})
+
+
+def amplitude_results():
+    points = [dict(point, ant_peak_v=point["burst_ant_peak_v"], depth_ff=point["burst_depth_ff"] - 2,
+                   depth_rest_ff=point["burst_depth_ff"] - 1, split_deg=150.0, split_rest_deg=151.0,
+                   burst_split_deg=152.0, stalled=False, settled=True, cpu_s=60.0, burst_cpu_s=4.0)
+              for point in model_points([(-30 + 2.5 * k, 260.0 - 12 * k) for k in range(11)])]
+    return {"typical": {"points": points, "sweep": records.read_sweep(SWEEP, "typical"),
+                        "small_signal": {"model equations": 223.6}}}
+
+
 def test_amplitude_plot_is_small_and_stamped(tmp_path):
-    points = [{"ant_peak_v": 0.03 * 1.3 ** k, "depth_ff": 220 - k, "depth_rest_ff": 221 - k,
-               "split_deg": 170 - k, "split_rest_deg": 171 - k} for k in range(15)]
     path = tmp_path / "amplitude.png"
-    records.plot_amplitude(points, records.read_sweep(SWEEP, "typical"), "typical",
-                           {"model equations": 223.6}, path, "abc1234", "tests/cases/sizing")
+    results = amplitude_results()
+    results["slow_cold"] = dict(results["typical"], sweep=records.read_sweep(SWEEP, "slow_cold"))
+    records.plot_amplitude(results, 1.5, path, "abc1234", "tests/cases/sizing")
     assert path.stat().st_size < 100_000
     assert Image.open(path).text["Comment"] == "make record-amplitude, commit abc1234"
 
 
+# DOCUMENT
 # DOCUMENT
 def test_sections_replace_only_themselves(tmp_path):
     path = tmp_path / "records.rst"
@@ -398,12 +553,26 @@ def test_pattern_section_lists_failures():
 
 
 def test_amplitude_section_without_failures_says_so():
-    point = {"pav_dbm": -20.0, "ant_peak_v": 0.3, "depth_ff": 220.0, "split_deg": 170.0,
-             "depth_rest_ff": 220.5, "split_rest_deg": 170.2, "settled": False, "cpu_s": 40.0}
-    text = "\n".join(records.amplitude_section("typical", [point], [], [], "abc1234", "2026-12-25",
-                                               "runs/typical/model.json", "sweep.csv", {"model equations": 223.6}))
-    assert "None: every level ran" in text
-    assert "| NO " in text
+    results = amplitude_results()
+    comparisons = {"typical": records.compare(results["typical"]["points"], results["typical"]["sweep"], 1.5)}
+    text = "\n".join(records.amplitude_section(results, comparisons, [], "abc1234", "2026-12-25",
+                                               ["runs/typical/model.json"], "sweep.csv", 1.5))
+    assert "``make record-amplitude`` on commit abc1234 on 2026-12-25, at typical" in text
+    assert "None: every level ran, none stalled" in text
+    assert "| typical | -15" in text
+    corner, row = records.worst(comparisons)
+    assert f"largest difference is {row['difference_pct']:+.1f} % at typical" in text
+    assert "Model at typical" in text
+
+
+def test_amplitude_section_lists_failures():
+    results = amplitude_results()
+    results["typical"]["points"][-1]["stalled"] = True
+    text = "\n".join(records.amplitude_section(results, {}, ["typical: -5.0 dBm stalled after the falling edge"],
+                                               "abc1234", "2026-12-25", ["runs/typical/model.json"], "sweep.csv", 1.5))
+    assert "- typical: -5.0 dBm stalled after the falling edge" in text
+    assert "None:" not in text
+    assert "| yes     |" in text
 
 
 # COMMAND
