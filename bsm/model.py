@@ -30,6 +30,7 @@ CMIM_DENSITY = 1.5e-15  # F/um2, typical
 CV_TOLERANCE = 0.05  # largest relative error of the fitted C(V) anywhere on the sweep
 EDGE_TOLERANCE = 0.05  # model edge against the transistors' edge
 LOSS_FACTOR = 2.0  # model shunt resistance at ANT against the transistors', either way
+LOSS_TOLERANCE = 2.0  # M1's fitted conductance against the sweep's: within a factor 1 + this, either way
 CROSS_CHECK = 0.02  # own edge measurement against the transition bench's
 C_IN_WINDOW = (0.85, 1.2)  # measured C_IN over its drawn area at the typical density
 ZERO_CAPACITANCE = 0.01e-15  # a fixed capacitance this close to zero is taken as none
@@ -545,19 +546,40 @@ def fit_cv(v, c, levels=()):
     return params, error
 
 
-def fit_loss(v, r, params, levels=()):
-    """r_dep and r_inv from M1's series resistance over the sweep, by least squares on relative
-    error weighted as fit_cv weighs it, blended as the .va blends them."""
-    r = np.asarray(r, dtype=float)
-    if np.any(r <= 0) or not np.all(np.isfinite(r)):
-        raise MeasurementError("M1's series resistance is not positive everywhere on the sweep")
+def series_resistance(v, params):
+    """M1's series resistance in the .va: r_dep blended into r_inv by the inversion step, and
+    r_peak where the channel forms."""
+    v = np.asarray(v, dtype=float)
     blend = varactor.inversion(v, params)
+    return (params["r_dep"] + (params["r_inv"] - params["r_dep"]) * blend
+            + params["r_peak"] / np.cosh(np.clip((v - params["v_peak"]) / params["s_peak"], -300, 300)) ** 2)
+
+
+def fit_loss(v, g, params, levels=()):
+    """r_dep, r_inv, r_peak, v_peak and s_peak from M1's parallel conductance at 868 MHz over the
+    sweep, by least squares on the log of the ratio, weighted as fit_cv weighs it, and the largest
+    ratio less one, either way. The loss peaks where the channel forms and the swing under a
+    carrier crosses it, so the fit is on the conductance, whose loss the swing averages."""
+    if least_squares is None:
+        raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
+    v, g = np.asarray(v, dtype=float), np.asarray(g, dtype=float)
+    if np.any(g <= 0) or not np.all(np.isfinite(g)):
+        raise MeasurementError("M1's conductance is not positive everywhere on the sweep")
     scale = np.sqrt(weights(v, levels))
-    matrix = np.column_stack([(1 - blend) / r, blend / r]) * scale[:, None]
-    (r_dep, r_inv), *_ = np.linalg.lstsq(matrix, scale, rcond=None)
-    if r_dep <= 0 or r_inv <= 0:
-        raise MeasurementError(f"loss fit gives r_dep {r_dep:.3g} and r_inv {r_inv:.3g} ohm")
-    return float(r_dep), float(r_inv)
+    names = ("r_dep", "r_inv", "r_peak", "v_peak", "s_peak")
+
+    def log_ratio(p):
+        return np.log(model_y(dict(params, **dict(zip(names, p))), v)[1] / g)
+
+    start = [50.0, 10.0, 30.0, float(params["v_inv"]), 0.15]
+    result = least_squares(lambda p: scale * log_ratio(p), start,
+                           bounds=([1e-6, 1e-6, 0.0, v.min(), 0.02], [1e4, 1e4, 1e4, v.max(), 1.0]))
+    found = dict(zip(names, (float(value) for value in result.x)))
+    error = float(np.expm1(np.max(np.abs(log_ratio(result.x)))))
+    if error > LOSS_TOLERANCE:
+        raise MeasurementError(f"loss fit is poor: a factor of {1 + error:.3g} off somewhere on the sweep "
+                               f"(at most {1 + LOSS_TOLERANCE:g})")
+    return found, error
 
 
 def crossing(time, value, level, rising, start, stop):
@@ -997,7 +1019,8 @@ def fit_flavour(bench, flavour, devices, netlist, shared, defaults):
     c_series, r_series = series_equivalent(c, g)
     levels = (edge["low"], edge["high"])
     params, cv_error = fit_cv(SWEEP, c_series, levels)
-    params["r_dep"], params["r_inv"] = fit_loss(SWEEP, r_series, params, levels)
+    loss, loss_error = fit_loss(SWEEP, g, params, levels)
+    params.update(loss)
 
     values = {name: defaults[name] for name in FIXED}
     values.update(shared)
@@ -1032,17 +1055,16 @@ def fit_flavour(bench, flavour, devices, netlist, shared, defaults):
             raise MeasurementError(f"{flavour}: the model's shunt resistance with DATA {state} is "
                                    f"{model_r:.3g} ohm against the transistors' {transistor_r:.3g}")
     return {"values": values, "fitted": [name for name in names if name not in FIXED],
-            "cv": (c, g, r_series), "cv_error": cv_error,
+            "cv": (c, g, r_series), "cv_error": cv_error, "loss_error": loss_error,
             "trim": {key: values[f"i_{key}"] / swept[key] for key in swept},
             "transistor": {"delta_c_ff": delta_c, "shunt_r_ohm": shunt_r, **edge},
             "model": {"delta_c_ff": model_delta_c, "shunt_r_ohm": model_shunt_r, **model}}
 
 
 def model_y(params, v):
-    """Im(Y)/omega and Re(Y) of the model's M1 branch, C(V) behind r_m1, on the sweep."""
+    """Im(Y)/omega and Re(Y) of the model's M1 branch, C(V) behind its series resistance, on the sweep."""
     c = varactor.capacitance(v, params)
-    r = params["r_dep"] + (params["r_inv"] - params["r_dep"]) * varactor.inversion(v, params)
-    y = 1 / (r + 1 / (1j * OMEGA * c))
+    y = 1 / (series_resistance(v, params) + 1 / (1j * OMEGA * c))
     return y.imag / OMEGA, y.real
 
 
@@ -1115,7 +1137,8 @@ def report(results, power, drive):
                   (f"t_fall{suffix}_us", transistor["t_fall"] * 1e6),
                   (f"model_t_rise{suffix}_us", model["t_rise"] * 1e6),
                   (f"model_t_fall{suffix}_us", model["t_fall"] * 1e6),
-                  (f"cv_error{suffix}_pct", result["cv_error"] * 100)]
+                  (f"cv_error{suffix}_pct", result["cv_error"] * 100),
+                  (f"loss_error{suffix}_pct", result["loss_error"] * 100)]
         lines += [(f"shunt_r{suffix}_ohm", value) for value in transistor["shunt_r_ohm"]]
         lines += [(f"model_shunt_r{suffix}_ohm", value) for value in model["shunt_r_ohm"]]
         lines += [(f"edge_trim_{key}{suffix}", value) for key, value in result["trim"].items()]

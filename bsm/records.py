@@ -604,12 +604,6 @@ INTRO = [
         "pattern benches with a loaded Q of 10. Each section names the make target, commit, date and model "
         "fits of its own run, and lists every run that failed."),
     "",
-    *wrap(
-        "Note that on the model the low state that a falling gate edge reaches under a continuous carrier "
-        "is sensitive to the integration. In four-bit runs on the Verilog-A model's default parameters at "
-        "-20 dBm, G came to rest near 0.45 V or near -0.2 V depending on the method and the step, so a pass "
-        "or a stalled low state in these records must be checked on transistors before it is believed."),
-    "",
 ]
 
 

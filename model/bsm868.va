@@ -41,6 +41,12 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real r_dep = 51 from (0:inf);
     (* units = "Ohm", desc = "M1 series resistance in inversion" *)
     parameter real r_inv = 9.5 from (0:inf);
+    (* units = "Ohm", desc = "M1 series resistance added where the channel forms" *)
+    parameter real r_peak = 30 from [0:inf);
+    (* units = "V", desc = "gate voltage at the middle of r_peak" *)
+    parameter real v_peak = 0.3;
+    (* units = "V", desc = "width of r_peak" *)
+    parameter real s_peak = 0.18 from (0:inf);
 
     // STARVED DRIVER
     (* units = "V", desc = "quiet rail, the gate's high level" *)
@@ -117,6 +123,17 @@ module bsm868(ANT, DATA, VDD, VSS);
         end
     endfunction
 
+    // sech(x)^2 without overflow
+    analog function real bump;
+        input x;
+        real x;
+        real e;
+        begin
+            e = exp(-2 * abs(x));
+            bump = 4 * e / ((1 + e) * (1 + e));
+        end
+    endfunction
+
     // ln(1 + exp(x)) without overflow
     analog function real softplus;
         input x;
@@ -181,7 +198,7 @@ module bsm868(ANT, DATA, VDD, VSS);
              + 0.5 * (c_inv - c_knee) * (v + s_tail * lncosh((v - v_tail) / s_tail))
              + 0.5 * (c_acc - c_dep) * (v - s_acc * lncosh((v - v_acc) / s_acc));
         step_inv = 0.5 * (1 + tanh((v - v_inv) / s_inv));
-        r_m1 = r_dep + (r_inv - r_dep) * step_inv;
+        r_m1 = r_dep + (r_inv - r_dep) * step_inv + r_peak * bump((v - v_peak) / s_peak);
 
         I(GI, VSS) <+ ddt(q_m1);
         I(G, GI) <+ V(G, GI) / r_m1;

@@ -415,28 +415,36 @@ def test_cv_fit_without_scipy_fails(monkeypatch):
         model.fit_cv(model.SWEEP, varactor.capacitance(model.SWEEP, PARAMS))
 
 
+LOSS = {"r_dep": 50.0, "r_inv": 9.0, "r_peak": 40.0, "v_peak": 0.3, "s_peak": 0.15}
+
+
+def test_series_resistance_peaks_where_the_channel_forms():
+    params = dict(PARAMS, **LOSS)
+    blend = varactor.inversion(0.3, PARAMS)
+    assert model.series_resistance(0.3, params) == pytest.approx(50 + (9 - 50) * blend + 40)
+    assert model.series_resistance(-0.7, params) == pytest.approx(50, rel=1e-3)
+    assert model.series_resistance(1.3, params) == pytest.approx(9, rel=1e-3)
+
+
 def test_loss_fit_recovers_known_resistances():
-    blend = varactor.inversion(model.SWEEP, PARAMS)
-    r = 50 + (9 - 50) * blend
-    assert model.fit_loss(model.SWEEP, r, PARAMS, (0.0, 0.74)) == pytest.approx((50, 9), rel=1e-6)
+    params = dict(PARAMS, **LOSS)
+    g = model.model_y(params, model.SWEEP)[1]
+    found, error = model.fit_loss(model.SWEEP, g, PARAMS, (0.0, 0.74))
+    assert error < 1e-3
+    assert [found[name] for name in LOSS] == pytest.approx(list(LOSS.values()), rel=1e-3)
 
 
-def test_loss_fit_of_a_negative_resistance_fails():
-    r = np.full(model.SWEEP.size, 10.0)
-    r[0] = -1
+def test_loss_fit_of_a_negative_conductance_fails():
+    g = np.full(model.SWEEP.size, 1e-5)
+    g[0] = -1e-6
     with pytest.raises(MeasurementError, match="not positive"):
-        model.fit_loss(model.SWEEP, r, PARAMS)
+        model.fit_loss(model.SWEEP, g, PARAMS)
 
 
-def test_loss_fit_that_needs_a_negative_value_fails():
-    # 1 ohm a third of the way up the step and 0.01 ohm two thirds up, where the relative error
-    # weighs most, can only be met with r_inv below zero
-    blend = varactor.inversion(model.SWEEP, PARAMS)
-    r = np.full(model.SWEEP.size, 100.0)
-    r[np.argmin(abs(blend - 0.3))] = 1.0
-    r[np.argmin(abs(blend - 0.7))] = 0.01
-    with pytest.raises(MeasurementError, match="loss fit gives"):
-        model.fit_loss(model.SWEEP, r, PARAMS)
+def test_loss_fit_of_a_shape_it_cannot_follow_fails():
+    g = model.model_y(dict(PARAMS, **LOSS), model.SWEEP)[1] * np.exp(3 * np.sin(15 * model.SWEEP))
+    with pytest.raises(MeasurementError, match="loss fit is poor"):
+        model.fit_loss(model.SWEEP, g, PARAMS)
 
 
 def test_crossing_interpolates_both_ways():
@@ -705,7 +713,7 @@ def test_error_against_zero_fails():
 
 
 def test_model_branch_without_loss_is_its_capacitance():
-    params = dict(PARAMS, r_dep=1e-9, r_inv=1e-9)
+    params = dict(PARAMS, r_dep=1e-9, r_inv=1e-9, r_peak=0.0, v_peak=0.3, s_peak=0.1)
     c, g = model.model_y(params, model.SWEEP)
     assert c == pytest.approx(varactor.capacitance(model.SWEEP, PARAMS), rel=1e-9)
     assert np.all(g < 1e-12)
@@ -876,7 +884,7 @@ def test_drive_fit_of_known_blocks(tmp_path, monkeypatch):
     assert values["i_fall"] == pytest.approx(0.26e-6, rel=0.01) and values["i_rise"] == pytest.approx(0.24e-6, rel=0.01)
     assert values["c_starve_fall"] == pytest.approx(69e-15, rel=1e-3)
     assert values["c_drv"] == pytest.approx(0.9e-15 + 1.3e-15, rel=0.01)
-    assert set(values) | set(model.FIXED) | {"c_in", "c_ant", "c_g", "vq", "i_supply", "r_dep", "r_inv",
+    assert set(values) | set(model.FIXED) | {"c_in", "c_ant", "c_g", "vq", "i_supply", *LOSS,
                                               *model.varactor.CV_PARAMETERS} == set(DEFAULTS)
 
 
@@ -974,10 +982,8 @@ class FakeBench:
         return 220.0, [6e4, 2.5e4]
 
     def cv(self, flavour, devices):
-        c = varactor.capacitance(model.SWEEP, PARAMS)
-        r = 50 + (9 - 50) * varactor.inversion(model.SWEEP, PARAMS)
-        y = 1 / (r + 1 / (1j * model.OMEGA * c))
-        return y.imag / model.OMEGA, y.real
+        c, g = model.model_y(dict(PARAMS, **LOSS), model.SWEEP)
+        return c, g
 
     def model_edge(self, flavour, card):
         values = dict(line[2:].split("=") for line in card.splitlines()[1:])
@@ -990,7 +996,7 @@ class FakeBench:
 
 
 DEFAULTS = model.va_parameters((ROOT / "model" / "bsm868.va").read_text())
-OWN = set(model.FIXED) | set(varactor.CV_PARAMETERS) | {"r_dep", "r_inv", "vq", "i_supply"}
+OWN = set(model.FIXED) | set(varactor.CV_PARAMETERS) | set(LOSS) | {"vq", "i_supply"}
 SHARED = dict({name: value for name, value in DEFAULTS.items() if name not in OWN},
               c_in=8e-13, c_ant=7e-15, c_g=95e-15, i_rise=0.38e-6, i_fall=0.4e-6)
 
@@ -1000,7 +1006,7 @@ def test_flavour_fit_of_known_blocks():
     values = result["values"]
     assert set(values) == set(DEFAULTS)
     assert values["c_inv"] == pytest.approx(PARAMS["c_inv"], rel=0.02)
-    assert (values["r_dep"], values["r_inv"]) == pytest.approx((50, 9), rel=0.01)
+    assert (values["r_dep"], values["r_inv"], values["r_peak"]) == pytest.approx((50, 9, 40), rel=0.01)
     assert values["i_rise"] == pytest.approx(0.8 * 0.74 * 1.8e-12 / 2.6e-6, rel=0.01)
     assert values["i_fall"] == pytest.approx(0.8 * 0.74 * 1.8e-12 / 2.7e-6, rel=0.01)
     assert result["trim"]["rise"] == pytest.approx(values["i_rise"] / 0.38e-6)
