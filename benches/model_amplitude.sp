@@ -15,9 +15,11 @@
 
 * Only the filtered I/Q is kept, on a 100 ns grid. Gear steps of a 50th of a carrier cycle read
 * the chip's capacitance about 0.5 % high.
+* The Newton tolerance is reltol 1e-5. At 1e-4 the compiled model's charges drift under the carrier
+* by a DC current of about 0.2 uA on G, which held G near 0.5 V after a falling edge at -25 dBm.
 * KLU is asked for because the default sparse solver stalls in the first picoseconds when the model
 * is the only nonlinear device.
-.option reltol=1e-4 method=gear klu interp
+.option reltol=1e-5 method=gear klu interp
 
 * SUPPLY
 vsup vsup 0 dc {vdd}

@@ -14,16 +14,14 @@
 .param vpk={sqrt(8*ra*1e-3*10**(pav_dbm/10))}
 
 * Only the filtered I/Q is kept, on a 100 ns grid. Every step is a 20th of a carrier cycle, which
-* keeps 152 bits near 16 minutes of CPU and reads the chip's capacitance about 3 % high. The Newton
-* tolerance must stay at reltol 1e-4, because 1e-3 left G stuck near 0.5 V after a falling edge.
-* trtol=70 lets the step stay at that length, which halves the run and moves C by under 1 %.
+* reads the chip's capacitance about 3 % high. trtol=70 lets the step stay at that length, which
+* halves the run and moves C by under 1 %.
 * Trapezoidal steps this long ring on the model's 30 ps gate node and pump G to -1 V.
-* With the model's default parameters at -20 dBm, the low state after a falling edge came out in
-* either of two places (G near 0.45 V or near -0.2 V) depending on the integration method and step,
-* so a stalled low state in this record must be checked on transistors before it is believed.
+* The Newton tolerance is reltol 1e-5. At 1e-4 the compiled model's charges drift under the carrier
+* by a DC current of about 0.2 uA on G, which can hold G near 0.5 V after a falling edge.
 * KLU is asked for because the default sparse solver stalls in the first picoseconds when the model
 * is the only nonlinear device.
-.option reltol=1e-4 trtol=70 method=gear klu interp
+.option reltol=1e-5 trtol=70 method=gear klu interp
 
 * SUPPLY
 vsup vsup 0 dc {vdd}

@@ -42,7 +42,7 @@ JUNCTION_FLOOR = 1e-9
 DRIVER_TOLERANCE = 0.1  # driver current at DRV, relative to |I| + DRIVER_FLOOR
 DRIVER_FLOOR = 20e-9
 DRIVER_AC_TOLERANCE = 0.05  # driver admittance at DRV against its R-C fit, relative
-TRIM_WINDOW = (0.7, 2.0)  # edge-trimmed starved current over the one fitted to the DC sweep
+TRIM_WINDOW = (0.8, 1.25)  # edge-trimmed starved current over the one fitted to the DC sweep
 
 # the DATA edges of benches/transition.sp and the times at which it reads the levels of G
 RISE_AT, FALL_AT, END_AT, SETTLED = 1e-6, 13e-6, 25e-6, 50e-9
@@ -53,6 +53,10 @@ M2_FIT_RANGE = (-1.0, 0.6)  # from -1.0 V to VDD + 0.6 V
 DRIVER_SWEEP = (-0.8, 1.6, 0.02)
 DRIVER_FIT_RANGE = (-0.8, 0.9)  # from its rail, towards DRV
 DRIVER_FREQUENCIES = (5, 1e6, 4e9)  # points a decade, first and last
+KICK_STEP = 1e-6  # DATA step of the driver's kick run, with DRV held at VQ/2
+KICK_TIMES = (2e-9, 10e-6, 10e-9)  # its transient: step, stop and largest step
+KICK_SKIP = 30e-9  # the switch's own settling after the step, left out of the kick fit
+KICK_TOLERANCE = 0.05  # driver current after the step against its kick fit, relative
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -385,13 +389,14 @@ def m2_deck(header, halves, vq, vdd, tables):
 
 def driver_deck(header, netlist, driver, body, vq, vdd, tables):
     """The starved driver alone at DRV, M2 left out and the core's rail held at VQ, with DATA low
-    and high: its admittance at rest over frequency, then its current with DRV swept. tables holds
-    the (ac, dc) wrdata files of each state."""
+    and high: its admittance at rest over frequency, its current with DRV swept, and its current
+    with DRV held halfway when DATA steps into the state at KICK_STEP. tables holds the (ac, dc,
+    kick) wrdata files of each state."""
     lines = ["* model: the starved driver at DRV, M2 left out and VQ held",
              f".include {header}", f".include {netlist}", f".include {driver}",
              "vsup vdd 0 dc {vdd}",
              f"vq vq_core 0 dc {vq:.6g}",
-             "vdin din 0 dc 0",
+             "vdin din 0 dc 0 pwl(0 0 1 0)",
              "rdin din din_r 1k",
              "xdrv data din_r vdd 0 sg13g2_buf_1",
              "vant ant 0 dc 0",
@@ -400,7 +405,8 @@ def driver_deck(header, netlist, driver, body, vq, vdd, tables):
              "xdut ant data vdd 0 drv g vq_core bsm_top_driver",
              *nodesets(body),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for (state, data, rest), (ac_table, dc_table) in zip((("low", 0.0, 0.0), ("high", vdd, vq)), tables):
+    for (state, data, rest), (ac_table, dc_table, kick_table) in zip((("low", 0.0, 0.0), ("high", vdd, vq)), tables):
+        before = vdd - data
         lines += [f"alter vdin dc = {data:g}", f"alter vdrv dc = {rest:.6g}", "op",
                   f"ac dec {DRIVER_FREQUENCIES[0]:g} {DRIVER_FREQUENCIES[1]:g} {DRIVER_FREQUENCIES[2]:g}",
                   f"let y_re_{state} = real(-i(vdrv))",
@@ -408,7 +414,13 @@ def driver_deck(header, netlist, driver, body, vq, vdd, tables):
                   f"wrdata {ac_table} y_re_{state} y_im_{state}",
                   f"dc vdrv {DRIVER_SWEEP[0]:g} {DRIVER_SWEEP[1]:g} {DRIVER_SWEEP[2]:g}",
                   f"let i_{state} = -i(vdrv)",
-                  f"wrdata {dc_table} i_{state}"]
+                  f"wrdata {dc_table} i_{state}",
+                  f"alter vdin dc = {before:g}",
+                  f"alter @vdin[pwl] = [ 0 {before:g} {KICK_STEP:g} {before:g} {KICK_STEP + 1e-9:g} {data:g} ]",
+                  f"alter vdrv dc = {vq / 2:.6g}",
+                  f"tran {KICK_TIMES[0]:g} {KICK_TIMES[1]:g} 0 {KICK_TIMES[2]:g}",
+                  f"let kick_{state} = -i(vdrv)",
+                  f"wrdata {kick_table} kick_{state}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -668,17 +680,20 @@ def switch_spec(g_rest, v_p, u_t):
     return g_rest * u_t / (q * -np.expm1(-q))
 
 
-def half_driver(x, i_spec, i_sat, v_p_switch, i_spec_switch, u_t):
+def half_driver(x, i_spec, i_sat, v_p_switch, i_spec_switch, u_t, shift=0.0, node=False):
     """Current from the rail to DRV of one half of the driver, its switch in series with its
-    starve device, with DRV at x from the rail. The node between them is found by bisection."""
+    starve device whose pinch-off voltage is moved by shift, with DRV at x from the rail. The node
+    between them is found by bisection, and given as well with node set."""
     x = np.asarray(x, dtype=float)
-    v_p = pinch_off(i_sat, i_spec, u_t)
-    low, high = np.minimum(x, 0.0), np.maximum(x, 0.0)
+    v_p = pinch_off(i_sat, i_spec, u_t) + np.asarray(shift, dtype=float)
+    low, high = np.minimum(x, 0.0) + 0 * v_p, np.maximum(x, 0.0) + 0 * v_p
     for _ in range(60):
         middle = 0.5 * (low + high)
         excess = channel(v_p_switch, middle, x, i_spec_switch, 0, u_t) - channel(v_p, 0, middle, i_spec, 0, u_t)
         low, high = np.where(excess > 0, middle, low), np.where(excess > 0, high, middle)
-    return channel(v_p, 0, 0.5 * (low + high), i_spec, 0, u_t)
+    middle = 0.5 * (low + high)
+    current = channel(v_p, 0, middle, i_spec, 0, u_t)
+    return (current, middle) if node else current
 
 
 def m2_current(kind, params, v_g, v_drv, vdd, u_t):
@@ -915,18 +930,21 @@ class Bench:
         path = self.folder / "model_driver.spice"
         path.write_text(driver_core(core) + driver_top((ROOT / "spice" / "bsm_top.spice").read_text(), core))
         body = (ROOT / "benches" / "deltac.sp").read_text()
-        tables = [(f"model_driver_ac_{state}.txt", f"model_driver_dc_{state}.txt") for state in ("low", "high")]
+        tables = [(f"model_driver_ac_{state}.txt", f"model_driver_dc_{state}.txt", f"model_driver_kick_{state}.txt")
+                  for state in ("low", "high")]
         text = driver_deck(self.header, self.netlist, path, body, vq, self.vdd, tables)
         deck_path = self.folder / "model_driver.sp"
         deck_path.write_text(text)
         simulate(self.folder, ("ngspice", "-b", deck_path.name), "model_driver.log")
         found = {}
-        for state, (ac_table, dc_table) in zip(("low", "high"), tables):
+        for state, (ac_table, dc_table, kick_table) in zip(("low", "high"), tables):
             ac = read_table(self.folder / ac_table, "frequency", (f"y_re_{state}", f"y_im_{state}"))
             dc = read_table(self.folder / dc_table, "v-sweep", (f"i_{state}",))
+            kick = read_wrdata(self.folder / kick_table, (f"kick_{state}",))
             found[state] = {"frequency": ac["frequency"],
                             "admittance": ac[f"y_re_{state}"] + 1j * ac[f"y_im_{state}"],
-                            "v_drv": dc["v-sweep"], "current": dc[f"i_{state}"]}
+                            "v_drv": dc["v-sweep"], "current": dc[f"i_{state}"],
+                            "time": kick["time"], "kick": kick[f"kick_{state}"]}
         return found
 
     def transistor_power(self):
@@ -962,6 +980,37 @@ class Bench:
         simulate(self.folder, ("ngspice", "-b", path.name), f"model_edge_{flavour}.log")
         wave = read_wrdata(self.folder / table, ("v(n1#g)",))
         return edges(wave["time"], wave["v(n1#g)"])
+
+
+def fit_kick(time, current, x, half, u_t):
+    """kick and t_kick of one half of the driver from its current from the rail after DATA steps
+    into its state at KICK_STEP, with DRV held at x from the rail: the starve device's pinch-off
+    voltage jumps by kick times the jump of its drain and recovers in t_kick. half holds the
+    DC fit."""
+    if least_squares is None:
+        raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    after = time >= KICK_STEP + KICK_SKIP
+    settled = time >= time[-1] - 1e-6
+    if np.count_nonzero(after) < 20 or time[-1] < KICK_STEP + 5e-6:
+        raise MeasurementError(f"the kick run ends at {time[-1]:.3g} s, too soon after the step at {KICK_STEP:g} s")
+    ratio = current[after] / float(np.mean(current[settled]))
+    elapsed = time[after] - KICK_STEP
+    parts = (half["i_spec"], half["i_sat"], half["v_p_switch"], half["i_spec_switch"], u_t)
+    rest = half_driver(x, *parts)
+
+    def relative(p):
+        shift = p[0] * np.exp(-elapsed / (p[1] * 1e-6))
+        return half_driver(x, *parts, shift=shift) / rest - ratio
+
+    result = least_squares(relative, [0.01, 1.0], bounds=([0.0, 0.01], [0.5, 100.0]))
+    error = float(np.max(np.abs(relative(result.x))))
+    if error > KICK_TOLERANCE:
+        raise MeasurementError(f"the driver's current after a DATA step does not follow its kick fit: {error:.1%} off")
+    jump = float(half_driver(x, *parts, shift=result.x[0], node=True)[1])
+    if jump <= 0:
+        raise MeasurementError(f"the starve device's drain does not move at the step ({jump:.3g} V)")
+    return {"kick": float(result.x[0]) / jump, "t_kick": float(result.x[1]) * 1e-6}, error
 
 
 def fit_drive(m2, driver, vq, vdd, u_t, defaults):
@@ -1001,9 +1050,13 @@ def fit_drive(m2, driver, vq, vdd, u_t, defaults):
             x, current = vq - run["v_drv"], -run["current"]
         inside = (x >= DRIVER_FIT_RANGE[0]) & (x <= DRIVER_FIT_RANGE[1])
         dc, errors[f"driver_dc_{state}"] = fit_driver_dc(x[inside], current[inside], ac["r_switch"], u_t)
+        sign = 1 if state == "low" else -1
+        kick, errors[f"driver_kick_{state}"] = fit_kick(run["time"], sign * run["kick"],
+                                                        vq / 2 if state == "low" else vq - vq / 2, dc, u_t)
         values.update({f"i_{edge}": dc["i_sat"], f"i_spec_{edge}": dc["i_spec"],
                        f"c_starve_{edge}": ac["c_starve"], f"i_spec_switch_{edge}": dc["i_spec_switch"],
-                       f"v_p_switch_{edge}": dc["v_p_switch"]})
+                       f"v_p_switch_{edge}": dc["v_p_switch"], f"kick_{edge}": kick["kick"],
+                       f"t_kick_{edge}": kick["t_kick"]})
         errors[f"g_rest_{state}"] = ac["g_rest"]
         own.append(ac["c_drv"])
     values["c_drv"] = float(np.mean(own) + np.mean(m2["c_drv"]))

@@ -66,10 +66,12 @@ PATTERN_DECK = ROOT / "benches" / "pattern.sp"
 # PROBE BURSTS AS THE PATTERN BENCH SENDS THEM
 # The pattern bench's probe burst is read with the error control's own steps there. On the model
 # those steps are longer than on the transistors and read the chip several fF high, so the model's
-# bursts run at a fixed short step.
+# bursts run at a fixed short step. The model's depth also moves with the Newton tolerance, by 7 %
+# from reltol 1e-4 to 1e-6 at 1.5 V peak, and by 0.1 % from 1e-6 to 1e-7.
 BURST_LEAD = 10e-9
 BURST_STEP = 2e-12
 BURST_TAIL = 2e-9
+BURST_RELTOL = 1e-6
 
 
 # FRAME
@@ -388,7 +390,7 @@ def burst_deck(body, pav_dbm, high):
         ".include header.spice", ".include model.spice", *lines,
         "n1 ant data vdd 0 bsmmodel",
         ".csparam vsupply={vdd}",
-        ".option reltol=1e-4 method=gear",
+        f".option reltol={BURST_RELTOL:g} method=gear",
         ".control", "set num_threads=1",
         f"tran 1p {stop:.6g} 0 {BURST_STEP:.3g}",
         "let ra_ohm = @rant[resistance]", "let la_h = @lant[inductance]",
@@ -721,9 +723,9 @@ def amplitude_section(results, comparisons, failures, commit, date, sources, swe
         f"phasors over the last {pattern.CYCLES} cycles, the chip's Im(1/Z)/omega and its reflection against "
         "the antenna model. The depth is the high burst's capacitance less the low burst's, at the same "
         "available power as the transistor point. The model's bursts run at a fixed step of "
-        f"{BURST_STEP * 1e12:g} ps, because the chip's capacitance read from a burst depends on the step and "
-        "the error control's steps on the model read it several fF high (Design failures, section Model). "
-        "The transistor points carry the pattern bench's own steps." + worst_text)
+        f"{BURST_STEP * 1e12:g} ps and a Newton tolerance of reltol {BURST_RELTOL:g}, because the chip's "
+        "capacitance read from a burst on the model depends on both (Design failures, section Model under a "
+        "large field). The transistor points carry the pattern bench's own steps and tolerance." + worst_text)
     carrier = (
         "Each level also runs three bits under a continuous carrier, after "
         f"{T_LEAD * 1e6:g} us with DATA low: low, high and low, with DATA from a 1 ns PWL through 1 kohm. "

@@ -246,3 +246,74 @@ Kit cell in the carrier deck
 .noise refused under KLU
    ngspice stopped the noise deck with ".noise not (yet) supported" when KLU was asked for. The
    noise decks ask for the sparse solver and say why.
+
+Model under a large field
+-------------------------
+
+The entries below were met while the model was given the driver's end states, M2's two halves
+and the junctions on G, after MN_M2 became a thick-oxide NMOS gated from VDD. Their figures come
+from ``signoff sim`` runs of the model bench with ``--schematic`` at single corners, from pattern
+bench runs on the schematic core at -20 to -5 dBm, and from decks of one probe burst built from
+the pattern bench, on 2026-12-25. Those decks are not kept.
+
+Gate stalled after a falling edge under the carrier
+   This is the entry "Falling edge under a continuous carrier" above, now fixed. The driver was a
+   saturating 0.3 uA source, so the several uA of carrier current that M2 carries onto DRV moved
+   it freely. Each half of the driver is now its switch in series with its starve device, both
+   EKV channels fitted to the driver's own DC sweep and admittance at DRV, so DRV is held by the
+   starve device's conductance at its rail and by its strong reverse conduction. M2 is two EKV
+   channels whose source is whichever end is lower, and the n+ and p+ of M2 on G are junctions.
+   With the tolerance of the next entries, the low state after a falling edge under a
+   continuous carrier reads as the one from rest.
+
+Negative fixed capacitance at ANT on the schematic
+   The schematic core has no wiring, so the fixed capacitance from ANT to VSS came out as
+   -4.6e-20 F at slow_cold, which the model's parameter range refuses, and the model's edge run
+   stopped. A fixed capacitance within 0.01 fF of zero is now taken as none, and a larger
+   negative one fails the bench.
+
+Well current of MP_M2 at low forward bias
+   The junction fit of the p+ of MP_M2 missed its well current by 46 %, because below 1 nA that
+   current is not the diode's own, with an ideality near 2. Junctions are now fitted on currents
+   above 1 nA, where the ideality is 1.0.
+
+Edges faster than the DC sweep
+   The starved currents fitted to the driver's DC sweep gave edges 17 to 43 % slow, and under a
+   carrier the falling edge lingered with G near 0.5 V. At a DATA edge the starve device's drain
+   jumps, and through its gate capacitance it kicks its gate line (IB_DRV rose by 19 mV and the
+   current by 59 % at typical, with DRV held at VQ/2), which then recovers in about 1 us. Each
+   starve device's pinch-off voltage now follows its gate line, kicked by its drain and relaxing
+   in t_kick, both fitted to the driver's current after a DATA step. The edges then need 0.99 to
+   1.05 times the DC currents, and a trim outside 0.8 to 1.25 fails the bench. Under a carrier in
+   the low state the transistors' IB_DRV falls by 90 mV as STARVE_N is pulled below VSS, far more
+   than the kick at an edge gives, so the model still holds DRV harder there. This is left open.
+
+Too little loss at large swings
+   With M1's series resistance blended only between its depletion and inversion values, the
+   model reached 6 % more ANT amplitude than the transistors at -10 dBm and its conductance over
+   the C-V sweep held 72 % of theirs, because M1's loss peaks where its channel forms, near 0.2
+   to 0.3 V, and the swing under a carrier crosses that region in both states. The series
+   resistance now has a peak of its own (r_peak, v_peak, s_peak), fitted on the log of the
+   conductance, which holds 102 % of the transistors' conductance over the sweep.
+
+Burst capacitance depends on the time step
+   A probe burst read on the model with the error control's own steps, as the pattern bench runs,
+   gave a chip capacitance of 931.7 fF in the low state at -20 dBm, typical, where 1 ps steps gave
+   919.7 fF. The transistors' pattern bench reads high for the same reason: 923.7 fF there against
+   919.1 fF with 1 ps steps, and its depth 3.3 to 3.9 % high at -20 dBm, 9.7 to 12.6 % at -7.5
+   dBm and 15 to 16 % at -5 dBm over the three corners. ``make record-amplitude`` therefore runs
+   the model's bursts at a fixed 2 ps step, within 0.2 fF of 1 ps. The pattern bench and its
+   sweep are not changed here.
+
+Charge drift at the default Newton tolerance
+   In ``make record-amplitude`` the three-bit carrier runs at -25 and -22.5 dBm left G near 0.5 V
+   after the falling edge at slow_cold and typical, where a transistor run of the same edge at
+   -22.5 dBm, typical, settled to 14 mV within 3 us. A probe of the model's branches showed M1's
+   charge delivering 193 nA of DC into G with V(GI) steady, which no capacitor can do. At reltol
+   1e-4 the compiled model's charges drift under the carrier, and the drift does not shrink with
+   the step or with trapezoidal integration. A bare copy of M1's charge behind a coupling capacitor
+   moved its bias point by 4 mV at 1e-4 and by under 0.1 mV at 1e-5 and 1e-6. The same tolerance
+   moved the model's burst depth at -7.5 dBm, typical, from 121.0 fF at 1e-4 to 113.9, 112.0 and
+   111.9 fF at 1e-5, 1e-6 and 1e-7, while the transistors' stayed at 113.0 fF. The carrier decks of
+   the records now run at reltol 1e-5 and the bursts at 1e-6.
+

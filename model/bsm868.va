@@ -6,7 +6,7 @@
 module bsm868(ANT, DATA, VDD, VSS);
     inout ANT, DATA, VDD, VSS;
     electrical ANT, DATA, VDD, VSS;
-    electrical G, GI, DRV, SN, SP;
+    electrical G, GI, DRV, SN, SP, BN, BP;
 
     // ANTENNA SIDE
     (* units = "F", desc = "C_IN, ANT to G" *)
@@ -65,6 +65,10 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real i_spec_switch_rise = 1e-6 from (0:inf);
     (* units = "V", desc = "pinch-off voltage of the PMOS switch, from VQ" *)
     parameter real v_p_switch_rise = 0.3;
+    (* units = "", desc = "pinch-off shift of the PMOS starve device per volt on its drain, through BIAS_P" *)
+    parameter real kick_rise = 0.05 from [0:inf);
+    (* units = "s", desc = "time in which BIAS_P recovers from a kick" *)
+    parameter real t_kick_rise = 1e-6 from (0:inf);
     (* units = "A", desc = "saturated current of the NMOS starve device, which sets the falling edge" *)
     parameter real i_fall = 0.26e-6 from (0:inf);
     (* units = "A", desc = "specific current of the NMOS starve device" *)
@@ -75,6 +79,10 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real i_spec_switch_fall = 2e-6 from (0:inf);
     (* units = "V", desc = "pinch-off voltage of the NMOS switch, from VSS" *)
     parameter real v_p_switch_fall = 0.3;
+    (* units = "", desc = "pinch-off shift of the NMOS starve device per volt on its drain, through IB_DRV" *)
+    parameter real kick_fall = 0.05 from [0:inf);
+    (* units = "s", desc = "time in which IB_DRV recovers from a kick" *)
+    parameter real t_kick_fall = 1e-6 from (0:inf);
 
     // TRANSMISSION GATE M2
     (* units = "A", desc = "specific current of MN_M2" *)
@@ -217,13 +225,22 @@ module bsm868(ANT, DATA, VDD, VSS);
 
         I(DRV, SN) <+ (1 - state) * channel(v_p_switch_fall, V(SN, VSS), V(DRV, VSS),
                                             i_spec_switch_fall, 0, u_t);
-        I(SN, VSS) <+ channel(pinch_off(i_fall, i_spec_fall, u_t), 0, V(SN, VSS), i_spec_fall, 0, u_t);
+        I(SN, VSS) <+ channel(pinch_off(i_fall, i_spec_fall, u_t) + V(BN, VSS), 0, V(SN, VSS),
+                              i_spec_fall, 0, u_t);
         I(SN, VSS) <+ ddt(c_starve_fall * V(SN, VSS));
 
         I(SP, DRV) <+ state * channel(v_p_switch_rise, vq - V(SP, VSS), vq - V(DRV, VSS),
                                       i_spec_switch_rise, 0, u_t);
-        I(VDD, SP) <+ channel(pinch_off(i_rise, i_spec_rise, u_t), 0, vq - V(SP, VSS), i_spec_rise, 0, u_t);
+        I(VDD, SP) <+ channel(pinch_off(i_rise, i_spec_rise, u_t) + V(BP, VSS), 0, vq - V(SP, VSS),
+                              i_spec_rise, 0, u_t);
         I(SP, VSS) <+ ddt(c_starve_rise * V(SP, VSS));
+
+        // GATE LINES OF THE STARVE DEVICES
+        // BN and BP hold the shift of each starve device's pinch-off voltage. A jump of its drain
+        // kicks its gate line through the gate capacitance, and the bias draws it back:
+        // t dB/dt + B = t k d(drain)/dt, written in units of 1 uS.
+        I(BN, VSS) <+ 1e-6 * (ddt(t_kick_fall * (V(BN, VSS) - kick_fall * V(SN, VSS))) + V(BN, VSS));
+        I(BP, VSS) <+ 1e-6 * (ddt(t_kick_rise * (V(BP, VSS) - kick_rise * (vq - V(SP, VSS)))) + V(BP, VSS));
 
         // M2
         // MN_M2 is gated from VDD with its bulk on VSS, MP_M2 from VSS with its well on VDD.

@@ -265,15 +265,23 @@ def test_m2_deck_at_both_levels():
 
 
 def test_driver_deck_in_both_states():
-    tables = [("ac_low.txt", "dc_low.txt"), ("ac_high.txt", "dc_high.txt")]
+    tables = [("ac_low.txt", "dc_low.txt", "kick_low.txt"), ("ac_high.txt", "dc_high.txt", "kick_high.txt")]
     lines = model.driver_deck("/h.spice", "/n.spice", "/d.spice", bench("deltac"), 0.74, 1.32, tables).splitlines()
     assert "xdut ant data vdd 0 drv g vq_core bsm_top_driver" in lines
     assert "vq vq_core 0 dc 0.74" in lines
-    assert ["alter vdin dc = 0", "alter vdrv dc = 0"] == lines[lines.index("alter vdin dc = 0"):][:2]
-    assert ["alter vdin dc = 1.32", "alter vdrv dc = 0.74"] == lines[lines.index("alter vdin dc = 1.32"):][:2]
+    def follows(block):
+        return any(lines[index:index + len(block)] == block for index in range(len(lines)))
+
+    assert follows(["alter vdin dc = 0", "alter vdrv dc = 0", "op"])
+    assert follows(["alter vdin dc = 1.32", "alter vdrv dc = 0.74", "op"])
     assert "wrdata ac_high.txt y_re_high y_im_high" in lines and "wrdata dc_low.txt i_low" in lines
     assert lines.count("dc vdrv -0.8 1.6 0.02") == 2
     assert sum(line.startswith(".nodeset") for line in lines) == 2
+    # the kick run steps DATA into each state with DRV held at VQ/2
+    assert "alter @vdin[pwl] = [ 0 1.32 1e-06 1.32 1.001e-06 0 ]" in lines
+    assert "alter @vdin[pwl] = [ 0 0 1e-06 0 1.001e-06 1.32 ]" in lines
+    assert lines.count("alter vdrv dc = 0.37") == 2 and lines.count("tran 2e-09 1e-05 0 1e-08") == 2
+    assert lines.index("wrdata kick_low.txt kick_low") < lines.index("wrdata ac_high.txt y_re_high y_im_high")
 
 
 def test_model_card_names_every_parameter():
@@ -844,16 +852,54 @@ def test_m2_with_a_negative_resistance_fails(tmp_path, monkeypatch):
         model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74)
 
 
+KICKS = {"low": (0.15, 1.1e-6), "high": (0.5, 0.95e-6)}
+
+
+def kick_current(x, half, kick, t_kick, time):
+    """A half's current from the rail when DATA steps into its state at KICK_STEP with DRV held at x."""
+    node = model.half_driver(x, *half, U_T, node=True)[1]
+    shift = np.where(time >= model.KICK_STEP, kick * node * np.exp(-(time - model.KICK_STEP) / t_kick), 0.0)
+    for _ in range(20):
+        node = model.half_driver(x, *half, U_T, shift=shift[time >= model.KICK_STEP][0], node=True)[1]
+        shift = np.where(time >= model.KICK_STEP, kick * node * np.exp(-(time - model.KICK_STEP) / t_kick), 0.0)
+    return model.half_driver(x, *half, U_T, shift=shift)
+
+
 def driver_tables(folder, vq=0.74):
     v = np.arange(-0.8, 1.6 + 1e-9, 0.02)
+    time = np.linspace(0.9e-6, 10e-6, 2000)
     halves = {"low": (v, 0.68e-6, 0.26e-6, 0.07, 4.8e3, 1), "high": (vq - v, 0.18e-6, 0.24e-6, -0.02, 9.1e3, -1)}
     for state, (x, i_spec, i_sat, v_p, r, sign) in halves.items():
-        current = sign * model.half_driver(x, i_spec, i_sat, v_p, model.switch_spec(1 / r, v_p, U_T), U_T)
-        write_sweep(folder / f"model_driver_dc_{state}.txt", v, {f"i_{state}": current})
+        half = (i_spec, i_sat, v_p, model.switch_spec(1 / r, v_p, U_T))
+        write_sweep(folder / f"model_driver_dc_{state}.txt", v, {f"i_{state}": sign * model.half_driver(x, *half, U_T)})
         admittance = driver_admittance(r=r)
         with open(folder / f"model_driver_ac_{state}.txt", "w") as handle:
             handle.write(f"frequency y_re_{state} y_im_{state}\n")
             np.savetxt(handle, np.column_stack([FREQUENCY, admittance.real, admittance.imag]))
+        kick = sign * kick_current(vq / 2, half, *KICKS[state], time)
+        with open(folder / f"model_driver_kick_{state}.txt", "w") as handle:
+            handle.write(f"time kick_{state}\n")
+            np.savetxt(handle, np.column_stack([time, kick]))
+
+
+def test_kick_fit_recovers_a_known_gate_line():
+    half = (0.68e-6, 0.26e-6, 0.07, model.switch_spec(1 / 4.8e3, 0.07, U_T))
+    time = np.linspace(0.9e-6, 10e-6, 2000)
+    current = kick_current(0.37, half, 0.15, 1.1e-6, time)
+    found, error = model.fit_kick(time, current, 0.37, dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch"), half)), U_T)
+    assert error < 0.01
+    assert found["kick"] == pytest.approx(0.15, rel=0.02)
+    assert found["t_kick"] == pytest.approx(1.1e-6, rel=0.02)
+
+
+def test_kick_fit_of_a_short_run_or_another_shape_fails():
+    half = dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch"), (0.68e-6, 0.26e-6, 0.07, 4e-6)))
+    with pytest.raises(MeasurementError, match="too soon after the step"):
+        model.fit_kick(np.linspace(0.9e-6, 3e-6, 500), np.full(500, 0.26e-6), 0.37, half, U_T)
+    time = np.linspace(0.9e-6, 10e-6, 2000)
+    ringing = 0.26e-6 * (1 + 0.3 * np.sin(2 * np.pi * time / 1e-6))
+    with pytest.raises(MeasurementError, match="does not follow its kick fit"):
+        model.fit_kick(time, ringing, 0.37, half, U_T)
 
 
 def test_driver_reads_both_states(tmp_path, monkeypatch):
@@ -863,6 +909,7 @@ def test_driver_reads_both_states(tmp_path, monkeypatch):
     assert set(found) == {"low", "high"}
     assert found["high"]["admittance"] == pytest.approx(driver_admittance(r=9.1e3))
     assert found["low"]["current"][-1] > 0 and found["high"]["current"][0] < 0
+    assert found["low"]["time"][-1] == pytest.approx(10e-6) and found["low"]["kick"][-1] > 0
     text = (tmp_path / "model_driver.spice").read_text()
     assert ".subckt bsm_core_driver" in text and ".subckt bsm_top_driver" in text
     assert "vq vq_core 0 dc 0.74" in (tmp_path / "model_driver.sp").read_text()
@@ -884,6 +931,8 @@ def test_drive_fit_of_known_blocks(tmp_path, monkeypatch):
     assert values["i_fall"] == pytest.approx(0.26e-6, rel=0.01) and values["i_rise"] == pytest.approx(0.24e-6, rel=0.01)
     assert values["c_starve_fall"] == pytest.approx(69e-15, rel=1e-3)
     assert values["c_drv"] == pytest.approx(0.9e-15 + 1.3e-15, rel=0.01)
+    assert (values["kick_fall"], values["t_kick_fall"]) == pytest.approx(KICKS["low"], rel=0.02)
+    assert (values["kick_rise"], values["t_kick_rise"]) == pytest.approx(KICKS["high"], rel=0.02)
     assert set(values) | set(model.FIXED) | {"c_in", "c_ant", "c_g", "vq", "i_supply", *LOSS,
                                               *model.varactor.CV_PARAMETERS} == set(DEFAULTS)
 

@@ -601,3 +601,39 @@ def test_pattern_command_records_its_run(tmp_path, kit, capsys, monkeypatch):
                          "--document", str(document)]) == 0
     assert "bit_errors = 0" in capsys.readouterr().out
     assert "None: every corner read its frame" in document.read_text()
+
+
+def run_amplitude_command(tmp_path, kit, monkeypatch, high_f):
+    carrier = fake_simulate(lambda bit: 1.2e-12 if bit else 1.0e-12)
+    bursts = burst_simulate(0.90e-12, high_f)
+
+    def simulate(folder, command=("ngspice", "-b", "run.sp"), log="run.log"):
+        if (Path(folder) / "run.sp").read_text().startswith("* model burst"):
+            return bursts(folder, command, log)
+        return carrier(folder, command, log)
+
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setattr(records, "simulate", simulate)
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "sizing" / "typical", runs / "typical")
+    document = tmp_path / "records.rst"
+    code = records.main(["amplitude", "--runs", str(runs), "--work", str(tmp_path / "work"), "--document", str(document),
+                         "--sweep", str(SWEEP), "--plot", str(tmp_path / "amplitude.png"), "--top-peak", "0.25"])
+    return code, document.read_text()
+
+
+def test_amplitude_command_compares_with_the_transistors(tmp_path, kit, capsys, monkeypatch):
+    code, text = run_amplitude_command(tmp_path, kit, monkeypatch, 1.16e-12)
+    out = capsys.readouterr().out
+    # 260 fF on the model against 259.3 fF on the transistors at -20 dBm, the one point under 0.25 V
+    assert "worst_depth_difference_pct = +0.27 (typical, -20 dBm)" in out
+    assert code == 0
+    assert "| typical | -20" in text and "None: every level ran" in text
+    assert (tmp_path / "amplitude.png").is_file()
+
+
+def test_amplitude_command_with_a_model_far_off_fails(tmp_path, kit, capsys, monkeypatch):
+    code, text = run_amplitude_command(tmp_path, kit, monkeypatch, 1.20e-12)
+    assert code == 1
+    assert "- typical: -20 dBm: the model's depth is +15.7 % off the transistors' (at most 10 %)" in text
+    assert "+15.7 %" in capsys.readouterr().err
