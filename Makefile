@@ -200,7 +200,7 @@ SIZING_CORNERS := typical,slow_cold,fast_hot
 RECORD_CORNERS := typical
 AMPLITUDE_CORNERS := typical,slow_cold,fast_hot
 # top of the amplitude sweep and of its comparison with the transistors (V peak at ANT)
-AMPLITUDE_TOP_V ?= 1.5
+AMPLITUDE_TOP_V ?= 1.43
 PATTERN_DBM := -13.6
 PROBE_SWEEP_CSV ?= build/probe/sweep.csv
 
