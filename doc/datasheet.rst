@@ -108,13 +108,14 @@ high minus DATA low. Sources are the schematic, the extracted layout of bsm_core
 and regulator as schematics ("extracted core"), or the Verilog-A model fitted at the corner
 ("model").
 
-Run H is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
-commit 49752e8 with an empty HOME, on 2026-12-25, which ended SIGNOFF PASS for bsm868 and for
-bsm_core. Once this datasheet was in and nothing was pending, ``signoff run --release`` of both
-configurations on commit dc1be10 also ended SIGNOFF PASS. signoff's own table says "met on the schematic" for bsm868's rows because the reference
+Run K is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
+commit 6d08c34 with an empty HOME, on 2026-12-25, which ended SIGNOFF PASS for bsm868 and for
+bsm_core. signoff's own table says "met on the schematic" for bsm868's rows because the reference
 and the regulator are schematics, while every run of bsm868 simulates bsm_core as extracted from
 its layout. The curves and the rows named after a make target come from that target's run on the
-commit given. The typical column is the value at the typical corner at 1.2 V.
+commit given. Runs on commit 77f53c0 were made before MN_M2 became a thick-oxide NMOS gated from
+VDD. They have not been made again, and their rows describe the core with the thin-oxide MN_M2
+gated from VQ. The typical column is the value at the typical corner at 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -128,40 +129,40 @@ commit given. The typical column is the value at the typical corner at 1.2 V.
      - Source
      - Run
    * - Delta-C, M1 as drawn (RF device), VDD 1.1 to 1.32 V
-     - 205.7 (fast_hot)
-     - 220.3
-     - 230.8 (slow_cold)
+     - 206.9 (fast_hot)
+     - 221.5
+     - 231.9 (slow_cold)
      - fF
      - extracted core
-     - H
+     - K
    * - Delta-C, M1 as the plain device
-     - 183.0 (fast_hot)
-     - 195.4
-     - 203.8 (slow_cold)
+     - 184.2 (fast_hot)
+     - 196.6
+     - 204.9 (slow_cold)
      - fF
      - extracted core
-     - H
+     - K
    * - Delta-C of the model
-     - 207.9 (fast_hot)
-     - 222.7
+     - 208.1 (fast_hot)
+     - 222.8
      - 233.1 (slow_cold)
      - fF
      - model
-     - H
+     - K
    * - Model's delta-C against the transistors', RF and plain device
-     - 0.92 (fast_hot)
-     - 1.09, 1.17
-     - 1.24 (slow_cold)
+     - 0.39 (fast_hot)
+     - 0.59, 0.56
+     - 0.63 (slow_cold)
      - %
      - model
-     - H
+     - K
    * - Delta-C over VDD 1.1 to 1.32 V, (largest - smallest) / smallest
-     - 0.14 (fast_hot)
-     - 0.15
-     - 0.16 (slow_cold)
+     - 0.12 (typical)
+     - 0.12
+     - 0.13 (slow_cold)
      - %
      - extracted core
-     - H
+     - K
    * - Capacitance at ANT against VDD, DATA high
      - 1.32 (fast_hot)
      - 1.51
@@ -182,77 +183,77 @@ commit given. The typical column is the value at the typical corner at 1.2 V.
      - 24.9 (typical, 1.32 V)
      - kohm
      - extracted core
-     - H
+     - K
    * - Shunt resistance at ANT, DATA low
-     - 48.6 (fast_hot)
-     - 61.3
-     - 62.1 (slow_cold)
+     - 40.3 (fast_hot, 1.32 V)
+     - 51.5
+     - 56.2 (slow_cold)
      - kohm
      - extracted core
-     - H
+     - K
    * - Quiet rail VQ
      - 0.740 (typical)
      - 0.740
      - 0.753 (slow_cold)
      - V
      - extracted core
-     - H
+     - K
    * - VQ under mismatch, mean +/- 3 sigma of 30 samples
      - 0.703
      -
      - 0.770
      - V
      - extracted core
-     - H
+     - K
    * - VQ ripple, VDD stepped 100 mV p-p at 1 MHz
      - 0.15 (fast_hot)
      - 0.60
      - 0.60 (typical)
      - mV p-p
      - extracted core
-     - H
+     - K
    * - VQ droop on a rising gate edge
      - 2.68 (typical)
      - 2.68
-     - 2.69 (slow_cold)
+     - 2.69 (fast_hot)
      - %
      - extracted core
-     - H
+     - K
    * - Regulator phase margin, both DATA states, unloaded and under the edge current
-     - 64.0 (typical)
-     - 64.0 to 89.6
-     - 90.9 (fast_hot)
+     - 63.9 (typical)
+     - 63.9 to 89.6
+     - 91.1 (fast_hot)
      - deg
      - extracted core
-     - H
+     - K
    * - Gate edge 10-90 %, rising and falling, RF device
-     - 1.80 (fast_hot)
-     - 2.63, 2.69
-     - 3.81 (slow_cold)
+     - 1.77 (fast_hot)
+     - 2.62, 2.64
+     - 3.79 (slow_cold)
      - us
      - extracted core
-     - H
+     - K
    * - Gate edge 10-90 %, plain device
-     - 1.70 (fast_hot)
-     - 2.52, 2.58
-     - 3.69 (slow_cold)
+     - 1.68 (fast_hot)
+     - 2.51, 2.53
+     - 3.66 (slow_cold)
      - us
      - extracted core
-     - H
+     - K
    * - Gate edge under mismatch, 30 samples, RF and plain device
      - 2.09
      -
-     - 3.14
+     - 3.12
      - us
      - extracted core
-     - H
+     - K
    * - Start-up, VQ after a 10 ms ramp over VQ after a 10 us ramp
      - 1.00
      - 1.00
      - 1.00
      -
      - extracted core
-     - H
+     - K
    * - Start-up, VQ at 90 % after the 10 ms ramp starts
      - 5.14 (fast_hot)
      - 5.58
@@ -262,32 +263,53 @@ commit given. The typical column is the value at the typical corner at 1.2 V.
      - plots on 77f53c0
    * - Average power, 40 kbps alternating DATA, 1.2 V
      -
-     - 146.6
+     - 146.5
      -
      - nW
      - extracted core
-     - H
+     - K
    * - Average power at each corner's supply
      - 110.9 (slow_cold)
      - 146.5
-     - 212.7 (fast_hot)
+     - 212.5 (fast_hot)
      - nW
      - extracted core
-     - plots on 77f53c0
+     - K (model bench)
    * - Bit errors, eight bits read by probe bursts
      -
      - 0
      - 0
      -
      - extracted core
-     - H
+     - K
+   * - Depth that the decoder reads at -20 dBm (pattern_depth)
+     - 195.7 (fast_hot)
+     - 224.1
+     - 240.3 (slow_cold)
+     - fF
+     - extracted core
+     - K
+   * - Model's average power at 40 kbps against the transistors'
+     - 0.17 (slow_cold)
+     - 0.52
+     - 0.52 (typical)
+     - %
+     - model
+     - K
+   * - Largest ANT amplitude, where the backscattered difference stops rising
+     -
+     -
+     - 1.405 (fast_hot)
+     - V peak
+     - extracted core
+     - probe sweep on 3df83fe
    * - Phase split of the reflection between the two states
-     - 155.4 (fast_hot)
-     - 172.5
-     - 179.6 (slow_cold)
+     - 156.4 (fast_hot)
+     - 173.5
+     - 179.4 (slow_cold)
      - deg
      - extracted core
-     - plots on 77f53c0
+     - K
    * - VQ noise, 10 Hz to 1 MHz, either DATA state
      - 586 (fast_hot)
      - 659, 667
@@ -303,19 +325,19 @@ commit given. The typical column is the value at the typical corner at 1.2 V.
      - extracted core, estimate from .noise
      - noise on 77f53c0
    * - Delta-C of bsm_core alone, VQ from the core's corner (0.75, 0.60, 0.60 V)
-     - 200.7 (fast_hot)
-     - 220.7
-     - 221.2 (slow_cold)
+     - 201.9 (fast_hot)
+     - 221.9
+     - 222.2 (slow_cold)
      - fF
      - extracted core
-     - H
+     - K
    * - Area of bsm_core
      -
      - 3696
      -
      - um2
      - layout
-     - H
+     - K
 
 Curves
 ------

@@ -35,39 +35,53 @@ coupled onto G through C_IN cannot pump VQ through its junctions.
 
 ## Results
 
-All figures below come from run H, the `signoff run` of both configurations inside `bash .ci/run`
-on a clean clone of commit 49752e8 with an empty HOME, on 2026-12-25. It ended SIGNOFF PASS for
-bsm868 and for bsm_core, with signoff/pending holding only the datasheet, which was written after
-the run. At the precision of the table the transistor rows read the same as in run E (commit ae804eb). In
-bsm868 every bench runs with bsm_core extracted from its layout (each run's cells netlist says
-"bsm_core, extracted by Magic") and the reference and regulator as schematics. signoff's own
-table labels these rows "met on the schematic", because two of the cells are schematics. Corners
-are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs) and fast_hot (ff,
-1.32 V, 70 C, bcs). Mismatch is 30 fixed-seed samples at typical.
+All figures below come from run K, the `signoff run` of both configurations inside `bash .ci/run`
+on a clean clone of commit 6d08c34 with an empty HOME, on 2026-12-25. It ended SIGNOFF PASS for
+bsm868 and for bsm_core. In bsm868 every bench runs with bsm_core extracted from its layout (each
+run's cells netlist says "bsm_core, extracted by Magic") and the reference and regulator as
+schematics. signoff's own table labels these rows "met on the schematic", because two of the cells
+are schematics. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs)
+and fast_hot (ff, 1.32 V, 70 C, bcs). Mismatch is 30 fixed-seed samples at typical. Where a bench
+sweeps VDD itself, the table gives the least figure of the sweep.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| delta_c (fF) | at least 174 | 220.2 | 230.4 | 205.7 | extracted core, run H |
-| delta_c_plain, M1 as the plain device (fF) | at least 174 | 195.2 | 203.4 | 183.0 | extracted core, run H |
-| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 24.4 | 23.9 | 24.2 | extracted core, run H |
-| delta_c_supply (%) | at most 5 | 0.15 | 0.16 | 0.14 | extracted core, run H |
-| ripple (mV p-p) | at most 10 (stretch 5) | 0.60 | 0.56 | 0.27 | extracted core, run H |
-| regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 64.0 to 89.6 | 64.9 to 89.2 | 80.7 to 90.9 | extracted core, run H |
-| transition, rise and fall (us) | 1.5 to 5 | 2.63, 2.69 | 3.71, 3.81 | 1.80, 1.85 | extracted core, run H |
-| transition_plain, rise and fall (us) | 1.5 to 5 | 2.52, 2.58 | 3.59, 3.69 | 1.70, 1.75 | extracted core, run H |
-| transition_mismatch, every edge (us) | 1.5 to 5 | 2.19 to 3.14 | | | extracted core, run H |
-| transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.09 to 3.01 | | | extracted core, run H |
-| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run H |
-| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run H |
-| power (nW) | at most 250 | 146.6 | | | extracted core, run H |
-| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run H |
-| model_delta_c, RF and plain device (%) | at most 5 | 1.09, 1.17 | 1.16, 1.24 | 0.92, 0.99 | model against extracted core, run H |
-| model_delta_c_depth, the model's own delta-C (fF) | at least 174 | 222.7 | 233.1 | 207.9 | model, run H |
-| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 220.7 (VQ 0.75 V) | 221.2 (VQ 0.60 V) | 200.7 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run H |
+| delta_c (fF) | at least 174 | 221.4 | 231.6 | 206.9 | extracted core, run K |
+| delta_c_plain, M1 as the plain device (fF) | at least 174 | 196.4 | 204.6 | 184.2 | extracted core, run K |
+| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 24.4 | 23.9 | 24.2 | extracted core, run K |
+| delta_c_supply (%) | at most 5 | 0.12 | 0.13 | 0.13 | extracted core, run K |
+| ripple (mV p-p) | at most 10 (stretch 5) | 0.60 | 0.57 | 0.28 | extracted core, run K |
+| regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 63.9 to 89.6 | 64.9 to 89.2 | 80.7 to 91.1 | extracted core, run K |
+| transition, rise and fall (us) | 1.5 to 5 | 2.62, 2.64 | 3.71, 3.79 | 1.79, 1.77 | extracted core, run K |
+| transition_plain, rise and fall (us) | 1.5 to 5 | 2.51, 2.53 | 3.58, 3.66 | 1.69, 1.68 | extracted core, run K |
+| transition_mismatch, every edge (us) | 1.5 to 5 | 2.18 to 3.12 | | | extracted core, run K |
+| transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.09 to 2.99 | | | extracted core, run K |
+| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run K |
+| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run K |
+| power (nW) | at most 250 | 146.5 | | | extracted core, run K |
+| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run K |
+| pattern_depth, the depth that the decoder reads at -20 dBm (fF) | at least 174 | 224.1 | 240.3 | 195.7 | extracted core, run K |
+| model_delta_c, RF and plain device (%) | at most 5 | 0.59, 0.56 | 0.63, 0.60 | 0.45, 0.39 | model against extracted core, run K |
+| model_delta_c_depth, the model's own delta-C (fF) | at least 174 | 222.8 | 233.1 | 208.1 | model, run K |
+| model_power, the model's power at 40 kbps against the transistors' (%) | at most 5 | 0.52 | 0.17 | 0.19 | model against extracted core, run K |
+| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 221.9 (VQ 0.75 V) | 222.2 (VQ 0.60 V) | 201.9 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run K |
+
+pattern_depth and model_power are the project's own rows. The first holds the depth that a reader
+sees in the pattern bench's bursts, which falls with amplitude (section "Largest ANT amplitude").
+The second compares the model's average supply power at 40 kbps with the power bench's method on
+the transistors at the same corner (146.5, 110.9 and 212.5 nW on the transistors).
 
 VQ is 0.740, 0.753 and 0.744 V at typical, slow_cold and fast_hot (transition bench). The loop
-bench loads VQ with the peak current of a rising edge at its own corner: 0.40, 0.30 and 0.58 uA.
-The core alone is clean in DRC, matches in LVS and has an area of 3696 um2.
+bench loads VQ with the peak current of a rising edge at its own corner, 0.41, 0.30 and 0.58 uA,
+under which VQ sits at 0.648, 0.675 and 0.617 V: the regulator does not hold VQ at that load, and
+its loaded margin is taken there. The core alone is clean in DRC, matches in LVS and has an area
+of 3696 um2.
+
+The pattern bench reads its depth 3.3 to 3.9 % high at -20 dBm. A burst read with 1 ps steps
+gave 919.1 fF in the low state at typical where the bench's own steps gave 923.7 fF, and the
+error grows with amplitude (Design failures, "Burst capacitance depends on the time step"). The
+bench is unchanged, and pattern_depth keeps 12 % over its limit at fast_hot even with that error
+taken off.
 
 Four planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
 from DATA in the schematic and the layout alike and fails pattern_typical. startup_wrong_line
@@ -78,11 +92,14 @@ fails model_delta_c_depth. The model is refitted to the slipped circuit, so its 
 transistors stays within 5 % and only the row on its own depth can catch the slip.
 
 The specification's crossings, the four lv/hv skews, 30 draws of the kit's process statistics and
-the probe-power sweep were run by `make crossings` on commit a06f596 and are recorded in
-doc/crossings.rst. Every figure met its row there. The rail lies between 0.632 V (lv ff with hv ss,
-slow_cold) and 0.868 V (lv ss with hv ff, fast_hot), the edges between 1.71 and 3.82 us, and the
-least depth is 178.1 fF on the plain device with lv ss and hv ff at fast_hot. Over the 30 draws VQ
-has a sigma of 12.8 mV (mean plus and minus 3 sigma 0.700 to 0.777 V).
+the three-corner probe sweep were run by `make crossings` on commit d741661 (the sweep on 3df83fe,
+the same circuit) and are recorded in doc/crossings.rst. Every figure met its row there. The rail
+lies between 0.632 V (lv ff with hv ss, slow_cold) and 0.868 V (lv ss with hv ff, fast_hot), the
+edges between 1.69 and 3.76 us, and the margins between 59.8 and 91.1 degrees. The least depth is
+179.2 fF, on the plain device with lv ss and hv ff at fast_hot, only 3 % over the specification's
+174 fF. It is a finding: more gate area would lift it, but the larger M1 tried for the field
+(section "Largest ANT amplitude") waits on a regulator that carries its edge current. Over the 30
+draws VQ has a sigma of 12.8 mV (mean plus and minus 3 sigma 0.700 to 0.777 V).
 
 ## Model and datasheet
 
@@ -279,6 +296,11 @@ run is in its own section above.
 | core_deltac | 3.4 |
 | model (fits, model runs and the transistor references) | 19.4 |
 
+These were measured before MN_M2 became thick oxide. Two benches have changed since. The model
+bench took 41.3 s at typical on commit 6d08c34 (its fits now include the driver's end states, M2's
+two halves, the junctions on G and the power run), measured the same way. The pattern bench
+took 73.2 s at -20 dBm at typical inside the probe sweep on commit 3df83fe.
+
 ## CI runs
 
 Run A, B and C were CI runs of the first cut (commits 20b01dc, 2f17a75 and 7d8da89), which took
@@ -322,3 +344,11 @@ Run J, the same command on a clean clone of commit 83c9410 on 2026-12-25, came a
 bench and the records were made to share one model card and one parameter reader. It passed in
 177 s with 412 Python tests (three tests of the records' own copies went with them) and SIGNOFF
 PASS for both configurations, again with every value the same as in run H.
+
+Run K, the same command on a clean clone of commit 6d08c34 with an empty HOME on 2026-12-25,
+came after MN_M2 became a thick-oxide NMOS gated from VDD, the decoder began to print the depth
+and the backscattered difference, the model gained the driver's end states, M2's two halves, the
+junctions on G and its power row, and the command benches moved to build/venv/bin/python. It
+passed in 5 min 48 s of wall time (345 s for `make check`, 18 min 37 s of CPU) with 536 Python
+tests and SIGNOFF PASS for both configurations, with all four planted faults caught. Its figures
+are in the section "Results".
