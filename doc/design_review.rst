@@ -376,4 +376,8 @@ clean clone, named in the README.
      - the sign-off fails when run as the README names it
      - The command benches and the pattern bench's decoder run build/venv/bin/python, which
        ``make`` builds.
-     - R29_RUN
+     - On a clean clone of commit 6d08c34 after run K, from a shell whose PATH was only
+       /usr/local/bin, /usr/bin and /bin, where python3 has no scipy,
+       ``signoff sim signoff/bsm868.toml plain model pattern --corner typical --samples 0``
+       measured every figure of the three benches, and all their rows were met. Run K itself
+       runs them under make.
