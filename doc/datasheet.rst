@@ -383,6 +383,35 @@ M1's inversion, while the backscattered difference rises up to 1.4 V peak and fa
 The depth and the phase split against the amplitude at ANT are in the section "Long records on
 the model" below.
 
+2.45 GHz
+--------
+
+The deltac bench also reads the admittance at ANT at 2.45 GHz, at the corner's own supply, with no
+row behind it. The depth holds at 2.45 GHz, well above the reference paper's 130 fF, but with DATA
+high the shunt resistance is only about 3.5 kohm, a third of what the 868 MHz row asks, because
+M1's loss grows with frequency. A 2.45 GHz mode needs less series resistance in M1 before it can
+meet the shunt row that 868 MHz meets.
+
+.. list-table:: At 2.45 GHz, run K
+   :header-rows: 1
+
+   * - Corner
+     - Delta-C (fF)
+     - Shunt resistance, DATA low (kohm)
+     - Shunt resistance, DATA high (kohm)
+   * - typical
+     - 220.7
+     - 10.3
+     - 3.51
+   * - slow_cold
+     - 230.8
+     - 10.5
+     - 3.42
+   * - fast_hot
+     - 207.2
+     - 9.03
+     - 3.53
+
 Supply sensitivity
 ------------------
 
