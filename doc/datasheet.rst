@@ -388,9 +388,10 @@ the model" below.
 
 The deltac bench also reads the admittance at ANT at 2.45 GHz, at the corner's own supply, with no
 row behind it. The depth holds at 2.45 GHz, well above the reference paper's 130 fF, but with DATA
-high the shunt resistance is only about 3.5 kohm, a third of what the 868 MHz row asks, because
-M1's loss grows with frequency. A 2.45 GHz mode needs less series resistance in M1 before it can
-meet the shunt row that 868 MHz meets.
+high the shunt resistance is only about 3.5 kohm, a third of what the 868 MHz row asks. M1's loss
+is a series resistance, whose parallel equivalent falls with the square of the frequency, about
+eight times from 868 MHz to 2.45 GHz. A 2.45 GHz mode needs less series resistance in M1 before it
+can meet the shunt row that 868 MHz meets.
 
 .. list-table:: At 2.45 GHz, run K
    :header-rows: 1
