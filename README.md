@@ -77,6 +77,11 @@ under which VQ sits at 0.648, 0.675 and 0.617 V: the regulator does not hold VQ 
 its loaded margin is taken there. The core alone is clean in DRC, matches in LVS and has an area
 of 3696 um2.
 
+The deltac bench also reads ANT at 2.45 GHz, with no row: the depth is 220.7, 230.8 and 207.2 fF
+at typical, slow_cold and fast_hot (the reference paper gives 130 fF there), but with DATA high
+the shunt resistance is only 3.4 to 3.5 kohm (9.0 to 10.5 kohm with DATA low), under the 10 kohm
+that the 868 MHz row asks. The datasheet's section "2.45 GHz" has the table.
+
 The pattern bench reads its depth 3.3 to 3.9 % high at -20 dBm. A burst read with 1 ps steps
 gave 919.1 fF in the low state at typical where the bench's own steps gave 923.7 fF, and the
 error grows with amplitude (Design failures, "Burst capacitance depends on the time step"). The
