@@ -344,7 +344,14 @@ clean clone, named in the README.
      - From about 0.46 V peak under a carrier the model's G stalled after a falling edge, and its
        supply current was a constant (122 nW against 146.6 nW).
      - the model view fails where the macro is used
-     - MODEL_FIX
+     - Each half of the driver is its switch in series with its starve device, both EKV channels
+       fitted to the driver's DC sweep and admittance, so DRV is held at its rail. The pull-up
+       current is drawn from VDD through the rail. M2 is two EKV channels (the NMOS half gated
+       from VDD, the PMOS half from VSS with its well on VDD) whose source is whichever end is
+       lower, and the n+ and p+ of M2 on G are junctions. M1's loss has a peak where its channel
+       forms. The model bench prints the model's power at 40 kbps against the power bench's
+       method on the transistors, held by the project's row model_power to 5 %. The records run
+       at a tighter Newton tolerance, since at 1e-4 the compiled charges drifted under a carrier.
      - MODEL_RUN
    * - R25
      - The regulator's pass current stops at about 48 times the OTA's bias, so VQ falls 3 % at
