@@ -477,21 +477,28 @@ model/bsm868.va is the modulator as the antenna and the tag's logic see it, with
 DATA, VDD and VSS. C_IN sits between ANT and G, with fixed capacitances on ANT and on G. M1 is a
 charge Q(V) whose derivative is the fitted C(V): a depletion floor, a steep inversion step with a
 slower tail to the strong-inversion plateau, and an accumulation rise below VSS. Its shunt loss is
-a series resistance that moves from its depletion to its inversion value with the same step. The
-driver node DRV is pulled towards VQ or VSS by the starved current, which fades within v_sat of
-either rail, and M2 is a resistance between DRV and G that moves between its two measured values.
-The supply current is a constant. The model uses continuous-time constructs only, since OpenVAF
-compiles cross, timer, transition, idtmod and absdelay wrongly, and ``make model`` compiles it.
+a series resistance that moves from its depletion to its inversion value, with a peak where the
+channel forms. Each half of the driver is its switch in series with its starve device, both EKV
+channels, so DRV is held at VSS or VQ by a conductance and the pull-up current is drawn from VDD
+through the rail. The starve devices' gate lines are kicked by their drains at a DATA edge and
+relax, as the transistors' do. M2 is two EKV channels, the NMOS half gated from VDD and the PMOS
+half gated from VSS with its well on VDD, each with its source at whichever end is lower, and the
+n+ and p+ of M2 on G are junctions to VSS and to VDD. The model uses continuous-time constructs
+only, since OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly, and
+``make model`` compiles it.
 
 The model bench (``signoff sim signoff/bsm868.toml model``, part of every ``signoff run``) fits the
-parameters at each corner from simulations of the blocks of the extracted core: M1's C-V in both
-flavours, C_IN and the fixed capacitance on G with M1 removed, M2's resistance in both states,
-and the gate edges, VQ and the supply current of the whole macro. It then runs the compiled model
-at the same corner and prints its delta-C beside the transistors'.
+parameters at each corner from simulations of the blocks of the extracted core: M1's C-V and
+conductance in both flavours, C_IN and the fixed capacitance on G with M1 removed, M2's two halves
+and the junctions on G, the driver's DC sweep, admittance and current after a DATA step, and the
+gate edges, VQ and the supply current of the whole macro. It then runs the compiled model at the
+same corner and prints its delta-C and its average power at 40 kbps beside the transistors'.
 
-In run H the model's delta-C is within 0.92 to 1.24 % of the transistors' at every corner, in both
-flavours, against the specification's 5 %. The largest C(V) misfit anywhere on the sweep is 3.7 %,
-and the model's edges agree with the transistors' within 0.1 %.
+In run K the model's delta-C is within 0.39 to 0.63 % of the transistors' at every corner, in both
+flavours, against the specification's 5 %, and its power at 40 kbps within 0.17 to 0.52 % of the
+transistors' (146.5, 110.9 and 212.5 nW at typical, slow_cold and fast_hot), against the project's
+5 %. The tables below are from run H, before the model gained the driver's end states, M2's two
+halves and the junctions on G. They have not been made again.
 
 .. list-table:: Model against transistors, run H
    :header-rows: 1
@@ -717,7 +724,7 @@ failure stands as recorded, and its cause is in the failure notes under "Model".
 Layout
 ------
 
-bsm_core measures 3696 um2 (run H). C_IN's bottom plate (Metal5) is on ANT and its top plate is bridged on
+bsm_core measures 3696 um2 (run K). C_IN's bottom plate (Metal5) is on ANT and its top plate is bridged on
 TopMetal1 to G. M1 is a 4 by 4 array of RF cells sharing their guard rings, with gates strapped at
 both ends, and M2, the driver and the starve mirrors sit on the far side of the array. The
 reference and the regulator are schematics.
