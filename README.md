@@ -187,23 +187,26 @@ fast_hot, the corner with the least depth and the most junction current. Under a
 carrier G's mean moves in both states (M2's two halves conduct unequally on the two half-cycles),
 so the chip detunes and a given available power puts less on ANT than the sweep's short bursts do.
 
-| Carrier level (dBm) | -7.5 | CARRIER2_LEVEL |
+| Carrier level (dBm) | -7.5 | -6.25 |
 |---|---|---|
-| ANT peak, low state, high state (V) | 1.248, 0.870 | CARRIER2_ANT |
-| G, lowest and highest (V) | -0.977, 1.033 | CARRIER2_G |
-| G's mean, low state (2 to 3 us), high state (22 to 25 us) (V) | 0.151, 0.605 | CARRIER2_MEAN |
-| VQ at the start, lowest, at the end of the bit (V) | 0.7443, 0.7329, 0.7390 | CARRIER2_VQ |
-| M1's thin oxide, largest (V) | 1.03 | CARRIER2_M1 |
-| MN_M2's thick oxide, gate on VDD to G (V) | 2.30 | CARRIER2_MN |
-| MP_M2, gate to well; drain on G to well (V) | 1.32; 2.30 | CARRIER2_MP |
-| C_IN (V) | 1.03 | CARRIER2_CIN |
-| CPU time (s) | 3826 | CARRIER2_CPU |
+| ANT peak, low state, high state (V) | 1.248, 0.870 | 1.415, 1.128 |
+| G, lowest and highest (V) | -0.977, 1.033 | -1.081, 1.114 |
+| G's mean, low state (2 to 3 us), high state (22 to 25 us) (V) | 0.151, 0.605 | 0.165, 0.540 |
+| VQ at the start, lowest, at the end of the bit (V) | 0.7443, 0.7329, 0.7390 | 0.7442, 0.7347, 0.7384 |
+| M1's thin oxide, largest (V) | 1.03 | 1.11 |
+| MN_M2's thick oxide, gate on VDD to G (V) | 2.30 | 2.40 |
+| MP_M2, gate to well; drain on G to well (V) | 1.32; 2.30 | 1.32; 2.40 |
+| C_IN (V) | 1.03 | 1.04 |
+| CPU time (s) | 3826 | 4319 |
 
-The run at -7.5 dBm is `make carrier` on commit 3df83fe and the run at CARRIER2_LEVEL dBm is the
-same bench on commit 0fbb551, both on 2026-12-25. VQ dips 11 mV while the gate edge draws its
-charge and ends the bit within 6 mV of its start, inside its window. In the low state G's mean
-sits 0.15 V above VSS, so part of each positive half-cycle reaches M1's inversion, and in the
-high state it sits 0.14 V under VQ.
+The run at -7.5 dBm is `make carrier` on commit 3df83fe and the run at -6.25 dBm is the
+same bench on commit 0fbb551, both on 2026-12-25. At -6.25 dBm the continuous carrier puts
+1.415 V peak on ANT in the low state, the stated maximum. VQ dips 10 to 11 mV while the gate edge
+draws its charge and ends the bit within 6 mV of its start, inside its window. In the low state
+G's mean sits 0.15 to 0.17 V above VSS, so part of each positive half-cycle reaches M1's
+inversion, and in the high state it sits 0.14 to 0.20 V under VQ. Every oxide stays inside its
+rating: 1.11 V on M1's thin oxide and 2.40 V on MN_M2's thick oxide. MP_M2's drain-to-well
+junction sees 2.40 V.
 
 ## Layout
 
