@@ -352,7 +352,13 @@ clean clone, named in the README.
        forms. The model bench prints the model's power at 40 kbps against the power bench's
        method on the transistors, held by the project's row model_power to 5 %. The records run
        at a tighter Newton tolerance, since at 1e-4 the compiled charges drifted under a carrier.
-     - MODEL_RUN
+     - model_power in run K: 0.52, 0.17 and 0.19 % at typical, slow_cold and fast_hot, with
+       model_delta_c at 0.39 to 0.63 %. ``make record-amplitude`` on commit f2f12dc ran the model
+       under a continuous carrier at the three corners up to the stated level with no stall, and
+       its burst depth lay within 9.67 % (typical), 10.04 % (slow_cold) and 10.02 %
+       (fast_hot) of the probe sweep's transistor points. The 10 % asked is missed by 0.04 and 0.02 % at
+       slow_cold and fast_hot, at the stated level, where the transistors' bench itself reads about 10 % high
+       through its time step.
    * - R25
      - The regulator's pass current stops at about 48 times the OTA's bias, so VQ falls 3 % at
        0.1 uA of DC load and collapses at 0.4 uA at slow_cold, while an edge draws 0.30 to 0.58 uA.

@@ -109,12 +109,15 @@ draws VQ has a sigma of 12.8 mV (mean plus and minus 3 sigma 0.700 to 0.777 V).
 ## Model and datasheet
 
 model/bsm868.va models the modulator as the antenna and the tag's logic see it: C_IN, M1's C(V)
-with its shunt loss, the fixed capacitance on G, M2 and the starved driver, with VQ and the supply
-current as parameters. `make model` compiles it with OpenVAF. The command bench `model` fits it at
-every corner from simulations of the extracted core's blocks and runs the compiled model beside
-the transistors, so model_delta_c and model_delta_c_depth are judged in every `signoff run`. The
-datasheet, doc/datasheet.rst, has the pins, operating conditions, every figure with its corner,
-source and run, the curves, the sizing of C_IN, the noise estimate and the model's parameters.
+with its shunt loss, the fixed capacitance on G, the driver's two halves as EKV channels held at
+VSS or VQ, the pull-up current drawn from VDD, M2 as two EKV channels whose source is whichever end
+is lower, and the junctions on G. `make model` compiles it with OpenVAF. The command bench `model`
+fits it at every corner from simulations of the extracted core's blocks and runs the compiled
+model beside the transistors, so model_delta_c, model_delta_c_depth and model_power are judged in
+every `signoff run`. `make record-amplitude` on commit f2f12dc ran it under a continuous carrier up
+to the stated level at the three corners with no stall. Its burst depth lies within 10 % of the
+probe sweep's transistor points at every level but the stated one at slow_cold and fast_hot (10.04
+and 10.02 %), a miss that signoff/pending lists (doc/records.rst has the record)
 
 bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applies to it.
 
