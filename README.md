@@ -117,7 +117,7 @@ model beside the transistors, so model_delta_c, model_delta_c_depth and model_po
 every `signoff run`. `make record-amplitude` on commit f2f12dc ran it under a continuous carrier up
 to the stated level at the three corners with no stall. Its burst depth lies within 10 % of the
 probe sweep's transistor points at every level but the stated one at slow_cold and fast_hot (10.04
-and 10.02 %), a miss that signoff/pending lists (doc/records.rst has the record)
+and 10.02 %), a miss that signoff/pending lists (doc/records.rst has the record).
 
 bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applies to it.
 
