@@ -362,4 +362,6 @@ and the backscattered difference, the model gained the driver's end states, M2's
 junctions on G and its power row, and the command benches moved to build/venv/bin/python. It
 passed in 5 min 48 s of wall time (345 s for `make check`, 18 min 37 s of CPU) with 536 Python
 tests and SIGNOFF PASS for both configurations, with all four planted faults caught. Its figures
-are in the section "Results".
+are in the section "Results". Since commit 6d08c34 only documents, signoff/pending and the default
+top of `make record-amplitude` have changed. With the new pending rows, `signoff run
+signoff/bsm_core.toml` ended SIGNOFF PASS again on the final tree.
