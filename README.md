@@ -363,5 +363,7 @@ junctions on G and its power row, and the command benches moved to build/venv/bi
 passed in 5 min 48 s of wall time (345 s for `make check`, 18 min 37 s of CPU) with 536 Python
 tests and SIGNOFF PASS for both configurations, with all four planted faults caught. Its figures
 are in the section "Results". Since commit 6d08c34 only documents, signoff/pending and the default
-top of `make record-amplitude` have changed. With the new pending rows, `signoff run
-signoff/bsm_core.toml` ended SIGNOFF PASS again on the final tree.
+top of `make record-amplitude` have changed. Run L, `bash .ci/run` on a clean clone of commit
+596f358 with an empty HOME on 2026-12-25, passed in 4 min 33 s of wall time (271 s for `make
+check`) with 536 Python tests, SIGNOFF PASS for both configurations and all four planted faults
+caught, and printed the new pending rows.
