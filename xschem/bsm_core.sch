@@ -21,18 +21,21 @@ to centre the typical edge near
 1.7 to 1.9 us.} 540 -550 0 0 0.25 0.25 {}
 T {NMOS passes the low level and
 PMOS the high one.} 800 -550 0 0 0.25 0.25 {}
-T {MN_M2 is thick oxide, because G swings
-about 0.8 of ANT below VSS and a thin
-oxide from VQ to G capped ANT at 0.7 V
-peak. Gated from VQ it would not conduct
-at slow_cold, so its gate is on VDD. The
-3.3 V rating needs L of 0.6 um or more.} 1050 -560 0 0 0.25 0.25 {}
-T {MP_M2 has its well on VDD. On VQ
-its junctions at G and DRV rectify
-the field at ANT into VQ, which only
-the bleed drains. 0.4/0.5 um keeps
-R_M2 x C_G under 0.3 us against the
-body bias at slow_cold, VQ 0.6 V.} 1010 -330 0 0 0.25 0.25 {}
+T {MN_M2 is thick oxide and gated from
+VDD, because gated from VQ it would not
+conduct at slow_cold. The 3.3 V rating
+needs L of 0.6 um or more.} 1050 -560 0 0 0.25 0.25 {}
+T {MP_M2 has its well on VDD, so that
+its junctions cannot pump VQ. 0.4/0.5 um
+keeps R_M2 x C_G under 0.3 us against
+the body bias at slow_cold, VQ 0.6 V.} 1010 -330 0 0 0.25 0.25 {}
+T {R_FEED and C_FEED keep the carrier
+off M2. FEED sees about 1/50 of G's
+swing, so M2's channels and junctions
+no longer rectify it into G's mean.
+Through C_IN, 180 kohm shows as about
+0.5 Mohm at ANT, and R_FEED x C_G of
+0.2 us adds little to the edge.} 1320 -20 0 0 0.25 0.25 {}
 T {One instance per drawn RF
 cell. Splitting keeps the gate
 and bulk resistance low enough
@@ -101,13 +104,20 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MN_M2 l=2u w=0.3u ng=1 m=1 mod
 N 820 -160 820 -130 {lab=DRV}
 C {lab_pin.sym} 780 -100 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 -100 0 1 {name=l11 lab=VSS}
-N 820 -70 820 -40 {lab=G}
+N 820 -70 820 -40 {lab=FEED}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=MP_M2 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 -160 980 -130 {lab=DRV}
 C {lab_pin.sym} 940 -100 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 980 -100 0 1 {name=l13 lab=VDD}
-N 980 -70 980 -40 {lab=G}
-N 820 -40 1660 -40 {lab=G}
+N 980 -70 980 -40 {lab=FEED}
+N 820 -40 1120 -40 {lab=FEED}
+C {lab_wire.sym} 900 -40 0 0 {name=l15 lab=FEED}
+C {sg13g2_pr/cap_cmim.sym} 1040 -10 0 0 {name=C_FEED model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+N 1040 20 1040 120 {lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1120 -10 0 0 {name=R_FEED w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N 1120 20 1200 20 {lab=G}
+N 1200 20 1200 -40 {lab=G}
+N 1200 -40 1660 -40 {lab=G}
 C {lab_wire.sym} 1260 -40 0 0 {name=l14 lab=G}
 C {sg13g2_pr/cap_cmim.sym} 1660 -10 0 0 {name=C_IN model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 N 1660 20 1660 60 {lab=ANT}
