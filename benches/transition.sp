@@ -16,15 +16,15 @@ vdin din 0 pwl(0 0 1u 0 1.001u {vdd} 13u {vdd} 13.001u 0)
 rdin din din_r 1k
 xdrv data din_r vdd 0 sg13g2_buf_1
 
-* The macro's blocks as bsm_top joins them, with a sense on the core's VQ pin for the edge load
+xdut ant data vdd 0 sensed_top
+
+* bsm_top's blocks as it joins them, with a sense on the core's VQ pin for the edge load
 .subckt sensed_top ANT DATA VDD VSS
 xref VDD VSS IB_REG IB_DRV bsm_reference
 xreg VDD VSS IB_REG VQ VQ bsm_regulator
 vcore VQ VQ_CORE dc 0
 xcore ANT DATA VQ_CORE IB_DRV VDD VSS bsm_core
 .ends sensed_top
-
-xdut ant data vdd 0 sensed_top
 
 .nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.72
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}

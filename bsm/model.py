@@ -64,6 +64,8 @@ CHARGE = 1.602176634e-19
 # the .va parameters that the bench does not fit, left at their defaults
 FIXED = ("v_data", "slope_m2_nmos", "slope_m2_pmos")
 
+RESISTORS = ("rhigh", "rppd", "rsil")
+
 
 # EXTRACTED NETLIST
 def logical_lines(text):
@@ -147,18 +149,48 @@ def c_in_area(core):
     return area
 
 
+def feed_resistor(core):
+    """R_FEED and the node on its M2 side: the one kit poly resistor with an end on g."""
+    found = []
+    for line in core[1:-1]:
+        words = line.split()
+        if len(words) >= 5 and words[0][0] in "xX" and words[4].lower() in RESISTORS:
+            ends = [word.lower() for word in words[1:3]]
+            if "g" in ends:
+                found.append((ends[1 - ends.index("g")], line))
+    if len(found) != 1:
+        raise MeasurementError(f"bsm_core has {len(found)} poly resistors on g, not one R_FEED")
+    feed, line = found[0]
+    if feed in {"g", "drv", "ant", "vq", "vdd", "vss"}:
+        raise MeasurementError(f"R_FEED runs from g to {feed}, not to a node of its own: {line}")
+    return feed, line
+
+
 def m2_devices(core):
-    """M2: the MOS devices between DRV and G, whose other terminals are rails."""
+    """M2: the MOS devices between DRV and FEED, whose other terminals are rails."""
+    feed = feed_resistor(core)[0]
     found = []
     for line in core[1:-1]:
         device = mos(line)
-        if device and sorted([device[0][0], device[0][2]]) == ["drv", "g"]:
-            if not set(device[0]) <= {"drv", "g", "vq", "vdd", "vss"}:
-                raise MeasurementError(f"M2 device on a net other than DRV, G and a rail: {line}")
+        if device and sorted([device[0][0], device[0][2]]) == sorted(["drv", feed]):
+            if not set(device[0]) <= {"drv", feed, "vq", "vdd", "vss"}:
+                raise MeasurementError(f"M2 device on a net other than DRV, FEED and a rail: {line}")
             found.append(line)
     if not found:
-        raise MeasurementError("bsm_core has no M2 device between drv and g")
+        raise MeasurementError(f"bsm_core has no M2 device between drv and {feed}")
     return found
+
+
+def feed_devices(core):
+    """What holds FEED apart from M2: R_FEED, and every capacitor from FEED to VSS."""
+    feed, resistor = feed_resistor(core)
+    found = [resistor]
+    for line in core[1:-1]:
+        words = line.split()
+        nodes = sorted(word.lower() for word in words[1:3]) if len(words) >= 3 else []
+        if nodes == sorted([feed, "vss"]) and (words[0][0] in "cC" or words[3].lower() == "cap_cmim"):
+            found.append(line)
+    return feed, found
 
 
 def mos_kind(line):
@@ -195,10 +227,10 @@ def with_bulk(line, node):
 
 
 def driver_core(core):
-    """bsm_core as bsm_core_driver: M2 left out, and DRV and G brought out as last ports."""
+    """bsm_core as bsm_core_driver: M2 left out, and DRV and FEED brought out as last ports."""
     m2 = set(m2_devices(core))
     ports = core[0].split()[2:]
-    return "\n".join([" ".join([".subckt bsm_core_driver", *ports, "drv", "g"])]
+    return "\n".join([" ".join([".subckt bsm_core_driver", *ports, "drv", feed_resistor(core)[0]])]
                      + [line for line in core[1:-1] if line not in m2]
                      + [".ends bsm_core_driver"]) + "\n"
 
@@ -247,11 +279,12 @@ def fixed_top(text):
 
 # BENCH DECKS
 def stimulus(body):
-    """A bench's parameters, sources, antenna and DATA driver: its lines up to bsm_top's instance."""
+    """A bench's parameters, sources, antenna and DATA driver: its lines up to the macro's
+    instance, of bsm_top or, named xdut, of the bench's own copy of it."""
     lines = body.splitlines()
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0][0] in "xX" and words[-1].lower() == "bsm_top":
+        if words and words[0][0] in "xX" and (words[-1].lower() == "bsm_top" or words[0].lower() == "xdut"):
             return [line for line in lines[1:index] if not line.lower().startswith(".include")]
     raise MeasurementError("the bench has no instance of bsm_top")
 
@@ -358,14 +391,15 @@ def fixed_deck(header, netlist, fixed, body, vdd):
         ".end"]) + "\n"
 
 
-def m2_deck(header, halves, vq, vdd, tables):
+def m2_deck(header, halves, vq, vdd, tables, feed="feed"):
     """M2's halves alone, each with its own drain source and its bulk on a source of its own, at
-    rest with DRV and G at VSS and at VQ (resistance, and capacitance on the DRV side at 868 MHz),
-    then with G swept and DRV held at each level. tables names the two sweeps' wrdata files."""
+    rest with DRV and FEED at VSS and at VQ (resistance, and capacitance on the DRV side at 868 MHz),
+    then with FEED swept and DRV held at each level. tables names the two sweeps' wrdata files, and
+    feed the node that the halves' lines give FEED."""
     top = vdd + G_SWEEP[1]
-    lines = ["* model: M2's halves and their junctions on G", f".include {header}"]
+    lines = ["* model: M2's halves and their junctions on FEED", f".include {header}"]
     for kind, devices in halves.items():
-        lines += [f".subckt m2_{kind} drv g vq vdd vss bulk",
+        lines += [f".subckt m2_{kind} drv {feed} vq vdd vss bulk",
                   *[with_bulk(device, "bulk") for device in devices], f".ends m2_{kind}"]
     lines += [f"vq vq 0 dc {vq:.6g}", "vdd vdd 0 dc {vdd}", "vg g 0 dc 0",
               "vdn drv_nmos 0 dc 0 ac 1", "vbn bulk_nmos 0 dc 0",
@@ -385,6 +419,28 @@ def m2_deck(header, halves, vq, vdd, tables):
                   f"dc vg {G_SWEEP[0]:g} {top:.6g} {G_SWEEP[2]:g}",
                   f"wrdata {table} i(vdn) i(vdp) i(vbn) i(vwp)"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def feed_deck(header, feed, devices):
+    """R_FEED and the capacitance on FEED alone, G held: R_FEED from the current into G at 1 Hz,
+    the capacitance from FEED's admittance at 868 MHz."""
+    return "\n".join([
+        "* model: R_FEED and the capacitance from FEED to VSS",
+        f".include {header}",
+        f".subckt feed_network {feed} g vss", *devices, ".ends feed_network",
+        "vf feed 0 dc 0 ac 1",
+        "vg g 0 dc 0",
+        "xfeed feed g 0 feed_network",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1 1",
+        "let r = 1/real(i(vg))",
+        'echo "feed_r_ohm = $&r"',
+        "ac lin 1 868e6 868e6",
+        "let c = imag(-i(vf))/(2*pi*868e6)",
+        'echo "feed_c_f = $&c"',
+        ".endc",
+        ".end"]) + "\n"
 
 
 def driver_deck(header, netlist, driver, body, vq, vdd, tables):
@@ -897,11 +953,24 @@ class Bench:
                                    "not at VSS and VQ")
         return values
 
-    def m2(self, halves, vq):
+    def feed(self, core):
+        """R_FEED and the capacitance from FEED to VSS, each positive."""
+        feed, devices = feed_devices(core)
+        values = self.run("feed", feed_deck(self.header, feed, devices), ("feed_r_ohm", "feed_c_f"))
+        if len(values["feed_r_ohm"]) != 1 or len(values["feed_c_f"]) != 1:
+            raise MeasurementError("the feed deck did not print one resistance and one capacitance")
+        r_feed, c_feed = values["feed_r_ohm"][0], values["feed_c_f"][0]
+        if r_feed <= 0 or c_feed <= 0:
+            raise MeasurementError(f"R_FEED of {r_feed:.4g} ohm or C on FEED of {c_feed:.4g} F is not positive")
+        return {"r_feed": r_feed, "c_feed": c_feed}
+
+    def m2(self, halves, vq, feed):
         """M2's resistance and DRV-side capacitance at rest, and its sweeps with DRV at 0 and VQ:
-        a table of G, DRV, each half's current from DRV to G and each junction's forward current."""
+        a table of FEED, DRV, each half's current from DRV to FEED and each junction's forward
+        current."""
         tables = ("model_m2_low.txt", "model_m2_high.txt")
-        values = self.run("m2", m2_deck(self.header, halves, vq, self.vdd, tables), ("m2_r_ohm", "m2_c_drv_f"))
+        values = self.run("m2", m2_deck(self.header, halves, vq, self.vdd, tables, feed),
+                          ("m2_r_ohm", "m2_c_drv_f"))
         resistance, capacitance = values["m2_r_ohm"], values["m2_c_drv_f"]
         if len(resistance) != 2 or min(resistance) <= 0:
             raise MeasurementError(f"M2 resistance {resistance} is not two positive values")
@@ -1014,7 +1083,7 @@ def fit_kick(time, current, x, half, u_t):
 
 
 def fit_drive(m2, driver, vq, vdd, u_t, defaults):
-    """The .va parameters of M2, its junctions on G and the driver, from the M2 and driver runs,
+    """The .va parameters of M2, its junctions on FEED and the driver, from the M2 and driver runs,
     with the fits' largest errors."""
     values, errors = {}, {}
     sweep = m2["sweep"]
@@ -1246,9 +1315,10 @@ def main():
             raise MeasurementError(f"C_IN of {c_in * 1e15:.4g} fF does not fit its drawn "
                                    f"{area:.4g} um2")
         vq = fixed["fixed_vq_v"][1]
-        m2 = bench.m2(m2_halves(core), vq)
+        m2 = bench.m2(m2_halves(core), vq, feed_resistor(core)[0])
         driver = bench.driver(core, vq)
         shared, drive = fit_drive(m2, driver, vq, vdd, thermal_voltage(temp), defaults)
+        shared.update(bench.feed(core))
         shared.update({"c_in": c_in, "c_ant": fixed_capacitance("c_ant", np.mean(fixed["fixed_c_ant_f"])),
                        "c_g": fixed_capacitance("c_g", np.mean(fixed["fixed_c_g_f"]))})
 
@@ -1263,6 +1333,8 @@ def main():
             print(f"c_g_{state}_ff = {value * 1e15:.6g}")
         for state, value in zip(("low", "high"), m2["r_rest"]):
             print(f"r_m2_{state}_ohm = {value:.6g}")
+        print(f"r_feed_ohm = {shared['r_feed']:.6g}")
+        print(f"c_feed_ff = {shared['c_feed'] * 1e15:.6g}")
         print(report(results, power, drive))
         write_outputs(folder, corner, vdd, temp, results, power)
     except MeasurementError as error:

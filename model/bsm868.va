@@ -6,14 +6,14 @@
 module bsm868(ANT, DATA, VDD, VSS);
     inout ANT, DATA, VDD, VSS;
     electrical ANT, DATA, VDD, VSS;
-    electrical G, GI, DRV, SN, SP, BN, BP;
+    electrical G, GI, FEED, DRV, SN, SP, BN, BP;
 
     // ANTENNA SIDE
     (* units = "F", desc = "C_IN, ANT to G" *)
     parameter real c_in = 800e-15 from (0:inf);
     (* units = "F", desc = "fixed capacitance from ANT to VSS" *)
     parameter real c_ant = 7e-15 from [0:inf);
-    (* units = "F", desc = "fixed capacitance from G to VSS, wiring and M2" *)
+    (* units = "F", desc = "fixed capacitance from G to VSS, wiring" *)
     parameter real c_g = 95e-15 from [0:inf);
 
     // VARACTOR M1
@@ -84,6 +84,12 @@ module bsm868(ANT, DATA, VDD, VSS);
     (* units = "s", desc = "time in which IB_DRV recovers from a kick" *)
     parameter real t_kick_fall = 1e-6 from (0:inf);
 
+    // CARRIER FILTER
+    (* units = "Ohm", desc = "R_FEED, from FEED to G" *)
+    parameter real r_feed = 180e3 from (0:inf);
+    (* units = "F", desc = "capacitance from FEED to VSS: C_FEED, M2 and wiring" *)
+    parameter real c_feed = 60e-15 from [0:inf);
+
     // TRANSMISSION GATE M2
     (* units = "A", desc = "specific current of MN_M2" *)
     parameter real i_spec_m2_nmos = 38e-9 from (0:inf);
@@ -102,16 +108,16 @@ module bsm868(ANT, DATA, VDD, VSS);
     (* units = "1/V", desc = "mobility reduction of MP_M2" *)
     parameter real theta_m2_pmos = 0.1 from [0:inf);
 
-    // JUNCTIONS ON G
-    (* units = "A", desc = "saturation current of the n+ of MN_M2 on G, to VSS" *)
+    // JUNCTIONS ON FEED
+    (* units = "A", desc = "saturation current of the n+ of MN_M2 on FEED, to VSS" *)
     parameter real i_s_nplus = 3e-20 from (0:inf);
-    (* units = "", desc = "ideality of the n+ of MN_M2 on G" *)
+    (* units = "", desc = "ideality of the n+ of MN_M2 on FEED" *)
     parameter real n_nplus = 1.0 from (0:inf);
     (* units = "Ohm", desc = "resistance that limits the forward current of the n+ of MN_M2" *)
     parameter real r_nplus = 45e3 from (0:inf);
-    (* units = "A", desc = "saturation current of the p+ of MP_M2 on G, to its well on VDD" *)
+    (* units = "A", desc = "saturation current of the p+ of MP_M2 on FEED, to its well on VDD" *)
     parameter real i_s_pplus = 3e-20 from (0:inf);
-    (* units = "", desc = "ideality of the p+ of MP_M2 on G" *)
+    (* units = "", desc = "ideality of the p+ of MP_M2 on FEED" *)
     parameter real n_pplus = 1.0 from (0:inf);
     (* units = "Ohm", desc = "resistance that limits the forward current of the p+ of MP_M2" *)
     parameter real r_pplus = 45e3 from (0:inf);
@@ -244,21 +250,26 @@ module bsm868(ANT, DATA, VDD, VSS);
 
         // M2
         // MN_M2 is gated from VDD with its bulk on VSS, MP_M2 from VSS with its well on VDD.
-        // Either end of each can be the source, so the halves conduct unequally on the two
-        // half-cycles of a carrier on G.
-        I(DRV, G) <+ channel((v_vdd - v_t0_m2_nmos) / slope_m2_nmos, V(G, VSS), V(DRV, VSS),
-                             i_spec_m2_nmos, theta_m2_nmos, u_t);
-        I(DRV, G) <+ channel((v_vdd - v_t0_m2_pmos) / slope_m2_pmos, V(VDD, DRV), V(VDD, G),
-                             i_spec_m2_pmos, theta_m2_pmos, u_t);
+        // Either end of each can be the source, so the halves would conduct unequally on the two
+        // half-cycles of a carrier on FEED.
+        I(DRV, FEED) <+ channel((v_vdd - v_t0_m2_nmos) / slope_m2_nmos, V(FEED, VSS), V(DRV, VSS),
+                                i_spec_m2_nmos, theta_m2_nmos, u_t);
+        I(DRV, FEED) <+ channel((v_vdd - v_t0_m2_pmos) / slope_m2_pmos, V(VDD, DRV), V(VDD, FEED),
+                                i_spec_m2_pmos, theta_m2_pmos, u_t);
 
-        // JUNCTIONS ON G
-        I(VSS, G) <+ junction(V(VSS, G), i_s_nplus, n_nplus, r_nplus, u_t);
-        I(G, VDD) <+ junction(V(G, VDD), i_s_pplus, n_pplus, r_pplus, u_t);
+        // JUNCTIONS ON FEED
+        I(VSS, FEED) <+ junction(V(VSS, FEED), i_s_nplus, n_nplus, r_nplus, u_t);
+        I(FEED, VDD) <+ junction(V(FEED, VDD), i_s_pplus, n_pplus, r_pplus, u_t);
+
+        // CARRIER FILTER
+        I(FEED, G) <+ V(FEED, G) / r_feed;
+        I(FEED, VSS) <+ ddt(c_feed * V(FEED, VSS));
 
         // ngspice adds no gmin to the internal nodes of a compiled model, and without a path
         // to VSS the operating point can stop on a singular matrix, so each node gets 1 pS.
         I(G, VSS) <+ 1e-12 * V(G, VSS);
         I(GI, VSS) <+ 1e-12 * V(GI, VSS);
+        I(FEED, VSS) <+ 1e-12 * V(FEED, VSS);
         I(DRV, VSS) <+ 1e-12 * V(DRV, VSS);
         I(SN, VSS) <+ 1e-12 * V(SN, VSS);
         I(SP, VSS) <+ 1e-12 * V(SP, VSS);

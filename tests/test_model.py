@@ -35,7 +35,7 @@ def test_subckt_is_cut_out_whole():
     lines = core()
     assert lines[0] == ".subckt bsm_core ANT DATA VQ IB_DRV VDD VSS"
     assert lines[-1] == ".ends bsm_core"
-    assert len(lines) == 13
+    assert len(lines) == 17
 
 
 def test_missing_subckt_fails():
@@ -97,18 +97,47 @@ def test_c_in_without_size_fails():
         model.c_in_area(model.subckt(text, "bsm_core"))
 
 
-def test_m2_is_the_pair_between_drv_and_g():
+def test_m2_is_the_pair_between_drv_and_feed():
     assert [line.split()[0] for line in model.m2_devices(core())] == ["X4", "X5"]
 
 
+def test_feed_is_the_far_end_of_the_resistor_on_g():
+    assert model.feed_resistor(core()) == ("feed", "X8 feed g VSS rhigh w=0.5e-6 l=60e-6 m=1 b=0")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X8 feed g VSS rhigh", "X8 feed h VSS rhigh", "0 poly resistors on g"),
+    ("X8 feed g VSS rhigh", "X8 feed g VSS rhigh w=1u\nX10 g other VSS rppd", "2 poly resistors on g"),
+    ("X8 feed g VSS rhigh", "X8 drv g VSS rhigh", "not to a node of its own"),
+])
+def test_feed_resistor_missing_doubled_or_misplaced_fails(old, new, message):
+    with pytest.raises(MeasurementError, match=message):
+        model.feed_resistor(model.subckt(CORE.replace(old, new), "bsm_core"))
+
+
+def test_feed_devices_are_the_resistor_and_the_capacitors_to_vss():
+    feed, lines = model.feed_devices(core())
+    assert feed == "feed"
+    assert [line.split()[0] for line in lines] == ["X8", "X9", "Cw3"]
+
+
+def test_feed_deck_reads_the_resistor_at_g_and_the_capacitance_at_feed():
+    text = model.feed_deck("/h.spice", *model.feed_devices(core()))
+    lines = text.splitlines()
+    assert ".subckt feed_network feed g vss" in lines
+    assert "xfeed feed g 0 feed_network" in lines
+    assert lines.index("let r = 1/real(i(vg))") < lines.index("ac lin 1 868e6 868e6")
+    assert "let c = imag(-i(vf))/(2*pi*868e6)" in lines
+
+
 def test_m2_on_another_net_fails():
-    text = CORE.replace("X5 drv VSS g VDD", "X5 drv bias_p g VDD")
+    text = CORE.replace("X5 drv VSS feed VDD", "X5 drv bias_p feed VDD")
     with pytest.raises(MeasurementError, match="other than DRV"):
         model.m2_devices(model.subckt(text, "bsm_core"))
 
 
 def test_netlist_without_m2_fails():
-    text = CORE.replace("X4 drv VDD g", "X4 drv VDD h").replace("X5 drv VSS g", "X5 drv VSS h")
+    text = CORE.replace("X4 drv VDD feed", "X4 drv VDD h").replace("X5 drv VSS feed", "X5 drv VSS h")
     with pytest.raises(MeasurementError, match="no M2"):
         model.m2_devices(model.subckt(text, "bsm_core"))
 
@@ -129,9 +158,9 @@ def test_m2_halves_by_kind():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("X4 drv VDD g VSS sg13_hv_nmos", "X4 drv VDD g VDD sg13_hv_nmos", "nmos with its bulk on vdd"),
-    ("X5 drv VSS g VDD sg13_lv_pmos", "X5 drv VSS g VQ sg13_lv_pmos", "pmos with its bulk on vq"),
-    ("X5 drv VSS g VDD sg13_lv_pmos", "X5 drv VSS g VSS sg13_lv_nmos", "no pmos half"),
+    ("X4 drv VDD feed VSS sg13_hv_nmos", "X4 drv VDD feed VDD sg13_hv_nmos", "nmos with its bulk on vdd"),
+    ("X5 drv VSS feed VDD sg13_lv_pmos", "X5 drv VSS feed VQ sg13_lv_pmos", "pmos with its bulk on vq"),
+    ("X5 drv VSS feed VDD sg13_lv_pmos", "X5 drv VSS feed VSS sg13_lv_nmos", "no pmos half"),
 ])
 def test_m2_halves_on_the_wrong_bulk_or_missing_fail(old, new, message):
     with pytest.raises(MeasurementError, match=message):
@@ -142,9 +171,9 @@ def test_with_bulk_moves_the_fourth_terminal():
     assert model.with_bulk("X4 drv VDD g VSS sg13_hv_nmos w=0.3u", "bulk") == "X4 drv VDD g bulk sg13_hv_nmos w=0.3u"
 
 
-def test_driver_core_drops_m2_and_brings_out_drv_and_g():
+def test_driver_core_drops_m2_and_brings_out_drv_and_feed():
     lines = model.driver_core(core()).splitlines()
-    assert lines[0] == ".subckt bsm_core_driver ANT DATA VQ IB_DRV VDD VSS drv g"
+    assert lines[0] == ".subckt bsm_core_driver ANT DATA VQ IB_DRV VDD VSS drv feed"
     assert lines[-1] == ".ends bsm_core_driver"
     names = [line.split()[0] for line in lines[1:-1]]
     assert "X4" not in names and "X5" not in names
@@ -200,7 +229,12 @@ def test_stimulus_is_the_bench_up_to_bsm_top():
 
 def test_bench_without_bsm_top_fails():
     with pytest.raises(MeasurementError, match="no instance of bsm_top"):
-        model.stimulus("* title\nvsup vsup 0 dc 1\nxdut a b c d bsm_core\n")
+        model.stimulus("* title\nvsup vsup 0 dc 1\nxcore a b c d bsm_core\n")
+
+
+def test_stimulus_stops_at_the_bench_own_copy_of_the_macro():
+    lines = model.stimulus("* title\nvsup vsup 0 dc 1\nxdut a b c d sensed_top\n.subckt sensed_top a b c d\n")
+    assert lines == ["vsup vsup 0 dc 1"]
 
 
 def test_nodesets_of_a_bench():
@@ -223,7 +257,7 @@ def test_deltac_without_its_supply_loop_fails():
 def test_transition_writes_its_waveform():
     vectors = ("v(xdut.xcore.g)", "v(xdut.vq)", "i(vsup)")
     lines = model.with_waveform(bench("transition"), vectors, "wave.txt").splitlines()
-    assert lines.count(".save v(xdut.xcore.g) v(xdut.vq) i(vsup)") == 1
+    assert lines.count(".save v(xdut.xcore.g) v(xdut.vq) i(v.xdut.vcore) i(vsup)") == 1
     index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
     assert lines[index + 3] == "wrdata wave.txt v(xdut.xcore.g) v(xdut.vq) i(vsup)"
 
@@ -252,11 +286,11 @@ def test_fixed_deck_drives_g_through_a_large_capacitor():
 
 
 def test_m2_deck_at_both_levels():
-    text = model.m2_deck("/h.spice", model.m2_halves(core()), 0.74, 1.2, ("low.txt", "high.txt"))
+    text = model.m2_deck("/h.spice", model.m2_halves(core()), 0.74, 1.2, ("low.txt", "high.txt"), "feed")
     lines = text.splitlines()
     assert "vq vq 0 dc 0.74" in lines
-    assert ".subckt m2_nmos drv g vq vdd vss bulk" in lines and ".subckt m2_pmos drv g vq vdd vss bulk" in lines
-    assert "X4 drv VDD g bulk sg13_hv_nmos w=0.3u l=2u pre_layout=0" in lines
+    assert ".subckt m2_nmos drv feed vq vdd vss bulk" in lines and ".subckt m2_pmos drv feed vq vdd vss bulk" in lines
+    assert "X4 drv VDD feed bulk sg13_hv_nmos w=0.3u l=2u pre_layout=0" in lines
     assert "vwp bulk_pmos 0 dc {vdd}" in lines and "vbn bulk_nmos 0 dc 0" in lines
     assert lines.count("dc vg -1.2 2.2 0.025") == 2
     assert "alter vdn dc = 0.74" in lines and "alter vg dc = 0" in lines
@@ -830,7 +864,7 @@ def m2_tables(folder, vdd=1.2, vq=0.74, count=None):
 def test_m2_reads_its_sweeps(tmp_path, monkeypatch):
     v_g = m2_tables(tmp_path)
     monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [7.5e4, 4.1e4], "m2_c_drv_f": [1.4e-15, 1.3e-15]}))
-    found = model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74)
+    found = model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74, "feed")
     assert found["r_rest"] == [7.5e4, 4.1e4]
     sweep = found["sweep"]
     assert sweep["v_g"].size == 2 * v_g.size
@@ -843,13 +877,13 @@ def test_m2_with_a_short_sweep_fails(tmp_path, monkeypatch):
     m2_tables(tmp_path, count=40)
     monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [7.5e4, 4.1e4], "m2_c_drv_f": [1.4e-15, 1.3e-15]}))
     with pytest.raises(MeasurementError, match="points of G"):
-        model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74)
+        model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74, "feed")
 
 
 def test_m2_with_a_negative_resistance_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": [1.3e5, -4e4], "m2_c_drv_f": [1e-15, 1e-15]}))
     with pytest.raises(MeasurementError, match="two positive values"):
-        model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74)
+        model.Bench(tmp_path, "/h", "/n", 1.2).m2(model.m2_halves(core()), 0.74, "feed")
 
 
 KICKS = {"low": (0.15, 1.1e-6), "high": (0.5, 0.95e-6)}
@@ -923,7 +957,7 @@ def test_drive_fit_of_known_blocks(tmp_path, monkeypatch):
     monkeypatch.setattr(model.Bench, "run", canned({"m2_r_ohm": rest, "m2_c_drv_f": [1.4e-15, 1.2e-15]}))
     monkeypatch.setattr(model, "simulate", lambda *args: ("", 0.0))
     bench = model.Bench(tmp_path, "/h", "/n", 1.2)
-    values, errors = model.fit_drive(bench.m2(model.m2_halves(core()), 0.74), bench.driver(core(), 0.74),
+    values, errors = model.fit_drive(bench.m2(model.m2_halves(core()), 0.74, "feed"), bench.driver(core(), 0.74),
                                      0.74, 1.2, U_T, DEFAULTS)
     assert values["i_spec_m2_nmos"] == pytest.approx(NMOS["i_spec"], rel=0.01)
     assert values["v_t0_m2_pmos"] == pytest.approx(PMOS["v_t0"], abs=2e-3)
@@ -933,7 +967,7 @@ def test_drive_fit_of_known_blocks(tmp_path, monkeypatch):
     assert values["c_drv"] == pytest.approx(0.9e-15 + 1.3e-15, rel=0.01)
     assert (values["kick_fall"], values["t_kick_fall"]) == pytest.approx(KICKS["low"], rel=0.02)
     assert (values["kick_rise"], values["t_kick_rise"]) == pytest.approx(KICKS["high"], rel=0.02)
-    assert set(values) | set(model.FIXED) | {"c_in", "c_ant", "c_g", "vq", "i_supply", *LOSS,
+    assert set(values) | set(model.FIXED) | {"c_in", "c_ant", "c_g", "r_feed", "c_feed", "vq", "i_supply", *LOSS,
                                               *model.varactor.CV_PARAMETERS} == set(DEFAULTS)
 
 
@@ -944,7 +978,7 @@ def test_drive_fit_against_another_rest_resistance_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "simulate", lambda *args: ("", 0.0))
     bench = model.Bench(tmp_path, "/h", "/n", 1.2)
     with pytest.raises(MeasurementError, match="at rest at 0 V"):
-        model.fit_drive(bench.m2(model.m2_halves(core()), 0.74), bench.driver(core(), 0.74), 0.74, 1.2, U_T, DEFAULTS)
+        model.fit_drive(bench.m2(model.m2_halves(core()), 0.74, "feed"), bench.driver(core(), 0.74), 0.74, 1.2, U_T, DEFAULTS)
 
 
 def test_power_of_both_sides(tmp_path, monkeypatch):
