@@ -109,12 +109,16 @@ probe-sweep: netlists gds venv
 	$(PYTHON) -m bsm.sweep --corners $(subst $(comma), ,$(PROBE_CORNERS)) --start -30 --step 2.5 \
 		--last $(PROBE_LAST) --jobs $(PROBE_JOBS) --out build/probe
 
+# fast_hot has the most rectified current, slow_cold the weakest starve sink to carry it
+CARRIER_CORNERS := fast_hot,slow_cold
+
 carrier: netlists gds venv
 	/usr/bin/time -o build/carrier.time -f "carrier_cpu_s = %U\ncarrier_system_s = %S" \
-		signoff sim signoff/bsm868.toml carrier --corner fast_hot --samples 0
+		signoff sim signoff/bsm868.toml carrier --corner $(CARRIER_CORNERS) --samples 0 -j 2
 	@cat build/carrier.time
-	@grep -E '^(ant_peak_v|ant_peak_high_v|g_max_v|g_min_v|g_low_mean_v|g_high_mean_v|vq_start_v|vq_min_v|vq_max_v|vq_end_v|vdd_min_v|stress_[a-z0-9_]+_v) =' \
-		build/signoff/bsm868.sim.carrier/spec/carrier/fast_hot/run.log
+	@for corner in $(subst $(comma), ,$(CARRIER_CORNERS)); do echo "$$corner:"; \
+		grep -E '^(ant_peak_v|ant_peak_high_v|g_max_v|g_min_v|g_low_mean_v|g_high_mean_v|feed_[a-z_]+_v|drv_vq_[a-z_]+_v|vq_start_v|vq_min_v|vq_max_v|vq_end_v|vdd_min_v|stress_[a-z0-9_]+_v) =' \
+		build/signoff/bsm868.sim.carrier/spec/carrier/$$corner/run.log || exit 1; done
 
 # every block's benches at the crossings, recorded in doc/crossings.rst
 crossings: netlists gds venv probe-sweep

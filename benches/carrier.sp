@@ -1,4 +1,4 @@
-* carrier: one bit under a continuous 868 MHz carrier at the largest stated ANT amplitude, fast_hot
+* carrier: one bit under a continuous 868 MHz carrier at the largest stated ANT amplitude
 
 .include spice/bsm_top.spice
 
@@ -38,7 +38,7 @@ xdut ant data vdd 0 bsm_top
 .nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.72
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 
-.save v(ant) v(vdd) v(xdut.vq) v(xdut.xcore.g) v(xdut.xcore.drv)
+.save v(ant) v(vdd) v(xdut.vq) v(xdut.xcore.g) v(xdut.xcore.feed) v(xdut.xcore.drv)
 
 .control
 set num_threads=1
@@ -68,10 +68,27 @@ echo "vq_max_v = $&vq_high"
 echo "vq_end_v = $&vq_end"
 echo "vdd_min_v = $&vdd_min"
 
-* STRESS ON THE DEVICES ON G
+* DRIVER AGAINST ITS RAIL
+* DRV - VQ shows how far the rectified current pulls the driver's output off its rail
+let drv_over_vq = v(xdut.xcore.drv) - v(xdut.vq)
+meas tran drv_vq_low_min min drv_over_vq from=2u to=3u
+meas tran drv_vq_low_max max drv_over_vq from=2u to=3u
+meas tran drv_vq_high_min min drv_over_vq from=22u to=25u
+meas tran drv_vq_high_max max drv_over_vq from=22u to=25u
+meas tran feed_low_mean avg v(xdut.xcore.feed) from=2u to=3u
+meas tran feed_high_mean avg v(xdut.xcore.feed) from=22u to=25u
+echo "drv_vq_low_min_v = $&drv_vq_low_min"
+echo "drv_vq_low_max_v = $&drv_vq_low_max"
+echo "drv_vq_high_min_v = $&drv_vq_high_min"
+echo "drv_vq_high_max_v = $&drv_vq_high_max"
+echo "feed_low_mean_v = $&feed_low_mean"
+echo "feed_high_mean_v = $&feed_high_mean"
+
+* STRESS ON THE DEVICES ON G AND FEED
 * Pins in netlist order (drain, gate, source, bulk or well). M1 has drain, source and bulk on VSS.
 let vss = 0 * v(ant)
 let g = v(xdut.xcore.g)
+let feed = v(xdut.xcore.feed)
 let drv = v(xdut.xcore.drv)
 let supply = v(vdd)
 
@@ -83,20 +100,23 @@ let stress_m1_gb = vecmax(abs(g - vss))
 let stress_m1_sb = vecmax(abs(vss - vss))
 
 let stress_mn_m2_dg = vecmax(abs(drv - supply))
-let stress_mn_m2_ds = vecmax(abs(drv - g))
+let stress_mn_m2_ds = vecmax(abs(drv - feed))
 let stress_mn_m2_db = vecmax(abs(drv - vss))
-let stress_mn_m2_gs = vecmax(abs(supply - g))
+let stress_mn_m2_gs = vecmax(abs(supply - feed))
 let stress_mn_m2_gb = vecmax(abs(supply - vss))
-let stress_mn_m2_sb = vecmax(abs(g - vss))
+let stress_mn_m2_sb = vecmax(abs(feed - vss))
 
-let stress_mp_m2_dg = vecmax(abs(g - vss))
-let stress_mp_m2_ds = vecmax(abs(g - drv))
-let stress_mp_m2_db = vecmax(abs(g - supply))
+let stress_mp_m2_dg = vecmax(abs(feed - vss))
+let stress_mp_m2_ds = vecmax(abs(feed - drv))
+let stress_mp_m2_db = vecmax(abs(feed - supply))
 let stress_mp_m2_gs = vecmax(abs(vss - drv))
 let stress_mp_m2_gb = vecmax(abs(vss - supply))
 let stress_mp_m2_sb = vecmax(abs(drv - supply))
 
 let stress_c_in_tb = vecmax(abs(g - v(ant)))
+let stress_r_feed_ab = vecmax(abs(feed - g))
+let stress_r_feed_body = vecmax(abs(g - vss))
+let stress_c_feed_tb = vecmax(abs(feed - vss))
 
 echo "stress_m1_dg_v = $&stress_m1_dg"
 echo "stress_m1_ds_v = $&stress_m1_ds"
@@ -117,5 +137,8 @@ echo "stress_mp_m2_gs_v = $&stress_mp_m2_gs"
 echo "stress_mp_m2_gb_v = $&stress_mp_m2_gb"
 echo "stress_mp_m2_sb_v = $&stress_mp_m2_sb"
 echo "stress_c_in_tb_v = $&stress_c_in_tb"
+echo "stress_r_feed_ab_v = $&stress_r_feed_ab"
+echo "stress_r_feed_body_v = $&stress_r_feed_body"
+echo "stress_c_feed_tb_v = $&stress_c_feed_tb"
 .endc
 .end
