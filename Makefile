@@ -62,10 +62,10 @@ doc/%_sch.png: xschem/%.sch doc/svg_styles.awk
 gds: $(GDS)
 
 # Magic leaves no GDS behind when the script stops on an error
-$(GDS): layout/bsm_core.tcl
+$(GDS): layout/bsm_core.tcl layout/pcell.py
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bsm_core.tcl > $(@D)/magic.log 2>&1
+	PYTHON_EXE=$(KLAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) layout/bsm_core.tcl > $(@D)/magic.log 2>&1
 	@test -s $@ || { echo "no $@: see $(@D)/magic.log"; exit 1; }
 
 # VERILOG-A MODEL

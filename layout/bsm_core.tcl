@@ -51,6 +51,22 @@ proc tie {kind x1 y1 x2 y2} {
     rect $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
+# tie ring 0.6 um wide around a box
+# All diffusion goes down before the contacts, because painting diffusion over a contact removes it.
+proc ring {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {set diff psubdiff; set cont psc} else {set diff nsubdiff; set cont nsc}
+    foreach {layer inset} [list $diff 0 $cont 0.07] {
+        set left [expr {$x1 - 0.6 + $inset}]
+        set right [expr {$x2 + 0.6 - $inset}]
+        set bottom [expr {$y1 - 0.6 + $inset}]
+        set top [expr {$y2 + 0.6 - $inset}]
+        rect $layer $left $bottom $right [expr {$y1 - $inset}]
+        rect $layer $left [expr {$y2 + $inset}] $right $top
+        rect $layer $left $bottom [expr {$x1 - $inset}] $top
+        rect $layer [expr {$x2 + $inset}] $bottom $right $top
+    }
+}
+
 # small logic devices carry no vias of their own, since the generator's pads break M1.b and M2.b
 set bare {viasrc 0 viadrn 0 viagate 0}
 
@@ -110,7 +126,7 @@ label_pin VSS metal3 35.0 1.8
 
 # G buses
 rect metal2 26.4 2.6 27.2 21.6
-rect metal2 43.2 2.6 44.0 18.9
+rect metal2 43.2 3.8 44.0 16.95
 box 26.8um 20.0um 26.8um 20.0um
 label G FreeSans 0.3 0 0 0 c metal2
 
@@ -236,15 +252,6 @@ set drv_x 51.5
 set data_inv_x 54.6
 set small_x 52.7
 
-# MN_M2: S on G, D on DRV, gate on VDD
-# Thick oxide, because G swings below VSS with the carrier. Gated from VQ it would hardly conduct at
-# slow_cold, so its gate goes to VDD.
-place MN_M2 sg13_hv_nmos 48.5 3.0 w 0.3 l 2 nf 1 {*}$bare
-bring_out 48.5 3.0 1.06 3.0 0.29 1.0
-run2 43.6 45.5 3.0
-run2 $vdd_x 48.5 4.0
-via metal2 $vdd_x 4.0
-
 # MN_SWITCH: D on DRV, S on STARVE_N, gate on DATA_INV
 place MN_SWITCH sg13_lv_nmos $small_x 6.5 w 0.5 l 0.13 nf 1 {*}$bare
 bring_out $small_x 6.5 0.125 1.2 0.39 1.0
@@ -260,21 +267,9 @@ rect metal4 53.7 10.8 [expr {$px - 3.99}] 11.2
 stack metal3 metal4 [expr {$px - 4.19}] 11.0
 run2 $small_x $data_inv_x 12.0
 
-# MP_M2: D on G, S on DRV, gate on VSS
-# Its well sits on VDD, so that the RF coupled onto G cannot pump VQ through its junctions.
-place MP_M2 sg13_lv_pmos 50.0 17.5 w 0.4 l 0.5 nf 1 {*}$bare
-bring_out 50.0 17.5 0.31 1.5 0.34 1.0
-run2 43.6 48.5 17.5
-run2 $vss_x 50.0 18.5
-via metal2 $vss_x 18.5
-rect nwell 48.5 16.4 51.5 20.2
-tie n 48.9 19.3 51.1 19.8
-via metal1 49.3 19.55
-run2 $vdd_x 49.3 19.55
-via metal2 $vdd_x 19.55
-
-# DRV trunk
-rect metal2 [expr {$drv_x - 0.2}] 2.8 [expr {$drv_x + 0.2}] 17.7
+# DRV trunk, rising on metal3 to M2
+rect metal2 [expr {$drv_x - 0.2}] 6.3 [expr {$drv_x + 0.2}] 11.2
+via metal2 $drv_x 11.0
 
 # MP_SWITCH well on VQ
 rect nwell 50.2 10.0 53.5 14.0
@@ -307,13 +302,77 @@ via metal2 $vq_x 28.75
 # DATA_INV trunk
 rect metal2 [expr {$data_inv_x - 0.2}] 7.3 [expr {$data_inv_x + 0.2}] 27.2
 
+# M2, R_FEED AND C_FEED
+# M2 sits above the pre-inverter, clear of the carrier, with FEED kept to a few um between R_FEED's
+# head, C_FEED's top plate and M2.
+set m2_x 48.9
+set m2_y 35.0
+set mp_y [expr {$m2_y + 4.6}]
+
+# MN_M2: S on FEED, D on DRV, gate on VDD
+# Gated from VQ the thick-oxide device would hardly conduct at slow_cold, so its gate goes to VDD.
+place MN_M2 sg13_hv_nmos $m2_x $m2_y w 0.3 l 2 nf 1 {*}$bare
+bring_out $m2_x $m2_y 1.06 1.7 0.29 -1.0
+run2 $vdd_x $m2_x [expr {$m2_y - 1.0}]
+via metal2 $vdd_x [expr {$m2_y - 1.0}]
+via metal2 [expr {$m2_x + 1.7}] $m2_y
+rect metal3 [expr {$m2_x + 1.5}] [expr {$m2_y - 0.15}] [expr {$drv_x + 0.15}] [expr {$m2_y + 0.15}]
+
+# Its N+ areas would be the emitter of a lateral NPN into the VQ wells nearby. The P+ ring on VSS
+# and the N-well ring on VDD around it collect that current first.
+rect nwell [expr {$m2_x - 4.6}] [expr {$m2_y - 3.7}] [expr {$m2_x + 4.6}] [expr {$m2_y + 3.3}]
+box [expr {$m2_x - 3.4}]um [expr {$m2_y - 2.5}]um [expr {$m2_x + 3.4}]um [expr {$m2_y + 2.1}]um
+erase nwell
+ring p [expr {$m2_x - 2.4}] [expr {$m2_y - 1.5}] [expr {$m2_x + 2.4}] [expr {$m2_y + 1.1}]
+stack metal1 metal3 $vss_x [expr {$m2_y - 1.0}]
+ring n [expr {$m2_x - 3.7}] [expr {$m2_y - 2.8}] [expr {$m2_x + 3.7}] [expr {$m2_y + 2.4}]
+stack metal1 metal3 $vdd_x [expr {$m2_y - 3.1}]
+
+# MP_M2: D on FEED, S on DRV, gate on VSS
+# Its well joins the N-well ring on VDD, so that the RF left on FEED cannot pump VQ through its junctions.
+place MP_M2 sg13_lv_pmos [expr {$m2_x - 0.2}] $mp_y w 0.4 l 0.5 nf 1 {*}$bare
+bring_out [expr {$m2_x - 0.2}] $mp_y 0.31 1.5 0.34 1.0
+rect nwell [expr {$m2_x - 1.1}] [expr {$m2_y + 3.0}] [expr {$m2_x + 0.7}] [expr {$mp_y + 0.7}]
+run2 $vss_x [expr {$m2_x - 0.2}] [expr {$mp_y + 1.0}]
+via metal2 $vss_x [expr {$mp_y + 1.0}]
+via metal2 [expr {$m2_x + 1.3}] $mp_y
+rect metal3 [expr {$m2_x + 1.1}] [expr {$mp_y - 0.15}] [expr {$drv_x + 0.15}] [expr {$mp_y + 0.15}]
+rect metal3 [expr {$drv_x - 0.15}] 10.8 [expr {$drv_x + 0.15}] [expr {$mp_y + 0.15}]
+
+# R_FEED: rhigh, five segments (b = 4), G at the foot and FEED at the head
+# Magic's own rhigh lacks nSD and EXTBlock, so the kit's KLayout PCell draws it and Magic writes its
+# layers as read.
+set r_x 40.3
+set r_y 22.13
+exec -ignorestderr $::env(PYTHON_EXE) layout/pcell.py build/gds/r_feed.gds r_feed rhigh w=0.5u l=11.45u b=4
+gds readonly true
+gds read build/gds/r_feed.gds
+box ${r_x}um ${r_y}um ${r_x}um ${r_y}um
+getcell r_feed child 0 0
+identify R_FEED
+select clear
+set head_x [expr {$r_x + 2.97}]
+via metal1 [expr {$r_x + 0.25}] [expr {$r_y - 0.28}]
+rect metal2 [expr {$r_x + 0.05}] 19.99 [expr {$r_x + 0.45}] [expr {$r_y - 0.08}]
+via metal1 $head_x $m2_y
+run2 $head_x [expr {$m2_x - 1.7}] $m2_y
+rect metal2 [expr {$m2_x - 1.9}] $m2_y [expr {$m2_x - 1.5}] $mp_y
+
+# C_FEED: bottom plate on the VSS rail, top plate bridged on TopMetal1 to a via stack at R_FEED's head
+place C_FEED cap_cmim $m2_x [expr {$m2_y + 2.0}] w 6 l 6
+stack metal3 metal5 $vss_x [expr {$m2_y + 3.0}]
+stack metal2 metal5 $head_x $m2_y
+rect metal5 [expr {$head_x - 0.7}] [expr {$m2_y - 0.7}] [expr {$head_x + 0.7}] [expr {$m2_y + 0.7}]
+rect via5 [expr {$head_x - 0.5}] [expr {$m2_y - 0.5}] [expr {$head_x + 0.5}] [expr {$m2_y + 0.5}]
+rect metal6 [expr {$head_x - 1.0}] [expr {$m2_y - 1.1}] [expr {$m2_x - 2.3}] [expr {$m2_y + 1.1}]
+
 # vertical rails of the driver
 rect metal3 [expr {$vq_x - 0.15}] 13.15 [expr {$vq_x + 0.15}] 44.0
-rect metal3 [expr {$vss_x - 0.15}] 0.3 [expr {$vss_x + 0.15}] 23.2
+rect metal3 [expr {$vss_x - 0.15}] 0.3 [expr {$vss_x + 0.15}] [expr {$mp_y + 1.2}]
 rect metal3 [expr {$small_x - 0.15}] 23.8 [expr {$small_x + 0.15}] 44.0
 label_pin VQ metal3 $vq_x 43.6
 label_pin DATA metal3 $small_x 43.6
-rect metal3 [expr {$vdd_x - 0.15}] 3.8 [expr {$vdd_x + 0.15}] 44.0
+rect metal3 [expr {$vdd_x - 0.15}] [expr {$m2_y - 3.3}] [expr {$vdd_x + 0.15}] 44.0
 label_pin VDD metal3 $vdd_x 43.6
 
 # VQ across the top to the PMOS column, VSS along the bottom to the NMOS column

@@ -114,7 +114,7 @@ N 820 -40 1120 -40 {lab=FEED}
 C {lab_wire.sym} 900 -40 0 0 {name=l15 lab=FEED}
 C {sg13g2_pr/cap_cmim.sym} 1040 -10 0 0 {name=C_FEED model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 N 1040 20 1040 120 {lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1120 -10 0 0 {name=R_FEED w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1120 -10 0 0 {name=R_FEED w=0.5e-6 l=11.45e-6 model=rhigh body=VSS spiceprefix=X b=4 m=1}
 N 1120 20 1200 20 {lab=G}
 N 1200 20 1200 -40 {lab=G}
 N 1200 -40 1660 -40 {lab=G}
