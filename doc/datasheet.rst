@@ -725,9 +725,12 @@ Layout
 
 bsm_core measures 3696 um2 (run K). C_IN's bottom plate (Metal5) is on ANT and its top plate is bridged on
 TopMetal1 to G. M1 is a 4 by 4 array of RF cells sharing their guard rings, with gates strapped at
-both ends, and M2, the driver and the starve mirrors sit on the far side of the array. MN_M2 is
-the kit's thick-oxide NMOS with its gate on the VDD rail. The reference and the regulator are
-schematics.
+both ends, and the driver and the starve mirrors sit on the far side of the array. M2 sits above
+the pre-inverter, away from C_IN and ANT, with C_FEED over it and R_FEED (the kit's rhigh in five
+segments) running down to the array's gate straps. MN_M2 is the kit's thick-oxide NMOS with its
+gate on the VDD rail, inside a P+ ring on VSS and an N-well ring on VDD that MP_M2's well joins.
+The rings collect what its N+ areas would inject towards the wells on VQ. The reference and the
+regulator are schematics.
 
 .. image:: bsm_core_layout.png
 

@@ -216,13 +216,16 @@ junction sees 2.40 V.
 bsm_core is drawn by layout/bsm_core.tcl with Magic's own device generators and wires placed by
 coordinate: C_IN as one 23 by 23 um cmim with its bottom plate (Metal5) on ANT and its top plate
 bridged on TopMetal1 straight to G, M1 as 16 RF cells in a 4 by 4 array that share their guard
-rings, with gates strapped on Metal2 at both ends of every cell, M2 and the driver on the far
-side of the array (MN_M2 as the kit's thick-oxide NMOS with its gate on the VDD rail), and the
-starve mirrors as columns of W/L = 0.5/8 um units with the diode
-among its outputs and a dummy at each end. The core is clean in the kit's KLayout DRC deck,
-matches its schematic in LVS, and measures 3696 um2 (bsm_core.area_um2). Extraction keeps
-M1 as 16 sg13_lv_nmos devices of W/L = 3/1 um with rfmode=1, which signoff simulates as the RF
-device finger by finger. The extraction puts about 90 fF of wiring on G (the schematic had
+rings, with gates strapped on Metal2 at both ends of every cell, the driver on the far side of
+the array, M2 above the pre-inverter with C_FEED over it and R_FEED running down to the gate
+straps, and the starve mirrors as columns of W/L = 0.5/8 um units with the diode among its
+outputs and a dummy at each end. MN_M2 is the kit's thick-oxide NMOS with its gate on the VDD
+rail, inside a P+ ring on VSS and an N-well ring on VDD that MP_M2's well joins. Magic's own
+rhigh leaves out nSD and EXTBlock, so R_FEED is the kit's KLayout PCell in five segments (b = 4),
+written by layout/pcell.py and read into Magic with `gds readonly true`. The core is clean in
+the kit's KLayout DRC deck, matches its schematic in LVS, and measures 3696 um2
+(bsm_core.area_um2). Extraction keeps M1 as 16 sg13_lv_nmos devices of W/L = 3/1 um with
+rfmode=1, which signoff simulates as the RF device finger by finger. The extraction puts about 90 fF of wiring on G (the schematic had
 estimated 30 fF), which is the main reason the plain device's depth at fast_hot fell from 204.8
 to about 183 fF.
 
@@ -281,7 +284,7 @@ need ImageMagick's `convert`.
 | xschem/ | Leaf cells bsm_reference, bsm_regulator and bsm_core with their symbols, drawn in xschem |
 | spice/ | bsm_top, hand-written |
 | model/ | bsm868.va, the Verilog-A model of the modulator |
-| layout/ | bsm_core.tcl (the drawn core), rules.py (LU.b and wide-metal spacing), render.py (the layout picture) |
+| layout/ | bsm_core.tcl (the drawn core), pcell.py (a kit PCell for Magic to read), rules.py (LU.b and wide-metal spacing), render.py (the layout picture) |
 | benches/ | ngspice decks deltac, transition, ripple, loop, startup, power, pattern, carrier, core_deltac for the core alone, and the decks of the datasheet's curves, the noise estimate and the model's records |
 | bsm/ | Python measurements: the pattern decoder, the plain-flavour bench, the model bench and its fits, the probe-power sweep, the crossings, the sizing of C_IN, the model's records, the noise estimate and the datasheet's plots, with their shared reader and ngspice runner; tests in tests/ |
 | signoff/ | The configurations, the locked limits and the pending list |
