@@ -400,3 +400,27 @@ Charge drift at the default Newton tolerance
    111.9 fF at 1e-5, 1e-6 and 1e-7, while the transistors' stayed at 113.0 fF. The carrier decks of
    the records now run at reltol 1e-5 and the bursts at 1e-6.
 
+
+Core under a continuous carrier
+-------------------------------
+
+The entries below were met when the core was read as a reader reads it, with DATA held and the
+carrier left on. Their figures come from scratch decks of the continuous-carrier read (the same
+antenna model, 2 us of carrier, phasors over the last 20 cycles, 20 ps largest step) on the
+schematic core at single corners, on commit 714e050 and on the schematic of commit e901cce, on
+2026-12-25. Those decks are not kept; the cw bench now makes the same read.
+
+G's mean moved under the carrier
+   Both halves of M2 and MN_M2's N+ sat on G, so the carrier on G was rectified into G's mean. At
+   -15 dBm, typical, the low state read 191.0 fF on the schematic core against 151.3 fF once the
+   carrier was kept off M2, because G's mean rose into M1's inversion. R_FEED (rhigh, about
+   180 kohm) from G to a node FEED and C_FEED (cmim, 54 fF) from FEED to VSS now keep the carrier
+   off M2: FEED sees about 1/50 of G's swing. With them G's mean stayed within 0.23 mV of VSS in
+   the low state at -15 dBm at all three corners and within 2.3 mV of VQ in the high state up to
+   -7.5 dBm (1.0 V peak at ANT), typical. A C_FEED of 8 um square gave the same figures within
+   0.03 fF, so 6 um is drawn.
+
+Magic's rhigh is not a resistor to LVS
+   Magic's own rhigh generator draws no nSD and no EXTBlock layer, so the kit's rules do not see
+   the poly as rhigh and LVS finds no R_FEED. R_FEED is drawn by the kit's own KLayout PCell
+   through layout/pcell.py, and the Magic script reads that GDS with ``gds readonly true``.
