@@ -415,10 +415,11 @@ G's mean moved under the carrier
    -15 dBm, typical, the low state read 191.0 fF on the schematic core against 151.3 fF once the
    carrier was kept off M2, because G's mean rose into M1's inversion. R_FEED (rhigh, about
    180 kohm) from G to a node FEED and C_FEED (cmim, 54 fF) from FEED to VSS now keep the carrier
-   off M2: FEED sees about 1/50 of G's swing. With them G's mean stayed within 0.23 mV of VSS in
-   the low state at -15 dBm at all three corners and within 2.3 mV of VQ in the high state up to
-   -7.5 dBm (1.0 V peak at ANT), typical. A C_FEED of 8 um square gave the same figures within
-   0.03 fF, so 6 um is drawn.
+   off M2: FEED sees about 1/50 of G's swing. With them, at -15 dBm, G's mean stayed within
+   0.23 mV of VSS in the low state and within 1.9 mV of VQ in the high state at all three
+   corners. At -7.5 dBm it stayed within 11.2 mV of VSS in the low state at slow_cold and
+   fast_hot (1.46 V peak at ANT) and within 2.3 mV of VQ in the high state at typical (1.01 V
+   peak). A C_FEED of 8 um square gave the same figures within 0.03 fF, so 6 um is drawn.
 
 Magic's rhigh is not a resistor to LVS
    Magic's own rhigh generator draws no nSD and no EXTBlock layer, so the kit's rules do not see
