@@ -87,46 +87,48 @@ foreach cut {via2 via3 via4} {rect $cut 25.7 11.6 26.9 12.6}
 # 16 RF cells, 3 um fingers, L = 1 um. Gate bars strapped on Metal2 at both ends of every cell.
 set pitch_x 2.92
 set pitch_y 4.18
+set strap_end [expr {30.0 + 3 * $pitch_x + 0.69}]
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {12.1 + ($row - 1.5) * $pitch_y}]
     for {set col 0} {$col < 4} {incr col} {
         set x [expr {30.0 + $col * $pitch_x}]
         place M1_[expr {4 * $row + $col + 1}] sg13_lv_rfnmos $x $y w 3 l 1 nf 1 viasrc 0 viadrn 0
 
-        # drain and source to the VSS grid on Metal3
+        # drain and source up to the row's VSS bar
+        # Short pads and no Metal3 across the array, because every um of VSS metal beside the gate
+        # ring or the straps adds fixed capacitance to G and takes it from the depth.
         foreach side {-1 1} {
             set sx [expr {$x + $side * 0.69}]
-            rect metal2 [expr {$sx - 0.15}] [expr {$y - 1.1}] [expr {$sx + 0.15}] [expr {$y + 1.1}]
-            foreach dy {-0.8 0 0.8} {
-                rect via1 [expr {$sx - 0.1}] [expr {$y + $dy - 0.1}] [expr {$sx + 0.1}] [expr {$y + $dy + 0.1}]
-                rect via2 [expr {$sx - 0.1}] [expr {$y + $dy - 0.1}] [expr {$sx + 0.1}] [expr {$y + $dy + 0.1}]
+            rect metal2 [expr {$sx - 0.15}] [expr {$y - 0.3}] [expr {$sx + 0.15}] [expr {$y + 0.3}]
+            foreach cut {via1 via2} {
+                rect $cut [expr {$sx - 0.1}] [expr {$y - 0.1}] [expr {$sx + 0.1}] [expr {$y + 0.1}]
             }
-            rect metal3 [expr {$sx - 0.15}] 1.4 [expr {$sx + 0.15}] 22.8
         }
     }
 
-    # gate straps from the left G bus to the right one
-    rect metal2 26.4 [expr {$y + 1.62}] 44.0 [expr {$y + 1.82}]
-    rect metal2 26.4 [expr {$y - 1.82}] 44.0 [expr {$y - 1.62}]
+    # gate straps from the G bus to the last cell
+    rect metal2 26.4 [expr {$y + 1.62}] $strap_end [expr {$y + 1.82}]
+    rect metal2 26.4 [expr {$y - 1.82}] $strap_end [expr {$y - 1.62}]
 }
 
-# neighbouring cells share their guard rings, tied to the VSS grid at both ends of each row
+# neighbouring cells share their guard rings, tied to the row's VSS bar at both ends
+set tie_left [expr {30.0 - 1.74}]
+set tie_right [expr {30.0 + 3 * $pitch_x + 1.74}]
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {12.1 + ($row - 1.5) * $pitch_y}]
-    foreach x [list [expr {30.0 - 1.74}] [expr {30.0 + 3 * $pitch_x + 1.74}]] {
+    foreach x [list $tie_left $tie_right] {
         stack metal1 metal3 $x $y
     }
+    rect metal3 $tie_left [expr {$y - 0.15}] $tie_right [expr {$y + 0.15}]
 }
-foreach x [list [expr {30.0 - 1.74}] [expr {30.0 + 3 * $pitch_x + 1.74}]] {
-    rect metal3 [expr {$x - 0.2}] 1.4 [expr {$x + 0.2}] 22.8
+foreach x [list $tie_left $tie_right] {
+    rect metal3 [expr {$x - 0.2}] 1.4 [expr {$x + 0.2}] [expr {12.1 + 1.5 * $pitch_y + 0.2}]
 }
 rect metal3 28.0 0.3 41.9 2.2
-rect metal3 28.0 22.0 41.9 22.8
 label_pin VSS metal3 35.0 1.8
 
-# G buses
-rect metal2 26.4 2.6 27.2 21.6
-rect metal2 43.2 3.8 44.0 16.95
+# G bus
+rect metal2 26.4 4.01 27.2 20.19
 box 26.8um 20.0um 26.8um 20.0um
 label G FreeSans 0.3 0 0 0 c metal2
 
@@ -353,6 +355,7 @@ identify R_FEED
 select clear
 set head_x [expr {$r_x + 2.97}]
 via metal1 [expr {$r_x + 0.25}] [expr {$r_y - 0.28}]
+rect metal2 $strap_end 19.99 [expr {$r_x + 0.45}] 20.19
 rect metal2 [expr {$r_x + 0.05}] 19.99 [expr {$r_x + 0.45}] [expr {$r_y - 0.08}]
 via metal1 $head_x $m2_y
 run2 $head_x [expr {$m2_x - 1.7}] $m2_y
