@@ -225,9 +225,16 @@ rhigh leaves out nSD and EXTBlock, so R_FEED is the kit's KLayout PCell in five 
 written by layout/pcell.py and read into Magic with `gds readonly true`. The core is clean in
 the kit's KLayout DRC deck, matches its schematic in LVS, and measures 3696 um2
 (bsm_core.area_um2). Extraction keeps M1 as 16 sg13_lv_nmos devices of W/L = 3/1 um with
-rfmode=1, which signoff simulates as the RF device finger by finger. The extraction puts about 90 fF of wiring on G (the schematic had
-estimated 30 fF), which is the main reason the plain device's depth at fast_hot fell from 204.8
-to about 183 fF.
+rfmode=1, which signoff simulates as the RF device finger by finger. The extraction puts 85.1 fF
+between G and VSS (the schematic had estimated 30 fF), which is the main reason the plain device's
+depth at fast_hot is 186.2 fF rather than 204.8 fF. Of that, 74.2 fF is inside the kit's RF cells,
+mostly on the Metal1 gate ring that each cell draws beside its own guard ring and its drain and
+source bars, and 3.1 fF is on the edges of C_IN's top plate. These two shares were measured by
+extracting the 16 cells alone, placed as in the core, and C_IN without its bridge. Our own wiring
+adds the remaining 7.7 fF. To keep it small, the straps stop at the last cell and the drain and
+source pads reach VSS through one Metal3 bar along each row rather than rails across the straps.
+The total and the depth come from `signoff run signoff/bsm_core.toml` and `signoff sim
+signoff/bsm868.toml deltac plain --corner fast_hot --samples 0` on commit 4680768.
 
 ![bsm_core layout](doc/bsm_core_layout.png)
 
