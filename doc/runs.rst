@@ -1,0 +1,59 @@
+CI runs
+=======
+
+Each run below is the whole of ``bash .ci/run`` on a clean clone unless it says otherwise. Wall
+times are on 8 cores.
+
+Run A, B and C were CI runs of the first cut (commits 20b01dc, 2f17a75 and 7d8da89), which took
+3 min 54 s, 92 s and 105 s of wall time on 8 cores and ended SIGNOFF OPEN on the schematics.
+
+Run D, the whole of ``bash .ci/run`` on a clean clone of commit b4e8ea6 with an empty HOME, failed:
+the planted fault bypass_pre_inverter patched only the core's schematic, which bsm868 no longer
+simulates, so nothing caught it. The fault now makes the same slip in the layout script.
+
+Run E, the same command on a clean clone of commit ae804eb on 2026-12-25, passed in 3 min 54 s of
+wall time on 8 cores (232 s for ``make check``, 13 min 18 s of CPU). It covers the system packages,
+the netlists, the GDS, the 119 Python tests, the rule script on the core, the whole sign-off of
+bsm868 with 30 mismatch samples and three corners, and the sign-off of bsm_core, with all three
+planted faults.
+
+Runs F and G, the same command on clean clones of commits e0613ea and 00a1fa6, passed in 215 s
+and 235 s with the same verdicts. Between E and G the carrier bench got a longer time limit, the
+crossings, the sweep and the plain-flavour bench came to share one reader of printed figures and
+one ngspice runner, and the fault patches were written again against the layout script. Run G's
+tables of both configurations are identical to run E's, figure for figure.
+
+Run H, the same command on a clean clone of commit 49752e8 on 2026-12-25, passed in 218 s of wall
+time (11 min 52 s of CPU) with 415 Python tests. It is the first run with the model bench, its two
+rows and the planted fault c_in_drawn_small, and it ended SIGNOFF PASS for both configurations.
+At the precision of the table above its transistor rows read the same as run G's.
+
+Release run R, ``signoff run signoff/bsm868.toml --release`` and ``signoff run
+signoff/bsm_core.toml --release`` on a clean clone of commit dc1be10 with an empty HOME, after
+``make netlists gds model venv``, on 2026-12-25, came after the datasheet was written and
+signoff/pending had emptied. Both ended SIGNOFF PASS, with report.json giving release true, and
+the four planted faults were caught again. Between H and dc1be10 only documents, plots made by
+the make targets and the pending list changed.
+
+Run I, ``bash .ci/run`` on a clean clone of commit b111ad3 with an empty HOME on 2026-12-25, came
+after the plots, the noise estimate, the sizing and the records were made to share one table
+reader, the pattern decoder's reflections and one commit stamp. It passed in 186 s of wall time
+with 415 Python tests and SIGNOFF PASS for both configurations, and every value signoff recorded
+for both is the same as in run H.
+
+Run J, the same command on a clean clone of commit 83c9410 on 2026-12-25, came after the model
+bench and the records were made to share one model card and one parameter reader. It passed in
+177 s with 412 Python tests (three tests of the records' own copies went with them) and SIGNOFF
+PASS for both configurations, again with every value the same as in run H.
+
+Run K, the same command on a clean clone of commit 6d08c34 with an empty HOME on 2026-12-25,
+came after MN_M2 became a thick-oxide NMOS gated from VDD, the decoder began to print the depth
+and the backscattered difference, the model gained the driver's end states, M2's two halves, the
+junctions on G and its power row, and the command benches moved to build/venv/bin/python. It
+passed in 5 min 48 s of wall time (345 s for ``make check``, 18 min 37 s of CPU) with 536 Python
+tests and SIGNOFF PASS for both configurations, with all four planted faults caught. Its figures
+are in the section "Results". Since commit 6d08c34 only documents, signoff/pending and the default
+top of ``make record-amplitude`` have changed. Run L, ``bash .ci/run`` on a clean clone of commit
+596f358 with an empty HOME on 2026-12-25, passed in 4 min 33 s of wall time (271 s for ``make
+check``) with 536 Python tests, SIGNOFF PASS for both configurations and all four planted faults
+caught, and printed the new pending rows.
