@@ -8,9 +8,8 @@
 .param cmean=1.05p
 .param la={1/(omega**2*cmean)}
 .param ra={omega*la/qload}
-* Under a continuous carrier G's mean moves and the chip detunes, so -7.5 dBm, the stated level of
-* the burst sweep, gave only 1.25 V peak at ANT. 1.25 dB more brings the stated 1.405 V.
-.param pav_dbm=-6.25
+* the stated level of the cw sweep, which reads the same carrier through the same antenna model
+.param pav_dbm=-7.5
 .param vpk={sqrt(8*ra*1e-3*10**(pav_dbm/10))}
 
 * SUPPLY
