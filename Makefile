@@ -11,7 +11,8 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with t
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists netlist-compare schematic-pngs gds model rules layout-png venv test check crossings probe-sweep carrier clean
+.PHONY: all netlists netlist-compare schematic-pngs gds model rules layout-png venv test check crossings probe-sweep cw-sweep \
+	carrier clean
 
 PATTERN_RUN := build/signoff/bsm868.sim.pattern/spec/pattern/typical
 comma := ,
@@ -108,6 +109,16 @@ probe-sweep: netlists gds venv
 	signoff sim signoff/bsm868.toml pattern --corner $(PROBE_CORNERS) --samples 0 -j $(PROBE_JOBS) $(PROBE_CORE)
 	$(PYTHON) -m bsm.sweep --corners $(subst $(comma), ,$(PROBE_CORNERS)) --start -30 --step 2.5 \
 		--last $(PROBE_LAST) --jobs $(PROBE_JOBS) --out build/probe
+
+# CW_LAST bounds the levels (dBm) when none fails
+CW_CORNERS := typical,slow_cold,fast_hot
+CW_JOBS ?= 2
+CW_LAST ?= 20
+
+cw-sweep: netlists gds venv
+	signoff sim signoff/bsm868.toml cw --corner $(CW_CORNERS) --samples 0 -j $(CW_JOBS)
+	$(PYTHON) -m bsm.cw_sweep --corners $(subst $(comma), ,$(CW_CORNERS)) --start -30 --step 2.5 --fine 0.5 \
+		--last $(CW_LAST) --jobs $(CW_JOBS) --out build/cw
 
 carrier: netlists gds venv
 	/usr/bin/time -o build/carrier.time -f "carrier_cpu_s = %U\ncarrier_system_s = %S" \

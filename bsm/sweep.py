@@ -19,11 +19,14 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 BITS = 8
 QUIET_TOLERANCE_V = 0.010
 
-# SG13G2 Process Specification, sections 2.1, 2.2 (thin oxide) and 2.4 (thick oxide, L >= 0.6 um)
+# SG13G2 Process Specification, sections 2.1, 2.2 (thin oxide) and 2.4 (thick oxide, L >= 0.6 um),
+# and parameter A.k of the same sections (BVNPW, BVPNW)
 THIN_OXIDE_V = 1.65
 THICK_OXIDE_V = 3.3
+JUNCTION_V = 12.0
 PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
 OXIDE_PAIRS = ("dg", "gs", "gb")
+JUNCTION_PAIRS = ("db", "sb")
 OXIDE_LIMITS = {"m1": THIN_OXIDE_V, "mn_m2": THICK_OXIDE_V, "mp_m2": THIN_OXIDE_V}
 STRESS = [f"stress_{device}_{pair}_v" for device in OXIDE_LIMITS for pair in PAIRS] + ["stress_c_in_tb_v"]
 
@@ -46,6 +49,7 @@ LOG_FIGURES = ("vdd_min_v", "vq_max_v", "g_max_v", "g_min_v", "vq_bit_v") + tupl
 KIT_SWITCH = ".param SWSOA=1"
 KIT_LINE = re.compile(r"OSDI\(debug\) n\.(\S+?)\.n\w+: \w+: (V[a-z]+)=(\S+) has exceeded \w+=(\S+)")
 TRANSIENT_START = "Initial Transient Solution"
+ANALYSIS_START = "Doing analysis at TEMP"
 KIT_PAIRS = {"Vgs": "gs", "Vgd": "dg", "Vgb": "gb", "Vds": "ds", "Vdb": "db", "Vsb": "sb"}
 KIT_DEVICES = {"xdut.xcore.xm1_*": "m1", "xdut.xcore.xmn_m2": "mn_m2", "xdut.xcore.xmp_m2": "mp_m2"}
 FINGER = re.compile(r"^(xdut\.xcore\.xm1)_\d+$")
@@ -55,18 +59,21 @@ FINGER = re.compile(r"^(xdut\.xcore\.xm1)_\d+$")
 def deck_at_level(deck, pav_dbm):
     """The pattern deck with its probe's available power set to pav_dbm and the kit's check on."""
     if len(LEVEL_LINE.findall(deck)) != 1:
-        raise MeasurementError("the pattern deck has no single '.param pav_dbm=' line")
+        raise MeasurementError("the deck has no single '.param pav_dbm=' line")
     return LEVEL_LINE.sub(f".param pav_dbm={pav_dbm:g}\n{KIT_SWITCH}", deck)
 
 
 def kit_records(lines):
     """Lines of the kit's check by phase with the first of each as printed, and per instance and
-    quantity the transient's count, largest magnitude and the model's limit. The fingers of M1
-    count as one instance."""
+    quantity the transients' count, largest magnitude and the model's limit. The fingers of M1
+    count as one instance. Every analysis starts with an operating point, so a deck that runs
+    two transients has two spans of each phase."""
     counts = {"op": 0, "tran": 0, "first_op": "", "first_tran": ""}
     found = {}
     phase = "op"
     for line in lines:
+        if ANALYSIS_START in line:
+            phase = "op"
         if TRANSIENT_START in line:
             phase = "tran"
         match = KIT_LINE.search(line)
@@ -148,13 +155,18 @@ def kit_rows(corner, pav_dbm, found, row):
     return rows
 
 
-def run_level(source, folder, corner, pav_dbm, init_text):
-    """Simulate and decode one level in its own folder."""
+def simulate_level(source, folder, pav_dbm, init_text):
+    """A corner's run from signoff sim, copied to its own folder at one level and simulated there."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(source / "cells.spice", folder / "cells.spice")
     (folder / "run.sp").write_text(deck_at_level((source / "run.sp").read_text(), pav_dbm))
     (folder / ".spiceinit").write_text(init_text)
-    log, (counts, found), cpu = simulate(folder)
+    return simulate(folder)
+
+
+def run_level(source, folder, corner, pav_dbm, init_text):
+    """Simulate and decode one level in its own folder."""
+    log, (counts, found), cpu = simulate_level(source, folder, pav_dbm, init_text)
 
     decoded = subprocess.run([sys.executable, "-m", "bsm.pattern", str(folder)],
                              capture_output=True, text=True)
@@ -180,10 +192,18 @@ def ends_corner(result):
     return "error" in result or result["row"]["bit_errors"] > 0
 
 
-def sweep(corners, levels, run, jobs, report=print):
+def corner_ends(results):
+    """Last level index of each corner that has one: its lowest that ends_corner marks."""
+    return {corner: min(index for index, result in done.items() if ends_corner(result))
+            for corner, done in results.items() if any(ends_corner(result) for result in done.values())}
+
+
+def sweep(corners, levels, run, jobs, report=print, ends=corner_ends):
     """run(corner, index) for each corner's levels from the lowest up, at most jobs at once, until a
     level ends the corner. A free slot goes to the corner with the fewest runs going, so a corner
-    runs levels ahead while slots are free, and any above its last level are dropped."""
+    runs levels ahead while slots are free, and any above its last level are dropped. After every
+    run, ends(results) gives from all results so far ({corner: {index: result}}) the last index
+    that each corner it names still needs."""
     if jobs < 1:
         raise MeasurementError(f"--jobs {jobs}: at least one simulation must run")
     results = {corner: {} for corner in corners}
@@ -211,61 +231,109 @@ def sweep(corners, levels, run, jobs, report=print):
                     result = {"error": str(error)}
                 results[corner][index] = result
                 report(corner, levels[index], result)
-                if ends_corner(result):
-                    last[corner] = min(last[corner], index)
+                for name, end in ends(results).items():
+                    last[name] = min(last[name], end)
     return {corner: [(levels[index], results[corner][index]) for index in sorted(results[corner])
                      if index <= last[corner]]
             for corner in corners}
 
 
 # JUDGEMENT
-def level_failures(rows, rails, errors):
-    """What fails at each level of one corner: {pav_dbm: [(criterion, device, detail)]}. rows and
-    rails are keyed by level; errors holds the levels that could not run."""
+def judge_levels(rows, errors, criteria):
+    """What fails at each level of one corner: {pav_dbm: [(criterion, where, detail)]}. rows are
+    keyed by level and errors holds the levels that could not run. Each level is judged on its
+    stress, on criteria(pav_dbm, lowest level) and on its backscatter against the level below."""
     failures = defaultdict(list)
     for pav_dbm, error in errors.items():
         failures[pav_dbm].append(("run failed", "-", error))
-    if not rows:
-        return failures
     ordered = sorted(rows)
-    quiet = rails[ordered[0]]
     below = None
     for pav_dbm in ordered:
         row = rows[pav_dbm]
-        for device, limit in OXIDE_LIMITS.items():
-            oxide = "thin" if limit == THIN_OXIDE_V else "thick"
-            for pair in OXIDE_PAIRS:
-                value = row[f"stress_{device}_{pair}_v"]
-                if value > limit:
-                    failures[pav_dbm].append((f"{oxide} oxide over {limit:g} V", f"{device} {pair}",
-                                              f"{value:.3f} V"))
-        if row["bit_errors"] > 0:
-            failures[pav_dbm].append(("bit errors", "-", f"{row['bit_errors']} of {BITS}"))
-        shifts = [abs(a - b) for a, b in zip(rails[pav_dbm], quiet)]
-        worst = max(range(len(shifts)), key=shifts.__getitem__)
-        if shifts[worst] > QUIET_TOLERANCE_V:
-            failures[pav_dbm].append((f"VQ more than {QUIET_TOLERANCE_V * 1e3:g} mV from {ordered[0]:+g} dBm",
-                                      "VQ", f"bit {worst + 1} moved {shifts[worst] * 1e3:.1f} mV"))
-        if below is not None and row["backscatter_diff_uw"] <= rows[below]["backscatter_diff_uw"]:
-            failures[pav_dbm].append(("backscatter not rising", "-",
-                                      f"{row['backscatter_diff_uw']:.4g} uW against "
-                                      f"{rows[below]['backscatter_diff_uw']:.4g} uW at {below:+g} dBm"))
+        failures[pav_dbm] += stress_failures(row)
+        failures[pav_dbm] += criteria(pav_dbm, ordered[0])
+        failures[pav_dbm] += backscatter_failures(row, rows.get(below), below)
         below = pav_dbm
     return failures
 
 
-def stated_maximum(levels, rows, failures):
-    """The highest level below the lowest failing one at any corner, every corner having run it.
-    rows and failures are keyed by corner and then by level. Returns the level (or None), the
-    lowest failing level (or None) and the ANT peaks at the stated level by corner."""
+def level_failures(rows, rails, errors):
+    """judge_levels with bit errors and each bit's rail against the same bit at the lowest level.
+    rows and rails are keyed by level."""
+    def criteria(pav_dbm, lowest):
+        found = []
+        errors = rows[pav_dbm]["bit_errors"]
+        if errors > 0:
+            found.append(("bit errors", "-", f"{errors} of {BITS}"))
+        shifts = [abs(a - b) for a, b in zip(rails[pav_dbm], rails[lowest])]
+        worst = max(range(len(shifts)), key=shifts.__getitem__)
+        if shifts[worst] > QUIET_TOLERANCE_V:
+            found.append((f"VQ more than {QUIET_TOLERANCE_V * 1e3:g} mV from {lowest:+g} dBm",
+                          "VQ", f"bit {worst + 1} moved {shifts[worst] * 1e3:.1f} mV"))
+        return found
+
+    return judge_levels(rows, errors, criteria)
+
+
+def stress_failures(row):
+    """Gate oxides past their rating and junctions past their breakdown, from a row's stress figures."""
+    found = []
+    for device, limit in OXIDE_LIMITS.items():
+        oxide = "thin" if limit == THIN_OXIDE_V else "thick"
+        for pair in OXIDE_PAIRS:
+            value = row[f"stress_{device}_{pair}_v"]
+            if value > limit:
+                found.append((f"{oxide} oxide over {limit:g} V", f"{device} {pair}", f"{value:.3f} V"))
+        for pair in JUNCTION_PAIRS:
+            value = row[f"stress_{device}_{pair}_v"]
+            if value > JUNCTION_V:
+                found.append((f"junction over {JUNCTION_V:g} V", f"{device} {pair}", f"{value:.3f} V"))
+    return found
+
+
+def backscatter_failures(row, below_row, below):
+    """The backscattered difference not above that of the level below, if there is one."""
+    if below_row is None or row["backscatter_diff_uw"] > below_row["backscatter_diff_uw"]:
+        return []
+    return [("backscatter not rising", "-", f"{row['backscatter_diff_uw']:.4g} uW against "
+             f"{below_row['backscatter_diff_uw']:.4g} uW at {below:+g} dBm")]
+
+
+def stated_level(levels, rows, failures):
+    """The highest level below the lowest failing one at any corner, every corner having run it,
+    and that lowest failing level; either is None where there is none. rows and failures are
+    keyed by corner and then by level."""
     failing = [pav for corner in failures for pav, found in failures[corner].items() if found]
     first_failing = min(failing) if failing else None
     common = [pav for pav in levels if all(pav in rows[corner] for corner in rows)]
     passing = [pav for pav in common if first_failing is None or pav < first_failing]
-    if not passing:
+    return (max(passing) if passing else None), first_failing
+
+
+def stated_maximum(levels, rows, failures):
+    """stated_level and the ANT peaks at the stated level by corner."""
+    stated, first_failing = stated_level(levels, rows, failures)
+    if stated is None:
         return None, first_failing, {}
-    stated = max(passing)
     return stated, first_failing, {corner: rows[corner][stated]["ant_peak_v"] for corner in rows}
+
+
+def outcome_lines(levels, rows, failures, stated, failing, stated_text, heading):
+    """Summary lines on the stated level: stated_text and the depth there, or why there is none,
+    then heading and what fails at the lowest failing level, or that none failed."""
+    if stated is None:
+        out = ["Stated maximum: none, the lowest level already fails"
+               if failing is not None else "Stated maximum: none, no level ran at every corner"]
+    else:
+        out = [stated_text, "Depth there: " + ", ".join(f"{rows[corner][stated]['depth_ff']:.1f} fF at {corner}"
+                                                        for corner in rows) + "."]
+    if failing is None:
+        return out + [f"No criterion failed up to {levels[-1]:+g} dBm, so the stated maximum is a lower bound."]
+    out.append(heading)
+    for corner in failures:
+        for criterion, where, detail in failures[corner].get(failing, []):
+            out.append(f"  {criterion}, {where}, {corner} ({detail})")
+    return out
 
 
 def summary_lines(levels, rows, failures, ends, core, kit):
@@ -275,25 +343,15 @@ def summary_lines(levels, rows, failures, ends, core, kit):
            if len(levels) > 1 else f"Core: {core}. One level, {levels[0]:+g} dBm."]
     for corner, end in ends.items():
         out.append(f"{corner}: {end}")
-    if stated is None:
-        out.append("Stated maximum: none, the lowest level already fails"
-                   if first_failing is not None else "Stated maximum: none, no level ran at every corner")
-    else:
+    stated_text = ""
+    if stated is not None:
         least = min(peaks, key=peaks.get)
-        out.append(f"Stated maximum: {stated:+g} dBm available power, ANT peak "
-                   + ", ".join(f"{peaks[corner]:.3f} V at {corner}" for corner in peaks)
-                   + f". The stated ANT maximum is {peaks[least]:.3f} V peak ({least}).")
-        out.append("Depth there: " + ", ".join(f"{rows[corner][stated]['depth_ff']:.1f} fF at {corner}"
-                                               for corner in peaks) + ".")
-    if first_failing is None:
-        out.append(f"No criterion failed up to {levels[-1]:+g} dBm, so the stated maximum is a lower bound.")
-    else:
-        out.append(f"At {first_failing:+g} dBm:")
-        for corner in failures:
-            for criterion, device, detail in failures[corner].get(first_failing, []):
-                out.append(f"  {criterion}, {device}, {corner} ({detail})")
-    out += kit
-    return out
+        stated_text = (f"Stated maximum: {stated:+g} dBm available power, ANT peak "
+                       + ", ".join(f"{peaks[corner]:.3f} V at {corner}" for corner in peaks)
+                       + f". The stated ANT maximum is {peaks[least]:.3f} V peak ({least}).")
+    out += outcome_lines(levels, rows, failures, stated, first_failing, stated_text, f"At {first_failing:+g} dBm:"
+                         if first_failing is not None else "")
+    return out + kit
 
 
 def kit_summary(kit, details, first):
@@ -328,45 +386,87 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
+def finish(out, tables, summary, errors):
+    """Write each table ({file: (header, rows)}) and summary.txt into out, print the summary and
+    the errors, and give the exit status: 1 where a level could not run."""
+    for name, (header, rows) in tables.items():
+        write_csv(out / name, header, rows)
+    (out / "summary.txt").write_text("\n".join(summary + errors) + "\n")
+    print("\n".join(summary))
+    for error in errors:
+        print(error, file=sys.stderr)
+    return 1 if errors else 0
+
+
 def core_of(cells):
     """Whether a run's cells hold the drawn core or the schematic's."""
     return "drawn (extracted by Magic)" if "bsm_core, extracted by Magic" in cells else "schematic"
 
 
+def level_list(start, step, last):
+    """Levels from start up to last in steps of step (dBm)."""
+    if step <= 0 or last < start:
+        raise MeasurementError(f"no levels from {start:g} to {last:g} dBm in steps of {step:g}")
+    count = int(round((last - start) / step)) + 1
+    return [round(start + index * step, 6) for index in range(count)]
+
+
+def load_sources(runs, corners):
+    """Each corner's folder under runs as signoff sim left it, and the core that they all hold."""
+    sources, cores = {}, set()
+    for corner in corners:
+        source = Path(runs) / corner
+        for name in ("run.sp", "cells.spice"):
+            if not (source / name).is_file():
+                raise MeasurementError(f"{source / name} missing: run signoff sim for {corner} first")
+        sources[corner] = source
+        cores.add(core_of((source / "cells.spice").read_text()))
+    if len(cores) != 1:
+        raise MeasurementError(f"the corners' runs hold different cores: {', '.join(sorted(cores))}")
+    return sources, cores.pop()
+
+
+def keep_first(first, pav_dbm, result):
+    """first[phase] becomes the kit's first line of the phase at the lowest level that printed one."""
+    for phase, line in result["kit_first"].items():
+        if line and (phase not in first or pav_dbm < first[phase][0]):
+            first[phase] = (pav_dbm, line)
+
+
 # COMMAND
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="build/venv/bin/python -m bsm.sweep", description=__doc__)
+def level_parser(module, description, bench, out, jobs, last_help):
+    """Options of a sweep over a bench's runs from signoff sim."""
+    parser = argparse.ArgumentParser(prog=f"build/venv/bin/python -m {module}", description=description)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--start", type=float, default=-30)
     parser.add_argument("--step", type=float, default=2.5)
-    parser.add_argument("--last", type=float, default=20,
-                        help="highest level tried when every bit still reads")
-    parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
-    parser.add_argument("--runs", default="build/signoff/bsm868.sim.pattern/spec/pattern",
-                        help="folder of the pattern runs that signoff sim leaves, one per corner")
-    parser.add_argument("--out", default="build/probe")
+    parser.add_argument("--last", type=float, default=20, help=last_help)
+    parser.add_argument("--jobs", type=int, default=jobs, help="simulations at once")
+    parser.add_argument("--runs", default=f"build/signoff/bsm868.sim.{bench}/spec/{bench}",
+                        help=f"folder of the {bench} runs that signoff sim leaves, one per corner")
+    parser.add_argument("--out", default=out)
+    return parser
+
+
+def prepare(args):
+    """The levels, the .spiceinit text, each corner's source folder and the core they hold."""
+    levels = level_list(args.start, args.step, args.last)
+    init_text = spiceinit(os.environ.get("PDK_ROOT", ""))
+    sources, core = load_sources(args.runs, args.corners)
+    return levels, init_text, sources, core
+
+
+def main(argv=None):
+    parser = level_parser("bsm.sweep", __doc__, "pattern", "build/probe", 3,
+                          "highest level tried when every bit still reads")
     args = parser.parse_args(argv)
 
     try:
-        if args.step <= 0 or args.last < args.start:
-            raise MeasurementError(f"no levels from {args.start:g} to {args.last:g} dBm in steps of {args.step:g}")
-        init_text = spiceinit(os.environ.get("PDK_ROOT", ""))
-        sources, cores = {}, set()
-        for corner in args.corners:
-            source = Path(args.runs) / corner
-            for name in ("run.sp", "cells.spice"):
-                if not (source / name).is_file():
-                    raise MeasurementError(f"{source / name} missing: run signoff sim for {corner} first")
-            sources[corner] = source
-            cores.add(core_of((source / "cells.spice").read_text()))
-        if len(cores) != 1:
-            raise MeasurementError(f"the corners' runs hold different cores: {', '.join(sorted(cores))}")
+        levels, init_text, sources, core = prepare(args)
     except MeasurementError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 2
 
-    count = int(round((args.last - args.start) / args.step)) + 1
-    levels = [round(args.start + index * args.step, 6) for index in range(count)]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -403,9 +503,7 @@ def main(argv=None):
             rows.append(result["row"])
             details.append(result["detail"])
             kit += result["kit"]
-            for phase, line in result["kit_first"].items():
-                if line and (phase not in first or pav_dbm < first[phase][0]):
-                    first[phase] = (pav_dbm, line)
+            keep_first(first, pav_dbm, result)
             bits += [{"corner": corner, "pav_dbm": pav_dbm, "bit": index + 1, "vq_v": value}
                      for index, value in enumerate(result["rails"])]
         by_corner[corner] = corner_rows
@@ -418,17 +516,9 @@ def main(argv=None):
         else:
             ends[corner] = f"every bit read up to {top:+g} dBm, the last level asked for"
 
-    core = cores.pop()
     summary = summary_lines(levels, by_corner, failures, ends, core, kit_summary(kit, details, first))
-    write_csv(out / "sweep.csv", SUMMARY_HEADER, rows)
-    write_csv(out / "vq_bits.csv", BIT_HEADER, bits)
-    write_csv(out / "detail.csv", DETAIL_HEADER, details)
-    write_csv(out / "kit_soa.csv", KIT_HEADER, kit)
-    (out / "summary.txt").write_text("\n".join(summary + errors) + "\n")
-    print("\n".join(summary))
-    for error in errors:
-        print(error, file=sys.stderr)
-    return 1 if errors else 0
+    return finish(out, {"sweep.csv": (SUMMARY_HEADER, rows), "vq_bits.csv": (BIT_HEADER, bits),
+                        "detail.csv": (DETAIL_HEADER, details), "kit_soa.csv": (KIT_HEADER, kit)}, summary, errors)
 
 
 if __name__ == "__main__":

@@ -70,6 +70,14 @@ def test_kit_lines_by_phase_with_fingers_merged():
     assert ("xdut.xcore.xmn_m2", "Vsb") not in found
 
 
+def test_second_operating_point_is_no_transient_line():
+    log = KIT_LOG + ["Reset re-loads circuit * pattern\n", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n",
+                     KIT_LOG[1], "Initial Transient Solution\n", KIT_LOG[4]]
+    counts, found = sweep.kit_records(log)
+    assert (counts["op"], counts["tran"]) == (3, 4)
+    assert found[("xdut.xcore.xm1_*", "Vgs")] == {"lines": 3, "largest_v": 1.90, "limit_v": 1.6}
+
+
 def test_kit_rows_stand_beside_the_deck_figures():
     rows = sweep.kit_rows("typical", 0, sweep.kit_records(KIT_LOG)[1], row(0, m1_gs=1.9, mp_m2_db=3.1))
     by_pair = {(item["instance"], item["quantity"]): item for item in rows}
