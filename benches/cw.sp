@@ -40,10 +40,11 @@ xdut ant_pin data vdd 0 bsm_top
 .nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.72
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 
-* Only the last 40 cycles are kept, on a grid of 576 points a cycle.
+* The last 41 cycles are kept and put on a grid of 576 points a cycle. The figures use the last
+* 40 cycles of the grid, whose start moves with the six digits to which tran's times are written.
 .csparam rf_omega={omega}
 .csparam t_stop={carrier_cycles/fprobe}
-.csparam t_keep={(carrier_cycles-40)/fprobe}
+.csparam t_keep={(carrier_cycles-41)/fprobe}
 .csparam t_grid={1/(576*fprobe)}
 .csparam t_max={step_max}
 
@@ -54,9 +55,6 @@ set num_threads=1
 let ra_ohm = @rant[resistance]
 let la_h = @lant[inductance]
 let window = 20*576
-let window_end = window - 1
-let last_end = 2*window - 1
-let grid_points = 2*window + 1
 
 * Each state is its own transient from its own operating point. Figures of a state are
 * prefixed low_ or high_, except g_settle_mv, which is printed once for each state, low first.
@@ -75,32 +73,40 @@ foreach data 0 1
   * lines below stop with an error rather than read the other state's figures.
   setplot new
   tran $&t_grid $&t_stop $&t_keep $&t_max
+  let t_asked = $&t_stop
   let reached = time[length(time) - 1]
   set reached = $&reached
   let ok = 0
-  if reached > t_stop - t_grid
+  if reached > t_asked - t_grid
     let ok = 1
   end
   set ok = $&ok
   linearize v(ant) i(vsense) i(vchip) v(vdd) v(xdut.vq) v(xdut.xcore.g) v(xdut.xcore.drv)
   set {$state}_plot = $curplot
   let ok = $ok
-  if length(time) <> grid_points
-    let ok = 0
-  end
-  set {$state}_ok = $&ok
   if ok = 0
     echo "cw: the $state transient stopped at $reached s, short of $&t_stop s"
   end
+  let points = length(time)
+  if points < 2*window
+    echo "cw: the $state transient kept $&points grid points, fewer than two windows"
+    let ok = 0
+  end
+  set {$state}_ok = $&ok
 
   if ok = 1
+    let last_from = points - window
+    let last_to = points - 1
+    let before_from = points - 2*window
+    let before_to = points - window - 1
+
     * PHASORS OVER THE LAST 20 CYCLES
-    let phase = rf_omega*time[$&window,$&last_end]
+    let phase = rf_omega*time[$&last_from,$&last_to]
     let cos_wt = cos(phase)
     let sin_wt = sin(phase)
-    let v_ant = v(ant)[$&window,$&last_end]
-    let i_chip = i(vchip)[$&window,$&last_end]
-    let i_front = i(vsense)[$&window,$&last_end]
+    let v_ant = v(ant)[$&last_from,$&last_to]
+    let i_chip = i(vchip)[$&last_from,$&last_to]
+    let i_front = i(vsense)[$&last_from,$&last_to]
     let v_phasor = 2*mean(v_ant*cos_wt) - j(2*mean(v_ant*sin_wt))
     let i_phasor = 2*mean(i_chip*cos_wt) - j(2*mean(i_chip*sin_wt))
     let front_phasor = 2*mean(i_front*cos_wt) - j(2*mean(i_front*sin_wt))
@@ -114,11 +120,11 @@ foreach data 0 1
     * BIAS OVER THE LAST 20 CYCLES
     let g_all = v(xdut.xcore.g)
     let vq_all = v(xdut.vq)
-    let g_mean_v = mean(g_all[$&window,$&last_end])
-    let g_before_v = mean(g_all[0,$&window_end])
+    let g_mean_v = mean(g_all[$&last_from,$&last_to])
+    let g_before_v = mean(g_all[$&before_from,$&before_to])
     let g_settle_mv = 1e3*abs(g_mean_v - g_before_v)
-    let vq_v = mean(vq_all[$&window,$&last_end])
-    let drv_vq = v(xdut.xcore.drv)[$&window,$&last_end] - vq_all[$&window,$&last_end]
+    let vq_v = mean(vq_all[$&last_from,$&last_to])
+    let drv_vq = v(xdut.xcore.drv)[$&last_from,$&last_to] - vq_all[$&last_from,$&last_to]
     let drv_vq_min_v = vecmin(drv_vq)
     let drv_vq_max_v = vecmax(drv_vq)
     let ant_peak_v = vecmax(abs(v_ant))
@@ -144,7 +150,7 @@ foreach data 0 1
     set mos_pins = ( m1 vss g vss vss mn_m2 drv vdd g vss mp_m2 g vss drv vdd )
     set two_pins = ( c_in tb g ant )
 
-    * STRESS OVER THE KEPT 40 CYCLES
+    * STRESS OVER THE KEPT 41 CYCLES
     * Printed as <state>_stress_<device>_<pair>_v, the largest magnitude across the pair. This is
     * the settled carrier only, and the swing of the first cycles, before G's mean has moved, is
     * not seen.

@@ -33,7 +33,7 @@ bg G VSS v = {0.7*data_state} + 2e4*time
 vdrv DRV VSS 0.5
 .ends
 """
-CYCLES = 300
+CYCLES = 1085
 FREQUENCY = 868e6
 OMEGA = 2 * np.pi * FREQUENCY
 
@@ -102,7 +102,7 @@ def test_deck_bias_figures_and_settling(deck_log):
 
 def test_deck_stress_takes_each_pin_from_the_table(deck_log):
     period = 1 / FREQUENCY
-    g_first = 2e4 * (CYCLES - 40) * period
+    g_first = 2e4 * (CYCLES - 41) * period
     values = read_values(deck_log, ("low_stress_mn_m2_gs_v", "high_stress_mn_m2_gs_v", "low_stress_mp_m2_sb_v",
                                     "high_stress_m1_gb_v", "low_stress_m1_ds_v", "high_stress_mp_m2_dg_v"), "deck")
     assert values["low_stress_mn_m2_gs_v"] == [pytest.approx(1.2 - g_first, rel=1e-4)]
@@ -117,10 +117,15 @@ def test_deck_prints_every_figure_the_sweep_reads(deck_log):
     assert list(cw_sweep.level_row("typical", -20, deck_log, "deck")) == cw_sweep.HEADER
 
 
-def test_deck_that_stops_short_prints_no_figures(tmp_path):
-    text = stand_in_deck(DECK.read_text()).replace("let grid_points = 2*window + 1", "let grid_points = 2*window + 2")
-    log = run_deck(tmp_path, text)
-    assert "cw: the low transient stopped" in log and "cw: the high transient stopped" in log
+@pytest.mark.parametrize("old, new, message", [
+    ("if reached > t_asked - t_grid", "if reached > t_asked + t_grid", "transient stopped at"),
+    ("if points < 2*window", "if points < 3*window", "grid points, fewer than two windows"),
+])
+def test_deck_that_stops_short_prints_no_figures(tmp_path, old, new, message):
+    text = stand_in_deck(DECK.read_text())
+    assert text.count(old) == 1
+    log = run_deck(tmp_path, text.replace(old, new))
+    assert log.count(message) == 2
     assert not re.search(r"^\S*(chip_c_ff|depth_ff|backscatter_diff_uw|g_settle_mv|stress_\S+) =", log, re.MULTILINE)
 
 
