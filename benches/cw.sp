@@ -11,7 +11,7 @@
 .param pav_dbm=-20
 .param vpk={sqrt(8*ra*1e-3*10**(pav_dbm/10))}
 .param carrier_cycles=1085
-.param step_max=20p
+.param step_max=10p
 .param data_state=0
 
 * SUPPLY
