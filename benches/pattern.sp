@@ -21,6 +21,16 @@ rsup vsup vdd 1
 venv env 0 pulse(0 1 {tbit-tburst-12n} 1n 1n {tburst} {tbit})
 bprobe src 0 v = {vpk}*v(env)*sin({omega}*time)
 
+* STEP PACER IN THE BURSTS
+* Gear steps read a capacitance high by about (omega*h)^2/3, and the error control takes longer steps
+* with DATA high than low, so the depth read high. ngspice has no largest step for a time window, so
+* a sine on a dummy capacitor during each burst holds both states to the same short steps. A strong
+* probe needs shorter steps still, so the pacer runs at 4 times the probe frequency up to -20 dBm and
+* 12 times at -5 dBm, on a line in dB.
+.param npace={max(4, 4 + 8*(pav_dbm + 20)/15)}
+bpace pace 0 v = v(env)*sin({npace*omega}*time)
+cpace pace 0 1p
+
 * ANTENNA MODEL, LOADED Q 10
 rant src ant1 {ra}
 lant ant1 ant2 {la}

@@ -11,6 +11,9 @@ from bsm.waveform import MeasurementError, read_figures, read_wrdata
 
 FREQUENCY = 868e6
 CYCLES = 20
+# Gear steps of a 60th of a cycle already read a capacitance 0.37 % high, (omega*h)^2/3, so a
+# burst read from coarser steps is refused rather than decoded.
+LEAST_POINTS_PER_CYCLE = 60
 MIN_SPLIT_DEG = 10.0
 COLUMNS = ("v(ant)", "i(vsense)", "v(data)", "v(env)")
 
@@ -124,8 +127,8 @@ def measure(folder):
     for t_end in ends:
         window = (time >= t_end - CYCLES / FREQUENCY) & (time <= t_end)
         peaks.append(float(np.max(np.abs(wave["v(ant)"][window]))))
-        voltage = phasor(time, wave["v(ant)"], FREQUENCY, t_end, CYCLES)
-        current = phasor(time, wave["i(vsense)"], FREQUENCY, t_end, CYCLES)
+        voltage = phasor(time, wave["v(ant)"], FREQUENCY, t_end, CYCLES, LEAST_POINTS_PER_CYCLE)
+        current = phasor(time, wave["i(vsense)"], FREQUENCY, t_end, CYCLES, LEAST_POINTS_PER_CYCLE)
         if abs(current) == 0 or abs(voltage) == 0:
             raise MeasurementError(f"no RF at ANT in the burst ending at {t_end:.4g} s")
         z_chip = voltage / current

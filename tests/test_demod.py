@@ -40,3 +40,12 @@ def test_too_few_points_fails():
     time = np.linspace(0, 40 / FREQUENCY, 50)
     with pytest.raises(MeasurementError, match="simulated points"):
         phasor(time, np.sin(time), FREQUENCY, time[-1], 20)
+
+
+def test_least_points_per_cycle_is_asked_for():
+    time = np.linspace(0, 40 / FREQUENCY, 40 * 30 + 1)
+    signal = np.cos(2 * np.pi * FREQUENCY * time)
+    assert abs(phasor(time, signal, FREQUENCY, time[-1], 20)) == pytest.approx(1, rel=5e-3)
+    with pytest.raises(MeasurementError, match="under 60 a cycle"):
+        phasor(time, signal, FREQUENCY, time[-1], 20, 60)
+    assert abs(phasor(time, signal, FREQUENCY, time[-1], 20, 30)) == pytest.approx(1, rel=5e-3)

@@ -16,7 +16,7 @@ def chip_admittance(capacitance):
 
 
 def synthetic_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2, data_high_is_c_high=True,
-                  amplitudes=None, available_w=None):
+                  amplitudes=None, available_w=None, points_per_cycle=100):
     """A pattern run whose V(ANT) and I(ANT) follow a chip of known capacitance per bit, at a fixed
     V(ANT) or, given available_w, fed from the antenna as a source of that available power."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -33,7 +33,7 @@ def synthetic_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2, data_h
             source = np.sqrt(8 * R_ANT * available_w) * np.exp(1j * 0.3)
             current = source / (1 / admittance + Z_ANT)
             voltage = current / admittance
-        time = np.arange(start - 5e-9, start + t_burst + 5e-9, 1 / FREQUENCY / 50)
+        time = np.arange(start - 5e-9, start + t_burst + 5e-9, 1 / FREQUENCY / points_per_cycle)
         envelope = ((time >= start) & (time <= start + t_burst)).astype(float)
         phase = np.exp(1j * OMEGA * time)
         data = np.full(time.size, vdd if bit else 0.0)
@@ -72,6 +72,22 @@ def test_ant_peak_of_equal_bursts(tmp_path):
 def test_inverted_polarity_reads_every_bit_wrong(tmp_path):
     result = pattern.measure(synthetic_run(tmp_path, BITS, data_high_is_c_high=False))
     assert result["bit_errors"] == len(BITS)
+
+
+# STEPS IN THE READ WINDOW
+def test_steps_just_fine_enough_decode(tmp_path):
+    result = pattern.measure(synthetic_run(tmp_path, BITS, points_per_cycle=pattern.LEAST_POINTS_PER_CYCLE + 1))
+    assert result["read"] == BITS
+    assert result["depth_ff"] == pytest.approx(200, rel=1e-3)
+
+
+@pytest.mark.parametrize("points_per_cycle", [30, 55])
+def test_coarse_steps_are_refused(tmp_path, capsys, points_per_cycle):
+    synthetic_run(tmp_path, BITS, points_per_cycle=points_per_cycle)
+    with pytest.raises(MeasurementError, match="under 60 a cycle"):
+        pattern.measure(tmp_path)
+    assert pattern.main([str(tmp_path)]) == 2
+    assert "depth_ff" not in capsys.readouterr().out
 
 
 def test_small_split_counts_every_bit(tmp_path):

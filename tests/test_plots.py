@@ -400,7 +400,7 @@ def pattern_run(folder, bits, c_low=0.95e-12, c_high=1.15e-12, vdd=1.2):
         start = (index + 1) * 1e-6 - t_burst - 12e-9
         admittance = 1j * OMEGA * (c_high if bit else c_low) + 1 / 30e3
         voltage = 0.2 * np.exp(0.3j)
-        time = np.arange(start - 5e-9, start + t_burst + 5e-9, 1 / FREQUENCY / 50)
+        time = np.arange(start - 5e-9, start + t_burst + 5e-9, 1 / FREQUENCY / 100)
         envelope = ((time >= start) & (time <= start + t_burst)).astype(float)
         phase = np.exp(1j * OMEGA * time)
         rows.append(np.column_stack((time, np.real(voltage * phase) * envelope,
