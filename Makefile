@@ -11,7 +11,7 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with t
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists netlist-compare schematic-pngs gds model rules layout-png venv test check crossings probe-sweep carrier clean
+.PHONY: all netlists netlist-compare schematic-pngs gds model rules layout-png venv test check crossings probe-sweep step-reference carrier clean
 
 PATTERN_RUN := build/signoff/bsm868.sim.pattern/spec/pattern/typical
 comma := ,
@@ -108,6 +108,14 @@ probe-sweep: netlists gds venv
 	signoff sim signoff/bsm868.toml pattern --corner $(PROBE_CORNERS) --samples 0 -j $(PROBE_JOBS) $(PROBE_CORE)
 	$(PYTHON) -m bsm.sweep --corners $(subst $(comma), ,$(PROBE_CORNERS)) --start -30 --step 2.5 \
 		--last $(PROBE_LAST) --jobs $(PROBE_JOBS) --out build/probe
+
+# the pattern bench's depth against its bursts paced to steps of about 1 ps, at STEP_LEVELS (dBm)
+STEP_LEVELS ?= -20 -5
+
+step-reference: netlists gds venv
+	signoff sim signoff/bsm868.toml pattern --corner $(PROBE_CORNERS) --samples 0 -j 2
+	$(PYTHON) -m bsm.steps --corners $(subst $(comma), ,$(PROBE_CORNERS)) --levels $(STEP_LEVELS) --jobs 2 \
+		--commit $(PLOT_COMMIT)
 
 carrier: netlists gds venv
 	/usr/bin/time -o build/carrier.time -f "carrier_cpu_s = %U\ncarrier_system_s = %S" \
