@@ -385,8 +385,49 @@ Burst capacitance depends on the time step
    919.7 fF. The transistors' pattern bench reads high for the same reason: 923.7 fF there against
    919.1 fF with 1 ps steps, and its depth 3.3 to 3.9 % high at -20 dBm, 9.7 to 12.6 % at -7.5
    dBm and 15 to 16 % at -5 dBm over the three corners. ``make record-amplitude`` therefore runs
-   the model's bursts at a fixed 2 ps step, within 0.2 fF of 1 ps. The pattern bench and its
-   sweep are not changed here.
+   the model's bursts at a fixed 2 ps step, within 0.2 fF of 1 ps.
+
+   The error is that of Gear integration, which reads a linear capacitor as C(1 + (omega h)^2/3)
+   with steps of length h. At -20 dBm, typical, the error control took steps of 17 ps on average
+   in the read windows with DATA low and 33 ps with DATA high, so the high state read further high
+   and the depth with it. ngspice has one largest step for the whole run, and a breakpoint
+   restarts the integration at first order, whose damping loads the chip. The pattern bench now
+   drives a dummy 1 pF capacitor with a sine gated by the burst envelope, so that the error control
+   takes the same short steps in both states. Under a strong probe M1's charge is less linear and
+   needs shorter steps still, so the pacer runs at 4 times the probe frequency up to -20 dBm and
+   rises on a line in dB to 12 times at -5 dBm. The read windows then hold steps of 10 ps on
+   average at -20 dBm and 3.1 to 3.4 ps at -5 dBm, typical. The decoder refuses a read window with
+   fewer than 60 points a cycle, which the old steps with DATA high (35 a cycle) do not reach.
+
+   The reference is the same bench with its pacer at 40 times the probe frequency, whose read
+   windows hold steps of 1.0 to 1.2 ps on average and none over 3 ps. Two bursts from the
+   operating point, one in each DATA state, run with a largest step of 1 ps gave a depth of
+   72.24 fF at -5 dBm, typical, and the same bursts paced at 40 gave 72.27 fF. Bursts from the
+   operating point read 0.3 % less depth there than the bench's own, which start at another
+   carrier phase and after 25 us of the pattern, so the paced bench is the reference below.
+
+   =========  =====  =========  =======  ======  =======  ======  ======  ======
+   Corner     Level  Reference  Before   Error   After    Error   CPU     CPU
+              (dBm)  (fF)       (fF)     (%)     (fF)     (%)     before  after
+                                                                  (s)     (s)
+   =========  =====  =========  =======  ======  =======  ======  ======  ======
+   typical    -20    214.440    224.118  +4.51   214.518  +0.04   65.6    107.7
+   slow_cold  -20    229.870    240.274  +4.53   230.189  +0.14   64.0    107.3
+   fast_hot   -20    186.910    195.706  +4.71   186.829  -0.04   60.8    103.0
+   typical    -5     72.484     87.705   +21.0   72.617   +0.18   104.0   302.9
+   slow_cold  -5     69.481     83.879   +20.7   69.626   +0.21   142.2   327.8
+   fast_hot   -5     76.883     92.250   +20.0   77.010   +0.17   104.0   285.6
+   =========  =====  =========  =======  ======  =======  ======  ======  ======
+
+   Before is commit 714e050 and after is commit 5b3a234, each run as ``signoff sim
+   signoff/bsm868.toml pattern --corner CORNER --samples 0`` on the extracted core, whose user CPU
+   under /usr/bin/time, decoder included, is given at -20 dBm. At -5 dBm the run.sp that this left
+   was run by ``ngspice -b`` with ``.param pav_dbm=-5``, and the CPU is ngspice's own. The
+   references are the run.sp of commit 5b3a234 with ``.param npace=40`` as well, which took 815
+   to 884 s each. These runs were made on 2026-12-25, one ngspice at a time on each of two cores.
+   ``make step-reference`` runs the same comparison at the levels in STEP_LEVELS and fails when an
+   error passes 0.5 %. The bench at -20 dBm, which CI runs, takes 1.7 times its former CPU, and a
+   level of the probe-power sweep at -5 dBm takes 2 to 3 times.
 
 Charge drift at the default Newton tolerance
    In ``make record-amplitude`` the three-bit carrier runs at -25 and -22.5 dBm left G near 0.5 V

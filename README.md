@@ -82,11 +82,12 @@ at typical, slow_cold and fast_hot (the reference paper gives 130 fF there), but
 the shunt resistance is only 3.4 to 3.5 kohm (9.0 to 10.5 kohm with DATA low), under the 10 kohm
 that the 868 MHz row asks. The datasheet's section "2.45 GHz" has the table.
 
-The pattern bench reads its depth 3.3 to 3.9 % high at -20 dBm. A burst read with 1 ps steps
-gave 919.1 fF in the low state at typical where the bench's own steps gave 923.7 fF, and the
-error grows with amplitude (Design failures, "Burst capacitance depends on the time step"). The
-bench is unchanged, and pattern_depth keeps 12 % over its limit at fast_hot even with that error
-taken off.
+With the error control's own steps in its bursts, the pattern bench read its depth 4.5 to 4.7 %
+high at -20 dBm and 20 to 21 % high at -5 dBm. The bursts now pace the steps, and the depth lies
+within 0.21 % of the same bench at steps of about 1 ps at both levels and the three corners
+(Design failures, "Burst capacitance depends on the time step"). Run K above was read before
+that change. On commit 5b3a234 the bench reads 214.5, 230.2 and 186.8 fF at -20 dBm, so
+pattern_depth keeps 7 % over its limit at fast_hot.
 
 Four planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
 from DATA in the schematic and the layout alike and fails pattern_typical. startup_wrong_line
@@ -249,6 +250,7 @@ device. The redraw was checked against the netlists of the typed-out sheets with
 | `make check` | Runs the Python tests, the rule script on the core, `signoff run signoff/bsm868.toml` and `signoff run signoff/bsm_core.toml`, then prints signoff/pending |
 | `make crossings` | Outside CI: each block's benches at the crossings of the specification's ranges, the lv/hv skews, 30 process draws and the probe-power sweep, written to doc/crossings.rst |
 | `make probe-sweep` | Outside CI: the pattern bench from -30 dBm upwards in 2.5 dB steps at the three corners until bits fail, with the stress on every device on G and the stated maximum, into build/probe |
+| `make step-reference` | Outside CI: the pattern bench's depth against the same bench with its bursts paced to steps of about 1 ps, at -20 and -5 dBm (STEP_LEVELS) and the three corners, into build/steps |
 | `make carrier` | Outside CI: one bit under a continuous carrier at the stated ANT maximum, at fast_hot |
 | `make plot-depth-backscatter` | Outside CI: the depth and the backscattered difference against ANT amplitude from build/probe/sweep.csv, into doc/ |
 | `make model` | Compiles model/bsm868.va with OpenVAF into build/model |
