@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlists netlist-compare schematic-pngs gds model rules layout-png venv test check crossings probe-sweep cw-sweep \
-	carrier clean
+	step-reference carrier clean
 
 PATTERN_RUN := build/signoff/bsm868.sim.pattern/spec/pattern/typical
 comma := ,
@@ -119,6 +119,14 @@ cw-sweep: netlists gds venv
 	signoff sim signoff/bsm868.toml cw --corner $(CW_CORNERS) --samples 0 -j $(CW_JOBS)
 	$(PYTHON) -m bsm.cw_sweep --corners $(subst $(comma), ,$(CW_CORNERS)) --start -30 --step 2.5 --fine 0.5 \
 		--last $(CW_LAST) --jobs $(CW_JOBS) --out build/cw
+
+# the pattern bench's depth against its bursts paced to steps of about 1 ps, at STEP_LEVELS (dBm)
+STEP_LEVELS ?= -20 -5
+
+step-reference: netlists gds venv
+	signoff sim signoff/bsm868.toml pattern --corner $(PROBE_CORNERS) --samples 0 -j 2
+	$(PYTHON) -m bsm.steps --corners $(subst $(comma), ,$(PROBE_CORNERS)) --levels $(STEP_LEVELS) --jobs 2 \
+		--commit $(PLOT_COMMIT)
 
 # fast_hot has the most rectified current, slow_cold the weakest starve sink to carry it
 CARRIER_CORNERS := fast_hot,slow_cold

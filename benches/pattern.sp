@@ -21,6 +21,16 @@ rsup vsup vdd 1
 venv env 0 pulse(0 1 {tbit-tburst-12n} 1n 1n {tburst} {tbit})
 bprobe src 0 v = {vpk}*v(env)*sin({omega}*time)
 
+* STEP PACER IN THE BURSTS
+* Gear steps read a capacitance high by about (omega*h)^2/3, and the error control takes longer steps
+* with DATA high than low, so the depth read high. ngspice has no largest step for a time window, so
+* a sine on a dummy capacitor during each burst holds both states to the same short steps. A strong
+* probe needs shorter steps still, so the pacer runs at 4 times the probe frequency up to -20 dBm and
+* 12 times at -5 dBm, on a line in dB.
+.param npace={max(4, 4 + 8*(pav_dbm + 20)/15)}
+bpace pace 0 v = v(env)*sin({npace*omega}*time)
+cpace pace 0 1p
+
 * ANTENNA MODEL, LOADED Q 10
 rant src ant1 {ra}
 lant ant1 ant2 {la}
@@ -38,7 +48,7 @@ xdut ant data vdd 0 bsm_top
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 .csparam vsupply={vdd}
 
-.save v(ant) i(vsense) v(data) v(env) v(xdut.vq) v(xdut.xcore.g) v(xdut.xcore.drv) v(vdd)
+.save v(ant) i(vsense) v(data) v(env) v(xdut.vq) v(xdut.xcore.g) v(xdut.xcore.feed) v(xdut.xcore.drv) v(vdd)
 
 .control
 set num_threads=1
@@ -68,6 +78,7 @@ echo "vdd_min_v = $&vdd_min"
 * STRESS ON THE DEVICES ON G
 * Each pair has its own result name because a failed meas keeps the old value of its name.
 let pin_g = v(xdut.xcore.g)
+let pin_feed = v(xdut.xcore.feed)
 let pin_drv = v(xdut.xcore.drv)
 let pin_vdd = v(vdd)
 let pin_ant = v(ant)
@@ -91,33 +102,33 @@ echo "stress_m1_gb_v = $&m1_gb"
 let across = abs(pin_vss - pin_vss)
 meas tran m1_sb max across
 echo "stress_m1_sb_v = $&m1_sb"
-* mn_m2: d drv, g vdd, s g, b vss
+* mn_m2: d drv, g vdd, s feed, b vss
 let across = abs(pin_drv - pin_vdd)
 meas tran mn_m2_dg max across
 echo "stress_mn_m2_dg_v = $&mn_m2_dg"
-let across = abs(pin_drv - pin_g)
+let across = abs(pin_drv - pin_feed)
 meas tran mn_m2_ds max across
 echo "stress_mn_m2_ds_v = $&mn_m2_ds"
 let across = abs(pin_drv - pin_vss)
 meas tran mn_m2_db max across
 echo "stress_mn_m2_db_v = $&mn_m2_db"
-let across = abs(pin_vdd - pin_g)
+let across = abs(pin_vdd - pin_feed)
 meas tran mn_m2_gs max across
 echo "stress_mn_m2_gs_v = $&mn_m2_gs"
 let across = abs(pin_vdd - pin_vss)
 meas tran mn_m2_gb max across
 echo "stress_mn_m2_gb_v = $&mn_m2_gb"
-let across = abs(pin_g - pin_vss)
+let across = abs(pin_feed - pin_vss)
 meas tran mn_m2_sb max across
 echo "stress_mn_m2_sb_v = $&mn_m2_sb"
-* mp_m2: d g, g vss, s drv, b vdd
-let across = abs(pin_g - pin_vss)
+* mp_m2: d feed, g vss, s drv, b vdd
+let across = abs(pin_feed - pin_vss)
 meas tran mp_m2_dg max across
 echo "stress_mp_m2_dg_v = $&mp_m2_dg"
-let across = abs(pin_g - pin_drv)
+let across = abs(pin_feed - pin_drv)
 meas tran mp_m2_ds max across
 echo "stress_mp_m2_ds_v = $&mp_m2_ds"
-let across = abs(pin_g - pin_vdd)
+let across = abs(pin_feed - pin_vdd)
 meas tran mp_m2_db max across
 echo "stress_mp_m2_db_v = $&mp_m2_db"
 let across = abs(pin_vss - pin_drv)
@@ -133,6 +144,13 @@ echo "stress_mp_m2_sb_v = $&mp_m2_sb"
 let across = abs(pin_g - pin_ant)
 meas tran c_in_tb max across
 echo "stress_c_in_tb_v = $&c_in_tb"
+* r_feed: a feed, b g; c_feed: t feed, b vss
+let across = abs(pin_feed - pin_g)
+meas tran r_feed_ab max across
+echo "stress_r_feed_ab_v = $&r_feed_ab"
+let across = abs(pin_feed - pin_vss)
+meas tran c_feed_tb max across
+echo "stress_c_feed_tb_v = $&c_feed_tb"
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(ant) i(vsense) v(data) v(env)

@@ -28,7 +28,8 @@ PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
 OXIDE_PAIRS = ("dg", "gs", "gb")
 JUNCTION_PAIRS = ("db", "sb")
 OXIDE_LIMITS = {"m1": THIN_OXIDE_V, "mn_m2": THICK_OXIDE_V, "mp_m2": THIN_OXIDE_V}
-STRESS = [f"stress_{device}_{pair}_v" for device in OXIDE_LIMITS for pair in PAIRS] + ["stress_c_in_tb_v"]
+TWO_PIN_STRESS = ["stress_c_in_tb_v", "stress_r_feed_ab_v", "stress_c_feed_tb_v"]
+STRESS = [f"stress_{device}_{pair}_v" for device in OXIDE_LIMITS for pair in PAIRS] + TWO_PIN_STRESS
 
 SUMMARY_HEADER = ["corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg", "depth_ff",
                   "backscatter_diff_uw", "vq_min_v", "vq_max_v", "vdd_v"] + STRESS

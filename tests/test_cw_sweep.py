@@ -17,7 +17,7 @@ LOG = Path(__file__).parent / "cases" / "cw" / "run.log"
 
 # THE DECK ON A KNOWN LOAD
 # The macro and the kit's buffer are replaced by a chip of known C and R in each state, G ramping
-# at 20 kV/s on top of 0.7 V times the state, and DRV at 0.5 V under a VQ of 0.75 V.
+# at 20 kV/s on top of 0.7 V times the state, FEED at 0.3 V, and DRV at 0.5 V under a VQ of 0.75 V.
 STAND_IN = """.param vdd=1.2
 .subckt sg13g2_buf_1 X A VDD VSS
 bbuf X VSS v = v(A)
@@ -31,6 +31,7 @@ cchip ANT VSS {200f + 150f*data_state}
 rchip ANT VSS {20k + 10k*data_state}
 bg G VSS v = {0.7*data_state} + 2e4*time
 vdrv DRV VSS 0.5
+vfeed FEED VSS 0.3
 .ends
 """
 CYCLES = 1085
@@ -104,13 +105,19 @@ def test_deck_stress_takes_each_pin_from_the_table(deck_log):
     period = 1 / FREQUENCY
     g_first = 2e4 * (CYCLES - 41) * period
     values = read_values(deck_log, ("low_stress_mn_m2_gs_v", "high_stress_mn_m2_gs_v", "low_stress_mp_m2_sb_v",
-                                    "high_stress_m1_gb_v", "low_stress_m1_ds_v", "high_stress_mp_m2_dg_v"), "deck")
-    assert values["low_stress_mn_m2_gs_v"] == [pytest.approx(1.2 - g_first, rel=1e-4)]
-    assert values["high_stress_mn_m2_gs_v"] == [pytest.approx(0.5 - g_first, rel=1e-3)]
+                                    "high_stress_m1_gb_v", "low_stress_m1_ds_v", "high_stress_mp_m2_dg_v",
+                                    "low_stress_r_feed_ab_v", "high_stress_r_feed_ab_v", "high_stress_c_feed_tb_v",
+                                    "low_stress_c_in_tb_v"), "deck")
+    assert values["low_stress_mn_m2_gs_v"] == [pytest.approx(0.9)]
+    assert values["high_stress_mn_m2_gs_v"] == [pytest.approx(0.9)]
     assert values["low_stress_mp_m2_sb_v"] == [pytest.approx(0.7)]
     assert values["high_stress_m1_gb_v"] == [pytest.approx(0.7 + 2e4 * CYCLES * period, rel=1e-3)]
     assert values["low_stress_m1_ds_v"] == [0.0]
-    assert values["high_stress_mp_m2_dg_v"] == values["high_stress_m1_gb_v"]
+    assert values["high_stress_mp_m2_dg_v"] == [pytest.approx(0.3)]
+    assert values["low_stress_r_feed_ab_v"] == [pytest.approx(0.3 - g_first, rel=1e-3)]
+    assert values["high_stress_r_feed_ab_v"] == [pytest.approx(0.4 + 2e4 * CYCLES * period, rel=1e-3)]
+    assert values["high_stress_c_feed_tb_v"] == [pytest.approx(0.3)]
+    assert values["low_stress_c_in_tb_v"][0] > values["low_stress_r_feed_ab_v"][0]
 
 
 def test_deck_prints_every_figure_the_sweep_reads(deck_log):

@@ -161,8 +161,9 @@ def test_summary_takes_the_rail_extremes_and_decoder_figures():
 def test_header_has_every_stress_pair():
     assert sweep.SUMMARY_HEADER[:10] == ["corner", "pav_dbm", "ant_peak_v", "bit_errors", "split_deg", "depth_ff",
                                          "backscatter_diff_uw", "vq_min_v", "vq_max_v", "vdd_v"]
-    assert len(sweep.STRESS) == 19
-    assert sweep.STRESS[0] == "stress_m1_dg_v" and sweep.STRESS[-1] == "stress_c_in_tb_v"
+    assert len(sweep.STRESS) == 21
+    assert sweep.STRESS[0] == "stress_m1_dg_v" and sweep.STRESS[-1] == "stress_c_feed_tb_v"
+    assert "stress_c_in_tb_v" in sweep.STRESS and "stress_r_feed_ab_v" in sweep.STRESS
     assert "stress_mp_m2_sb_v" in sweep.STRESS
 
 
