@@ -250,6 +250,7 @@ device. The redraw was checked against the netlists of the typed-out sheets with
 | `make crossings` | Outside CI: each block's benches at the crossings of the specification's ranges, the lv/hv skews, 30 process draws and the probe-power sweep, written to doc/crossings.rst |
 | `make probe-sweep` | Outside CI: the pattern bench from -30 dBm upwards in 2.5 dB steps at the three corners until bits fail, with the stress on every device on G and the stated maximum, into build/probe |
 | `make carrier` | Outside CI: one bit under a continuous carrier at the stated ANT maximum, at fast_hot |
+| `make cw-sweep` | Outside CI: the cw bench from -30 dBm upwards in 2.5 dB steps at the three corners until a level fails, then in 0.5 dB steps below it, with the stated maximum under a continuous carrier, into build/cw |
 | `make plot-depth-backscatter` | Outside CI: the depth and the backscattered difference against ANT amplitude from build/probe/sweep.csv, into doc/ |
 | `make model` | Compiles model/bsm868.va with OpenVAF into build/model |
 | `make plots` | Outside CI: the datasheet's curves from the benches at the three corners, into doc/ |
@@ -282,8 +283,8 @@ need ImageMagick's `convert`.
 | spice/ | bsm_top, hand-written |
 | model/ | bsm868.va, the Verilog-A model of the modulator |
 | layout/ | bsm_core.tcl (the drawn core), rules.py (LU.b and wide-metal spacing), render.py (the layout picture) |
-| benches/ | ngspice decks deltac, transition, ripple, loop, startup, power, pattern, carrier, core_deltac for the core alone, and the decks of the datasheet's curves, the noise estimate and the model's records |
-| bsm/ | Python measurements: the pattern decoder, the plain-flavour bench, the model bench and its fits, the probe-power sweep, the crossings, the sizing of C_IN, the model's records, the noise estimate and the datasheet's plots, with their shared reader and ngspice runner; tests in tests/ |
+| benches/ | ngspice decks deltac, transition, ripple, loop, startup, power, pattern, carrier, cw, core_deltac for the core alone, and the decks of the datasheet's curves, the noise estimate and the model's records |
+| bsm/ | Python measurements: the pattern decoder, the plain-flavour bench, the model bench and its fits, the probe-power and carrier sweeps, the crossings, the sizing of C_IN, the model's records, the noise estimate and the datasheet's plots, with their shared reader and ngspice runner; tests in tests/ |
 | signoff/ | The configurations, the locked limits and the pending list |
 | doc/ | Datasheet, design review, failure notes, the crossings and model records, and pictures |
 
@@ -311,6 +312,8 @@ These were measured before MN_M2 became thick oxide. Two benches have changed si
 bench took 41.3 s at typical on commit 6d08c34 (its fits now include the driver's end states, M2's
 two halves, the junctions on G and the power run), measured the same way. The pattern bench
 took 73.2 s at -20 dBm at typical inside the probe sweep on commit 3df83fe.
+The cw bench took 460.8 s at typical, 451.9 s at slow_cold and 424.4 s at fast_hot on commit
+b8ced8d, measured the same way at each corner.
 
 ## CI runs
 
