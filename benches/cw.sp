@@ -10,10 +10,10 @@
 .param ra={omega*la/qload}
 .param pav_dbm=-20
 .param vpk={sqrt(8*ra*1e-3*10**(pav_dbm/10))}
-* 1085 cycles (1.25 us) settle G's mean within 0.31 mV between the last two windows at -5 dBm and
-* 0.09 mV at -20 dBm, at the three corners (3 us runs of this deck with the whole transient kept,
-* commit 28a749a). At 10 ps each state's C lies within 0.23 % of a 5 ps run (signoff sim at the
-* three corners on commit b8ced8d, against its run.sp at 5 ps).
+* 1085 cycles (1.25 us) settle G's mean within 0.31 mV between the last two windows at -5 dBm
+* and 0.09 mV at -20 dBm, at the three corners (3 us runs of this deck at 20 ps with the whole
+* transient kept, commit 28a749a). At 10 ps each state's C lies within 0.23 % of a 5 ps run
+* (signoff sim at the three corners on commit b8ced8d, against its run.sp at 5 ps).
 .param carrier_cycles=1085
 .param step_max=10p
 .param data_state=0
