@@ -10,21 +10,24 @@ G. Iannaccone, "Ultra-low power PSK backscatter modulator for UHF and microwave 
 transponders", Microelectronics Journal, 2005, Section 2.
 
 ```
-VDD ──┬───────────────────┬──────────────────────────────────────────────┐
-      │                   │                                              │
- bsm_reference ─IB_REG─► bsm_regulator ──VQ──► bsm_core                  │
- beta multiplier,         lv PMOS VSG + PTAT    DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─G─┬─ C_IN ─ ANT
- start-up ─────IB_DRV──────────────────────────► starve mirrors        (PMOS well on VDD)          M1
-      │                   │ OTA, PMOS pass, C_Q                                                    VSS
-VSS ──┴───────────────────┴──────────────────────────────────────────────┘
+VDD ──┬───────────────────┬─────────────────────────────────────────────────────────────┐
+      │                   │                                                             │
+ bsm_reference ─IB_REG─► bsm_regulator ──VQ──► bsm_core                                 │
+ beta multiplier,         lv PMOS VSG + PTAT    DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─FEED─ R_FEED ─G─┬─ C_IN ─ ANT
+ start-up ─────IB_DRV──────────────────────────► starve mirrors     (PMOS well on VDD)           │               M1
+      │                   │ OTA, PMOS pass, C_Q                                                 C_FEED           VSS
+                                                                                                 VSS
+VSS ──┴───────────────────┴─────────────────────────────────────────────────────────────┘
 ```
 
 VQ rests on one lv PMOS source-gate voltage plus the reference's PTAT current in rppd, the
 resistor type of the beta multiplier, so it holds when the kit draws its lv and hv devices apart.
-M2 is a thick-oxide NMOS (sg13_hv_nmos, 0.3/2 um) gated from VDD beside an lv PMOS gated from VSS.
-No thin oxide sits between VQ and G, whose RF swing is about 0.8 of ANT's in the low state. The
-PMOS half of M2 has its well on VDD, which bsm_core takes as a sixth pin, so that the carrier
-coupled onto G through C_IN cannot pump VQ through its junctions.
+M2 is a thick-oxide NMOS (sg13_hv_nmos, 0.3/2 um) gated from VDD beside an lv PMOS gated from VSS,
+and it feeds G through R_FEED (rhigh, about 180 kohm) with C_FEED (cmim, 54 fF) from its side to
+VSS. A reader keeps its carrier on while the tag answers, and G swings about 0.8 of ANT in the
+low state. The filter lets about 1/50 of that swing reach M2, so M2's channels and junctions no
+longer rectify the carrier and G's mean stays at its held level. The PMOS half of M2 has its well
+on VDD, which bsm_core takes as a sixth pin, so that its junctions cannot pump VQ.
 
 | Pin | Direction | Level |
 |---|---|---|
@@ -261,7 +264,7 @@ device. The redraw was checked against the netlists of the typed-out sheets with
 | `make crossings` | Outside CI: each block's benches at the crossings of the specification's ranges, the lv/hv skews, 30 process draws and the probe-power sweep, written to doc/crossings.rst |
 | `make probe-sweep` | Outside CI: the pattern bench from -30 dBm upwards in 2.5 dB steps at the three corners until bits fail, with the stress on every device on G and the stated maximum, into build/probe |
 | `make step-reference` | Outside CI: the pattern bench's depth against the same bench with its bursts paced to steps of about 1 ps, at -20 and -5 dBm (STEP_LEVELS) and the three corners, into build/steps |
-| `make carrier` | Outside CI: one bit under a continuous carrier at the stated ANT maximum, at fast_hot |
+| `make carrier` | Outside CI: one bit under a continuous carrier at the stated ANT maximum, at fast_hot and slow_cold |
 | `make cw-sweep` | Outside CI: the cw bench from -30 dBm upwards in 2.5 dB steps at the three corners until a level fails, then in 0.5 dB steps below it, with the stated maximum under a continuous carrier, into build/cw |
 | `make plot-depth-backscatter` | Outside CI: the depth and the backscattered difference against ANT amplitude from build/probe/sweep.csv, into doc/ |
 | `make model` | Compiles model/bsm868.va with OpenVAF into build/model |
