@@ -196,7 +196,7 @@ plot-cv: netlists gds model venv
 	signoff sim signoff/bsm868.toml model --corner $(PLOT_CORNERS) --samples 0 -j 2
 	$(PLOT) cv
 
-# reads build/probe/sweep.csv as make probe-sweep left it, so run that first
+# reads build/probe/sweep.csv and build/cw/sweep.csv as make probe-sweep and make cw-sweep left them
 plot-depth-backscatter: venv
 	$(PLOT) depth_backscatter
 

@@ -650,23 +650,25 @@ def make_supply(corners, init, commit, out):
 # DEPTH AND BACKSCATTER AGAINST AMPLITUDE
 PROBE_SWEEP = Path("build/probe/sweep.csv")
 PROBE_COLUMNS = ("pav_dbm", "ant_peak_v", "bit_errors", "depth_ff", "backscatter_diff_uw")
+CW_SWEEP = Path("build/cw/sweep.csv")
+CW_COLUMNS = ("pav_dbm", "low_ant_peak_v", "depth_ff", "backscatter_diff_uw")
 
 
-def read_probe_sweep(path=PROBE_SWEEP):
-    """The levels of the probe-power sweep by corner, in rising order, a column to an array."""
+def read_sweep(path, columns, target):
+    """The levels of a sweep's table by corner, in rising order, a column to an array."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path} missing: run make probe-sweep first")
+        raise MeasurementError(f"{path} missing: run make {target} first")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = [name for name in ("corner",) + PROBE_COLUMNS if name not in (reader.fieldnames or ())]
+        missing = [name for name in ("corner",) + columns if name not in (reader.fieldnames or ())]
         if missing:
             raise MeasurementError(f"{path}: no column {', '.join(missing)}")
         rows = list(reader)
     corners = {}
     for row in rows:
         try:
-            values = [float(row[name]) for name in PROBE_COLUMNS]
+            values = [float(row[name]) for name in columns]
         except (TypeError, ValueError):
             raise MeasurementError(f"{path}: a value that is no number at {row['corner']} {row['pav_dbm']}") from None
         if not np.all(np.isfinite(values)):
@@ -679,29 +681,54 @@ def read_probe_sweep(path=PROBE_SWEEP):
         table = np.array(sorted(values))
         if np.any(np.diff(table[:, 0]) <= 0):
             raise MeasurementError(f"{path}: {corner} has a level twice")
-        curves[corner] = {name: table[:, index] for index, name in enumerate(PROBE_COLUMNS)}
+        curves[corner] = {name: table[:, index] for index, name in enumerate(columns)}
     return curves
 
 
-def plot_depth_backscatter(curves, path, target, commit):
+def read_probe_sweep(path=PROBE_SWEEP):
+    """The probe-power sweep's levels by corner."""
+    return read_sweep(path, PROBE_COLUMNS, "probe-sweep")
+
+
+def read_cw_sweep(path=CW_SWEEP):
+    """The carrier sweep's levels by corner, with the low state's ANT peak, the larger of the two,
+    as the level's amplitude."""
+    curves = read_sweep(path, CW_COLUMNS, "cw-sweep")
+    for columns in curves.values():
+        columns["ant_peak_v"] = columns.pop("low_ant_peak_v")
+    return curves
+
+
+def plot_depth_backscatter(curves, path, target, commit, carrier=None):
+    """Depth and backscattered difference against ANT amplitude: the probe bursts dashed and, where
+    given, the continuous carrier solid."""
     figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
+    bursts = "o--" if carrier else "o-"
     for corner, columns in curves.items():
         colour = CORNER_COLOURS.get(corner)
         peak = columns["ant_peak_v"]
         wrong = columns["bit_errors"] > 0
-        top.plot(peak, columns["depth_ff"], "o-", color=colour, markersize=3, label=corner)
-        bottom.plot(peak, columns["backscatter_diff_uw"], "o-", color=colour, markersize=3, label=corner)
+        label = f"{corner}, bursts" if carrier else corner
+        top.plot(peak, columns["depth_ff"], bursts, color=colour, markersize=3, label=label, alpha=0.6 if carrier else 1)
+        bottom.plot(peak, columns["backscatter_diff_uw"], bursts, color=colour, markersize=3,
+                    alpha=0.6 if carrier else 1)
         for axes, name in ((top, "depth_ff"), (bottom, "backscatter_diff_uw")):
             axes.plot(peak[wrong], columns[name][wrong], "x", color=colour, markersize=8)
+    for corner, columns in (carrier or {}).items():
+        colour = CORNER_COLOURS.get(corner)
+        top.plot(columns["ant_peak_v"], columns["depth_ff"], "s-", color=colour, markersize=3,
+                 label=f"{corner}, continuous carrier")
+        bottom.plot(columns["ant_peak_v"], columns["backscatter_diff_uw"], "s-", color=colour, markersize=3)
     top.axhline(LEAST_DEPTH_FF, color="0.3", linestyle="--", linewidth=1,
                 label=f"the specification's least depth, {LEAST_DEPTH_FF:g} fF")
     top.plot([], [], "x", color="0.3", label="bits read wrong")
     top.set_ylabel("depth at 868 MHz (fF)")
-    top.set_title("Depth and backscattered difference against ANT amplitude, pattern bench", fontsize=10)
-    top.legend(fontsize=7)
+    bench = "pattern bench and cw bench" if carrier else "pattern bench"
+    top.set_title(f"Depth and backscattered difference against ANT amplitude, {bench}", fontsize=10)
+    top.legend(fontsize=6, ncol=2 if carrier else 1)
     bottom.set_yscale("log")
     bottom.set_ylabel("backscattered difference (uW)")
-    bottom.set_xlabel("ANT peak amplitude (V)")
+    bottom.set_xlabel("ANT peak amplitude (V), the low state's under the carrier")
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
@@ -710,16 +737,19 @@ def plot_depth_backscatter(curves, path, target, commit):
 
 def make_depth_backscatter(corners, init, commit, out):
     curves = read_probe_sweep(PROBE_SWEEP)
-    missing = [corner for corner in corners if corner not in curves]
-    if missing:
-        raise MeasurementError(f"{PROBE_SWEEP}: no levels at {', '.join(missing)}")
-    for corner in corners:
-        columns = curves[corner]
-        print(f"depth_backscatter {corner}: {columns['pav_dbm'].size} levels, ANT {columns['ant_peak_v'][0]:.3f} to "
-              f"{columns['ant_peak_v'][-1]:.3f} V, depth {columns['depth_ff'].min():.1f} to "
-              f"{columns['depth_ff'].max():.1f} fF")
+    carrier = read_cw_sweep(CW_SWEEP)
+    for name, found, where in (("bursts", curves, PROBE_SWEEP), ("carrier", carrier, CW_SWEEP)):
+        missing = [corner for corner in corners if corner not in found]
+        if missing:
+            raise MeasurementError(f"{where}: no levels at {', '.join(missing)}")
+        for corner in corners:
+            columns = found[corner]
+            print(f"depth_backscatter {name} {corner}: {columns['pav_dbm'].size} levels, ANT "
+                  f"{columns['ant_peak_v'][0]:.3f} to {columns['ant_peak_v'][-1]:.3f} V, depth "
+                  f"{columns['depth_ff'].min():.1f} to {columns['depth_ff'].max():.1f} fF")
     return plot_depth_backscatter({corner: curves[corner] for corner in corners}, out,
-                                  "plot-depth-backscatter", commit)
+                                  "plot-depth-backscatter", commit,
+                                  carrier={corner: carrier[corner] for corner in corners})
 
 
 # COMMAND

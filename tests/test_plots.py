@@ -588,10 +588,44 @@ def test_probe_sweep_with_an_infinite_value_fails(tmp_path):
         plots.read_probe_sweep(path)
 
 
+def test_cw_sweep_takes_the_low_state_peak_in_rising_order():
+    curves = plots.read_cw_sweep(CASES / "cw_sweep.csv")
+    assert list(curves) == ["typical", "fast_hot"]
+    assert list(curves["typical"]["pav_dbm"]) == [-30, -25]
+    assert list(curves["typical"]["ant_peak_v"]) == [0.101, 0.180]
+    assert list(curves["typical"]["depth_ff"]) == [218.5, 218.0]
+    assert list(curves["fast_hot"]["backscatter_diff_uw"]) == [3.3, 10.4]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cw_sweep_no_peak.csv", "no column low_ant_peak_v"),
+    ("absent.csv", "absent.csv missing: run make cw-sweep first"),
+])
+def test_bad_cw_sweep_fails(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        plots.read_cw_sweep(CASES / name)
+
+
 def test_depth_backscatter_needs_every_corner(monkeypatch):
     monkeypatch.setattr(plots, "PROBE_SWEEP", CASES / "probe_sweep.csv")
-    with pytest.raises(MeasurementError, match="no levels at slow_cold"):
+    monkeypatch.setattr(plots, "CW_SWEEP", CASES / "cw_sweep.csv")
+    with pytest.raises(MeasurementError, match="probe_sweep.csv: no levels at slow_cold"):
         plots.make_depth_backscatter(["typical", "slow_cold"], "", "abc1234", "unused.png")
+
+
+def test_depth_backscatter_needs_the_carrier_sweep(monkeypatch, tmp_path):
+    monkeypatch.setattr(plots, "PROBE_SWEEP", CASES / "probe_sweep.csv")
+    monkeypatch.setattr(plots, "CW_SWEEP", tmp_path / "none.csv")
+    with pytest.raises(MeasurementError, match="run make cw-sweep first"):
+        plots.make_depth_backscatter(["typical"], "", "abc1234", "unused.png")
+
+
+def test_depth_backscatter_plot_with_the_carrier(tmp_path):
+    curves = plots.read_probe_sweep(CASES / "probe_sweep.csv")
+    carrier = plots.read_cw_sweep(CASES / "cw_sweep.csv")
+    plots.plot_depth_backscatter(curves, tmp_path / "d.png", "plot-depth-backscatter", "abc1234", carrier=carrier)
+    size, text = png_text(tmp_path / "d.png")
+    assert size == (800, 500)
 
 
 def test_depth_backscatter_plot(tmp_path):
