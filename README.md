@@ -38,8 +38,8 @@ on VDD, which bsm_core takes as a sixth pin, so that its junctions cannot pump V
 
 ## Results
 
-All figures below come from run K, the `signoff run` of both configurations inside `bash .ci/run`
-on a clean clone of commit 6d08c34 with an empty HOME, on 2026-12-25. It ended SIGNOFF PASS for
+All figures below come from run M, the `signoff run` of both configurations inside `bash .ci/run`
+on a clean clone of commit 1c1e351 with an empty HOME, on 2026-12-25. It ended SIGNOFF PASS for
 bsm868 and for bsm_core. In bsm868 every bench runs with bsm_core extracted from its layout (each
 run's cells netlist says "bsm_core, extracted by Magic") and the reference and regulator as
 schematics. signoff's own table labels these rows "met on the schematic", because two of the cells
@@ -49,48 +49,58 @@ sweeps VDD itself, the table gives the least figure of the sweep.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| delta_c (fF) | at least 174 | 221.4 | 231.6 | 206.9 | extracted core, run K |
-| delta_c_plain, M1 as the plain device (fF) | at least 174 | 196.4 | 204.6 | 184.2 | extracted core, run K |
-| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 24.4 | 23.9 | 24.2 | extracted core, run K |
-| delta_c_supply (%) | at most 5 | 0.12 | 0.13 | 0.13 | extracted core, run K |
-| ripple (mV p-p) | at most 10 (stretch 5) | 0.60 | 0.57 | 0.28 | extracted core, run K |
-| regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 63.9 to 89.6 | 64.9 to 89.2 | 80.7 to 91.1 | extracted core, run K |
-| transition, rise and fall (us) | 1.5 to 5 | 2.62, 2.64 | 3.71, 3.79 | 1.79, 1.77 | extracted core, run K |
-| transition_plain, rise and fall (us) | 1.5 to 5 | 2.51, 2.53 | 3.58, 3.66 | 1.69, 1.68 | extracted core, run K |
-| transition_mismatch, every edge (us) | 1.5 to 5 | 2.18 to 3.12 | | | extracted core, run K |
-| transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.09 to 2.99 | | | extracted core, run K |
-| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run K |
-| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run K |
-| power (nW) | at most 250 | 146.5 | | | extracted core, run K |
-| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run K |
-| pattern_depth, the depth that the decoder reads at -20 dBm (fF) | at least 174 | 224.1 | 240.3 | 195.7 | extracted core, run K |
-| model_delta_c, RF and plain device (%) | at most 5 | 0.59, 0.56 | 0.63, 0.60 | 0.45, 0.39 | model against extracted core, run K |
-| model_delta_c_depth, the model's own delta-C (fF) | at least 174 | 222.8 | 233.1 | 208.1 | model, run K |
-| model_power, the model's power at 40 kbps against the transistors' (%) | at most 5 | 0.52 | 0.17 | 0.19 | model against extracted core, run K |
-| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 221.9 (VQ 0.75 V) | 222.2 (VQ 0.60 V) | 201.9 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run K |
+| delta_c (fF) | at least 174 | 223.5 | 233.7 | 209.0 | extracted core, run M |
+| delta_c_plain, M1 as the plain device (fF) | at least 174 | 198.4 | 206.6 | 186.2 | extracted core, run M |
+| cw_depth, the depth under a continuous carrier at -20 dBm (fF) | at least 174 | 217.4 | 232.5 | 188.9 | extracted core, run M |
+| cw_settle, G's mean between the last two 20-cycle windows (mV) | at most 1 | 0.010 | 0.012 | 0.008 | extracted core, run M |
+| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 26.9 | 26.6 | 26.5 | extracted core, run M |
+| delta_c_supply (%) | at most 5 | 0.16 | 0.17 | 0.15 | extracted core, run M |
+| ripple (mV p-p) | at most 10 (stretch 5) | 0.59 | 0.56 | 0.28 | extracted core, run M |
+| regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 64.0 to 89.7 | 64.9 to 89.3 | 80.7 to 91.1 | extracted core, run M |
+| transition, rise and fall (us) | 1.5 to 5 | 2.92, 2.88 | 4.11, 4.07 | 1.99, 1.94 | extracted core, run M |
+| transition_plain, rise and fall (us) | 1.5 to 5 | 2.80, 2.76 | 3.98, 3.94 | 1.89, 1.85 | extracted core, run M |
+| transition_mismatch, every edge (us) | 1.5 to 5 | 2.62 to 3.52 | | | extracted core, run M |
+| transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.51 to 3.38 | | | extracted core, run M |
+| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run M |
+| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run M |
+| power (nW) | at most 250 | 147.5 | | | extracted core, run M |
+| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run M |
+| pattern_depth, the depth that the decoder reads at -20 dBm (fF) | at least 174 | 217.4 | 232.4 | 190.0 | extracted core, run M |
+| model_delta_c, RF and plain device (%) | at most 5 | 0.58, 0.54 | 0.65, 0.61 | 0.46, 0.40 | model against extracted core, run M |
+| model_delta_c_depth, the model's own delta-C (fF) | at least 174 | 225.0 | 235.3 | 210.3 | model, run M |
+| model_power, the model's power at 40 kbps against the transistors' (%) | at most 5 | 0.52 | 0.18 | 0.23 | model against extracted core, run M |
+| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 224.1 (VQ 0.75 V) | 224.5 (VQ 0.60 V) | 204.0 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run M |
 
-pattern_depth and model_power are the project's own rows. The first holds the depth that a reader
-sees in the pattern bench's bursts, which falls with amplitude (section "Largest ANT amplitude").
-The second compares the model's average supply power at 40 kbps with the power bench's method on
-the transistors at the same corner (146.5, 110.9 and 212.5 nW on the transistors).
+cw_depth, cw_settle, pattern_depth and model_power are the project's own rows. cw_depth holds the
+depth that a reader sees, with DATA held and the carrier left on until G's mean has settled, read
+from the phasors of V and I at ANT over the last 20 of 1085 cycles (section "Largest ANT
+amplitude"). cw_settle shows that the carrier ran long enough. pattern_depth holds the depth of
+the pattern bench's probe bursts. model_power compares the model's average supply power at
+40 kbps with the power bench's method on the transistors at the same corner (147.5, 111.9 and
+213.4 nW on the transistors).
 
-VQ is 0.740, 0.753 and 0.744 V at typical, slow_cold and fast_hot (transition bench). The loop
-bench loads VQ with the peak current of a rising edge at its own corner, 0.41, 0.30 and 0.58 uA,
-under which VQ sits at 0.648, 0.675 and 0.617 V: the regulator does not hold VQ at that load, and
-its loaded margin is taken there. The core alone is clean in DRC, matches in LVS and has an area
-of 3696 um2.
+The pattern bench paces its time step inside each burst, and its depth lies within 0.21 % of the
+same bench at steps of about 1 ps at -20 and -5 dBm and the three corners (Design failures, "Burst
+capacitance depends on the time step"). The cw bench reads within 0.23 % of a 5 ps step at its
+10 ps step at -20 dBm.
 
-The deltac bench also reads ANT at 2.45 GHz, with no row: the depth is 220.7, 230.8 and 207.2 fF
+VQ is 0.740, 0.753 and 0.744 V at typical, slow_cold and fast_hot (transition bench). Each rising
+edge draws 1.01, 1.04 and 1.04 pC from VQ. The core's VQ current jumps by 13.9, 8.6 and 22.9 uA
+for under 0.1 us at each DATA edge, while the pre-inverter and the switch change state, and then
+the starved slew draws 0.39, 0.29 and 0.55 uA above the core's idle 11.4, 8.6 and 17.3 nA. The
+droop of VQ over a rising edge is 2.71, 2.70 and 2.74 %. The loop bench loads VQ with the slew
+current at its own corner, 0.41, 0.30 and 0.58 uA, and the regulator does not hold VQ at that
+load (signoff/pending, R25). The core alone is clean in DRC, matches in LVS and has an area of
+3696 um2.
+
+R_FEED and C_FEED slowed the edges by about 10 %: the typical rise went from 2.62 us (run K) to
+2.92 us and the slow_cold rise from 3.71 to 4.11 us. The slowest edge under mismatch at typical
+is 3.52 us. The bias rework that centres the edges (R27) starts from these figures.
+
+The deltac bench also reads ANT at 2.45 GHz, with no row: the depth is 222.9, 232.9 and 209.4 fF
 at typical, slow_cold and fast_hot (the reference paper gives 130 fF there), but with DATA high
-the shunt resistance is only 3.4 to 3.5 kohm (9.0 to 10.5 kohm with DATA low), under the 10 kohm
-that the 868 MHz row asks. The datasheet's section "2.45 GHz" has the table.
-
-With the error control's own steps in its bursts, the pattern bench read its depth 4.5 to 4.7 %
-high at -20 dBm and 20 to 21 % high at -5 dBm. The bursts now pace the steps, and the depth lies
-within 0.21 % of the same bench at steps of about 1 ps at both levels and the three corners
-(Design failures, "Burst capacitance depends on the time step"). Run K above was read before
-that change. On commit 5b3a234 the bench reads 214.5, 230.2 and 186.8 fF at -20 dBm, so
-pattern_depth keeps 7 % over its limit at fast_hot.
+the shunt resistance is only 3.4 to 3.5 kohm (9.3 to 10.9 kohm with DATA low), under the 10 kohm
+that the 868 MHz row asks (R34). The datasheet's section "2.45 GHz" has the table.
 
 Four planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
 from DATA in the schematic and the layout alike and fails pattern_typical. startup_wrong_line
@@ -100,15 +110,7 @@ square in the schematic and the layout alike, which takes the model's own delta-
 fails model_delta_c_depth. The model is refitted to the slipped circuit, so its agreement with the
 transistors stays within 5 % and only the row on its own depth can catch the slip.
 
-The specification's crossings, the four lv/hv skews, 30 draws of the kit's process statistics and
-the three-corner probe sweep were run by `make crossings` on commit d741661 (the sweep on 3df83fe,
-the same circuit) and are recorded in doc/crossings.rst. Every figure met its row there. The rail
-lies between 0.632 V (lv ff with hv ss, slow_cold) and 0.868 V (lv ss with hv ff, fast_hot), the
-edges between 1.69 and 3.76 us, and the margins between 59.8 and 91.1 degrees. The least depth is
-179.2 fF, on the plain device with lv ss and hv ff at fast_hot, only 3 % over the specification's
-174 fF. It is a finding: more gate area would lift it, but the larger M1 tried for the field
-(section "Largest ANT amplitude") waits on a regulator that carries its edge current. Over the 30
-draws VQ has a sigma of 12.8 mV (mean plus and minus 3 sigma 0.700 to 0.777 V).
+CROSSINGS_PARAGRAPH
 
 ## Model and datasheet
 
@@ -127,93 +129,7 @@ bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applie
 
 ## Largest ANT amplitude
 
-The largest amplitude that bsm868 accepts at ANT is 1.405 V peak. It is set by the backscattered
-difference (the power of the difference between the two states' reflected waves at the antenna
-port), which stops rising at that level, and not by any oxide. The figures of this section come
-from `make probe-sweep` on the drawn core of commit 3df83fe on 2026-12-25 (the sweep below),
-except where another run is named.
-
-The sweep runs the pattern bench at typical, slow_cold and fast_hot from -30 dBm of available
-probe power upwards in 2.5 dB steps, until bits fail. At each level it records the peak at ANT,
-the bit errors, the phase split, the depth that the decoder reads, the backscattered difference,
-VQ at the end of every bit, and the largest voltage across every terminal pair of M1, both halves
-of M2 and C_IN. A level fails where a thin oxide (M1, MP_M2) passes 1.65 V (SG13G2 Process
-Specification, sections 2.1 and 2.2), the thick oxide of MN_M2 passes 3.3 V (section 2.4, L of
-0.6 um or more), a bit is read wrong, VQ at the end of a bit moves more than 10 mV from its value at
-the lowest level, or the backscattered difference does not rise from the level below. The stated
-maximum is the last level below the first that fails at any corner.
-
-| Level (dBm) | ANT peak (V), typical / slow_cold / fast_hot | Backscattered difference (uW) | Depth (fF) | Thin oxide, M1 (V) | Thick oxide, MN_M2 (V) |
-|---|---|---|---|---|---|
-| -20 | 0.321 / 0.320 / 0.328 | 32.8 / 34.3 / 28.9 | 224.1 / 240.2 / 195.7 | 0.84 / 0.86 / 0.86 | 1.45 / 1.36 / 1.57 |
-| -10 | 1.100 / 1.108 / 1.084 | 180.1 / 199.1 / 156.2 | 155.1 / 168.7 / 138.8 | 1.07 / 1.09 / 1.06 | 2.01 / 1.93 / 2.10 |
-| -7.5 | 1.415 / 1.422 / 1.405 | 230.6 / 241.5 / 209.0 | 132.3 / 135.7 / 122.4 | 1.18 / 1.21 / 1.17 | 2.22 / 2.15 / 2.30 |
-| -5 | 1.771 / 1.765 / 1.773 | 203.9 / 191.7 / 218.7 | 87.7 / 83.9 / 92.3 | 1.36 / 1.40 / 1.32 | 2.43 / 2.36 / 2.51 |
-
-At -5 dBm the backscattered difference falls at typical and slow_cold, so -7.5 dBm is the stated
-level, and its least ANT peak, 1.405 V at fast_hot, is the stated maximum. At that level M1's
-thin oxide sees at most 1.21 V (slow_cold), MP_M2's gate oxide the same G-to-VSS swing or VDD from
-its gate to its well, MN_M2's thick oxide 2.30 V from its gate on VDD to G (fast_hot), and C_IN
-1.19 V. The thin oxide would first pass 1.65 V at -2.5 dBm (1.68 V at slow_cold, 2.16 V peak at
-ANT) and the thick oxide at +2.5 dBm. Bits are read right at every corner up to 0 dBm (2.64 to
-2.74 V peak) and fail at +2.5 dBm. VQ at the end of every bit stays within 1.1 mV of its value
-at -30 dBm up to the stated level, and within 3.8 mV at every level of the sweep.
-The depth that the reader sees falls with amplitude, because the low state's positive
-half-cycles reach M1's inversion. The project's row pattern_depth holds it to 174 fF at the
-pattern bench's own level (-20 dBm), where it is 195.7 fF at fast_hot. The curves are in
-doc/depth_backscatter.png.
-
-The aim was 1.5 V. With 16 RF cells the gate swings about 0.8 of ANT in the low state, and the
-backscattered difference peaks near 1.4 V. Three resizes were tried (Design failures, section
-"Field at ANT"). M1 as 32 cells with wider starve mirrors kept the difference rising to -5 dBm
-(1.78 V) at every corner, and was drawn clean, but its larger edge current is more than the
-regulator can source in DC, so the loop bench's loaded margin was lost. M1 stays at 16 cells
-until the regulator carries its own edge current.
-
-Two junctions see more than the oxides. MP_M2's drain on G faces its well on VDD, and at the
-stated maximum that reverse bias reaches 2.30 V at fast_hot (2.22 V at typical). The kit's model
-flags it past its own 1.6 V limit (below). No junction rating was read in the Process
-Specification, so the figure is recorded and not judged.
-
-The kit's own over-voltage switch (`.param SWSOA=1`) is set in every level's deck of the sweep,
-below the kit's library lines, since the libraries set it to 0 themselves and the last
-definition wins. ngspice does report through it: the PSP models print an OSDI debug line for
-every evaluation past their limits (1.6 V on lv devices, 3.0 V on hv), 126,896 lines during the
-operating points (Newton trial points, up to hundreds of volts) and 5,497,691 in the transients
-over the whole sweep. The sweep keeps those lines out of the run logs, counts them by device and
-quantity, and sets the transient's largest value beside its own figure in build/probe/kit_soa.csv.
-Before the transient the lines say nothing about the circuit. In the transient they name MP_M2's
-drain-to-well junction above and the bench's own DATA buffer, whose gate-drain voltage overshoots
-1.6 V on each DATA edge.
-
-At no level of the sweep, up to +2.5 dBm (3.43 V peak at ANT), does VQ come within 0.34 V of VDD,
-because the PMOS half of M2 has its well on VDD.
-
-`make carrier` runs one bit (25 us, DATA rising at 3 us) under a continuous 868 MHz carrier at
-fast_hot, the corner with the least depth and the most junction current. Under a continuous
-carrier G's mean moves in both states (M2's two halves conduct unequally on the two half-cycles),
-so the chip detunes and a given available power puts less on ANT than the sweep's short bursts do.
-
-| Carrier level (dBm) | -7.5 | -6.25 |
-|---|---|---|
-| ANT peak, low state, high state (V) | 1.248, 0.870 | 1.415, 1.128 |
-| G, lowest and highest (V) | -0.977, 1.033 | -1.081, 1.114 |
-| G's mean, low state (2 to 3 us), high state (22 to 25 us) (V) | 0.151, 0.605 | 0.165, 0.540 |
-| VQ at the start, lowest, at the end of the bit (V) | 0.7443, 0.7329, 0.7390 | 0.7442, 0.7347, 0.7384 |
-| M1's thin oxide, largest (V) | 1.03 | 1.11 |
-| MN_M2's thick oxide, gate on VDD to G (V) | 2.30 | 2.40 |
-| MP_M2, gate to well; drain on G to well (V) | 1.32; 2.30 | 1.32; 2.40 |
-| C_IN (V) | 1.03 | 1.04 |
-| CPU time (s) | 3826 | 4319 |
-
-The run at -7.5 dBm is `make carrier` on commit 3df83fe and the run at -6.25 dBm is the
-same bench on commit 0fbb551, both on 2026-12-25. At -6.25 dBm the continuous carrier puts
-1.415 V peak on ANT in the low state, the stated maximum. VQ dips 10 to 11 mV while the gate edge
-draws its charge and ends the bit within 6 mV of its start, inside its window. In the low state
-G's mean sits 0.15 to 0.17 V above VSS, so part of each positive half-cycle reaches M1's
-inversion, and in the high state it sits 0.14 to 0.20 V under VQ. Every oxide stays inside its
-rating: 1.11 V on M1's thin oxide and 2.40 V on MN_M2's thick oxide. MP_M2's drain-to-well
-junction sees 2.40 V.
+TO BE WRITTEN
 
 ## Layout
 
