@@ -222,29 +222,29 @@ need ImageMagick's `convert`.
 ## Bench CPU time
 
 One ngspice thread at typical, with no mismatch samples, measured with `/usr/bin/time` (user plus
-system) around `signoff sim signoff/bsm868.toml BENCH --corner typical --samples 0` on
-2026-12-25, on the extracted core. core_deltac is the bench of signoff/bsm_core.toml. The carrier
-run is in its own section above.
+system) around `signoff sim signoff/bsm868.toml BENCH --corner typical --samples 0` on the tree of
+commit 1c1e351 on 2026-12-25, on the extracted core, while the machine also ran the sweeps.
+core_deltac is the bench of signoff/bsm_core.toml. The pattern figure is the same command on
+commit 5b3a234, before R_FEED, and the cw figure is the three corners of commit 9e15a60 divided
+by three.
 
 | Bench | CPU time (s) |
 |---|---|
-| deltac | 4.2 |
-| plain (deltac and transition with M1 as the plain device) | 7.8 |
-| transition | 7.2 |
-| ripple | 21.2 |
-| loop (with the edge transient) | 6.9 |
-| startup | 10.3 |
-| power | 19.1 |
-| pattern | 77.6 |
-| core_deltac | 3.4 |
-| model (fits, model runs and the transistor references) | 19.4 |
+| deltac | 2.8 |
+| plain (deltac and transition with M1 as the plain device) | 4.4 |
+| transition | 3.7 |
+| ripple | 13.9 |
+| loop (with the edge transient) | 3.7 |
+| startup | 8.3 |
+| power | 10.6 |
+| pattern (paced bursts) | 107.7 |
+| cw (both DATA states, 1085 cycles each at a 10 ps largest step) | 437 |
+| core_deltac | 2.3 |
+| model (fits, model runs and the transistor references) | 31.8 |
 
-These were measured before MN_M2 became thick oxide. Two benches have changed since. The model
-bench took 41.3 s at typical on commit 6d08c34 (its fits now include the driver's end states, M2's
-two halves, the junctions on G and the power run), measured the same way. The pattern bench
-took 73.2 s at -20 dBm at typical inside the probe sweep on commit 3df83fe.
-The cw bench took 460.8 s at typical, 451.9 s at slow_cold and 424.4 s at fast_hot on commit
-b8ced8d, measured the same way at each corner.
+The cw bench is the longest of a `signoff run`: its three corners take about 22 CPU minutes, and
+its time limit is 15 minutes a run. Run M took 1111 s of wall time on 8 cores that were also busy
+with the carrier sweep, the carrier bit and the crossings.
 
 ## CI runs
 
