@@ -6,7 +6,14 @@ lv NMOS varactor M1 hangs off the antenna node ANT through a MIM capacitor C_IN.
 sets DATA, which moves M1's gate G between VSS (depletion, low capacitance) and a regulated quiet
 rail VQ near 0.74 V (strong inversion, high capacitance), so the capacitance at ANT steps by about
 220 fF and the reflected wave changes its phase. G is driven from VQ and never from the logic
-supply, so noise on VDD stays off the reflected phase. The macro draws about 147 nW at 1.2 V.
+supply, so noise on VDD stays off the reflected phase.
+
+The switch M2 feeds G through R_FEED, with C_FEED from M2's side (FEED) to VSS. A reader keeps its
+carrier on while the tag answers, and in the low state G carries about 0.8 of the swing at ANT
+(cw bench, run M).
+The filter keeps that swing off M2, whose channels and junctions would otherwise rectify it, and
+G's mean stays at its held level. The macro draws 147.5 nW at 1.2 V with alternating DATA at
+40 kbps (run M, section "Characteristics").
 
 The topology follows G. De Vita, F. Bellatalla and G. Iannaccone, "Ultra-low power PSK
 backscatter modulator for UHF and microwave RFID transponders", Microelectronics Journal, 2005,
@@ -17,13 +24,14 @@ Block diagram
 
 .. code-block:: text
 
-   VDD ──┬───────────────────┬──────────────────────────────────────────────┐
-         │                   │                                              │
-    bsm_reference ─IB_REG─► bsm_regulator ──VQ──► bsm_core                  │
-    beta multiplier,         lv PMOS VSG + PTAT    DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─G─┬─ C_IN ─ ANT
-    start-up ─────IB_DRV──────────────────────────► starve mirrors        (PMOS well on VDD)          M1
-         │                   │ OTA, PMOS pass, C_Q                                                    VSS
-   VSS ──┴───────────────────┴──────────────────────────────────────────────┘
+   VDD ──┬───────────────────┬─────────────────────────────────────────────────────────────┐
+         │                   │                                                             │
+    bsm_reference ─IB_REG─► bsm_regulator ──VQ──► bsm_core                                 │
+    beta multiplier,         lv PMOS VSG + PTAT    DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─FEED─ R_FEED ─G─┬─ C_IN ─ ANT
+    start-up ─────IB_DRV──────────────────────────► starve mirrors     (PMOS well on VDD)           │               M1
+         │                   │ OTA, PMOS pass, C_Q                                                 C_FEED           VSS
+                                                                                                    VSS
+   VSS ──┴───────────────────┴─────────────────────────────────────────────────────────────┘
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -37,8 +45,10 @@ Block diagram
        and the rail capacitor C_Q, giving VQ
    * - bsm_core
      - Pre-inverter and current-starved inverter on VQ, M2 as a thick-oxide NMOS gated from VDD
-       beside an lv PMOS gated from VSS, M1 as 16 RF NMOS cells of W/L = 3/1 um, C_IN as one 23 by
-       23 um cmim. Drawn in Magic, 3696 um2
+       beside an lv PMOS gated from VSS, with MN_M2 inside a P+ ring on VSS and an N-well ring on
+       VDD, R_FEED from FEED to G (rhigh, 0.5 um wide, five segments of 11.45 um), C_FEED from FEED
+       to VSS (cmim, 6 by 6 um), M1 as 16 RF NMOS cells of W/L = 3/1 um, C_IN as one 23 by 23 um
+       cmim. Drawn in Magic, 3696 um2
 
 Pins
 ----
@@ -87,7 +97,7 @@ Operating conditions
    * - DATA rate
      -
      - 40 kbps
-     - 25 us bits. The gate edge takes 1.8 to 3.8 us
+     - 25 us bits. The gate edge takes 1.9 to 4.1 us (run M)
 
 The stated ANT maximum comes from ``make probe-sweep`` on the drawn core of commit 3df83fe. The
 backscattered difference (the power of the difference between the two states' reflected waves)
@@ -108,14 +118,16 @@ high minus DATA low. Sources are the schematic, the extracted layout of bsm_core
 and regulator as schematics ("extracted core"), or the Verilog-A model fitted at the corner
 ("model").
 
-Run K is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
-commit 6d08c34 with an empty HOME, on 2026-12-25, which ended SIGNOFF PASS for bsm868 and for
+Run M is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
+commit 1c1e351 with an empty HOME, on 2026-12-25, which ended SIGNOFF PASS for bsm868 and for
 bsm_core. signoff's own table says "met on the schematic" for bsm868's rows because the reference
 and the regulator are schematics, while every run of bsm868 simulates bsm_core as extracted from
 its layout. The curves and the rows named after a make target come from that target's run on the
-commit given. Runs on commit 77f53c0 were made before MN_M2 became a thick-oxide NMOS gated from
-VDD. They have not been made again, and their rows describe the core with the thin-oxide MN_M2
-gated from VQ. The typical column is the value at the typical corner at 1.2 V.
+commit given. Runs on commits 77f53c0 and 3df83fe were made before R_FEED and C_FEED were placed
+between M2 and G, and their rows are marked "before R_FEED". Runs on 77f53c0 also predate the
+thick-oxide MN_M2 and describe the core with a thin-oxide MN_M2 gated from VQ. None of these has
+been made again. The typical column is the value at the typical corner at 1.2 V. Where a bench
+sweeps VDD itself (deltac and plain), min and max are taken over the sweep as well.
 
 .. list-table::
    :header-rows: 1
@@ -129,218 +141,263 @@ gated from VQ. The typical column is the value at the typical corner at 1.2 V.
      - Source
      - Run
    * - Delta-C, M1 as drawn (RF device), VDD 1.1 to 1.32 V
-     - 206.9 (fast_hot)
-     - 221.5
-     - 231.9 (slow_cold)
+     - 209.0 (fast_hot)
+     - 223.7
+     - 234.1 (slow_cold)
      - fF
      - extracted core
-     - K
+     - M
    * - Delta-C, M1 as the plain device
-     - 184.2 (fast_hot)
-     - 196.6
-     - 204.9 (slow_cold)
+     - 186.2 (fast_hot)
+     - 198.6
+     - 206.9 (slow_cold)
      - fF
      - extracted core
-     - K
+     - M
    * - Delta-C of the model
-     - 208.1 (fast_hot)
-     - 222.8
-     - 233.1 (slow_cold)
+     - 210.3 (fast_hot)
+     - 225.0
+     - 235.3 (slow_cold)
      - fF
      - model
-     - K
+     - M
    * - Model's delta-C against the transistors', RF and plain device
-     - 0.39 (fast_hot)
-     - 0.59, 0.56
-     - 0.63 (slow_cold)
+     - 0.40 (fast_hot)
+     - 0.58, 0.54
+     - 0.65 (slow_cold)
      - %
      - model
-     - K
+     - M
+   * - Depth under a continuous carrier at -20 dBm, DATA held in each state (cw_depth)
+     - 188.9 (fast_hot)
+     - 217.4
+     - 232.5 (slow_cold)
+     - fF
+     - extracted core
+     - M
+   * - Change of G's mean between the last two 20-cycle windows, DATA low and high (cw_settle)
+     - 0.0015 (slow_cold)
+     - 0.0030, 0.0096
+     - 0.0124 (slow_cold)
+     - mV
+     - extracted core
+     - M
    * - Delta-C over VDD 1.1 to 1.32 V, (largest - smallest) / smallest
-     - 0.12 (typical)
-     - 0.12
-     - 0.13 (slow_cold)
+     - 0.15 (fast_hot)
+     - 0.16
+     - 0.17 (slow_cold)
      - %
      - extracted core
-     - K
+     - M
    * - Capacitance at ANT against VDD, DATA high
      - 1.32 (fast_hot)
      - 1.51
      - 1.69 (slow_cold)
      - fF/V
      - extracted core
-     - supply-compare on 77f53c0
+     - supply-compare on 77f53c0, before R_FEED
    * - The same with G driven from VDD by sg13g2_buf_1, for comparison
      - 15.3 (fast_hot)
      - 15.9
      - 17.3 (slow_cold)
      - fF/V
      - schematic
-     - supply-compare on 77f53c0
+     - supply-compare on 77f53c0, before R_FEED
    * - Shunt resistance at ANT, DATA high (the worse state)
-     - 23.9 (slow_cold)
-     - 24.6
-     - 24.9 (typical, 1.32 V)
+     - 26.5 (fast_hot)
+     - 27.1
+     - 27.2 (typical, 1.32 V)
      - kohm
      - extracted core
-     - K
+     - M
    * - Shunt resistance at ANT, DATA low
-     - 40.3 (fast_hot, 1.32 V)
-     - 51.5
-     - 56.2 (slow_cold)
+     - 47.9 (fast_hot)
+     - 67.4
+     - 71.9 (slow_cold)
      - kohm
      - extracted core
-     - K
+     - M
    * - Quiet rail VQ
      - 0.740 (typical)
      - 0.740
      - 0.753 (slow_cold)
      - V
      - extracted core
-     - K
+     - M
    * - VQ under mismatch, mean +/- 3 sigma of 30 samples
      - 0.703
      -
      - 0.770
      - V
      - extracted core
-     - K
+     - M
    * - VQ ripple, VDD stepped 100 mV p-p at 1 MHz
      - 0.15 (fast_hot)
-     - 0.60
-     - 0.60 (typical)
+     - 0.59
+     - 0.59 (typical)
      - mV p-p
      - extracted core
-     - K
+     - M
    * - VQ droop on a rising gate edge
-     - 2.68 (typical)
-     - 2.68
-     - 2.69 (fast_hot)
+     - 2.70 (slow_cold)
+     - 2.71
+     - 2.74 (fast_hot)
      - %
      - extracted core
-     - K
+     - M
+   * - Charge from VQ into the core over 10 us from a rising edge, above its idle current
+     - 1.01 (typical)
+     - 1.01
+     - 1.04 (slow_cold)
+     - pC
+     - extracted core
+     - M
+   * - Core's VQ current during the slew of a rising edge, above its idle current
+     - 0.29 (slow_cold)
+     - 0.39
+     - 0.55 (fast_hot)
+     - uA
+     - extracted core
+     - M
+   * - Peak of the core's VQ current within 0.1 us of a rising DATA edge, above its idle current
+     - 8.6 (slow_cold)
+     - 13.9
+     - 22.9 (fast_hot)
+     - uA
+     - extracted core
+     - M
+   * - Core's idle current from VQ, DATA low
+     - 8.6 (slow_cold)
+     - 11.4
+     - 17.3 (fast_hot)
+     - nA
+     - extracted core
+     - M
    * - Regulator phase margin, both DATA states, unloaded and under the edge current
      - 63.9 (typical)
-     - 63.9 to 89.6
+     - 63.9 to 89.7
      - 91.1 (fast_hot)
      - deg
      - extracted core
-     - K
+     - M
    * - Gate edge 10-90 %, rising and falling, RF device
-     - 1.77 (fast_hot)
-     - 2.62, 2.64
-     - 3.79 (slow_cold)
+     - 1.94 (fast_hot)
+     - 2.92, 2.87
+     - 4.11 (slow_cold)
      - us
      - extracted core
-     - K
+     - M
    * - Gate edge 10-90 %, plain device
-     - 1.68 (fast_hot)
-     - 2.51, 2.53
-     - 3.66 (slow_cold)
+     - 1.85 (fast_hot)
+     - 2.79, 2.76
+     - 3.98 (slow_cold)
      - us
      - extracted core
-     - K
+     - M
    * - Gate edge under mismatch, 30 samples, RF and plain device
-     - 2.09
+     - 2.51
      -
-     - 3.12
+     - 3.52
      - us
      - extracted core
-     - K
+     - M
    * - Start-up, VQ after a 10 ms ramp over VQ after a 10 us ramp
      - 1.00
      - 1.00
      - 1.00
      -
      - extracted core
-     - K
+     - M
    * - Start-up, VQ at 90 % after the 10 ms ramp starts
      - 5.14 (fast_hot)
      - 5.58
      - 6.20 (slow_cold)
      - ms
      - extracted core
-     - plots on 77f53c0
+     - plots on 77f53c0, before R_FEED
    * - Average power, 40 kbps alternating DATA, 1.2 V
      -
-     - 146.5
+     - 147.5
      -
      - nW
      - extracted core
-     - K
+     - M
    * - Average power at each corner's supply
-     - 110.9 (slow_cold)
-     - 146.5
-     - 212.5 (fast_hot)
+     - 111.9 (slow_cold)
+     - 147.5
+     - 213.4 (fast_hot)
      - nW
      - extracted core
-     - K (model bench)
+     - M (model bench)
    * - Bit errors, eight bits read by probe bursts
      -
      - 0
      - 0
      -
      - extracted core
-     - K
+     - M
    * - Depth that the decoder reads at -20 dBm (pattern_depth)
-     - 195.7 (fast_hot)
-     - 224.1
-     - 240.3 (slow_cold)
+     - 190.0 (fast_hot)
+     - 217.4
+     - 232.4 (slow_cold)
      - fF
      - extracted core
-     - K
+     - M
    * - Model's average power at 40 kbps against the transistors'
-     - 0.17 (slow_cold)
+     - 0.18 (slow_cold)
      - 0.52
      - 0.52 (typical)
      - %
      - model
-     - K
+     - M
    * - Largest ANT amplitude, where the backscattered difference stops rising
      -
      -
      - 1.405 (fast_hot)
      - V peak
      - extracted core
-     - probe sweep on 3df83fe
+     - probe sweep on 3df83fe, before R_FEED
    * - Phase split of the reflection between the two states
-     - 156.4 (fast_hot)
-     - 173.5
-     - 179.4 (slow_cold)
+     - 158.8 (fast_hot)
+     - 175.1
+     - 178.2 (slow_cold)
      - deg
      - extracted core
-     - K
+     - M
    * - VQ noise, 10 Hz to 1 MHz, either DATA state
      - 586 (fast_hot)
      - 659, 667
      - 667 (typical)
      - uV rms
      - extracted core, estimate from .noise
-     - noise on 77f53c0
+     - noise on 77f53c0, before R_FEED
    * - Reflected-phase jitter from VQ noise, DATA high
      - 0.0072 (fast_hot)
      - 0.0083
      - 0.0083 (typical)
      - deg rms
      - extracted core, estimate from .noise
-     - noise on 77f53c0
+     - noise on 77f53c0, before R_FEED
    * - Delta-C of bsm_core alone, VQ from the core's corner (0.75, 0.60, 0.60 V)
-     - 201.9 (fast_hot)
-     - 221.9
-     - 222.2 (slow_cold)
+     - 204.0 (fast_hot)
+     - 224.1
+     - 224.5 (slow_cold)
      - fF
      - extracted core
-     - K
+     - M
    * - Area of bsm_core
      -
      - 3696
      -
      - um2
      - layout
-     - K
+     - M
 
 Curves
 ------
+
+Every curve below was drawn before R_FEED and C_FEED were placed between M2 and G, and none has
+been drawn again.
 
 M1's gate capacitance against its gate voltage, from the model bench's sweep of the 16 extracted
 devices in both flavours. The RF device (rfmode 1, as drawn) shows the kit's extra gate
@@ -388,12 +445,12 @@ the model" below.
 
 The deltac bench also reads the admittance at ANT at 2.45 GHz, at the corner's own supply, with no
 row behind it. The depth holds at 2.45 GHz, well above the reference paper's 130 fF, but with DATA
-high the shunt resistance is only about 3.5 kohm, a third of what the 868 MHz row asks. M1's loss
+high the shunt resistance is only 3.4 to 3.5 kohm, a third of what the 868 MHz row asks. M1's loss
 is a series resistance, whose parallel equivalent falls with the square of the frequency, about
 eight times from 868 MHz to 2.45 GHz. A 2.45 GHz mode needs less series resistance in M1 before it
 can meet the shunt row that 868 MHz meets.
 
-.. list-table:: At 2.45 GHz, run K
+.. list-table:: At 2.45 GHz, run M
    :header-rows: 1
 
    * - Corner
@@ -401,17 +458,17 @@ can meet the shunt row that 868 MHz meets.
      - Shunt resistance, DATA low (kohm)
      - Shunt resistance, DATA high (kohm)
    * - typical
-     - 220.7
-     - 10.3
-     - 3.51
+     - 222.9
+     - 10.8
+     - 3.54
    * - slow_cold
-     - 230.8
-     - 10.5
-     - 3.42
+     - 232.9
+     - 10.9
+     - 3.45
    * - fast_hot
-     - 207.2
-     - 9.03
-     - 3.53
+     - 209.4
+     - 9.29
+     - 3.54
 
 Supply sensitivity
 ------------------
@@ -420,16 +477,20 @@ The design's point is that the capacitance at ANT does not follow VDD. With the 
 and the gate driven from VDD by the kit buffer sg13g2_buf_1, as an inverter-output modulator would
 drive it, the high-state capacitance moves by 15.3 to 17.3 fF per volt of VDD. bsm868 moves by 1.3
 to 1.7 fF/V, ten to twelve times less, and what remains is the rail's own line sensitivity. These
-figures come from ``make supply-compare`` on commit 77f53c0.
+figures come from ``make supply-compare`` on commit 77f53c0, before R_FEED. In run M the depth
+moves by at most 0.17 % over 1.1 to 1.32 V.
 
 .. image:: supply_sensitivity.png
 
 Power
 -----
 
-The average power at 40 kbps with alternating DATA, split by block. The reference and the
-regulator draw a standing current, and the core's share is the starved inverter's bias and the
-charge of each edge.
+In run M the macro draws 147.5 nW at 40 kbps with alternating DATA at typical and 1.2 V, and
+111.9 and 213.4 nW at slow_cold and fast_hot on their own supplies (model bench). The reference and
+the regulator draw a standing current, and the core's share is the starved inverter's bias and the
+charge of each edge. Each rising edge takes 1.01 to 1.04 pC from VQ, which the regulator passes
+from VDD, and the core idles at 8.6 to 17.3 nA from VQ. The split by block below comes from
+``make plots`` on commit 77f53c0, before R_FEED.
 
 .. image:: power_split.png
 
@@ -442,7 +503,7 @@ rhigh resistors were checked first, each alone, and give 4kTR in .noise. Integra
 1 MHz, VQ carries 586 to 667 uV rms. In the high state G follows VQ, and the capacitance at ANT
 moves by 29 to 43 fF per volt of G, so the reflected phase jitters by at most 0.0083 degrees rms.
 The same noise over the slew of G moves the edge by at most 4.1 ns rms, against edges of 1.8 to
-3.8 us. These figures come from ``make noise`` on commit 77f53c0.
+3.8 us. These figures come from ``make noise`` on commit 77f53c0, before R_FEED.
 
 .. list-table:: Noise estimate from .noise, 10 Hz to 1 MHz
    :header-rows: 1
@@ -473,32 +534,35 @@ The same noise over the slew of G moves the edge by at most 4.1 ns rms, against 
 Verilog-A model
 ---------------
 
-model/bsm868.va is the modulator as the antenna and the tag's logic see it, with the pins ANT,
-DATA, VDD and VSS. C_IN sits between ANT and G, with fixed capacitances on ANT and on G. M1 is a
-charge Q(V) whose derivative is the fitted C(V): a depletion floor, a steep inversion step with a
-slower tail to the strong-inversion plateau, and an accumulation rise below VSS. Its shunt loss is
-a series resistance that moves from its depletion to its inversion value, with a peak where the
-channel forms. Each half of the driver is its switch in series with its starve device, both EKV
-channels, so DRV is held at VSS or VQ by a conductance and the pull-up current is drawn from VDD
-through the rail. The starve devices' gate lines are kicked by their drains at a DATA edge and
-relax, as the transistors' do. M2 is two EKV channels, the NMOS half gated from VDD and the PMOS
-half gated from VSS with its well on VDD, each with its source at whichever end is lower, and the
-n+ and p+ of M2 on G are junctions to VSS and to VDD. The model uses continuous-time constructs
-only, since OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly, and
-``make model`` compiles it.
+model/bsm868.va is the modulator as the antenna and the tag's logic see it, with the pins ANT, DATA,
+VDD and VSS. C_IN sits between ANT and G, with fixed capacitances on ANT and on G. M1 is a charge
+Q(V) whose derivative is the fitted C(V): a depletion floor, a steep inversion step with a slower
+tail to the strong-inversion plateau, and an accumulation rise below VSS. Its shunt loss is a series
+resistance that moves from its depletion to its inversion value, with a peak where the channel
+forms. Each half of the driver is its switch in series with its starve device, both EKV channels, so
+DRV is held at VSS or VQ by a conductance and the pull-up current is drawn from VDD through the
+rail. The starve devices' gate lines are kicked by their drains at a DATA edge and relax, as the
+transistors' do. M2 is two EKV channels from DRV to FEED, the NMOS half gated from VDD and the PMOS
+half gated from VSS with its well on VDD, each with its source at whichever end is lower. M2 and its
+junctions sit on FEED, with the n+ and p+ of M2 as junctions to VSS and to VDD. FEED reaches G
+through r_feed and carries c_feed to VSS, so the model's M2 sees the carrier through the same filter
+as the transistors. The model uses continuous-time constructs only, since OpenVAF compiles cross,
+timer, transition, idtmod and absdelay wrongly, and ``make model`` compiles it.
 
 The model bench (``signoff sim signoff/bsm868.toml model``, part of every ``signoff run``) fits the
 parameters at each corner from simulations of the blocks of the extracted core: M1's C-V and
 conductance in both flavours, C_IN and the fixed capacitance on G with M1 removed, M2's two halves
-and the junctions on G, the driver's DC sweep, admittance and current after a DATA step, and the
-gate edges, VQ and the supply current of the whole macro. It then runs the compiled model at the
-same corner and prints its delta-C and its average power at 40 kbps beside the transistors'.
+and the junctions on FEED, R_FEED and the capacitance on FEED in a deck of their own, the driver's
+DC sweep, admittance and current after a DATA step, and the gate edges, VQ and the supply current of
+the whole macro. It then runs the compiled model at the same corner and prints its delta-C and its
+average power at 40 kbps beside the transistors'.
 
-In run K the model's delta-C is within 0.39 to 0.63 % of the transistors' at every corner, in both
-flavours, against the specification's 5 %, and its power at 40 kbps within 0.17 to 0.52 % of the
-transistors' (146.5, 110.9 and 212.5 nW at typical, slow_cold and fast_hot), against the project's
+In run M the model's delta-C is within 0.40 to 0.65 % of the transistors' at every corner, in both
+flavours, against the specification's 5 %, and its power at 40 kbps within 0.18 to 0.52 % of the
+transistors' (147.5, 111.9 and 213.4 nW at typical, slow_cold and fast_hot), against the project's
 5 %. The tables below are from run H, before the model gained the driver's end states, M2's two
-halves and the junctions on G. They have not been made again.
+halves, the junctions and the carrier filter. They have not been made again, except for the rows
+of r_feed and c_feed, which come from run M's model bench.
 
 .. list-table:: Model against transistors, run H
    :header-rows: 1
@@ -524,7 +588,7 @@ halves and the junctions on G. They have not been made again.
      - 23.9 / 27.2
      - 24.7 / 27.4
 
-.. list-table:: Fitted parameters of the model, M1 as the RF device, run H
+.. list-table:: Fitted parameters of the model, M1 as the RF device, run H (r_feed and c_feed run M)
    :header-rows: 1
 
    * - Parameter
@@ -659,6 +723,18 @@ halves and the junctions on G. They have not been made again.
      - 101.9
      - 80.27
      - 142.2
+   * - r_feed
+     - R_FEED, from FEED to G
+     - kohm
+     - 194.5
+     - 258.5
+     - 132.1
+   * - c_feed
+     - capacitance from FEED to VSS, C_FEED and the wiring on FEED
+     - fF
+     - 60.75
+     - 66.15
+     - 55.36
 
 v_sat, c_drv and v_data keep their defaults (50 mV, 5 fF and 20 mV), since no measured figure
 depends on them. c_g is the mean of the two DATA states, which differ by 1.8 fF. The model has no
@@ -699,38 +775,48 @@ Long records on the model
 The records too long for CI run on the compiled model with the fits of the model bench at typical,
 and are kept in doc/records.rst with their runs, failures included.
 
-``make record-pattern`` (commit 49752e8, with only documents changed in the tree) sent a frame of
-an 8-bit preamble, 128 random payload bits and a CRC-16, 152 bits at 40 kbps, under a continuous
-carrier of -13.6 dBm available power, with DATA from sg13g2_buf_1. All 152 bits were read with no
-error and the CRC held. The reflected phase split by 100.3 degrees, with ANT at 0.31 to 0.66 V
-peak, and the run took 1484 s of CPU time.
+``make record-pattern`` (commit 49752e8, before R_FEED, with only documents changed in the tree)
+sent a frame of an 8-bit preamble, 128 random payload bits and a CRC-16, 152 bits at 40 kbps, under
+a continuous carrier of -13.6 dBm available power, with DATA from sg13g2_buf_1. All 152 bits were
+read with no error and the CRC held. The reflected phase split by 100.3 degrees, with ANT at 0.31 to
+0.66 V peak, and the run took 1484 s of CPU time.
 
-``make record-amplitude`` on commit f2f12dc, with the model bench's fits of run K's circuit at the
-three corners, stepped a continuous carrier from -30 dBm in 2.5 dB steps over three bits (low,
-high, low) until the probe bursts reached 1.43 V peak at ANT, the stated level at every corner, and
-read the depth from bursts like the pattern bench's, beside the transistor points of the probe
-sweep. No level stalled. The model reads less depth than the transistors at every level, by 2.6
-to 4.0 % up to -20 dBm and by more as the amplitude grows: 9.67 % at typical and 10.04 % at
-slow_cold at -7.5 dBm, and 10.02 % at fast_hot, just past the 10 % that the record asks at the two extremes. The transistors' pattern bench reads its own depth high by
-9.7 to 12.6 % at -7.5 dBm through its time step (Design failures, "Burst capacitance depends on the
-time step"), so most of the gap at the top is the bench's. The model's large-signal figures hold
-to the stated maximum within about 10 %. Under the continuous carrier itself the model's depth
-falls much further than in the bursts (18.9 fF at -7.5 dBm at slow_cold), because G's mean moves
-with the carrier.
+``make record-amplitude`` on commit f2f12dc, before R_FEED, with the model bench's fits of run K's
+circuit at the three corners, stepped a continuous carrier from -30 dBm in 2.5 dB steps over three
+bits (low, high, low) until the probe bursts reached 1.43 V peak at ANT, the stated level at every
+corner, and read the depth from bursts like the pattern bench's, beside the transistor points of the
+probe sweep. No level stalled. The model reads less depth than the transistors at every level, by
+2.6 to 4.0 % up to -20 dBm and by more as the amplitude grows: 9.67 % at typical and 10.04 % at
+slow_cold at -7.5 dBm, and 10.02 % at fast_hot, just past the 10 % that the record asks at the two
+extremes. The transistors' pattern bench reads its own depth high by 9.7 to 12.6 % at -7.5 dBm
+through its time step (Design failures, "Burst capacitance depends on the time step"), so most of
+the gap at the top is the bench's. The model's large-signal figures hold to the stated maximum
+within about 10 %. Under the continuous carrier itself the model's depth falls much further than in
+the bursts (18.9 fF at -7.5 dBm at slow_cold), because G's mean moves with the carrier. R_FEED and
+C_FEED were added to keep the carrier off M2 for that reason.
+
+The pattern bench now paces its steps inside each burst. On commit 5b3a234 its depth lies within
+0.21 % of the same bench at steps of about 1 ps, at -20 and -5 dBm and the three corners (Design
+failures, "Burst capacitance depends on the time step").
 
 .. image:: depth_vs_amplitude.png
 
 Layout
 ------
 
-bsm_core measures 3696 um2 (run K). C_IN's bottom plate (Metal5) is on ANT and its top plate is bridged on
-TopMetal1 to G. M1 is a 4 by 4 array of RF cells sharing their guard rings, with gates strapped at
-both ends, and the driver and the starve mirrors sit on the far side of the array. M2 sits above
-the pre-inverter, away from C_IN and ANT, with C_FEED over it and R_FEED (the kit's rhigh in five
-segments) running down to the array's gate straps. MN_M2 is the kit's thick-oxide NMOS with its
-gate on the VDD rail, inside a P+ ring on VSS and an N-well ring on VDD that MP_M2's well joins.
-The rings collect what its N+ areas would inject towards the wells on VQ. The reference and the
-regulator are schematics.
+bsm_core measures 3696 um2 (run M). C_IN's bottom plate (Metal5) is on ANT and its top plate is
+bridged on TopMetal1 to G. M1 is a 4 by 4 array of RF cells sharing their guard rings, with gates
+strapped at both ends, and the driver and the starve mirrors sit on the far side of the array. M2
+is placed above the pre-inverter, away from C_IN and ANT. The carrier filter is placed with it,
+C_FEED over M2 and R_FEED (the kit's rhigh in five segments) running down to the array's gate
+straps, and MN_M2, the kit's thick-oxide NMOS with its gate on the VDD rail, lies inside a P+ ring
+on VSS and an N-well ring on VDD that MP_M2's well joins. The rings collect what its N+ areas
+would inject towards the wells on VQ. The reference and the regulator are schematics.
+
+The extracted core of run M has 85.1 fF from G to VSS. Of that, 74.2 fF is inside the kit's 16 RF
+cells and 3.1 fF on the edges of C_IN's top plate, measured by extracting the cells alone, placed
+as in the core, and C_IN without its bridge, and our own wiring adds the remaining 7.7 fF. The
+layout has not changed since commit 4680768, on which those shares were taken.
 
 .. image:: bsm_core_layout.png
 
