@@ -57,8 +57,8 @@ sweeps VDD itself, the table gives the least figure of the sweep.
 | delta_c_supply (%) | at most 5 | 0.16 | 0.17 | 0.15 | extracted core, run M |
 | ripple (mV p-p) | at most 10 (stretch 5) | 0.59 | 0.56 | 0.28 | extracted core, run M |
 | regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 64.0 to 89.7 | 64.9 to 89.3 | 80.7 to 91.1 | extracted core, run M |
-| transition, rise and fall (us) | 1.5 to 5 | 2.92, 2.88 | 4.11, 4.07 | 1.99, 1.94 | extracted core, run M |
-| transition_plain, rise and fall (us) | 1.5 to 5 | 2.80, 2.76 | 3.98, 3.94 | 1.89, 1.85 | extracted core, run M |
+| transition, rise and fall (us) | 1.5 to 5 | 2.92, 2.87 | 4.07, 4.11 | 1.99, 1.94 | extracted core, run M |
+| transition_plain, rise and fall (us) | 1.5 to 5 | 2.79, 2.76 | 3.94, 3.98 | 1.89, 1.85 | extracted core, run M |
 | transition_mismatch, every edge (us) | 1.5 to 5 | 2.62 to 3.52 | | | extracted core, run M |
 | transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.51 to 3.38 | | | extracted core, run M |
 | rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run M |
@@ -94,7 +94,7 @@ load (signoff/pending, R25). The core alone is clean in DRC, matches in LVS and 
 3696 um2.
 
 R_FEED and C_FEED slowed the edges by about 10 %: the typical rise went from 2.62 us (run K) to
-2.92 us and the slow_cold rise from 3.71 to 4.11 us. The slowest edge under mismatch at typical
+2.92 us and the slow_cold fall from 3.79 to 4.11 us. The slowest edge under mismatch at typical
 is 3.52 us. The bias rework that centres the edges (R27) starts from these figures.
 
 The deltac bench also reads ANT at 2.45 GHz, with no row: the depth is 222.9, 232.9 and 209.4 fF
