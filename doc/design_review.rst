@@ -394,3 +394,74 @@ clean clone, named in the README.
        ``signoff sim signoff/bsm868.toml plain model pattern --corner typical --samples 0``
        measured every figure of the three benches, and all their rows were met. Run K itself
        runs them under make.
+
+Review of the core at full field
+--------------------------------
+
+The landed core was reviewed once more under the field that a tag meets near a reader, with the
+reader's carrier left on (findings R30 to R34). Run M is the whole of ``bash .ci/run`` on a clean
+clone of commit 1c1e351 on 2026-12-25, named in the README. The carrier sweep is ``make cw-sweep``
+on commit 9e15a60 and the carrier bit is ``make carrier`` on commit 2cd16ff's deck at -7.5 dBm,
+both on the core with R_FEED and C_FEED drawn (layout of commit 4680768), on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R30
+     - A reader keeps its carrier on, but the pattern bench read 46 ns bursts, shorter than G's
+       settling. Under a continuous carrier both halves of M2 and MN_M2's N+ rectified the carrier
+       on G: at -15 dBm, typical, G's mean sat 115 mV above VSS in the low state and the depth
+       fell to 154.3 fF, against about 190 fF from the bursts, and 179.8 fF at -20 dBm at
+       fast_hot.
+     - the depth and the stated maximum read as no reader reads them
+     - M2 feeds G through R_FEED (rhigh, about 180 kohm) with C_FEED (cmim, 54 fF) from M2's side
+       to VSS, so that about 1/50 of G's swing reaches M2. The cw bench holds DATA in each state,
+       runs 1085 cycles of carrier and reads the phasors at ANT over the last 20. Rows cw_depth
+       (at least 174 fF at -20 dBm) and cw_settle (at most 1 mV between the last two 20-cycle
+       windows) run at every corner, and the stated maximum comes from the carrier sweep.
+     - Run M: cw_depth 217.4, 232.5 and 188.9 fF, cw_settle at most 0.012 mV. CW_SWEEP_SUMMARY
+   * - R31
+     - MN_M2's N+ on G forward-biased to the substrate on every negative peak, about 7 um from
+       MP_SWITCH's well on VQ, and the carrier bit never ran at slow_cold, where the starve sink
+       is weakest.
+     - a junction on G that injects into the substrate, which no model sees
+     - MN_M2's N+ now sits on FEED, which sees about 1/50 of G's swing. MN_M2 is drawn inside a P+
+       ring on VSS and an N-well ring on VDD that MP_M2's well joins, between it and every well
+       on VQ. ``make carrier`` runs at fast_hot and slow_cold and prints DRV - VQ, FEED's mean and
+       VQ over the bit.
+     - DRC and LVS of the core in run M. The carrier bit at -7.5 dBm: at slow_cold FEED's mean
+       sits 3.3 mV under VSS in the low state with 1.35 V peak at ANT, DRV - VQ stays between
+       -0.756 and -0.754 V in the low state and within 1.1 mV of zero in the high state, and VQ
+       starts the bit at 0.7529 V, dips to 0.7328 V on the edge and ends at 0.7494 V. At fast_hot
+       FEED's mean sits 2.5 mV under VSS, DRV - VQ stays within 4.9 mV of zero in the high state,
+       and VQ ends the bit 8.1 mV under its start (R25).
+   * - R32
+     - The droop of VQ over an edge is charge sharing between C_G and C_Q (2.70 to 2.74 % in run
+       M), because a loop biased at nanoamps cannot answer within the edge.
+     - the bias plan's premise is wrong
+     - Open, with the bias. The transition bench now prints each edge's charge from VQ (1.01 to
+       1.04 pC) and the slew current (0.29 to 0.55 uA) at every corner for the sizing of C_Q.
+     - none yet
+   * - R33
+     - The bias holds 12.3 Mohm of rppd, about 23,600 um of legs, and power, area and the edge
+       window cannot all close with it.
+     - area, power and edge window cannot all close with today's resistors
+     - Open, with the bias.
+     - none yet
+   * - R34
+     - The shunt resistance at 2.45 GHz with DATA high is 3.4 to 3.5 kohm (run M), under the
+       10 kohm that the 868 MHz row asks, and a switch on G would cost the 868 MHz depth.
+     - the 2.45 GHz mode is not a frequency change of today's core
+     - Open, for the 2.45 GHz variant: M1 at a shorter L with the area and C_IN that hold the
+       depth, and no switch on G.
+     - none yet
+
+MP_M2's drain now sits on FEED, and its drain-to-well junction saw at most 1.38 V in the carrier
+bit at fast_hot, against the 12 V of BVPNW (SG13G2 Process Specification, section 2.2, parameter
+A.k). JUNCTION_SENTENCE
