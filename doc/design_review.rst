@@ -401,7 +401,7 @@ Review of the core at full field
 The landed core was reviewed once more under the field that a tag meets near a reader, with the
 reader's carrier left on (findings R30 to R34). Run M is the whole of ``bash .ci/run`` on a clean
 clone of commit 1c1e351 on 2026-12-25, named in the README. The carrier sweep is ``make cw-sweep``
-on commit 9e15a60 and the carrier bit is ``make carrier`` on commit 2cd16ff's deck at -7.5 dBm,
+on commit 9e15a60 and the carrier bit is ``make carrier`` on commit e2df999 at -7.5 dBm,
 both on the core with R_FEED and C_FEED drawn (layout of commit 4680768), on 2026-12-25.
 
 .. list-table::
