@@ -110,7 +110,16 @@ square in the schematic and the layout alike, which takes the model's own delta-
 fails model_delta_c_depth. The model is refitted to the slipped circuit, so its agreement with the
 transistors stays within 5 % and only the row on its own depth can catch the slip.
 
-CROSSINGS_PARAGRAPH
+The specification's crossings, the four lv/hv skews, 30 draws of the kit's process statistics and
+the three-corner probe sweep were run by `make crossings` on commit 1c1e351 and are recorded in
+doc/crossings.rst, with no miss. The rail lies between 0.632 V (lv ff with hv ss, slow_cold) and
+0.868 V (lv ss with hv ff, fast_hot), the edges between 1.87 and 4.07 us, and the margins between
+59.8 and 91.1 degrees. Over the 30 draws VQ has a sigma of 12.8 mV (mean plus and minus 3 sigma
+0.700 to 0.777 V). The least depth is 181.1 fF, on the plain device with lv ss and hv ff at
+fast_hot, 4 % over the specification's 174 fF, against 179.2 fF before the layout cut the wiring
+on G and against an aim of 191 fF. It is a finding: of the 85.1 fF still on G, 74.2 fF is inside
+the kit's 16 RF cells (their Metal1 gate rings) and 3.1 fF on C_IN's top-plate edges, so the aim
+needs more gate area or a different RF cell, not wiring (signoff/pending, crossing_depth_aim).
 
 ## Model and datasheet
 
