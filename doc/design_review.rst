@@ -425,7 +425,13 @@ both on the core with R_FEED and C_FEED drawn (layout of commit 4680768), on 202
        runs 1085 cycles of carrier and reads the phasors at ANT over the last 20. Rows cw_depth
        (at least 174 fF at -20 dBm) and cw_settle (at most 1 mV between the last two 20-cycle
        windows) run at every corner, and the stated maximum comes from the carrier sweep.
-     - Run M: cw_depth 217.4, 232.5 and 188.9 fF, cw_settle at most 0.012 mV. CW_SWEEP_SUMMARY
+     - Run M: cw_depth 217.4, 232.5 and 188.9 fF, cw_settle at most 0.012 mV. The carrier sweep
+       holds G's mean within 1.0 mV of VSS up to -15 dBm and within 14.5 mV up to -7.5 dBm, and
+       states 0.891 V peak (slow_cold, high state, -7.5 dBm), where the backscattered difference
+       stops rising at -7 dBm. That is short of the 1.0 V asked (signoff/pending, ant_maximum),
+       and the depth under the carrier falls under 174 fF above 0.443 V at fast_hot
+       (cw_depth_aim). The filter slowed every edge by about 10 %, so one slow_cold edge under
+       30-sample mismatch reaches 5.033 us (R27).
    * - R31
      - MN_M2's N+ on G forward-biased to the substrate on every negative peak, about 7 um from
        MP_SWITCH's well on VQ, and the carrier bit never ran at slow_cold, where the starve sink
@@ -464,4 +470,4 @@ both on the core with R_FEED and C_FEED drawn (layout of commit 4680768), on 202
 
 MP_M2's drain now sits on FEED, and its drain-to-well junction saw at most 1.38 V in the carrier
 bit at fast_hot, against the 12 V of BVPNW (SG13G2 Process Specification, section 2.2, parameter
-A.k). JUNCTION_SENTENCE
+A.k).

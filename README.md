@@ -31,7 +31,7 @@ on VDD, which bsm_core takes as a sixth pin, so that its junctions cannot pump V
 
 | Pin | Direction | Level |
 |---|---|---|
-| ANT | inout | RF, up to 1.405 V peak (section "Largest ANT amplitude") |
+| ANT | inout | RF, up to 0.891 V peak in the high state and 1.446 V in the low state under a continuous carrier (section "Largest ANT amplitude") |
 | DATA | input | 0 or VDD, from the tag's logic. High puts G at VQ (high capacitance) |
 | VDD | supply | 1.1 to 1.32 V, rectified and noisy |
 | VSS | ground | 0 V, substrate |
@@ -138,7 +138,69 @@ bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applie
 
 ## Largest ANT amplitude
 
-TO BE WRITTEN
+The largest amplitude that bsm868 accepts at ANT under a reader's continuous carrier is 0.891 V
+peak, the high state's ANT peak at slow_cold at -7.5 dBm of available power. It comes from
+`make cw-sweep` on commit 9e15a60 on 2026-12-25, which runs the cw bench at typical, slow_cold and
+fast_hot from -30 dBm in 2.5 dB steps until a level fails, and then in 0.5 dB steps below it. The
+1.0 V that the core was to reach is not met (signoff/pending, ant_maximum).
+
+A level fails where an oxide passes its rating (1.65 V for the thin oxide, SG13G2 Process
+Specification, sections 2.1 and 2.2, and 3.3 V for MN_M2's thick oxide, section 2.4), a junction
+passes 12 V (BVNPW and BVPNW, parameter A.k of the same sections), VQ moves more than 10 mV from
+its value at -30 dBm, G's mean leaves its held level (VSS, or VQ) by more than 20 mV, G's mean has
+not settled within 1 mV, or the backscattered difference does not rise from the level below. The
+stated maximum is the least ANT peak over both DATA states and the three corners at the last level
+below the lowest failing level. The high state's ANT peak is the smaller, because its larger chip
+capacitance detunes the antenna.
+
+| Level (dBm) | ANT peak, low / high state (V), typical, slow_cold, fast_hot | Depth (fF) | Backscattered difference (uW) | G's mean in the low state (mV) |
+|---|---|---|---|---|
+| -20 | 0.311 / 0.206, 0.309 / 0.196, 0.320 / 0.219 | 217.4, 232.5, 188.9 | 35.7, 36.9, 31.8 | -0.1, -0.0, -0.0 |
+| -17.5 | 0.429 / 0.275, 0.418 / 0.262, 0.443 / 0.292 | 205.2, 226.2, 174.8 | 60.0, 63.8, 51.5 | -0.3, -0.2, -0.2 |
+| -15 | 0.603 / 0.367, 0.588 / 0.350, 0.611 / 0.389 | 186.2, 208.5, 159.0 | 96.2, 105.7, 80.2 | -0.9, -1.0, -0.5 |
+| -10 | 1.123 / 0.659, 1.127 / 0.632, 1.111 / 0.697 | 146.1, 160.9, 128.0 | 204.2, 229.9, 171.6 | -3.8, -5.7, -1.7 |
+| -7.5 | 1.455 / 0.901, 1.458 / 0.891, 1.446 / 0.941 | 123.8, 130.6, 111.3 | 257.2, 276.2, 225.4 | -10.1, -14.5, -5.7 |
+| -7 | 1.525 / 0.969, 1.527 / 0.968, 1.518 / 1.002 | 117.8, 122.1, 107.4 | 261.9, 275.8, 233.9 | -12.1, -17.3, -7.5 |
+| -6.5 | 1.598 / 1.048, 1.597 / 1.053, 1.594 / 1.071 | 110.8, 113.2, 102.9 | 262.6, 271.4, 240.4 | -15.1, -20.3, -9.7 |
+| -5 | 1.826 / 1.340, 1.818 / 1.346, 1.833 / 1.346 | 86.9, 86.8, 84.4 | 239.5, 236.5, 233.6 | -22.6, -21.4, -14.9 |
+
+The lowest failing level is -7 dBm, where the backscattered difference at slow_cold stops rising
+(275.8 against 276.2 uW at -7.5 dBm, a flat top). At -6.5 dBm G's mean in the low state also
+leaves VSS by 20.3 mV at slow_cold, and at -5 dBm by 22.6 mV at typical. So -7.5 dBm is the
+stated level, and its least ANT peak is 0.891 V (slow_cold, high state), or 1.446 V in the low
+state. In the high state G's mean stays within 3.4 mV of VQ up to -7 dBm.
+
+The carrier filter holds G where no earlier core held it. Without R_FEED and C_FEED, G's mean sat
+24 to 57 mV off VSS already at -20 dBm (design review, R30), so the same rules would have stated
+under 0.32 V. The depth that a reader sees still falls with amplitude, because the low state's
+positive half-cycles reach M1's inversion: under the carrier it is 188.9 fF at -20 dBm at
+fast_hot, 174.8 fF at -17.5 dBm (0.443 V) and 159.0 fF at -15 dBm (0.611 V). The aim of 174 fF
+up to 0.5 V peak is therefore met at typical and slow_cold but not at fast_hot (signoff/pending,
+cw_depth_aim). The curves are in doc/depth_backscatter.png, beside the probe bursts' sweep.
+
+At the stated level no oxide or junction comes near its rating. Over the last 41 cycles M1's thin
+oxide sees at most 1.23 V (slow_cold, high state), MN_M2's thick oxide 1.35 V from its gate on VDD
+to FEED (fast_hot), MP_M2's thin oxide 1.32 V from its gate on VSS to its well on VDD, C_IN
+1.20 V and R_FEED 1.07 V end to end. MP_M2's drain now sits on FEED, so its drain-to-well junction
+sees at most VDD plus FEED's small swing, 1.35 V in the sweep and 1.38 V in the carrier bit at
+fast_hot, against the 12 V of BVPNW. VQ stays within 0.56 mV of its value at -30 dBm (fast_hot,
+high state).
+
+`make carrier` runs one bit (25 us, DATA rising at 3 us) under the continuous carrier at -7.5 dBm
+at fast_hot and slow_cold (commit e2df999, 5852 s of CPU for both). Its figures are in the design
+review, R31: G's mean sits 4.1 and 6.0 mV under VSS in the low state with 1.32 and 1.35 V peak
+at ANT, FEED's 2.5 and 3.3 mV, and DRV stays on its rail within 4.9 mV in the high state. VQ dips
+19.5 and 20.1 mV on the rising edge, the charge that the edge draws from C_Q (R32), and ends the
+bit 8.1 mV (fast_hot) and 3.4 mV (slow_cold) under its start. At fast_hot the regulator has not
+recovered within the bit (R25).
+
+The pattern bench's own probe sweep (`make probe-sweep`, run inside `make crossings` on commit
+1c1e351) reads the bursts, which end before G's mean can move. It finds the backscattered
+difference falling from -7.5 to -5 dBm at every corner and bits read right up to 0 dBm (2.74 to
+2.85 V peak), and is kept as a record in doc/crossings.rst. At -7.5 dBm at fast_hot the paced
+bench reads within 0.16 % of its ~1 ps reference (`make step-reference STEP_LEVELS=-7.5
+PROBE_CORNERS=fast_hot` on commit 1c1e351). doc/amplitude_bursts.rst keeps the burst-based
+statement of the core before R_FEED.
 
 ## Layout
 
