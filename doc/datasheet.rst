@@ -61,7 +61,8 @@ Pins
      - Description
    * - ANT
      - inout
-     - Antenna node, RF up to 1.405 V peak
+     - Antenna node, RF up to 0.891 V peak in the high state and 1.446 V in the low state under a
+       continuous carrier
    * - DATA
      - input
      - 0 or VDD from the tag's logic. High puts G at VQ (high capacitance)
@@ -92,21 +93,24 @@ Operating conditions
      -
    * - ANT amplitude
      -
-     - 1.405 V peak
-     - Where the backscattered difference stops rising (probe sweep, three corners)
+     - 0.891 V peak
+     - High state, under a continuous carrier (carrier sweep, three corners). Short of the 1.0 V
+       asked
    * - DATA rate
      -
      - 40 kbps
      - 25 us bits. The gate edge takes 1.9 to 4.1 us (run M)
 
-The stated ANT maximum comes from ``make probe-sweep`` on the drawn core of commit 3df83fe. The
-backscattered difference (the power of the difference between the two states' reflected waves)
-rises with the probe level up to -7.5 dBm of available power at every corner and falls at -5 dBm
-at typical and slow_cold, and the least ANT peak at -7.5 dBm is 1.405 V (fast_hot). There, M1's
-thin oxide sees at most 1.21 V and MN_M2's thick oxide 2.30 V, against 1.65 V and 3.3 V in the
-SG13G2 Process Specification (sections 2.1, 2.2 and 2.4). Bits still decode at 0 dBm (2.64 to
-2.74 V peak), and VQ moves by less than 4 mV at any level. The depth that a reader sees falls with amplitude:
-122.4 fF at the stated maximum at fast_hot, against 195.7 fF at -20 dBm.
+The stated ANT maximum comes from ``make cw-sweep`` on commit 9e15a60, which holds DATA in each
+state under a continuous carrier at typical, slow_cold and fast_hot. The backscattered difference
+stops rising at -7 dBm at slow_cold (275.8 against 276.2 uW at -7.5 dBm), so -7.5 dBm is the
+stated level, and the least ANT peak there is 0.891 V, in the high state at slow_cold (1.446 V in
+the low state). G's mean stays within 14.5 mV of VSS and 3.4 mV of VQ up to that level. M1's thin
+oxide sees at most 1.23 V and MN_M2's thick oxide 1.35 V there, against 1.65 V and 3.3 V in the
+SG13G2 Process Specification (sections 2.1, 2.2 and 2.4), and VQ moves by less than 0.6 mV. The
+depth that a reader sees falls with amplitude: 111.3 fF at the stated level at fast_hot, against
+188.9 fF at -20 dBm. doc/depth_backscatter.png draws both sweeps, the carrier's and the probe
+bursts'.
 
 Characteristics
 ---------------
@@ -350,13 +354,13 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - %
      - model
      - M
-   * - Largest ANT amplitude, where the backscattered difference stops rising
+   * - Largest ANT amplitude under a continuous carrier, least over both DATA states
      -
      -
-     - 1.405 (fast_hot)
+     - 0.891 (slow_cold)
      - V peak
      - extracted core
-     - probe sweep on 3df83fe, before R_FEED
+     - carrier sweep on 9e15a60
    * - Phase split of the reflection between the two states
      - 158.8 (fast_hot)
      - 175.1
