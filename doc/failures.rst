@@ -466,3 +466,21 @@ Magic's rhigh is not a resistor to LVS
    Magic's own rhigh generator draws no nSD and no EXTBlock layer, so the kit's rules do not see
    the poly as rhigh and LVS finds no R_FEED. R_FEED is drawn by the kit's own KLayout PCell
    through layout/pcell.py, and the Magic script reads that GDS with ``gds readonly true``.
+
+Stated maximum short of 1.0 V
+   With G held, the carrier sweep stops at -7 dBm, where the backscattered difference at
+   slow_cold has a flat top (275.8 against 276.2 uW at -7.5 dBm), and at -6.5 dBm G's mean in the
+   low state leaves VSS by 20.3 mV at slow_cold. At -7.5 dBm the high state's ANT peak is only
+   0.891 V, because its larger chip capacitance detunes the antenna, so the maximum stated over
+   both states is 0.891 V against the 1.0 V asked. In the carrier bit G's mean sits 2.7 mV under
+   FEED's at slow_cold, a DC current of about 10 nA that leaves G through R_FEED, so a smaller
+   R_FEED would move G less. Not fixed. (``make cw-sweep`` on 9e15a60 and ``make carrier`` on
+   e2df999.)
+
+Edges slowed by the filter
+   C_FEED and the wiring on FEED add about 60 fF to the driver's load, and R_FEED times C_G about
+   0.2 us to each edge. Every edge is about 10 % slower than before (2.62 to 2.92 us rising at
+   typical, run M), and under 30-sample mismatch at slow_cold one falling edge takes 5.033 us,
+   past the specification's 5 us (``signoff sim signoff/bsm868.toml transition --corner
+   slow_cold --samples 30`` on 1c1e351). No row runs mismatch at slow_cold yet. Not fixed here:
+   the bias rework centres the edges.

@@ -57,3 +57,14 @@ top of ``make record-amplitude`` have changed. Run L, ``bash .ci/run`` on a clea
 596f358 with an empty HOME on 2026-12-25, passed in 4 min 33 s of wall time (271 s for ``make
 check``) with 536 Python tests, SIGNOFF PASS for both configurations and all four planted faults
 caught, and printed the new pending rows.
+
+Run M, ``bash .ci/run`` on a clean clone of commit 1c1e351 with an empty HOME on 2026-12-25,
+came after M2 was made to feed G through R_FEED with C_FEED on its side, the core was redrawn with
+the filter and the guard rings around MN_M2, the wiring on G was cut, the model gained r_feed and
+c_feed, the cw bench and its rows cw_depth and cw_settle joined bsm868, and the pattern bench
+began to pace its steps in the bursts. It passed in 1111 s of wall time (2208 s of CPU) with 659
+Python tests and SIGNOFF PASS for both configurations, with all four planted faults caught. The
+machine was also running the carrier sweep, the carrier bit and the crossings, so the wall time
+is longer than on an idle machine. Its figures are in the README's section "Results". After it,
+only documents, doc/crossings.rst (written by ``make crossings``), the plots made by their make
+targets, doc/records.rst and signoff/pending changed.
