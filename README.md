@@ -124,15 +124,15 @@ needs more gate area or a different RF cell, not wiring (signoff/pending, crossi
 ## Model and datasheet
 
 model/bsm868.va models the modulator as the antenna and the tag's logic see it: C_IN, M1's C(V)
-with its shunt loss, the fixed capacitance on G, the driver's two halves as EKV channels held at
-VSS or VQ, the pull-up current drawn from VDD, M2 as two EKV channels whose source is whichever end
-is lower, and the junctions on G. `make model` compiles it with OpenVAF. The command bench `model`
-fits it at every corner from simulations of the extracted core's blocks and runs the compiled
-model beside the transistors, so model_delta_c, model_delta_c_depth and model_power are judged in
-every `signoff run`. `make record-amplitude` on commit f2f12dc ran it under a continuous carrier up
-to the stated level at the three corners with no stall. Its burst depth lies within 10 % of the
-probe sweep's transistor points at every level but the stated one at slow_cold and fast_hot (10.04
-and 10.02 %), a miss that signoff/pending lists (doc/records.rst has the record).
+with its shunt loss, the fixed capacitance on G, R_FEED from G to FEED with the capacitance on
+FEED, the driver's two halves as EKV channels held at VSS or VQ, the pull-up current drawn from
+VDD, M2 as two EKV channels between DRV and FEED whose source is whichever end is lower, and the
+junctions on FEED. `make model` compiles it with OpenVAF. The command bench `model` fits it at
+every corner from simulations of the extracted core's blocks, R_FEED and the capacitance on FEED
+from a deck of their own, and runs the compiled model beside the transistors, so model_delta_c,
+model_delta_c_depth and model_power are judged in every `signoff run`. RECORD_SENTENCE
+
+doc/datasheet.rst has the characteristics at run M, the curves and the model's parameters.
 
 bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applies to it.
 
