@@ -434,10 +434,13 @@ loaded Q 10 and the chip's other capacitance in front.
 
 .. image:: constellation.png
 
-The depth that the reader sees and the backscattered difference against the peak at ANT, from the
-probe sweep at the three corners (``make probe-sweep`` on commit 3df83fe, drawn by
-``make plot-depth-backscatter``). The depth falls once the low state's positive half-cycles reach
-M1's inversion, while the backscattered difference rises up to 1.4 V peak and falls beyond.
+The depth that the reader sees and the backscattered difference against the peak at ANT at the
+three corners, under a continuous carrier (solid, ``make cw-sweep`` on commit 9e15a60, with the
+low state's ANT peak as the level's amplitude) and from the probe bursts (dashed, ``make
+probe-sweep`` inside ``make crossings`` on commit 1c1e351), drawn by ``make
+plot-depth-backscatter`` on commit ec41da6. The depth falls once the low state's positive
+half-cycles reach M1's inversion. Under the carrier the backscattered difference peaks near 1.45
+to 1.6 V in the low state, where the high state's peak is 0.89 to 1.07 V.
 
 .. image:: depth_backscatter.png
 
