@@ -93,7 +93,7 @@ current at its own corner, 0.41, 0.30 and 0.58 uA, and the regulator does not ho
 load (signoff/pending, R25). The core alone is clean in DRC, matches in LVS and has an area of
 3696 um2.
 
-R_FEED and C_FEED slowed the edges by about 10 %: the typical rise went from 2.62 us (run K) to
+R_FEED and C_FEED slowed the edges by about 10 %: the typical rise went from 2.62 us (run K, doc/runs.rst) to
 2.92 us and the slow_cold fall from 3.79 to 4.11 us. The slowest edge under mismatch at typical
 is 3.52 us. The bias rework that centres the edges (R27) starts from these figures.
 
@@ -319,4 +319,7 @@ with the carrier sweep, the carrier bit and the crossings.
 
 ## CI runs
 
-The history of CI runs is in doc/runs.rst.
+`bash .ci/run` installs the system packages, checks the tools and calls `make check`. Its last
+run here, run M on a clean clone of commit 1c1e351 with an empty HOME, passed in 1111 s of wall
+time (18.5 minutes) on 8 cores that were also busy with the long sweeps, with 659 Python tests and
+SIGNOFF PASS for both configurations. The history of CI runs is in doc/runs.rst.
