@@ -788,19 +788,15 @@ a continuous carrier of -13.6 dBm available power, with DATA from sg13g2_buf_1. 
 read with no error and the CRC held. The reflected phase split by 100.3 degrees, with ANT at 0.31 to
 0.66 V peak, and the run took 1484 s of CPU time.
 
-``make record-amplitude`` on commit f2f12dc, before R_FEED, with the model bench's fits of run K's
-circuit at the three corners, stepped a continuous carrier from -30 dBm in 2.5 dB steps over three
-bits (low, high, low) until the probe bursts reached 1.43 V peak at ANT, the stated level at every
-corner, and read the depth from bursts like the pattern bench's, beside the transistor points of the
-probe sweep. No level stalled. The model reads less depth than the transistors at every level, by
-2.6 to 4.0 % up to -20 dBm and by more as the amplitude grows: 9.67 % at typical and 10.04 % at
-slow_cold at -7.5 dBm, and 10.02 % at fast_hot, just past the 10 % that the record asks at the two
-extremes. The transistors' pattern bench reads its own depth high by 9.7 to 12.6 % at -7.5 dBm
-through its time step (Design failures, "Burst capacitance depends on the time step"), so most of
-the gap at the top is the bench's. The model's large-signal figures hold to the stated maximum
-within about 10 %. Under the continuous carrier itself the model's depth falls much further than in
-the bursts (18.9 fF at -7.5 dBm at slow_cold), because G's mean moves with the carrier. R_FEED and
-C_FEED were added to keep the carrier off M2 for that reason.
+``make record-amplitude AMPLITUDE_TOP_V=1.46`` on commit 1c1e351, with the model bench's fits of
+the core with R_FEED at the three corners, stepped a continuous carrier from -30 dBm in 2.5 dB
+steps over three bits (low, high, low) up to -7.5 dBm, the stated level, and read the depth from
+bursts like the pattern bench's, beside the transistor points of the probe sweep (``make
+probe-sweep`` inside ``make crossings`` on commit 1c1e351). No level stalled. The model reads
+within 0.7 % of the transistors up to -10 dBm and 2.81, 4.29 and 2.00 % high at -7.5 dBm at
+typical, slow_cold and fast_hot, inside the 10 % that the record asks. The earlier record, on
+commit f2f12dc before R_FEED and before the pattern bench paced its steps, missed that 10 % by
+0.04 % at two corners. It is in doc/records.rst's history only as this sentence.
 
 The pattern bench now paces its steps inside each burst. On commit 5b3a234 its depth lies within
 0.21 % of the same bench at steps of about 1 ps, at -20 and -5 dBm and the three corners (Design

@@ -130,7 +130,11 @@ VDD, M2 as two EKV channels between DRV and FEED whose source is whichever end i
 junctions on FEED. `make model` compiles it with OpenVAF. The command bench `model` fits it at
 every corner from simulations of the extracted core's blocks, R_FEED and the capacitance on FEED
 from a deck of their own, and runs the compiled model beside the transistors, so model_delta_c,
-model_delta_c_depth and model_power are judged in every `signoff run`. RECORD_SENTENCE
+model_delta_c_depth and model_power are judged in every `signoff run`. `make record-amplitude
+AMPLITUDE_TOP_V=1.46` on commit 1c1e351 ran the model under a continuous carrier up to -7.5 dBm at
+the three corners with no stall, and its burst depth lies within 4.29 % of the probe sweep's
+transistor points at every level (the worst at slow_cold, -7.5 dBm), so the 10 % miss of the
+earlier record has cleared now that the pattern bench paces its steps (doc/records.rst).
 
 doc/datasheet.rst has the characteristics at run M, the curves and the model's parameters.
 
