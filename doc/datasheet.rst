@@ -796,7 +796,7 @@ probe-sweep`` inside ``make crossings`` on commit 1c1e351). No level stalled. Th
 within 0.7 % of the transistors up to -10 dBm and 2.81, 4.29 and 2.00 % high at -7.5 dBm at
 typical, slow_cold and fast_hot, inside the 10 % that the record asks. The earlier record, on
 commit f2f12dc before R_FEED and before the pattern bench paced its steps, missed that 10 % by
-0.04 % at two corners. It is in doc/records.rst's history only as this sentence.
+0.04 % at two corners.
 
 The pattern bench now paces its steps inside each burst. On commit 5b3a234 its depth lies within
 0.21 % of the same bench at steps of about 1 ps, at -20 and -5 dBm and the three corners (Design
