@@ -68,3 +68,8 @@ machine was also running the carrier sweep, the carrier bit and the crossings, s
 is longer than on an idle machine. Its figures are in the README's section "Results". After it,
 only documents, doc/crossings.rst (written by ``make crossings``), the plots made by their make
 targets, doc/records.rst and signoff/pending changed.
+
+Run N, ``bash .ci/run`` on a clean clone of commit 2ca75f9 with an empty HOME on 2026-12-25, on
+an otherwise idle machine, passed in 593 s of wall time with 659 Python tests, SIGNOFF PASS for
+both configurations and all four planted faults caught. Between run M and it only documents,
+generated records and plots, and signoff/pending changed.

@@ -326,4 +326,5 @@ with the carrier sweep, the carrier bit and the crossings.
 `bash .ci/run` installs the system packages, checks the tools and calls `make check`. Its last
 run here, run M on a clean clone of commit 1c1e351 with an empty HOME, passed in 1111 s of wall
 time (18.5 minutes) on 8 cores that were also busy with the long sweeps, with 659 Python tests and
-SIGNOFF PASS for both configurations. The history of CI runs is in doc/runs.rst.
+SIGNOFF PASS for both configurations. Run N, on a clean clone of the documented tree (commit
+2ca75f9) on an idle machine, passed in 593 s. The history of CI runs is in doc/runs.rst.
