@@ -474,8 +474,47 @@ Stated maximum short of 1.0 V
    0.891 V, because its larger chip capacitance detunes the antenna, so the maximum stated over
    both states is 0.891 V against the 1.0 V asked. In the carrier bit G's mean sits 2.7 mV under
    FEED's at slow_cold, a DC current of about 10 nA that leaves G through R_FEED, so a smaller
-   R_FEED would move G less. Not fixed. (``make cw-sweep`` on 9e15a60 and ``make carrier`` on
-   e2df999.)
+   R_FEED would move G less. (``make cw-sweep`` on 9e15a60 and ``make carrier`` on e2df999.)
+   That was attempt 1, R_FEED and C_FEED on the core with 16 cells of M1, and its 0.891 V is the
+   best figure of the drawn core.
+
+Stated maximum: two more attempts, blocked by the regulator
+   With 16 cells the flat top cannot move: in the low state G swings about 0.8 of ANT (the chip's
+   168 fF behind C_IN's 793 fF), and the depth falls faster than 1/amplitude above -7 dBm at
+   slow_cold (130.6 to 86.8 fF from -7.5 to -5 dBm). A smaller C_IN would cut G's swing but also
+   the small-signal depth, which has 8.6 % margin at fast_hot (cw_depth, run M). So the two
+   attempts below enlarge M1, which lowers G's share of ANT and raises the depth at once. Both ran
+   on the schematic core of commit 28e00b5 with the netlist edited in a scratch clone, a 160 fF
+   capacitor on G standing for the wiring of 32 cells (74.2 fF of today's 85.1 fF lies inside the
+   16 RF cells), the starve mirrors 1.3 times wider (27 and 31 units) and the cw bench's antenna
+   tuned to 1.21 pF, the chip's mean at -20 dBm plus the 0.8 pF front end (``signoff sim
+   signoff/bsm868.toml cw --schematic``, then ``bsm.cw_sweep`` over the levels named; levels below
+   them were not run, so VQ's shift and the rise of the backscattered difference there were not
+   judged). The scratch decks are not kept.
+
+   - Attempt 2, M1 as 32 cells: at slow_cold from -7.5 to -5 dBm in 0.5 dB steps the backscattered
+     difference rose all the way (479.1 to 607.8 uW, 1.7 times the 16-cell core's at -7.5 dBm),
+     with M1's thin oxide at 1.14 V at -6 dBm. G's mean in the low state left VSS by 23.2 mV at
+     -5.5 dBm, so the sweep stated 1.074 V (-6 dBm, high state). The gate current of twice the
+     thin-oxide area leaves G through R_FEED, M2 and the driver: at -6 dBm DRV sat 4.2 to 5.6 mV
+     under VSS and G 19.0 mV.
+   - Attempt 3, M1 as 32 cells with R_FEED halved (rhigh 0.5/5.5 um, b=4) and C_FEED at 8.5 um
+     square, which keeps R_FEED times C_FEED: at the three corners from -6 to -4 dBm the sweep
+     stated 1.343 V (-4.5 dBm, slow_cold, high state); G's low mean at -6 dBm, slow_cold, moved
+     from 19.0 to 11.7 mV under VSS. At -4 dBm G's mean left VSS by 21.5 mV at
+     slow_cold and the backscattered difference stopped rising there (599.7 against 604.9 uW). The
+     thin oxide saw at most 1.24 V at -4.5 dBm, and the cw bench's depth at -20 dBm was 244.6,
+     266.8 and 211.5 fF at typical, slow_cold and fast_hot (188.9 fF at fast_hot on the drawn
+     16-cell core, run M).
+
+   Attempt 3 meets the 1.0 V but is not taken: its rising edge draws 1.44 to 1.56 pC from VQ with
+   a slew current of 0.39 to 0.73 uA and a droop of 3.6 to 3.9 % (transition bench), and the loop
+   bench, which loads VQ with that current in DC, collapses VQ (-0.12 V at fast_hot), so
+   regulator_pm has no value at any corner (``signoff sim`` of transition and loop on the same
+   scratch core). Its slowest nominal edge is already 4.34 us at slow_cold on the schematic. The
+   core change waits for the regulator that carries its own load and for edges centred under
+   mismatch (design review, R25 and R27); then the 32 cells are drawn and the carrier sweep
+   states the maximum again.
 
 Edges slowed by the filter
    C_FEED and the wiring on FEED add about 60 fF to the driver's load, and R_FEED times C_G about

@@ -87,7 +87,7 @@ module bsm868(ANT, DATA, VDD, VSS);
     // CARRIER FILTER
     (* units = "Ohm", desc = "R_FEED, from FEED to G" *)
     parameter real r_feed = 180e3 from (0:inf);
-    (* units = "F", desc = "capacitance from FEED to VSS: C_FEED, M2 and wiring" *)
+    (* units = "F", desc = "capacitance from FEED to VSS: C_FEED and its wiring, with G held (M2 and its junctions are apart)" *)
     parameter real c_feed = 60e-15 from [0:inf);
 
     // TRANSMISSION GATE M2

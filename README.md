@@ -146,7 +146,11 @@ The largest amplitude that bsm868 accepts at ANT under a reader's continuous car
 peak, the high state's ANT peak at slow_cold at -7.5 dBm of available power. It comes from
 `make cw-sweep` on commit 9e15a60 on 2026-12-25, which runs the cw bench at typical, slow_cold and
 fast_hot from -30 dBm in 2.5 dB steps until a level fails, and then in 0.5 dB steps below it. The
-1.0 V that the core was to reach is not met (signoff/pending, ant_maximum).
+1.0 V that the core was to reach is not met (signoff/pending, ant_maximum). Three attempts are
+recorded in "Design failures" (section "Stated maximum: two more attempts, blocked by the
+regulator"): with M1 as 32 cells and R_FEED halved, the carrier sweep on the schematic core states
+1.343 V, but that core's edge loads VQ with more current than the regulator sources (design
+review, R25), so it waits for the bias rework.
 
 A level fails where an oxide passes its rating (1.65 V for the thin oxide, SG13G2 Process
 Specification, sections 2.1 and 2.2, and 3.3 V for MN_M2's thick oxide, section 2.4), a junction
