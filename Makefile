@@ -67,7 +67,7 @@ $(GDS): layout/bsm_core.tcl layout/pcell.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	PYTHON_EXE=$(KLAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) layout/bsm_core.tcl > $(@D)/magic.log 2>&1
-	@test -s $@ || { echo "no $@: see $(@D)/magic.log"; exit 1; }
+	@test -s $@ || { echo "no $@: the end of $(@D)/magic.log:"; tail -n 15 $(@D)/magic.log; exit 1; }
 
 # VERILOG-A MODEL
 model: $(OSDI)

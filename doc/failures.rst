@@ -467,6 +467,18 @@ Magic's rhigh is not a resistor to LVS
    the poly as rhigh and LVS finds no R_FEED. R_FEED is drawn by the kit's own KLayout PCell
    through layout/pcell.py, and the Magic script reads that GDS with ``gds readonly true``.
 
+The kit's PCell library races with itself
+   CI failed on commit 28e00b5 (exit 2 after 633 s) though two clean clones passed here. signoff
+   builds its planted faults side by side, each in a copy of the project, and two of them run
+   Magic, which runs layout/pcell.py. On import the kit's PCell library writes each module that it
+   preprocesses to the temporary folder under a fixed name (via_stack_code_pre.py) and deletes it
+   again, so one build deleted the other's file, pcell.py stopped with FileNotFoundError, Magic
+   left no GDS and the fault bypass_pre_inverter ended as a build that failed, not a catch, so
+   bsm868 failed. Seen again in ``bash .ci/run`` under ``env -i`` on commit 9a22457, and in one of
+   three ``make gds`` started at once. pcell.py now imports the library with a temporary folder
+   of its own: eight such builds, four at a time, all passed, and a test puts a directory in the
+   way of the kit's fixed name. The GDS rule now prints the end of Magic's log when it fails.
+
 Stated maximum short of 1.0 V
    With G held, the carrier sweep stops at -7 dBm, where the backscattered difference at
    slow_cold has a flat top (275.8 against 276.2 uW at -7.5 dBm), and at -6.5 dBm G's mean in the

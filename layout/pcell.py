@@ -3,16 +3,31 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/python"
 LIBRARY = "SG13_dev"
 
 
-def draw(path, cell, device, params):
+def load_library():
+    """Import the kit's PCell library. On import it writes each module that it preprocesses to
+    tempfile.gettempdir() under a fixed name and deletes it again, so two builds at once (signoff
+    builds its planted faults side by side) delete each other's file: each import gets a folder
+    of its own."""
     sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="pcell-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers the library
+        finally:
+            tempfile.tempdir = shared
+
+
+def draw(path, cell, device, params):
+    load_library()
     import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers the library
 
     library = pya.Library.library_by_name(LIBRARY)
     declaration = library and library.layout().pcell_declaration(device)

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,3 +46,17 @@ def test_unknown_device_or_parameter_fails(tmp_path, args, capsys):
 @pytest.mark.parametrize("args", [[], ["r.gds", "r_feed"], ["r.gds", "r_feed", "rhigh", "w"]])
 def test_bad_command_line_fails(args):
     assert pcell.main(args) == 2
+
+
+# The kit's library writes each preprocessed module to the temporary folder under a fixed name.
+# A directory of that name stands for another build's file in the way: the draw must not touch it.
+def test_kit_modules_go_to_a_folder_of_their_own(tmp_path):
+    shared = tmp_path / "tmp"
+    (shared / "via_stack_code_pre.py").mkdir(parents=True)
+    script = Path(__file__).resolve().parents[1] / "layout" / "pcell.py"
+    out = tmp_path / "r.gds"
+    done = subprocess.run([sys.executable, str(script), str(out), "r_feed", "rhigh", "w=0.5u", "l=2u", "b=0"],
+                          env={**os.environ, "TMPDIR": str(shared)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert out.exists()
+    assert sorted(path.name for path in shared.iterdir()) == ["via_stack_code_pre.py"]
