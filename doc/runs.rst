@@ -73,3 +73,15 @@ Run N, ``bash .ci/run`` on a clean clone of commit 2ca75f9 with an empty HOME on
 an otherwise idle machine, passed in 593 s of wall time with 659 Python tests, SIGNOFF PASS for
 both configurations and all four planted faults caught. Between run M and it only documents,
 generated records and plots, and signoff/pending changed.
+
+The project's CI failed on commit 28e00b5 (exit 2 after 633 s): the planted fault
+bypass_pre_inverter ended as a build that failed rather than a catch, though runs N and two more
+clean clones here passed. ``bash .ci/run`` under ``env -i`` (only PATH, HOME, PDK_ROOT and
+PYTHON_EXE set) on a clean clone of commit 9a22457 failed the same way. The cause was a race
+between the fault builds in the kit's PCell library (Design failures, "The kit's PCell library
+races with itself"), fixed in commit c0ece08.
+
+Run O, ``bash .ci/run`` under ``env -i`` with an empty HOME on a clean clone of commit c0ece08 on
+2026-12-25, on an otherwise idle machine, passed in 605 s of wall time with 660 Python tests,
+SIGNOFF PASS for both configurations and all four planted faults caught. Between it and the
+documented tree only documents changed.

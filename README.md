@@ -328,7 +328,8 @@ with the carrier sweep, the carrier bit and the crossings.
 ## CI runs
 
 `bash .ci/run` installs the system packages, checks the tools and calls `make check`. Its last
-run here, run M on a clean clone of commit 1c1e351 with an empty HOME, passed in 1111 s of wall
-time (18.5 minutes) on 8 cores that were also busy with the long sweeps, with 659 Python tests and
-SIGNOFF PASS for both configurations. Run N, on a clean clone of the documented tree (commit
-2ca75f9) on an idle machine, passed in 593 s. The history of CI runs is in doc/runs.rst.
+run here, run O under `env -i` (PATH, PDK_ROOT, PYTHON_EXE and an empty HOME) on a clean clone of
+commit c0ece08, passed in 605 s of wall time (10.1 minutes) on an idle machine with 8 cores, with
+660 Python tests, SIGNOFF PASS for both configurations and all four planted faults caught. Only
+documents changed after it. The history of CI runs, with the failure on commit 28e00b5 and its
+cause, is in doc/runs.rst.
