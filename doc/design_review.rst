@@ -431,9 +431,10 @@ both on the core with R_FEED and C_FEED drawn (layout of commit 4680768), on 202
        stops rising at -7 dBm. That is short of the 1.0 V asked (signoff/pending, ant_maximum),
        and the depth under the carrier falls under 174 fF above 0.443 V at fast_hot
        (cw_depth_aim). The filter slowed every edge by about 10 %, so one slow_cold edge under
-       30-sample mismatch reaches 5.033 us (R27). Two more attempts on the schematic core (Design
-       failures, "Stated maximum: two more attempts, blocked by the regulator"): M1 as 32 cells
-       with R_FEED halved states 1.343 V, but its edge collapses VQ in the loop bench (R25).
+       30-sample mismatch reaches 5.033 us (R27). Two more attempts ran as scratch runs on the
+       schematic core of commit 28e00b5 (Design failures, "Stated maximum: two more attempts,
+       blocked by the regulator"). M1 as 32 cells with R_FEED halved states 1.343 V there, but
+       its edge collapses VQ in the loop bench (R25).
    * - R31
      - MN_M2's N+ on G forward-biased to the substrate on every negative peak, about 7 um from
        MP_SWITCH's well on VQ, and the carrier bit never ran at slow_cold, where the starve sink

@@ -468,16 +468,20 @@ Magic's rhigh is not a resistor to LVS
    through layout/pcell.py, and the Magic script reads that GDS with ``gds readonly true``.
 
 The kit's PCell library races with itself
-   CI failed on commit 28e00b5 (exit 2 after 633 s) though two clean clones passed here. signoff
-   builds its planted faults side by side, each in a copy of the project, and two of them run
-   Magic, which runs layout/pcell.py. On import the kit's PCell library writes each module that it
-   preprocesses to the temporary folder under a fixed name (via_stack_code_pre.py) and deletes it
-   again, so one build deleted the other's file, pcell.py stopped with FileNotFoundError, Magic
-   left no GDS and the fault bypass_pre_inverter ended as a build that failed, not a catch, so
-   bsm868 failed. Seen again in ``bash .ci/run`` under ``env -i`` on commit 9a22457, and in one of
-   three ``make gds`` started at once. pcell.py now imports the library with a temporary folder
-   of its own: eight such builds, four at a time, all passed, and a test puts a directory in the
-   way of the kit's fixed name. The GDS rule now prints the end of Magic's log when it fails.
+   CI failed on commit 28e00b5 (exit 2 after 633 s), though two clean clones passed here. The part
+   of CI's output that we could read showed bsm_core passing and bsm868 failing, but not why. A
+   third clean clone, run under ``env -i`` on commit 9a22457, failed in the same way, and its log
+   gave the cause. signoff builds its planted faults side by side, each in a copy of the project,
+   and two of those builds run Magic, which runs layout/pcell.py. On import the kit's PCell library
+   writes each module that it preprocesses to the temporary folder under a fixed name
+   (via_stack_code_pre.py) and then deletes it. One build deleted the other's file, pcell.py
+   stopped with FileNotFoundError and Magic left no GDS. The fault bypass_pre_inverter therefore
+   ended as a failed build rather than a catch, and bsm868 failed. It is a race and not the
+   environment, because it also hit one of three ``make gds`` runs started at once in a normal
+   shell. pcell.py now imports the library with a temporary folder of its own. After that, eight
+   such builds, four at a time, all passed, and a test puts a directory in the way of the kit's
+   fixed name. The GDS rule now prints the end of Magic's log when it fails. We take this race to
+   be CI's failure too, since CI's own log line for bsm868 was not shown.
 
 Stated maximum short of 1.0 V
    With G held, the carrier sweep stops at -7 dBm, where the backscattered difference at
@@ -512,10 +516,9 @@ Stated maximum: two more attempts, blocked by the regulator
      under VSS and G 19.0 mV.
    - Attempt 3, M1 as 32 cells with R_FEED halved (rhigh 0.5/5.5 um, b=4) and C_FEED at 8.5 um
      square, which keeps R_FEED times C_FEED: at the three corners from -6 to -4 dBm the sweep
-     stated 1.343 V (-4.5 dBm, slow_cold, high state); G's low mean at -6 dBm, slow_cold, moved
-     from 19.0 to 11.7 mV under VSS. At -4 dBm G's mean left VSS by 21.5 mV at
-     slow_cold and the backscattered difference stopped rising there (599.7 against 604.9 uW). The
-     thin oxide saw at most 1.24 V at -4.5 dBm, and the cw bench's depth at -20 dBm was 244.6,
+     stated 1.343 V (-4.5 dBm, slow_cold, high state). G's low mean at -6 dBm, slow_cold, moved
+     from 19.0 to 11.7 mV under VSS. At -4 dBm G's mean left VSS by 21.5 mV at slow_cold and the
+     backscattered difference stopped rising there (599.7 against 604.9 uW). The thin oxide saw at most 1.24 V at -4.5 dBm, and the cw bench's depth at -20 dBm was 244.6,
      266.8 and 211.5 fF at typical, slow_cold and fast_hot (188.9 fF at fast_hot on the drawn
      16-cell core, run M).
 

@@ -74,12 +74,14 @@ an otherwise idle machine, passed in 593 s of wall time with 659 Python tests, S
 both configurations and all four planted faults caught. Between run M and it only documents,
 generated records and plots, and signoff/pending changed.
 
-The project's CI failed on commit 28e00b5 (exit 2 after 633 s): the planted fault
-bypass_pre_inverter ended as a build that failed rather than a catch, though runs N and two more
-clean clones here passed. ``bash .ci/run`` under ``env -i`` (only PATH, HOME, PDK_ROOT and
-PYTHON_EXE set) on a clean clone of commit 9a22457 failed the same way. The cause was a race
-between the fault builds in the kit's PCell library (Design failures, "The kit's PCell library
-races with itself"), fixed in commit c0ece08.
+The project's CI failed on commit 28e00b5 (exit 2 after 633 s), on bsm868, though run N and
+two more clean clones here passed. The part of CI's output that could be read did not show
+bsm868's failing check. ``bash .ci/run`` under ``env -i`` (only PATH, HOME, PDK_ROOT and
+PYTHON_EXE set) on a clean clone of commit 9a22457 also failed, because its planted fault
+bypass_pre_inverter ended as a failed build rather than a catch. The cause was a race between
+the fault builds in the kit's PCell library, not the environment (Design failures, "The kit's
+PCell library races with itself"). It was fixed in commit c0ece08, and it is taken to be CI's
+failure too.
 
 Run O, ``bash .ci/run`` under ``env -i`` with an empty HOME on a clean clone of commit c0ece08 on
 2026-12-25, on an otherwise idle machine, passed in 605 s of wall time with 660 Python tests,

@@ -148,9 +148,10 @@ peak, the high state's ANT peak at slow_cold at -7.5 dBm of available power. It 
 fast_hot from -30 dBm in 2.5 dB steps until a level fails, and then in 0.5 dB steps below it. The
 1.0 V that the core was to reach is not met (signoff/pending, ant_maximum). Three attempts are
 recorded in "Design failures" (section "Stated maximum: two more attempts, blocked by the
-regulator"): with M1 as 32 cells and R_FEED halved, the carrier sweep on the schematic core states
-1.343 V, but that core's edge loads VQ with more current than the regulator sources (design
-review, R25), so it waits for the bias rework.
+regulator"). With M1 as 32 cells and R_FEED halved, the carrier sweep of that schematic core
+(scratch runs on commit 28e00b5, levels -6 to -4 dBm) states 1.343 V. That core's edge loads VQ
+with more current than the regulator sources (design review, R25), so it waits for the bias
+rework.
 
 A level fails where an oxide passes its rating (1.65 V for the thin oxide, SG13G2 Process
 Specification, sections 2.1 and 2.2, and 3.3 V for MN_M2's thick oxide, section 2.4), a junction
