@@ -87,3 +87,8 @@ Run O, ``bash .ci/run`` under ``env -i`` with an empty HOME on a clean clone of 
 2026-12-25, on an otherwise idle machine, passed in 605 s of wall time with 660 Python tests,
 SIGNOFF PASS for both configurations and all four planted faults caught. Between it and the
 documented tree only documents changed.
+
+Run P, ``bash .ci/run`` with an empty HOME on a fresh clone of commit 1077aad (main after the
+documents were corrected) on 2026-12-25, passed in 643 s of wall time with 660 Python tests,
+SIGNOFF PASS for both configurations and all four planted faults caught. Only this record and
+the README's CI section changed after it.

@@ -331,6 +331,7 @@ with the carrier sweep, the carrier bit and the crossings.
 `bash .ci/run` installs the system packages, checks the tools and calls `make check`. Its last
 run here, run O under `env -i` (PATH, PDK_ROOT, PYTHON_EXE and an empty HOME) on a clean clone of
 commit c0ece08, passed in 605 s of wall time (10.1 minutes) on an idle machine with 8 cores, with
-660 Python tests, SIGNOFF PASS for both configurations and all four planted faults caught. Only
-documents changed after it. The history of CI runs, with the failure on commit 28e00b5 and its
-cause, is in doc/runs.rst.
+660 Python tests, SIGNOFF PASS for both configurations and all four planted faults caught. Run P,
+`bash .ci/run` with an empty HOME on a fresh clone of commit 1077aad, passed in 643 s, and only
+this section and doc/runs.rst changed after it. The history of CI runs, with the failure on
+commit 28e00b5 and its cause, is in doc/runs.rst.
