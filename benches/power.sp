@@ -30,8 +30,19 @@ tran 10n 275u 0 50n
 let p = v(vdd_macro)*i(vmacro)
 meas tran p_avg avg p from=75u to=275u
 meas tran vq_end find v(xdut.vq) at=275u
+meas tran vq_low min v(xdut.vq) from=75u to=275u
+meas tran vq_high max v(xdut.vq) from=75u to=275u
 let p_nw = p_avg*1e9
 echo "vq_v = $&vq_end"
-echo "avg_power_nw = $&p_nw"
+echo "vq_min_v = $&vq_low"
+echo "vq_max_v = $&vq_high"
+
+* A bias that never started draws less than a working one, so the figure is printed only while the
+* rail stays in its window, 0.60 to 0.90 V, over the whole average.
+if vq_low >= 0.6 & vq_high <= 0.9
+  echo "avg_power_nw = $&p_nw"
+else
+  echo "power: VQ left 0.60 to 0.90 V during the average, so no power figure"
+end
 .endc
 .end
