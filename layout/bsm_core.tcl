@@ -133,30 +133,37 @@ box 26.8um 20.0um 26.8um 20.0um
 label G FreeSans 0.3 0 0 0 c metal2
 
 # STARVE MIRRORS
-# Unit devices of W/L = 0.5/8 in one column per type, the diode among its outputs and a dummy at
+# Unit devices of W/L = 1/16 in one column per type, the diode among its outputs and a dummy at
 # each end. Drains face the switches on the left, sources face the tie strip on the right.
-set unit_pitch 1.45
+set unit_w 1.0
+set unit_l 16
+set unit_pitch [expr {$unit_w + 0.95}]
+set unit_reach [expr {$unit_l / 2.0 + 0.19}]
+set unit_pad [expr {$unit_w / 2.0 - 0.03}]
+set unit_bar [expr {$unit_w / 2.0 + 0.365}]
+set unit_gate [expr {$unit_w / 2.0 + 0.22}]
 
 proc mirror_unit {name type x y role} {
-    place $name $type $x $y w 0.5 l 8 nf 1
-    set left [expr {$x - 4.19}]
-    set right [expr {$x + 4.19}]
+    global unit_w unit_l unit_reach unit_pad unit_bar unit_gate
+    place $name $type $x $y w $unit_w l $unit_l nf 1
+    set left [expr {$x - $unit_reach}]
+    set right [expr {$x + $unit_reach}]
 
     # pads widened outwards, clear of the gate bars
-    rect metal2 [expr {$left - 0.4}] [expr {$y - 0.22}] [expr {$left + 0.1}] [expr {$y + 0.22}]
-    rect metal2 [expr {$right - 0.1}] [expr {$y - 0.22}] [expr {$right + 0.4}] [expr {$y + 0.22}]
+    rect metal2 [expr {$left - 0.4}] [expr {$y - $unit_pad}] [expr {$left + 0.1}] [expr {$y + $unit_pad}]
+    rect metal2 [expr {$right - 0.1}] [expr {$y - $unit_pad}] [expr {$right + 0.4}] [expr {$y + $unit_pad}]
     rect via2 [expr {$right - 0.1}] [expr {$y - 0.1}] [expr {$right + 0.1}] [expr {$y + 0.1}]
     if {$role in {dummy diode}} {
-        rect metal2 [expr {$left - 0.4}] [expr {$y - 0.615}] [expr {$left + 0.39}] [expr {$y + 0.615}]
+        rect metal2 [expr {$left - 0.4}] [expr {$y - $unit_bar}] [expr {$left + 0.39}] [expr {$y + $unit_bar}]
     }
     if {$role eq "dummy"} {
-        rect metal2 [expr {$right - 0.39}] [expr {$y - 0.615}] [expr {$right + 0.4}] [expr {$y + 0.615}]
+        rect metal2 [expr {$right - 0.39}] [expr {$y - $unit_bar}] [expr {$right + 0.4}] [expr {$y + $unit_bar}]
         return
     }
     if {$role eq "output"} {
         rect via2 [expr {$left - 0.1}] [expr {$y - 0.1}] [expr {$left + 0.1}] [expr {$y + 0.1}]
     }
-    foreach dy {-0.47 0.47} {
+    foreach dy [list [expr {-$unit_gate}] $unit_gate] {
         rect via2 [expr {$x - 0.1}] [expr {$y + $dy - 0.1}] [expr {$x + 0.1}] [expr {$y + $dy + 0.1}]
     }
 }
@@ -172,7 +179,8 @@ proc tie_column {kind x y1 y2} {
 }
 
 # NMOS column: MN_STARVE (24 units), MN_DIODE and MN_LEG, with VSS on the right
-set nx 60.0
+set nx [expr {55.81 + $unit_reach}]
+set px [expr {$nx + 2 * $unit_reach + 5.62}]
 set roles [concat dummy [lrepeat 12 output] diode [lrepeat 12 output] leg dummy]
 set count 0
 for {set i 0} {$i < [llength $roles]} {incr i} {
@@ -189,20 +197,24 @@ for {set i 0} {$i < [llength $roles]} {incr i} {
     # BIAS_P leaves the leg over metal4, above the switches
     if {$role eq "leg"} {
         set bias_y $y
-        rect metal2 [expr {$nx - 6.0}] [expr {$y - 0.22}] [expr {$nx - 4.09}] [expr {$y + 0.22}]
-        stack metal2 metal4 [expr {$nx - 5.8}] $y
-        rect metal4 [expr {$nx - 6.0}] [expr {$y - 0.2}] 74.2 [expr {$y + 0.2}]
+        set left [expr {$nx - $unit_reach}]
+        rect metal2 [expr {$left - 1.81}] [expr {$y - 0.22}] [expr {$left + 0.1}] [expr {$y + 0.22}]
+        stack metal2 metal4 [expr {$left - 1.61}] $y
+        rect metal4 [expr {$left - 1.81}] [expr {$y - 0.2}] [expr {$px + 0.2}] [expr {$y + 0.2}]
     }
 }
-set top [expr {2.0 + ([llength $roles] - 1) * $unit_pitch + 0.62}]
-rect metal3 [expr {$nx - 4.34}] 1.0 [expr {$nx - 4.04}] $top
-rect metal3 [expr {$nx - 0.15}] 1.0 [expr {$nx + 0.15}] 44.0
-rect metal3 [expr {$nx + 4.04}] 0.3 [expr {$nx + 5.5}] $top
-tie_column p [expr {$nx + 5.3}] 1.6 [expr {$top - 0.6}]
-label_pin IB_DRV metal3 $nx 43.6
+set top [expr {2.0 + ([llength $roles] - 1) * $unit_pitch + $unit_bar}]
+set core_top [expr {$top + 1.5}]
+set pin_y [expr {$core_top - 0.4}]
+set rail_y [expr {$core_top - 1.5}]
+set nx_right [expr {$nx + $unit_reach}]
+rect metal3 [expr {$nx - $unit_reach - 0.15}] 1.0 [expr {$nx - $unit_reach + 0.15}] $top
+rect metal3 [expr {$nx - 0.15}] 1.0 [expr {$nx + 0.15}] $core_top
+rect metal3 [expr {$nx_right - 0.15}] 0.3 [expr {$nx_right + 1.31}] $top
+tie_column p [expr {$nx_right + 1.11}] 1.6 [expr {$top - 0.6}]
+label_pin IB_DRV metal3 $nx $pin_y
 
 # PMOS column: MP_STARVE (21 units) and MP_DIODE in one well on VQ
-set px 74.0
 set roles [concat dummy [lrepeat 10 output] diode [lrepeat 11 output] dummy]
 set count 0
 for {set i 0} {$i < [llength $roles]} {incr i} {
@@ -214,13 +226,15 @@ for {set i 0} {$i < [llength $roles]} {incr i} {
     }
     mirror_unit $name sg13_lv_pmos $px [expr {2.0 + $i * $unit_pitch}] $role
 }
-set top [expr {2.0 + ([llength $roles] - 1) * $unit_pitch + 0.62}]
-rect nwell [expr {$px - 5.1}] 1.0 [expr {$px + 7.0}] [expr {$top + 0.6}]
-rect metal3 [expr {$px - 4.34}] 1.0 [expr {$px - 4.04}] $top
+set top [expr {2.0 + ([llength $roles] - 1) * $unit_pitch + $unit_bar}]
+set px_left [expr {$px - $unit_reach}]
+set px_right [expr {$px + $unit_reach}]
+rect nwell [expr {$px_left - 0.91}] 1.0 [expr {$px_right + 2.81}] [expr {$top + 0.6}]
+rect metal3 [expr {$px_left - 0.15}] 1.0 [expr {$px_left + 0.15}] $top
 rect metal3 [expr {$px - 0.15}] 1.0 [expr {$px + 0.15}] [expr {$bias_y + 0.2}]
 stack metal3 metal4 $px $bias_y
-rect metal3 [expr {$px + 4.04}] 1.0 [expr {$px + 6.2}] 42.7
-tie_column n [expr {$px + 5.9}] 1.6 [expr {$top - 0.2}]
+rect metal3 [expr {$px_right - 0.15}] 1.0 [expr {$px_right + 2.01}] [expr {$rail_y + 0.2}]
+tie_column n [expr {$px_right + 1.71}] 1.6 [expr {$top - 0.2}]
 
 # SWITCHES, PRE-INVERTER AND M2
 # Each source, drain and gate is brought out on metal1 to a via of its own.
@@ -258,15 +272,15 @@ set small_x 52.7
 place MN_SWITCH sg13_lv_nmos $small_x 6.5 w 0.5 l 0.13 nf 1 {*}$bare
 bring_out $small_x 6.5 0.125 1.2 0.39 1.0
 via metal2 53.9 6.5
-rect metal3 53.7 6.3 [expr {$nx - 4.04}] 6.7
+rect metal3 53.7 6.3 [expr {$nx - $unit_reach + 0.15}] 6.7
 run2 $small_x $data_inv_x 7.5
 
 # MP_SWITCH: D on DRV, S on STARVE_P, gate on DATA_INV
 place MP_SWITCH sg13_lv_pmos $small_x 11.0 w 0.5 l 0.13 nf 1 {*}$bare
 bring_out $small_x 11.0 0.125 1.2 0.39 1.0
 stack metal2 metal4 53.9 11.0
-rect metal4 53.7 10.8 [expr {$px - 3.99}] 11.2
-stack metal3 metal4 [expr {$px - 4.19}] 11.0
+rect metal4 53.7 10.8 [expr {$px_left + 0.2}] 11.2
+stack metal3 metal4 $px_left 11.0
 run2 $small_x $data_inv_x 12.0
 
 # DRV trunk, rising on metal3 to M2
@@ -370,20 +384,20 @@ rect via5 [expr {$head_x - 0.5}] [expr {$m2_y - 0.5}] [expr {$head_x + 0.5}] [ex
 rect metal6 [expr {$head_x - 1.0}] [expr {$m2_y - 1.1}] [expr {$m2_x - 2.3}] [expr {$m2_y + 1.1}]
 
 # vertical rails of the driver
-rect metal3 [expr {$vq_x - 0.15}] 13.15 [expr {$vq_x + 0.15}] 44.0
+rect metal3 [expr {$vq_x - 0.15}] 13.15 [expr {$vq_x + 0.15}] $core_top
 rect metal3 [expr {$vss_x - 0.15}] 0.3 [expr {$vss_x + 0.15}] [expr {$mp_y + 1.2}]
-rect metal3 [expr {$small_x - 0.15}] 23.8 [expr {$small_x + 0.15}] 44.0
-label_pin VQ metal3 $vq_x 43.6
-label_pin DATA metal3 $small_x 43.6
-rect metal3 [expr {$vdd_x - 0.15}] [expr {$m2_y - 3.3}] [expr {$vdd_x + 0.15}] 44.0
-label_pin VDD metal3 $vdd_x 43.6
+rect metal3 [expr {$small_x - 0.15}] 23.8 [expr {$small_x + 0.15}] $core_top
+label_pin VQ metal3 $vq_x $pin_y
+label_pin DATA metal3 $small_x $pin_y
+rect metal3 [expr {$vdd_x - 0.15}] [expr {$m2_y - 3.3}] [expr {$vdd_x + 0.15}] $core_top
+label_pin VDD metal3 $vdd_x $pin_y
 
 # VQ across the top to the PMOS column, VSS along the bottom to the NMOS column
-rect metal4 [expr {$vq_x - 0.2}] 42.3 [expr {$px + 6.2}] 42.7
-stack metal3 metal4 $vq_x 42.5
-stack metal3 metal4 [expr {$px + 5.0}] 42.5
-rect metal4 28.0 0.3 [expr {$nx + 5.5}] 0.9
-foreach x [list 30.0 $vss_x [expr {$nx + 4.8}]] {
+rect metal4 [expr {$vq_x - 0.2}] [expr {$rail_y - 0.2}] [expr {$px_right + 2.01}] [expr {$rail_y + 0.2}]
+stack metal3 metal4 $vq_x $rail_y
+stack metal3 metal4 [expr {$px_right + 0.81}] $rail_y
+rect metal4 28.0 0.3 [expr {$nx_right + 1.31}] 0.9
+foreach x [list 30.0 $vss_x [expr {$nx_right + 0.61}]] {
     stack metal3 metal4 $x 0.6
 }
 

@@ -10,9 +10,10 @@ T {STARVED INVERTER} 540 -600 0 0 0.45 0.45 {}
 T {OUTPUT RESISTOR M2} 800 -600 0 0 0.45 0.45 {}
 T {COUPLING CAPACITOR C_IN} 1400 -600 0 0 0.45 0.45 {}
 T {VARACTOR M1} -200 160 0 0 0.45 0.45 {}
-T {10 nA from IB_DRV. Long
-channels keep the edge inside
-its window under mismatch.} -200 -550 0 0 0.25 0.25 {}
+T {10 nA from IB_DRV. Units of
+W/L = 1/16 um: a single unit's
+mismatch was the largest term
+of the edge's spread.} -200 -550 0 0 0.25 0.25 {}
 T {DATA swings to VDD above
 VQ, which holds MP_PRE off.} 260 -550 0 0 0.25 0.25 {}
 T {The ratios are set by simulation
@@ -57,16 +58,16 @@ C {iopin.sym} -200 -460 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -200 120 0 1 {name=p5 lab=VSS}
 N -200 -400 620 -400 {lab=VQ}
 N -200 120 1100 120 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 1 {name=MN_DIODE l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 1 {name=MN_DIODE l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 -20 60 -20 {lab=IB_DRV}
 N -20 10 -20 -20 {lab=IB_DRV}
 N 60 -20 60 40 {lab=IB_DRV}
 N 20 40 100 40 {lab=IB_DRV}
 N -20 40 -20 120 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 40 0 0 {name=MN_LEG l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 40 0 0 {name=MN_LEG l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 140 40 140 120 {lab=VSS}
 N 140 10 140 -270 {lab=BIAS_P}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -300 0 0 {name=MP_DIODE l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -300 0 0 {name=MP_DIODE l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 140 -400 140 -300 {lab=VQ}
 N 100 -300 100 -240 {lab=BIAS_P}
 N 100 -240 140 -240 {lab=BIAS_P}
@@ -82,7 +83,7 @@ N 300 -160 340 -160 {lab=DATA}
 N 380 -160 480 -160 {lab=DATA_INV}
 C {lab_wire.sym} 470 -160 0 0 {name=l2 lab=DATA_INV}
 N 480 -160 580 -160 {lab=DATA_INV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -320 0 0 {name=MP_STARVE l=8u w=10.5u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -320 0 0 {name=MP_STARVE l=16u w=21u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 -400 620 -320 {lab=VQ}
 C {lab_pin.sym} 580 -320 0 0 {name=l3 lab=BIAS_P}
 N 620 -290 620 -250 {lab=STARVE_P}
@@ -95,7 +96,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MN_SWITCH l=0.13u w=0.5u ng=1 
 C {lab_pin.sym} 620 -100 0 1 {name=l6 lab=VSS}
 N 620 -70 620 -30 {lab=STARVE_N}
 C {lab_pin.sym} 620 -50 0 0 {name=l7 lab=STARVE_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN_STARVE l=8u w=12u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN_STARVE l=16u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=IB_DRV}
 N 620 0 620 120 {lab=VSS}
 N 620 -160 980 -160 {lab=DRV}
