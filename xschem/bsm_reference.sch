@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {START-UP} -800 -520 0 0 0.45 0.45 {}
-T {BETA MULTIPLIER, K = 4} -20 -520 0 0 0.45 0.45 {}
+T {BETA MULTIPLIER, K = 16 ON A 4:1 MIRROR} -20 -520 0 0 0.45 0.45 {}
 T {OUTPUT MIRRORS} 960 -520 0 0 0.45 0.45 {}
 T {copy of the
 branch current} -500 -250 0 0 0.25 0.25 {}
@@ -18,24 +18,27 @@ couples up to 0.9 V and slow_cold
 then starts 0.6 ms late.} -310 -40 0 0 0.25 0.25 {}
 T {injects while
 start is low} -200 -250 0 0 0.25 0.25 {}
-T {unit mirror
-into ngate} 100 -250 0 0 0.25 0.25 {}
+T {one unit into ngate,
+a quarter of the branch} 100 -250 0 0 0.25 0.25 {}
 T {long unit keeps ngate
 above 0.14 V at fast_hot,
 so MN1 stays saturated} 100 60 0 0 0.25 0.25 {}
-T {diode, the
-PMOS unit} 340 -250 0 0 0.25 0.25 {}
-T {K = 4 as
-repeated units} 340 30 0 0 0.25 0.25 {}
-T {about 5.1 Mohm in
-50 legs of 200 um,
+T {diode, four
+PMOS units} 340 -250 0 0 0.25 0.25 {}
+T {16 repeated units,
+4 times the density
+of MN1 with the mirror} 340 30 0 0 0.25 0.25 {}
+T {about 2.6 Mohm in
+25 legs of 200 um,
 rppd, not rhigh, to keep
 the corner spread narrow} 620 130 0 0 0.25 0.25 {}
 T {wire
 load} 790 -190 0 0 0.25 0.25 {}
 T {wire
 load} -80 -120 0 0 0.25 0.25 {}
-T {same unit as MP1} 1040 -250 0 0 0.25 0.25 {}
+T {Each output is w / 2u times the unit
+current (a quarter of the branch).
+Scale w to set IB_REG or IB_DRV.} 1040 -250 0 0 0.25 0.25 {}
 C {iopin.sym} -860 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -860 240 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 1300 -60 0 0 {name=p3 lab=IB_REG}
@@ -70,45 +73,30 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 1 {name=MN1 l=40u w=1u ng=1 m=1 model=s
 N 80 -60 80 240 {lab=VSS}
 N 120 -60 120 -140 {lab=ngate}
 N 0 -140 80 -140 {lab=ngate}
-N 80 -140 700 -140 {lab=ngate}
+N 80 -140 280 -140 {lab=ngate}
 C {lab_wire.sym} 200 -140 0 0 {name=l3 lab=ngate}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP1 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP1[3:0] l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 320 -400 320 -300 {lab=VDD}
 N 120 -300 280 -300 {lab=pgate}
 N 220 -300 220 -200 {lab=pgate}
 N 320 -270 320 -200 {lab=pgate}
 N 220 -200 860 -200 {lab=pgate}
 C {lab_wire.sym} 420 -200 0 0 {name=l4 lab=pgate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=MN2 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=MN2[15:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 -200 320 -90 {lab=pgate}
 N 280 -60 280 -140 {lab=ngate}
 N 320 -30 320 20 {lab=rtop}
 C {lab_pin.sym} 320 -60 0 1 {name=l5 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -60 0 0 {name=MN3 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 460 -200 460 -90 {lab=pgate}
-N 420 -60 420 -140 {lab=ngate}
-N 460 -30 460 20 {lab=rtop}
-C {lab_pin.sym} 460 -60 0 1 {name=l6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -60 0 0 {name=MN4 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 600 -200 600 -90 {lab=pgate}
-N 560 -60 560 -140 {lab=ngate}
-N 600 -30 600 20 {lab=rtop}
-C {lab_pin.sym} 600 -60 0 1 {name=l7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -60 0 0 {name=MN5 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 740 -200 740 -90 {lab=pgate}
-N 700 -60 700 -140 {lab=ngate}
-N 740 -30 740 20 {lab=rtop}
-C {lab_pin.sym} 740 -60 0 1 {name=l8 lab=VSS}
-N 320 20 740 20 {lab=rtop}
+N 320 20 600 20 {lab=rtop}
 C {lab_wire.sym} 420 20 0 0 {name=l9 lab=rtop}
-C {sg13g2_pr/rppd.sym} 600 70 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=49 m=1}
+C {sg13g2_pr/rppd.sym} 600 70 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=24 m=1}
 N 600 20 600 40 {lab=rtop}
 N 600 100 600 240 {lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 860 -170 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 860 -140 0 1 {name=l11 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 1 {name=MP3 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 1 {name=MP3 l=20u w=4.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1020 -400 1020 -300 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP4 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP4 l=20u w=4.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -400 1220 -300 {lab=VDD}
 N 1060 -300 1180 -300 {lab=pgate}
 C {lab_wire.sym} 1150 -300 0 0 {name=l10 lab=pgate}
