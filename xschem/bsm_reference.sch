@@ -20,9 +20,9 @@ T {injects while
 start is low} -200 -250 0 0 0.25 0.25 {}
 T {one unit into ngate,
 a quarter of the branch} 100 -250 0 0 0.25 0.25 {}
-T {long unit keeps ngate
-above 0.14 V at fast_hot,
-so MN1 stays saturated} 100 60 0 0 0.25 0.25 {}
+T {ngate falls to 0.11 V at fast_hot
+at a quarter of the branch. MN1 is
+then near the edge of saturation.} 100 60 0 0 0.25 0.25 {}
 T {diode, four
 PMOS units} 340 -250 0 0 0.25 0.25 {}
 T {16 repeated units,

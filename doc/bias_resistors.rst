@@ -1,0 +1,230 @@
+Bias resistors
+==============
+
+bsm_reference is a beta multiplier on rppd. Its branch current sets IB_REG, which biases the
+regulator and makes its PTAT drop in rppd, and IB_DRV, which sets the starve current of the core
+and so the gate edges. R1 and the branch currents are chosen here for area, spread over the
+corners, mismatch and power.
+
+Design
+------
+
+The current through R1 is I = n Vt ln(K_eff) / R1, where K_eff is the current-density ratio of
+MN1 against the units on R1. The PMOS mirror is 4:1, so MN1 carries a quarter of the branch and
+16 units on R1 give K_eff = 4, the same ratio as before. The left branch drops from 10.3 nA to
+about 4.8 nA, and R1 can be halved because the branch through it carries twice the current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Role
+   * - R1
+     - rppd, 25 legs of 0.5 um by 200 um, about 2.6 Mohm
+     - sets the branch current
+   * - MN1
+     - lv NMOS 1u/40u, one unit
+     - diode, a quarter of the branch
+   * - MN2[15:0]
+     - lv NMOS 1u/40u, 16 repeated units
+     - the units on R1
+   * - MP1[3:0]
+     - lv PMOS 2u/20u, four repeated units
+     - diode of the mirror, one unit carries I_unit
+   * - MP2
+     - lv PMOS 2u/20u, one unit
+     - feeds MN1
+   * - MP3, MP4
+     - lv PMOS 4.3u/20u, 2 fingers
+     - IB_REG and IB_DRV, 2.15 times I_unit
+   * - MS1, MS2, MS3, C1
+     - unchanged
+     - start-up
+
+Each output is its PMOS width over 2 um times I_unit, which is a quarter of the R1 branch (about
+4.8 nA at typical). A factor for IB_DRV from the edge centring is applied to the width of MP4
+alone, with ng kept near w / 2u. IB_REG moves VQ by about 26 mV per nA (option 6 against
+option 1 in the table below), so MP3 holds IB_REG at today's 10.2 nA.
+
+Figures
+-------
+
+Every figure below was made on the schematics (``--schematic``), one corner at a time. The
+configuration for the reference and power_split benches is written by
+``make build/plots/bsm868.toml PLOT_BENCHES="power_split reference"``.
+
+Runs:
+
+- A is commit 8080687 (the design before this change, with the reference bench).
+- B is commit bffd4a5 (this design).
+- V is a netlist variant on commit 8080687. The bsm_reference subcircuit in cells.spice of the run
+  folder that ``signoff sim`` left for each bench and corner was replaced by the variant, and
+  run.sp was rerun there by ``ngspice -b``.
+
+Commands:
+
+- reference: ``signoff sim build/plots/bsm868.toml reference --corner typical,slow_cold,fast_hot --samples 0 --schematic -j 2``
+- transition: ``signoff sim signoff/bsm868.toml transition --corner typical,slow_cold,fast_hot --samples 0 --schematic -j 2``
+- startup: ``signoff sim signoff/bsm868.toml startup --corner typical,slow_cold,fast_hot --samples 0 --schematic -j 2``
+- power_split: ``signoff sim build/plots/bsm868.toml power_split --corner typical --samples 0 --schematic``
+- mismatch: the reference and transition commands at ``--corner typical --samples 30``
+
+Options
+-------
+
+Supply current and power are the reference's own at typical, its outputs included. IB_DRV is
+given at typical, slow_cold and fast_hot. Edges are the rising and falling 10-90 % transitions of
+the transition bench. Areas come from the floorplan rule below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Area (um2)
+     - Supply (nA)
+     - Power (nW)
+     - IB_DRV (nA)
+     - IB_DRV max/min
+     - Edges (us)
+     - Edge max/min
+     - Run
+   * - 1: rppd 50 legs of 200 um, K = 4, 1:1 mirror
+     - 8,700
+     - 41.3
+     - 49.5
+     - 10.33 / 8.21 / 13.78
+     - 1.68
+     - 2.73-2.76 / 3.82-3.94 / 1.85-1.86
+     - 2.13
+     - A
+   * - 2: rhigh 11 legs of 160 um (about 5.9 Mohm), otherwise as 1
+     - 3,000
+     - 36.2
+     - 43.4
+     - 9.06 / 5.81 / 16.91
+     - 2.91
+     - 2.98-2.99 / 4.96-5.02 / 1.67
+     - 3.00
+     - V
+   * - 3: rhigh 22 legs of 160 um, branch halved, outputs 2 units
+     - 4,400
+     - 25.3
+     - 30.3
+     - 8.42 / 5.50 / 15.39
+     - 2.80
+     - 3.13-3.14 / 5.18-5.22 / 1.75-1.76
+     - 2.98
+     - V
+   * - 4: rppd 25 legs, K = 4 on a 2:1 mirror (K_eff = 2), NMOS 3u/40u, PMOS 3u/20u
+     - 6,500
+     - 37.6
+     - 45.1
+     - 10.76 / 8.48 / 15.80
+     - 1.86
+     - 2.66-2.69 / 3.73-3.86 / 1.73
+     - 2.23
+     - V
+   * - 5: as 4 with NMOS 3u/80u and PMOS 3u/40u
+     - 9,100
+     - 36.7
+     - 44.0
+     - 10.48 / 8.33 / 14.71
+     - 1.77
+     - not run
+     - not run
+     - V
+   * - 6: rppd 50 legs, K = 16 on a 4:1 mirror, outputs 4 units
+     - 10,800
+     - 29.8
+     - 35.8
+     - 9.19 / 7.39 / 12.78
+     - 1.73
+     - 2.95-2.97 / 4.12-4.23 / 1.93-1.94
+     - 2.20
+     - V
+   * - 7: rppd 25 legs, K = 16 on a 4:1 mirror, outputs 2.15 units (this design)
+     - 7,000
+     - 44.2
+     - 53.1
+     - 10.20 / 8.19 / 13.66
+     - 1.67
+     - 2.75-2.78 / 3.82-3.95 / 1.86-1.87
+     - 2.12
+     - B
+
+Option 6 left IB_DRV 11 % low, so its edges are slower than a centred design would give.
+
+rhigh (options 2 and 3) meets the area aim of R28 and R33 in the design review, but IB_DRV then
+spreads 2.9:1 and the slowest edge reaches 5.0 to 5.2 us at slow_cold. VQ also moves (0.683 V at
+slow_cold and 0.815 V at fast_hot for option 2), because the regulator's PTAT resistor is still
+rppd and the ratio of unlike types no longer cancels. rhigh is therefore kept out of R1 while
+IB_DRV comes from it.
+
+A smaller ln(K_eff) (options 4 and 5) halves R1 at the same current, but the spread widens. The
+mirror's ratio error from its drain voltages counts twice as much against ln 2 as against ln 4,
+and today's IB_DRV already moves 3.4 % between 1.1 V and 1.32 V at typical (10.17 and 10.52 nA,
+reference bench, run A with ``--at vdd=1.1`` and ``--at vdd=1.32``).
+
+With rppd the area and the branch power trade against each other. The branch through R1 carries
+I = V_R / R1 with V_R near 54 mV at K_eff = 4, and rppd costs about 1,320 um2 per Mohm in
+0.68 um legs, so R1 near 3,000 um2 needs about 24 nA in that branch. Option 7 moves half of R1
+into the mirror instead, for about 4 nW more at typical.
+
+Mismatch, noise and start-up
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at typical
+     - Option 1 (run A)
+     - Option 7 (run B)
+   * - IB_DRV over 30 mismatch samples (nA)
+     - 9.89 to 10.72, sigma 0.222
+     - 9.81 to 10.61, sigma 0.177
+   * - IB_REG over 30 mismatch samples (nA)
+     - 9.87 to 10.89, sigma 0.258
+     - 9.87 to 10.58, sigma 0.165
+   * - Edges over 30 mismatch samples (us)
+     - 2.42 to 3.40, sigma 0.221
+     - 2.38 to 3.23, sigma 0.198
+   * - IB_DRV noise at 10 kHz (pA/rtHz)
+     - 0.181
+     - 0.139
+   * - IB_DRV noise, 100 Hz to 1 MHz, rms over DC (%)
+     - 1.08
+     - 1.13
+   * - Macro power, power_split (nW)
+     - 146.2
+     - 148.7
+
+The noise figures include the core's own mirror diode. The larger K side and the 4:1 mirror bring
+the reference's mismatch down, so the edges under mismatch span less than before.
+
+ngate, the gate of every NMOS unit, falls from 0.145 V to 0.110 V at fast_hot, because MN1
+now carries a quarter of the branch. These come from the reference bench's operating point with
+ngate printed, run as V on the netlists of options 1 and 7. MN1
+is then near the edge of saturation at 70 C, which the corner figures above already include.
+
+MS2 still copies a unit into the start node, which sits at 1.2 V, 1.1 V and 1.312 V at typical,
+slow_cold and fast_hot (run B), so MS1 is off once the reference runs. The startup row reads 1.000
+at all three corners on run B, and the slow copy, ramped over 10 ms, reaches 0.752 V at slow_cold.
+
+Floorplan
+---------
+
+The areas above follow one rule, taken from the kit's PCells:
+
+- R1 is one array of legs, 0.5 um wide at a 0.68 um pitch (the PCell's 0.18 um spacing), with one
+  dummy leg at each end. 200 um legs make the array 202 um tall.
+- The NMOS units sit in one row, 1u/40u at a 2 um pitch, MN1 in the middle of the MN2 units, with
+  a dummy at each end (81 um2 a place).
+- The PMOS units sit in one N-well row, 2u/20u at a 3.3 um pitch, outputs beside the diode units,
+  with a dummy at each end (70 um2 a place).
+- Wells, ties and wiring add 30 % to the MOS rows, and the start-up (C1 of 8 um by 8 um, MS3 60 um
+  long) takes about 250 um2.
+
+For this design that is 18.4 um by 202 um of R1 (3,710 um2), 19 NMOS places (1,540 um2), 11 PMOS
+places (770 um2), 30 % on the MOS rows and the start-up, about 7,000 um2 in all. Option 1 by the
+same rule is about 8,700 um2, of which R1 is 7,150 um2.
