@@ -152,7 +152,7 @@ clean:
 # tree as changed for the next.
 PLOT_CORNERS := typical,slow_cold,fast_hot
 PLOT_CONFIG := build/plots/bsm868.toml
-PLOT_BENCHES := power_split supply_compare noise_resistor noise
+PLOT_BENCHES := power_split supply_compare noise_resistor noise reference
 PLOT_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain --untracked-files=no 2>/dev/null),+changes)
 PLOT := $(PYTHON) -m bsm.plots --commit $(PLOT_COMMIT)
 
