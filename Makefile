@@ -152,11 +152,11 @@ clean:
 # tree as changed for the next.
 PLOT_CORNERS := typical,slow_cold,fast_hot
 PLOT_CONFIG := build/plots/bsm868.toml
-PLOT_BENCHES := power_split supply_compare noise_resistor noise reference
+PLOT_BENCHES := power_split supply_compare noise_resistor noise reference load
 PLOT_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain --untracked-files=no 2>/dev/null),+changes)
 PLOT := $(PYTHON) -m bsm.plots --commit $(PLOT_COMMIT)
 
-.PHONY: plots plot-deltac plot-edge plot-loop plot-startup plot-constellation plot-power plot-cv supply-compare noise \
+.PHONY: plots plot-deltac plot-edge plot-loop plot-startup plot-constellation plot-power plot-load plot-cv supply-compare noise \
 	plot-depth-backscatter
 .NOTPARALLEL: plots noise
 
@@ -165,7 +165,7 @@ $(PLOT_CONFIG): signoff/bsm868.toml Makefile
 	{ cat signoff/bsm868.toml; for bench in $(PLOT_BENCHES); do \
 		printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench; done; } > $@
 
-plots: plot-deltac plot-edge plot-loop plot-startup plot-constellation plot-power supply-compare plot-cv
+plots: plot-deltac plot-edge plot-loop plot-startup plot-constellation plot-power plot-load supply-compare plot-cv
 
 plot-deltac: netlists gds venv
 	signoff sim signoff/bsm868.toml deltac --corner $(PLOT_CORNERS) --samples 0 -j 2
@@ -190,6 +190,10 @@ plot-constellation: netlists gds venv
 plot-power: netlists gds venv $(PLOT_CONFIG)
 	signoff sim $(PLOT_CONFIG) power_split --corner $(PLOT_CORNERS) --samples 0 -j 2
 	$(PLOT) power_split
+
+plot-load: netlists gds venv $(PLOT_CONFIG)
+	signoff sim $(PLOT_CONFIG) load --corner $(PLOT_CORNERS) --samples 0 -j 2
+	$(PLOT) load
 
 # the model bench writes cv.csv into each corner's run folder
 plot-cv: netlists gds model venv

@@ -533,6 +533,65 @@ def make_power_split(corners, init, commit, out):
     return plot_power_split(splits, out, "plots", commit)
 
 
+# LOAD REGULATION
+LOAD_STATES = {0: ("DATA low", "-"), 1: ("DATA high", "--")}
+
+
+def load_curves(log, where="load"):
+    """VQ against the DC load on it for each DATA state, from the load bench's printed triples."""
+    values = read_values(log, ("data_level", "load_ua", "vq_v"), where)
+    levels, loads, rails = (np.array(values[name]) for name in ("data_level", "load_ua", "vq_v"))
+    if not len(levels) == len(loads) == len(rails):
+        raise MeasurementError(f"{where}: {len(levels)} states, {len(loads)} loads and {len(rails)} rails printed")
+    curves = {}
+    for level in LOAD_STATES:
+        chosen = levels == level
+        if not np.any(chosen):
+            raise MeasurementError(f"{where}: no load printed with DATA at level {level}")
+        load, rail = loads[chosen], rails[chosen]
+        if load[0] != 0 or np.any(np.diff(load) <= 0):
+            raise MeasurementError(f"{where}: the loads of level {level} do not rise from 0")
+        curves[level] = (load, rail)
+    if set(np.unique(levels)) - set(LOAD_STATES):
+        raise MeasurementError(f"{where}: a DATA level other than 0 and 1")
+    return curves
+
+
+def load_drop_pct(load, rail, at_ua):
+    """Fall of VQ from its unloaded value at a load, in % of the unloaded value."""
+    if not load[0] <= at_ua <= load[-1]:
+        raise MeasurementError(f"a load of {at_ua:g} uA lies outside the sweep")
+    return float((rail[0] - np.interp(at_ua, load, rail)) / rail[0] * 100)
+
+
+def plot_load(curves, path, target, commit):
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner, states in curves.items():
+        for level, (load, rail) in states.items():
+            label, line = LOAD_STATES[level]
+            axes.plot(load, rail, color=CORNER_COLOURS.get(corner), linestyle=line, marker=".",
+                      label=f"{corner}, {label}")
+    axes.set_xlabel("DC load on VQ (uA)")
+    axes.set_ylabel("VQ (V)")
+    axes.set_title("Quiet rail against DC load, each DATA state held", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    return save_figure(figure, path, target, commit, "quiet rail against DC load")
+
+
+def make_load(corners, init, commit, out):
+    curves = {}
+    for corner in corners:
+        folder = source_run("load", corner, config=PLOT_CONFIG, files=("run.log",))
+        curves[corner] = load_curves((folder / "run.log").read_text(errors="replace"), f"load {corner}")
+        for level, (load, rail) in curves[corner].items():
+            drops = ", ".join(f"{load_drop_pct(load, rail, at):.2f} % at {at:g} uA" for at in (0.6, 1.2)
+                              if at <= load[-1])
+            print(f"load {corner} {LOAD_STATES[level][0]}: VQ {rail[0]:.4f} V unloaded, {drops}")
+    return plot_load(curves, out, "plots", commit)
+
+
 # M1'S C(V)
 CV_COLUMNS = ("v_g", "c_rf_f", "c_plain_f")
 
@@ -760,6 +819,7 @@ PLOTS = {
     "startup": (make_startup, "doc/startup.png"),
     "constellation": (make_constellation, "doc/constellation.png"),
     "power_split": (make_power_split, "doc/power_split.png"),
+    "load": (make_load, "doc/load.png"),
     "cv": (make_cv, "doc/cv.png"),
     "supply": (make_supply, "doc/supply_sensitivity.png"),
     "depth_backscatter": (make_depth_backscatter, "doc/depth_backscatter.png"),

@@ -634,3 +634,43 @@ def test_depth_backscatter_plot(tmp_path):
     size, text = png_text(tmp_path / "d.png")
     assert size == (800, 500)
     assert text["Description"] == "Made by make plot-depth-backscatter (bsm/plots.py) on commit abc1234"
+
+
+# LOAD REGULATION
+def load_log(rails_low, rails_high, loads=(0, 0.6, 1.2)):
+    lines = []
+    for level, rails in ((0, rails_low), (1, rails_high)):
+        for load, rail in zip(loads, rails):
+            lines += [f"data_level = {level}", f"load_ua = {load}", f"vq_v = {rail}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_load_curves_split_by_state():
+    curves = plots.load_curves(load_log((0.74, 0.739, 0.738), (0.75, 0.70, 0.60)))
+    assert list(curves[0][0]) == [0, 0.6, 1.2]
+    assert list(curves[1][1]) == [0.75, 0.70, 0.60]
+
+
+def test_load_drop_is_a_share_of_the_unloaded_rail():
+    curves = plots.load_curves(load_log((0.74, 0.74, 0.666), (0.8, 0.4, 0.2)))
+    assert plots.load_drop_pct(*curves[0], 1.2) == pytest.approx(10.0)
+    assert plots.load_drop_pct(*curves[1], 0.6) == pytest.approx(50.0)
+    assert plots.load_drop_pct(*curves[0], 0.9) == pytest.approx(5.0)
+
+
+def test_load_beyond_the_sweep_fails():
+    curves = plots.load_curves(load_log((0.74, 0.74, 0.74), (0.74, 0.74, 0.74)))
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        plots.load_drop_pct(*curves[0], 1.5)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no figure"),
+    (load_log((0.74, 0.74, 0.74), (0.74, 0.74, 0.74)).replace("data_level = 1\n", "", 1), "states"),
+    (load_log((0.74, 0.74, 0.74), (0.74, 0.74, 0.74), loads=(0, 1.2, 0.6)), "do not rise"),
+    (load_log((0.74, 0.74, 0.74), (0.74, 0.74, 0.74)).replace("data_level = 1", "data_level = 2"), "level 1"),
+    (load_log((0.74, 0.74, 0.74), (0.74, 0.74, 0.74)).replace("vq_v = 0.74", "vq_v = low", 1), "no number"),
+])
+def test_garbled_load_log_fails(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        plots.load_curves(text)
