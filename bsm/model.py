@@ -41,6 +41,8 @@ JUNCTION_TOLERANCE = 0.3  # forward junction current, relative, above JUNCTION_F
 JUNCTION_FLOOR = 1e-9
 DRIVER_TOLERANCE = 0.1  # driver current at DRV, relative to |I| + DRIVER_FLOOR
 DRIVER_FLOOR = 20e-9
+DRAIN_SHIFT_LIMIT = 0.2  # starve device's pinch-off shift per volt on its drain, either sign
+DRV_IDEALITY = 1.0  # of the junctions on DRV, which the sweep reaches only at its ends
 DRIVER_AC_TOLERANCE = 0.05  # driver admittance at DRV against its R-C fit, relative
 TRIM_WINDOW = (0.8, 1.25)  # edge-trimmed starved current over the one fitted to the DC sweep
 
@@ -736,20 +738,30 @@ def switch_spec(g_rest, v_p, u_t):
     return g_rest * u_t / (q * -np.expm1(-q))
 
 
-def half_driver(x, i_spec, i_sat, v_p_switch, i_spec_switch, u_t, shift=0.0, node=False):
+def half_driver(x, i_spec, i_sat, v_p_switch, i_spec_switch, u_t, shift=0.0, node=False, drain_shift=0.0):
     """Current from the rail to DRV of one half of the driver, its switch in series with its
-    starve device whose pinch-off voltage is moved by shift, with DRV at x from the rail. The node
-    between them is found by bisection, and given as well with node set."""
+    starve device, with DRV at x from the rail. The starve device's pinch-off voltage is moved by
+    shift and by drain_shift times its own drain voltage. The node between them is found by
+    bisection, and given as well with node set."""
     x = np.asarray(x, dtype=float)
     v_p = pinch_off(i_sat, i_spec, u_t) + np.asarray(shift, dtype=float)
     low, high = np.minimum(x, 0.0) + 0 * v_p, np.maximum(x, 0.0) + 0 * v_p
     for _ in range(60):
         middle = 0.5 * (low + high)
-        excess = channel(v_p_switch, middle, x, i_spec_switch, 0, u_t) - channel(v_p, 0, middle, i_spec, 0, u_t)
+        excess = (channel(v_p_switch, middle, x, i_spec_switch, 0, u_t)
+                  - channel(v_p + drain_shift * middle, 0, middle, i_spec, 0, u_t))
         low, high = np.where(excess > 0, middle, low), np.where(excess > 0, high, middle)
     middle = 0.5 * (low + high)
-    current = channel(v_p, 0, middle, i_spec, 0, u_t)
+    current = channel(v_p + drain_shift * middle, 0, middle, i_spec, 0, u_t)
     return (current, middle) if node else current
+
+
+def driver_dc(x, half, u_t, shift=0.0):
+    """Current from the rail to DRV of one half of the driver and of its junction on DRV, which
+    conducts back to the rail once DRV is beyond it. half holds the DC fit."""
+    current = half_driver(x, half["i_spec"], half["i_sat"], half["v_p_switch"], half["i_spec_switch"], u_t,
+                          shift=shift, drain_shift=half["drain_shift"])
+    return current - junction(-np.asarray(x, dtype=float), half["i_s_drv"], DRV_IDEALITY, half["r_drv"], u_t)
 
 
 def m2_current(kind, params, v_g, v_drv, vdd, u_t):
@@ -846,36 +858,43 @@ def fit_driver_ac(frequency, admittance):
 
 
 def fit_driver_dc(x, current, r_switch, u_t):
-    """Specific and saturated current of a starve device and the pinch-off voltage of its switch,
-    from the half's current from the rail with DRV at x from the rail. The switch's specific
-    current follows from its resistance at rest."""
+    """Specific and saturated current of a starve device, the shift of its pinch-off per volt on
+    its drain, the pinch-off voltage of its switch and the junction on DRV, from the half's current
+    from the rail with DRV at x from the rail. The switch's specific current follows from its
+    resistance at rest."""
     if least_squares is None:
         raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
     x, current = np.asarray(x, dtype=float), np.asarray(current, dtype=float)
+    if x.size < 10 or x.shape != current.shape or not np.all(np.isfinite(current)):
+        raise MeasurementError(f"the driver sweep has {x.size} points of DRV and {current.size} currents")
     scale = np.abs(current) + DRIVER_FLOOR
 
     def unpack(p):
-        i_spec, i_sat, v_p_switch = np.exp(p[0]), np.exp(p[1]), p[2]
-        return i_spec, i_sat, v_p_switch, switch_spec(1 / r_switch, v_p_switch, u_t)
+        v_p_switch = p[2]
+        return {"i_spec": np.exp(p[0]), "i_sat": np.exp(p[1]), "v_p_switch": v_p_switch,
+                "i_spec_switch": switch_spec(1 / r_switch, v_p_switch, u_t), "drain_shift": p[3],
+                "i_s_drv": np.exp(p[4]), "r_drv": np.exp(p[5])}
 
     def relative(p):
-        return (half_driver(x, *unpack(p), u_t) - current) / scale
+        return (driver_dc(x, unpack(p), u_t) - current) / scale
 
     saturated = float(np.max(current))
+    if saturated <= 0:
+        raise MeasurementError("the driver sweep never conducts towards the rail")
+    lower = [np.log(1e-10), np.log(1e-10), -0.5, -DRAIN_SHIFT_LIMIT, np.log(1e-24), np.log(1.0)]
+    upper = [np.log(1e-2), np.log(1e-4), 1.0, DRAIN_SHIFT_LIMIT, np.log(1e-9), np.log(1e7)]
     best = None
     for start in (-0.1, 0.1, 0.3):
-        result = least_squares(relative, [np.log(2 * saturated), np.log(saturated), start],
-                               bounds=([np.log(1e-10), np.log(1e-10), -0.5], [np.log(1e-2), np.log(1e-4), 1.0]),
-                               x_scale=[1.0, 1.0, 0.1])
+        result = least_squares(relative, [np.log(2 * saturated), np.log(saturated), start, 0.0,
+                                          np.log(1e-18), np.log(1e4)],
+                               bounds=(lower, upper), x_scale=[1.0, 1.0, 0.1, 0.01, 1.0, 1.0])
         if best is None or result.cost < best.cost:
             best = result
     error = float(np.max(np.abs(relative(best.x))))
     if error > DRIVER_TOLERANCE:
         raise MeasurementError(f"driver fit is poor: {error:.1%} off somewhere on the sweep "
                                f"(at most {DRIVER_TOLERANCE:.0%} of |I| + {DRIVER_FLOOR * 1e9:g} nA)")
-    i_spec, i_sat, v_p_switch, i_spec_switch = unpack(best.x)
-    return {"i_spec": float(i_spec), "i_sat": float(i_sat), "v_p_switch": float(v_p_switch),
-            "i_spec_switch": float(i_spec_switch)}, error
+    return {name: float(value) for name, value in unpack(best.x).items()}, error
 
 
 def error_pct(model, transistor):
@@ -1051,32 +1070,37 @@ class Bench:
         return edges(wave["time"], wave["v(n1#g)"])
 
 
-def fit_kick(time, current, x, half, u_t):
+def fit_kick(time, current, x, half, u_t, resting):
     """kick and t_kick of one half of the driver from its current from the rail after DATA steps
     into its state at KICK_STEP, with DRV held at x from the rail: the starve device's pinch-off
     voltage jumps by kick times the jump of its drain and recovers in t_kick. half holds the
-    DC fit."""
+    DC fit and resting the DC sweep's current at x."""
     if least_squares is None:
         raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     after = time >= KICK_STEP + KICK_SKIP
-    settled = time >= time[-1] - 1e-6
     if np.count_nonzero(after) < 20 or time[-1] < KICK_STEP + 5e-6:
         raise MeasurementError(f"the kick run ends at {time[-1]:.3g} s, too soon after the step at {KICK_STEP:g} s")
-    ratio = current[after] / float(np.mean(current[settled]))
+    if not resting > 0:
+        raise MeasurementError(f"the driver's resting current of {resting:.3g} A at the kick's DRV is not positive")
+
+    # The gate line of the wide starve devices recovers over several us, so the run's own end
+    # has not settled. The kick is taken relative to the DC sweep instead.
+    ratio = current[after] / resting
     elapsed = time[after] - KICK_STEP
     parts = (half["i_spec"], half["i_sat"], half["v_p_switch"], half["i_spec_switch"], u_t)
-    rest = half_driver(x, *parts)
+    drain_shift = half["drain_shift"]
+    rest = half_driver(x, *parts, drain_shift=drain_shift)
 
     def relative(p):
         shift = p[0] * np.exp(-elapsed / (p[1] * 1e-6))
-        return half_driver(x, *parts, shift=shift) / rest - ratio
+        return half_driver(x, *parts, shift=shift, drain_shift=drain_shift) / rest - ratio
 
     result = least_squares(relative, [0.01, 1.0], bounds=([0.0, 0.01], [0.5, 100.0]))
     error = float(np.max(np.abs(relative(result.x))))
     if error > KICK_TOLERANCE:
         raise MeasurementError(f"the driver's current after a DATA step does not follow its kick fit: {error:.1%} off")
-    jump = float(half_driver(x, *parts, shift=result.x[0], node=True)[1])
+    jump = float(half_driver(x, *parts, shift=result.x[0], node=True, drain_shift=drain_shift)[1])
     if jump <= 0:
         raise MeasurementError(f"the starve device's drain does not move at the step ({jump:.3g} V)")
     return {"kick": float(result.x[0]) / jump, "t_kick": float(result.x[1]) * 1e-6}, error
@@ -1120,12 +1144,15 @@ def fit_drive(m2, driver, vq, vdd, u_t, defaults):
         inside = (x >= DRIVER_FIT_RANGE[0]) & (x <= DRIVER_FIT_RANGE[1])
         dc, errors[f"driver_dc_{state}"] = fit_driver_dc(x[inside], current[inside], ac["r_switch"], u_t)
         sign = 1 if state == "low" else -1
-        kick, errors[f"driver_kick_{state}"] = fit_kick(run["time"], sign * run["kick"],
-                                                        vq / 2 if state == "low" else vq - vq / 2, dc, u_t)
+        held = vq / 2 if state == "low" else vq - vq / 2
+        order = np.argsort(x)
+        resting = float(np.interp(held, x[order], current[order]))
+        kick, errors[f"driver_kick_{state}"] = fit_kick(run["time"], sign * run["kick"], held, dc, u_t, resting)
         values.update({f"i_{edge}": dc["i_sat"], f"i_spec_{edge}": dc["i_spec"],
                        f"c_starve_{edge}": ac["c_starve"], f"i_spec_switch_{edge}": dc["i_spec_switch"],
-                       f"v_p_switch_{edge}": dc["v_p_switch"], f"kick_{edge}": kick["kick"],
-                       f"t_kick_{edge}": kick["t_kick"]})
+                       f"v_p_switch_{edge}": dc["v_p_switch"], f"drain_shift_{edge}": dc["drain_shift"],
+                       f"i_s_drv_{edge}": dc["i_s_drv"], f"r_drv_{edge}": dc["r_drv"],
+                       f"kick_{edge}": kick["kick"], f"t_kick_{edge}": kick["t_kick"]})
         errors[f"g_rest_{state}"] = ac["g_rest"]
         own.append(ac["c_drv"])
     values["c_drv"] = float(np.mean(own) + np.mean(m2["c_drv"]))

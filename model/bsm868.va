@@ -65,6 +65,12 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real i_spec_switch_rise = 1e-6 from (0:inf);
     (* units = "V", desc = "pinch-off voltage of the PMOS switch, from VQ" *)
     parameter real v_p_switch_rise = 0.3;
+    (* units = "", desc = "pinch-off shift of the PMOS starve device per volt on its drain from VQ, held" *)
+    parameter real drain_shift_rise = 0 from [-0.2:0.2];
+    (* units = "A", desc = "saturation current of the p+ on DRV, to its well on VQ" *)
+    parameter real i_s_drv_rise = 1e-18 from (0:inf);
+    (* units = "Ohm", desc = "resistance that limits the forward current of the p+ on DRV" *)
+    parameter real r_drv_rise = 1e4 from (0:inf);
     (* units = "", desc = "pinch-off shift of the PMOS starve device per volt on its drain, through BIAS_P" *)
     parameter real kick_rise = 0.05 from [0:inf);
     (* units = "s", desc = "time in which BIAS_P recovers from a kick" *)
@@ -79,6 +85,12 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real i_spec_switch_fall = 2e-6 from (0:inf);
     (* units = "V", desc = "pinch-off voltage of the NMOS switch, from VSS" *)
     parameter real v_p_switch_fall = 0.3;
+    (* units = "", desc = "pinch-off shift of the NMOS starve device per volt on its drain, held" *)
+    parameter real drain_shift_fall = 0 from [-0.2:0.2];
+    (* units = "A", desc = "saturation current of the n+ on DRV, to VSS" *)
+    parameter real i_s_drv_fall = 1e-18 from (0:inf);
+    (* units = "Ohm", desc = "resistance that limits the forward current of the n+ on DRV" *)
+    parameter real r_drv_fall = 1e4 from (0:inf);
     (* units = "", desc = "pinch-off shift of the NMOS starve device per volt on its drain, through IB_DRV" *)
     parameter real kick_fall = 0.05 from [0:inf);
     (* units = "s", desc = "time in which IB_DRV recovers from a kick" *)
@@ -226,20 +238,26 @@ module bsm868(ANT, DATA, VDD, VSS);
         // STARVED DRIVER
         // Each half is its switch in series with its starve device. The starve device draws the
         // saturated current on an edge and, in triode at its rail, holds DRV under the carrier.
-        // The pull-up's current comes from VDD, which feeds VQ through the regulator.
+        // The pull-up's current comes from VDD, which feeds VQ through the regulator. Each starve
+        // device's pinch-off also follows its own drain, held in the DC sweep by its bias line.
         state = 0.5 * (1 + tanh((V(DATA, VSS) - 0.5 * v_vdd) / v_data));
 
         I(DRV, SN) <+ (1 - state) * channel(v_p_switch_fall, V(SN, VSS), V(DRV, VSS),
                                             i_spec_switch_fall, 0, u_t);
-        I(SN, VSS) <+ channel(pinch_off(i_fall, i_spec_fall, u_t) + V(BN, VSS), 0, V(SN, VSS),
-                              i_spec_fall, 0, u_t);
+        I(SN, VSS) <+ channel(pinch_off(i_fall, i_spec_fall, u_t) + V(BN, VSS) + drain_shift_fall * V(SN, VSS),
+                              0, V(SN, VSS), i_spec_fall, 0, u_t);
         I(SN, VSS) <+ ddt(c_starve_fall * V(SN, VSS));
 
         I(SP, DRV) <+ state * channel(v_p_switch_rise, vq - V(SP, VSS), vq - V(DRV, VSS),
                                       i_spec_switch_rise, 0, u_t);
-        I(VDD, SP) <+ channel(pinch_off(i_rise, i_spec_rise, u_t) + V(BP, VSS), 0, vq - V(SP, VSS),
-                              i_spec_rise, 0, u_t);
+        I(VDD, SP) <+ channel(pinch_off(i_rise, i_spec_rise, u_t) + V(BP, VSS) + drain_shift_rise * (vq - V(SP, VSS)),
+                              0, vq - V(SP, VSS), i_spec_rise, 0, u_t);
         I(SP, VSS) <+ ddt(c_starve_rise * V(SP, VSS));
+
+        // JUNCTIONS ON DRV
+        // They conduct only with DRV beyond a rail. The p+ returns through VQ's load to VSS.
+        I(VSS, DRV) <+ junction(V(VSS, DRV), i_s_drv_fall, 1, r_drv_fall, u_t);
+        I(DRV, VSS) <+ junction(V(DRV, VSS) - vq, i_s_drv_rise, 1, r_drv_rise, u_t);
 
         // GATE LINES OF THE STARVE DEVICES
         // BN and BP hold the shift of each starve device's pinch-off voltage. A jump of its drain

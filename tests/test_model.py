@@ -623,6 +623,34 @@ def test_half_driver_is_its_starve_device_behind_a_strong_switch():
     assert abs(weak[0]) < 0.5 * abs(alone[0])
 
 
+def test_half_driver_follows_its_drain_shift():
+    x = np.array([0.3, 0.6, 0.9])
+    strong = model.half_driver(x, 0.6e-6, 0.26e-6, 1.5, 1.0, U_T, drain_shift=0.05)
+    v_p = model.pinch_off(0.26e-6, 0.6e-6, U_T) + 0.05 * x
+    assert strong == pytest.approx(model.channel(v_p, 0.0, x, 0.6e-6, 0, U_T), rel=1e-3)
+    # saturated, a shift of 0.05 V per volt doubles the current from 0.3 to 0.9 V
+    assert strong[2] / strong[0] == pytest.approx(2.09, rel=0.01)
+    lower = model.half_driver(x, 0.6e-6, 0.26e-6, 1.5, 1.0, U_T, drain_shift=-0.05)
+    assert np.all(np.diff(lower) < 0) and np.all(np.diff(strong) > 0)
+
+
+def test_driver_dc_adds_the_junction_beyond_the_rail():
+    half = dict(KNOWN_HALF)
+    x = np.array([-0.8, -0.4, 0.0, 0.4])
+    alone = model.half_driver(x, half["i_spec"], half["i_sat"], half["v_p_switch"], half["i_spec_switch"], U_T,
+                              drain_shift=half["drain_shift"])
+    added = model.driver_dc(x, half, U_T) - alone
+    assert added == pytest.approx(-model.junction(-x, half["i_s_drv"], 1.0, half["r_drv"], U_T), rel=1e-9)
+    # forward only with DRV beyond the rail, where it takes current back to the rail
+    assert added[0] < -1e-6 and abs(added[3]) < 1e-15
+
+
+def test_driver_dc_without_its_junction_fails():
+    half = {name: value for name, value in KNOWN_HALF.items() if name != "r_drv"}
+    with pytest.raises(KeyError):
+        model.driver_dc(0.3, half, U_T)
+
+
 def test_m2_halves_conduct_each_way():
     # G below DRV: current from DRV to G; the PMOS conducts only with one end well above VSS
     assert model.m2_current("nmos", NMOS, -0.3, 0.0, 1.2, U_T) > 0
@@ -696,6 +724,8 @@ def test_junction_fit_of_a_current_it_cannot_follow_fails():
 
 
 FREQUENCY = np.logspace(6, np.log10(4e9), 18)
+KNOWN_HALF = {"i_spec": 0.68e-6, "i_sat": 0.26e-6, "v_p_switch": 0.07, "i_spec_switch": model.switch_spec(1 / 4.8e3, 0.07, U_T),
+              "drain_shift": 0.02, "i_s_drv": 1e-17, "r_drv": 2e4}
 
 
 def driver_admittance(c_drv=0.9e-15, r=4.8e3, c_starve=69e-15, g=7.4e-6):
@@ -720,13 +750,43 @@ def test_driver_ac_fit_of_another_network_fails():
 
 def test_driver_dc_fit_recovers_a_known_half():
     x = np.arange(-0.8, 0.9, 0.02)
-    switch = model.switch_spec(1 / 4.8e3, 0.07, U_T)
-    current = model.half_driver(x, 0.68e-6, 0.26e-6, 0.07, switch, U_T)
+    current = model.driver_dc(x, KNOWN_HALF, U_T)
     found, error = model.fit_driver_dc(x, current, 4.8e3, U_T)
     assert error < 0.01
     assert found["i_sat"] == pytest.approx(0.26e-6, rel=0.01)
     assert found["i_spec"] == pytest.approx(0.68e-6, rel=0.05)
-    assert found["i_spec_switch"] == pytest.approx(switch, rel=0.1)
+    assert found["i_spec_switch"] == pytest.approx(KNOWN_HALF["i_spec_switch"], rel=0.1)
+    assert found["drain_shift"] == pytest.approx(0.02, abs=2e-3)
+    end = model.junction(0.8, found["i_s_drv"], 1.0, found["r_drv"], U_T)
+    assert end == pytest.approx(model.junction(0.8, 1e-17, 1.0, 2e4, U_T), rel=0.02)
+
+
+def test_driver_dc_fit_of_a_falling_saturation_gives_a_negative_shift():
+    x = np.arange(-0.8, 0.9, 0.02)
+    half = dict(KNOWN_HALF, drain_shift=-0.02)
+    found, error = model.fit_driver_dc(x, model.driver_dc(x, half, U_T), 4.8e3, U_T)
+    assert error < 0.01
+    assert found["drain_shift"] == pytest.approx(-0.02, abs=2e-3)
+
+
+@pytest.mark.parametrize("left_out", [{"drain_shift": 0.0}, {"i_s_drv": 1e-30}])
+def test_driver_dc_without_the_junction_or_the_shift_misses_the_sweep(left_out):
+    x = np.arange(-0.8, 0.9, 0.02)
+    half = dict(KNOWN_HALF, drain_shift=0.04, i_s_drv=1e-14)
+    current = model.driver_dc(x, half, U_T)
+    partial = model.driver_dc(x, dict(half, **left_out), U_T)
+    assert np.max(np.abs(partial - current) / (np.abs(current) + model.DRIVER_FLOOR)) > model.DRIVER_TOLERANCE
+
+
+@pytest.mark.parametrize("x, current", [
+    (np.arange(-0.8, 0.9, 0.02), np.full(85, np.nan)),
+    (np.arange(-0.8, 0.9, 0.02), np.full(40, 0.26e-6)),
+    (np.arange(0.0, 0.1, 0.02), np.full(5, 0.26e-6)),
+    (np.arange(-0.8, 0.9, 0.02), np.full(85, -0.26e-6)),
+])
+def test_driver_dc_fit_of_a_garbled_sweep_fails(x, current):
+    with pytest.raises(MeasurementError, match="driver sweep"):
+        model.fit_driver_dc(x, current, 4.8e3, U_T)
 
 
 def test_driver_dc_fit_of_a_shape_it_cannot_follow_fails():
@@ -887,16 +947,19 @@ def test_m2_with_a_negative_resistance_fails(tmp_path, monkeypatch):
 
 
 KICKS = {"low": (0.15, 1.1e-6), "high": (0.5, 0.95e-6)}
+DRV_JUNCTIONS = {"low": {"drain_shift": 0.01, "i_s_drv": 1e-17, "r_drv": 2e4},
+                 "high": {"drain_shift": -0.03, "i_s_drv": 4e-17, "r_drv": 5e4}}
 
 
-def kick_current(x, half, kick, t_kick, time):
+def kick_current(x, half, kick, t_kick, time, drain_shift=0.0):
     """A half's current from the rail when DATA steps into its state at KICK_STEP with DRV held at x."""
-    node = model.half_driver(x, *half, U_T, node=True)[1]
+    node = model.half_driver(x, *half, U_T, node=True, drain_shift=drain_shift)[1]
     shift = np.where(time >= model.KICK_STEP, kick * node * np.exp(-(time - model.KICK_STEP) / t_kick), 0.0)
     for _ in range(20):
-        node = model.half_driver(x, *half, U_T, shift=shift[time >= model.KICK_STEP][0], node=True)[1]
+        node = model.half_driver(x, *half, U_T, shift=shift[time >= model.KICK_STEP][0], node=True,
+                                 drain_shift=drain_shift)[1]
         shift = np.where(time >= model.KICK_STEP, kick * node * np.exp(-(time - model.KICK_STEP) / t_kick), 0.0)
-    return model.half_driver(x, *half, U_T, shift=shift)
+    return model.half_driver(x, *half, U_T, shift=shift, drain_shift=drain_shift)
 
 
 def driver_tables(folder, vq=0.74):
@@ -905,12 +968,14 @@ def driver_tables(folder, vq=0.74):
     halves = {"low": (v, 0.68e-6, 0.26e-6, 0.07, 4.8e3, 1), "high": (vq - v, 0.18e-6, 0.24e-6, -0.02, 9.1e3, -1)}
     for state, (x, i_spec, i_sat, v_p, r, sign) in halves.items():
         half = (i_spec, i_sat, v_p, model.switch_spec(1 / r, v_p, U_T))
-        write_sweep(folder / f"model_driver_dc_{state}.txt", v, {f"i_{state}": sign * model.half_driver(x, *half, U_T)})
+        junction = DRV_JUNCTIONS[state]
+        known = dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch"), half), **junction)
+        write_sweep(folder / f"model_driver_dc_{state}.txt", v, {f"i_{state}": sign * model.driver_dc(x, known, U_T)})
         admittance = driver_admittance(r=r)
         with open(folder / f"model_driver_ac_{state}.txt", "w") as handle:
             handle.write(f"frequency y_re_{state} y_im_{state}\n")
             np.savetxt(handle, np.column_stack([FREQUENCY, admittance.real, admittance.imag]))
-        kick = sign * kick_current(vq / 2, half, *KICKS[state], time)
+        kick = sign * kick_current(vq / 2, half, *KICKS[state], time, drain_shift=junction["drain_shift"])
         with open(folder / f"model_driver_kick_{state}.txt", "w") as handle:
             handle.write(f"time kick_{state}\n")
             np.savetxt(handle, np.column_stack([time, kick]))
@@ -919,21 +984,44 @@ def driver_tables(folder, vq=0.74):
 def test_kick_fit_recovers_a_known_gate_line():
     half = (0.68e-6, 0.26e-6, 0.07, model.switch_spec(1 / 4.8e3, 0.07, U_T))
     time = np.linspace(0.9e-6, 10e-6, 2000)
-    current = kick_current(0.37, half, 0.15, 1.1e-6, time)
-    found, error = model.fit_kick(time, current, 0.37, dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch"), half)), U_T)
+    current = kick_current(0.37, half, 0.15, 1.1e-6, time, drain_shift=0.02)
+    known = dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch"), half), drain_shift=0.02)
+    resting = model.half_driver(0.37, *half, U_T, drain_shift=0.02)
+    found, error = model.fit_kick(time, current, 0.37, known, U_T, resting)
     assert error < 0.01
     assert found["kick"] == pytest.approx(0.15, rel=0.02)
     assert found["t_kick"] == pytest.approx(1.1e-6, rel=0.02)
 
 
+def test_kick_fit_of_a_gate_line_still_recovering_at_the_run_end():
+    half = (0.68e-6, 0.26e-6, 0.07, model.switch_spec(1 / 4.8e3, 0.07, U_T))
+    time = np.linspace(0.9e-6, 10e-6, 2000)
+    current = kick_current(0.37, half, 0.15, 4e-6, time)
+    resting = model.half_driver(0.37, *half, U_T)
+    assert current[-1] > 1.03 * resting
+    known = dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch"), half), drain_shift=0.0)
+    found, error = model.fit_kick(time, current, 0.37, known, U_T, resting)
+    assert error < 0.01
+    assert found["kick"] == pytest.approx(0.15, rel=0.02)
+    assert found["t_kick"] == pytest.approx(4e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("resting", [0.0, -0.26e-6, np.nan])
+def test_kick_fit_without_a_resting_current_fails(resting):
+    half = dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch", "drain_shift"), (0.68e-6, 0.26e-6, 0.07, 4e-6, 0.0)))
+    time = np.linspace(0.9e-6, 10e-6, 2000)
+    with pytest.raises(MeasurementError, match="resting current"):
+        model.fit_kick(time, np.full(2000, 0.26e-6), 0.37, half, U_T, resting)
+
+
 def test_kick_fit_of_a_short_run_or_another_shape_fails():
-    half = dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch"), (0.68e-6, 0.26e-6, 0.07, 4e-6)))
+    half = dict(zip(("i_spec", "i_sat", "v_p_switch", "i_spec_switch", "drain_shift"), (0.68e-6, 0.26e-6, 0.07, 4e-6, 0.0)))
     with pytest.raises(MeasurementError, match="too soon after the step"):
-        model.fit_kick(np.linspace(0.9e-6, 3e-6, 500), np.full(500, 0.26e-6), 0.37, half, U_T)
+        model.fit_kick(np.linspace(0.9e-6, 3e-6, 500), np.full(500, 0.26e-6), 0.37, half, U_T, 0.26e-6)
     time = np.linspace(0.9e-6, 10e-6, 2000)
     ringing = 0.26e-6 * (1 + 0.3 * np.sin(2 * np.pi * time / 1e-6))
     with pytest.raises(MeasurementError, match="does not follow its kick fit"):
-        model.fit_kick(time, ringing, 0.37, half, U_T)
+        model.fit_kick(time, ringing, 0.37, half, U_T, 0.26e-6)
 
 
 def test_driver_reads_both_states(tmp_path, monkeypatch):
@@ -967,6 +1055,12 @@ def test_drive_fit_of_known_blocks(tmp_path, monkeypatch):
     assert values["c_drv"] == pytest.approx(0.9e-15 + 1.3e-15, rel=0.01)
     assert (values["kick_fall"], values["t_kick_fall"]) == pytest.approx(KICKS["low"], rel=0.02)
     assert (values["kick_rise"], values["t_kick_rise"]) == pytest.approx(KICKS["high"], rel=0.02)
+    assert values["drain_shift_fall"] == pytest.approx(0.01, abs=2e-3)
+    assert values["drain_shift_rise"] == pytest.approx(-0.03, abs=2e-3)
+    for edge, state in (("fall", "low"), ("rise", "high")):
+        known = DRV_JUNCTIONS[state]
+        assert model.junction(0.8, values[f"i_s_drv_{edge}"], 1.0, values[f"r_drv_{edge}"], U_T) == pytest.approx(
+            model.junction(0.8, known["i_s_drv"], 1.0, known["r_drv"], U_T), rel=0.03)
     assert set(values) | set(model.FIXED) | {"c_in", "c_ant", "c_g", "r_feed", "c_feed", "vq", "i_supply", *LOSS,
                                               *model.varactor.CV_PARAMETERS} == set(DEFAULTS)
 
