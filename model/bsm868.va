@@ -65,7 +65,7 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real i_spec_switch_rise = 1e-6 from (0:inf);
     (* units = "V", desc = "pinch-off voltage of the PMOS switch, from VQ" *)
     parameter real v_p_switch_rise = 0.3;
-    (* units = "", desc = "pinch-off shift of the PMOS starve device per volt on its drain from VQ, held" *)
+    (* units = "", desc = "pinch-off shift of the PMOS starve device per volt on its drain from VQ, at DC" *)
     parameter real drain_shift_rise = 0 from [-0.2:0.2];
     (* units = "A", desc = "saturation current of the p+ on DRV, to its well on VQ" *)
     parameter real i_s_drv_rise = 1e-18 from (0:inf);
@@ -85,7 +85,7 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real i_spec_switch_fall = 2e-6 from (0:inf);
     (* units = "V", desc = "pinch-off voltage of the NMOS switch, from VSS" *)
     parameter real v_p_switch_fall = 0.3;
-    (* units = "", desc = "pinch-off shift of the NMOS starve device per volt on its drain, held" *)
+    (* units = "", desc = "pinch-off shift of the NMOS starve device per volt on its drain, at DC" *)
     parameter real drain_shift_fall = 0 from [-0.2:0.2];
     (* units = "A", desc = "saturation current of the n+ on DRV, to VSS" *)
     parameter real i_s_drv_fall = 1e-18 from (0:inf);
@@ -239,7 +239,8 @@ module bsm868(ANT, DATA, VDD, VSS);
         // Each half is its switch in series with its starve device. The starve device draws the
         // saturated current on an edge and, in triode at its rail, holds DRV under the carrier.
         // The pull-up's current comes from VDD, which feeds VQ through the regulator. Each starve
-        // device's pinch-off also follows its own drain, held in the DC sweep by its bias line.
+        // device's pinch-off also moves with its own drain, through its output conductance and,
+        // with DRV beyond a rail, through the pull of its drain on the bias line.
         state = 0.5 * (1 + tanh((V(DATA, VSS) - 0.5 * v_vdd) / v_data));
 
         I(DRV, SN) <+ (1 - state) * channel(v_p_switch_fall, V(SN, VSS), V(DRV, VSS),
