@@ -371,6 +371,18 @@ Edges faster than the DC sweep
    the low state the transistors' IB_DRV falls by 90 mV as STARVE_N is pulled below VSS, far more
    than the kick at an edge gives, so the model still holds DRV harder there. This is left open.
 
+Model driver fit lost with the wide starve mirror
+   When the starve mirrors' units grew from 0.5/8 to 1/16 um (R27), the model bench stopped at
+   fast_hot: the driver's DC fit was 10.4 % off the pull-down sweep and 14.6 % off the pull-up,
+   against 10 %. The saturated starve current rose from 337 to 365 nA between 0.16 and 0.4 V on
+   DRV (its own output conductance), and with DRV beyond a rail the n+ or p+ on DRV conducted up
+   to about 7 uA. The wider mirror's bias lines also took 4 to 5 us to recover from a DATA step,
+   so the kick run's last microsecond was no resting current. Each starve pinch-off now moves with
+   its own drain, each rail has a junction on DRV, and the kick is fitted against the DC sweep's
+   current at the held DRV. The fit is at most 6.4 % off, and the edges need 0.97 to 1.22 times
+   the DC currents (fast_hot's fall at 1.218 against the bench's 1.25), from ``signoff sim
+   signoff/bsm868.toml model`` at the three corners on commit 924413f.
+
 Too little loss at large swings
    With M1's series resistance blended only between its depletion and inversion values, the
    model reached 6 % more ANT amplitude than the transistors at -10 dBm and its conductance over
