@@ -27,11 +27,12 @@ inoise_drv 0 ib_drv_load dc 0 ac 1
 
 .nodeset v(vq)=0.75 v(xreg.vref)=0.72
 .nodeset v(xref.ngate)=0.2 v(xref.pgate)={vdd-0.4} v(xref.rtop)=0.05 v(xref.start)={vdd}
+.nodeset v(xref.ncas)=0.35 v(xref.yn)=0.2
 
 * KLU breaks .noise, so the sparse solver is asked for
 .options sparse
 
-.save i(vref_vdd) i(vreg_sense) i(vdrv_sense) v(vq) v(vdd) v(ib_drv_load) v(xref.start)
+.save i(vref_vdd) i(vreg_sense) i(vdrv_sense) v(vq) v(vdd) v(ib_drv_load) v(xref.start) v(xref.yn) v(xref.rtop)
 
 .control
 set num_threads=1
@@ -46,14 +47,18 @@ meas tran drv_early avg i(vdrv_sense) from=150u to=200u
 meas tran vq_end avg v(vq) from=250u to=300u
 meas tran vdd_end avg v(vdd) from=250u to=300u
 meas tran start_end avg v(xref.start) from=250u to=300u
+meas tran yn_end avg v(xref.yn) from=250u to=300u
+meas tran rtop_end avg v(xref.rtop) from=250u to=300u
 let supply_na = supply*1e9
 let ib_reg_na = reg*1e9
 let ib_drv_na = drv*1e9
 let settle_pct = (drv - drv_early)/drv*100
 let branch_na = supply_na - ib_reg_na - ib_drv_na
 let power_nw = supply_na*vdd_end
+let mn2_vds = yn_end - rtop_end
 echo "vq_v = $&vq_end"
 echo "start_v = $&start_end"
+echo "mn2_vds_v = $&mn2_vds"
 echo "ib_reg_na = $&ib_reg_na"
 echo "ib_drv_na = $&ib_drv_na"
 echo "ib_drv_settle_pct = $&settle_pct"

@@ -5,7 +5,13 @@ V {}
 S {}
 E {}
 T {START-UP} -800 -520 0 0 0.45 0.45 {}
-T {BETA MULTIPLIER, K = 16 ON A 4:1 MIRROR} -20 -520 0 0 0.45 0.45 {}
+T {BETA MULTIPLIER, K = 16 ON A 4:1 MIRROR, NMOS CASCODE} -20 -520 0 0 0.45 0.45 {}
+T {cascode bias, narrow
+and long, 0.5u/20u} 130 -215 0 0 0.25 0.25 {}
+T {cascode, 4u/1u, 2 fingers.
+Holds the MN2 drains (yn) near
+0.2 V, so a VDD step no longer
+reaches them through pgate.} 500 -140 0 0 0.25 0.25 {}
 T {OUTPUT MIRRORS} 960 -520 0 0 0.45 0.45 {}
 T {copy of the
 branch current} -500 -250 0 0 0.25 0.25 {}
@@ -16,11 +22,11 @@ T {Holds start low through a
 fast VDD ramp. Without it start
 couples up to 0.9 V and slow_cold
 then starts 0.6 ms late.} -310 -40 0 0 0.25 0.25 {}
-T {injects while
-start is low} -200 -250 0 0 0.25 0.25 {}
-T {one unit into ngate,
-a quarter of the branch} 100 -250 0 0 0.25 0.25 {}
-T {ngate falls to 0.11 V at fast_hot
+T {injects into ncas
+while start is low} -200 -320 0 0 0.25 0.25 {}
+T {one unit into ncas,
+a quarter of the branch} 100 -320 0 0 0.25 0.25 {}
+T {ngate falls to 0.10 V at fast_hot
 at a quarter of the branch. MN1 is
 then near the edge of saturation.} 100 60 0 0 0.25 0.25 {}
 T {diode, four
@@ -62,13 +68,19 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -240 -300 0 0 {name=MS1 l=2u w=0.3u ng=1 m=1 mode
 N -220 -400 -220 -300 {lab=VDD}
 N -260 -300 -280 -300 {lab=start}
 N -280 -300 -280 -160 {lab=start}
-N -220 -270 -220 -140 {lab=ngate}
-N -220 -140 0 -140 {lab=ngate}
+N -220 -270 -220 -230 {lab=ncas}
+N -220 -230 80 -230 {lab=ncas}
+C {lab_wire.sym} -60 -230 0 0 {name=l12 lab=ncas}
 C {sg13g2_pr/cap_cpara.sym} 0 -110 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 N 0 -80 0 240 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 1 {name=MP2 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 80 -400 80 -300 {lab=VDD}
-N 80 -270 80 -90 {lab=ngate}
+N 80 -270 80 -230 {lab=ncas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 1 {name=MN1C l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -200 0 0 {name=l13 lab=VSS}
+N 120 -200 120 -230 {lab=ncas}
+N 80 -230 120 -230 {lab=ncas}
+N 80 -170 80 -90 {lab=ngate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 1 {name=MN1 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 80 -60 80 240 {lab=VSS}
 N 120 -60 120 -140 {lab=ngate}
@@ -83,7 +95,12 @@ N 320 -270 320 -200 {lab=pgate}
 N 220 -200 860 -200 {lab=pgate}
 C {lab_wire.sym} 420 -200 0 0 {name=l4 lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=MN2[15:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 320 -200 320 -90 {lab=pgate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -120 0 0 {name=MNC l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -120 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 440 -120 0 0 {name=l15 lab=ncas}
+N 480 -200 480 -150 {lab=pgate}
+N 320 -90 480 -90 {lab=yn}
+C {lab_wire.sym} 400 -90 0 0 {name=l16 lab=yn}
 N 280 -60 280 -140 {lab=ngate}
 N 320 -30 320 20 {lab=rtop}
 C {lab_pin.sym} 320 -60 0 1 {name=l5 lab=VSS}
@@ -94,9 +111,9 @@ N 600 20 600 40 {lab=rtop}
 N 600 100 600 240 {lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 860 -170 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 860 -140 0 1 {name=l11 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 1 {name=MP3 l=20u w=4.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 1 {name=MP3 l=20u w=4.96u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1020 -400 1020 -300 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP4 l=20u w=3.81u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP4 l=20u w=3.88u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -400 1220 -300 {lab=VDD}
 N 1060 -300 1180 -300 {lab=pgate}
 C {lab_wire.sym} 1150 -300 0 0 {name=l10 lab=pgate}
