@@ -14,6 +14,15 @@ MN1 against the units on R1. The PMOS mirror is 4:1, so MN1 carries a quarter of
 16 units on R1 give K_eff = 4, the same ratio as before. The left branch drops from 10.3 nA to
 about 4.8 nA, and R1 can be halved because the branch through it carries twice the current.
 
+The drains of the 16 units are held by the cascode MNC, whose gate (ncas) sits one narrow, long
+diode (MN1C) above MN1. Without it the unit drains sat at pgate, which follows VDD, and their
+drain-induced barrier lowering moved the branch current by 3.2 % between 1.1 V and 1.32 V. MNC is
+wide and short, so the unit drains (yn) settle about 0.14 V to 0.20 V above rtop and the units
+stay saturated at fast_hot. A cascode on the PMOS side was tried as well and made the supply
+sensitivity worse (option 8 below), so the PMOS mirror is plain. MP2 now feeds ncas, and the
+start-up device MS1 injects into ncas rather than ngate, because a cascode gate that starts at
+0 V would otherwise keep MNC off and the branch dead.
+
 .. list-table::
    :header-rows: 1
 
@@ -35,17 +44,30 @@ about 4.8 nA, and R1 can be halved because the branch through it carries twice t
    * - MP2
      - lv PMOS 2u/20u, one unit
      - feeds MN1
-   * - MP3, MP4
-     - lv PMOS 4.3u/20u, 2 fingers
-     - IB_REG and IB_DRV, 2.15 times I_unit
+   * - MN1C
+     - lv NMOS 0.5u/20u
+     - diode that sets the cascode gate ncas
+   * - MNC
+     - lv NMOS 4u/1u, 2 fingers
+     - cascode on the drains of MN2
+   * - MP3
+     - lv PMOS 4.96u/20u, 2 fingers
+     - IB_REG, 2.48 times I_unit
+   * - MP4
+     - lv PMOS 3.88u/20u, 2 fingers
+     - IB_DRV, 1.94 times I_unit
    * - MS1, MS2, MS3, C1
      - unchanged
      - start-up
 
 Each output is its PMOS width over 2 um times I_unit, which is a quarter of the R1 branch (about
-4.8 nA at typical). A factor for IB_DRV from the edge centring is applied to the width of MP4
-alone, with ng kept near w / 2u. IB_REG moves VQ by about 26 mV per nA (option 6 against
-option 1 in the table below), so MP3 holds IB_REG at today's 10.2 nA.
+4.1 nA at typical with the cascode). IB_REG moves VQ by about 26 mV per nA (option 6 against
+option 1 in the table below), so MP3 holds IB_REG near 10.0 nA at typical.
+
+MP4 sets IB_DRV for edges centred in 1.65 to 4.5 us. On the uncascoded reference, IB_DRV scaled by
+0.887 centred the edges at a geometric mean near 2.73 us (MP4 of 3.81 um, run D). The cascode
+narrows IB_DRV's corner spread from 1.68:1 to 1.62:1, and MP4 of 3.88 um keeps the geometric mean
+of its slow_cold and fast_hot currents (8.41 nA) at that of run D (8.43 nA).
 
 Figures
 -------
@@ -58,9 +80,13 @@ Runs:
 
 - A is commit 8080687 (the design before this change, with the reference bench).
 - B is commit bffd4a5 (this design).
+- D is commit 79c19c6 (the design of B with MP4 at 3.81 um).
+- C is commit c4fe9df (this design, with the cascode).
 - V is a netlist variant on commit 8080687. The bsm_reference subcircuit in cells.spice of the run
   folder that ``signoff sim`` left for each bench and corner was replaced by the variant, and
   run.sp was rerun there by ``ngspice -b``.
+- W is a netlist variant made the same way in the reference bench's run folders of commit 79c19c6.
+  Its regulator and core are those of commit c4fe9df.
 
 Commands:
 
@@ -69,6 +95,9 @@ Commands:
 - startup: ``signoff sim signoff/bsm868.toml startup --corner typical,slow_cold,fast_hot --samples 0 --schematic -j 2``
 - power_split: ``signoff sim build/plots/bsm868.toml power_split --corner typical --samples 0 --schematic``
 - mismatch: the reference and transition commands at ``--corner typical --samples 30``
+- supply: the reference command at ``--corner typical --at vdd=1.1`` and ``--at vdd=1.32``
+- edges of runs D and C: ``signoff sim signoff/bsm868.toml transition --corner C --samples 30 -j 1``
+  and the same for the plain bench, one corner C at a time, with the drawn core (no ``--schematic``)
 
 Options
 -------
