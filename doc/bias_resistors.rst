@@ -54,8 +54,8 @@ start-up device MS1 injects into ncas rather than ngate, because a cascode gate 
      - lv PMOS 4.96u/20u, 2 fingers
      - IB_REG, 2.48 times I_unit
    * - MP4
-     - lv PMOS 3.88u/20u, 2 fingers
-     - IB_DRV, 1.94 times I_unit
+     - lv PMOS 4.45u/20u, 2 fingers
+     - IB_DRV, 2.23 times I_unit
    * - MS1, MS2, MS3, C1
      - unchanged
      - start-up
@@ -66,8 +66,8 @@ option 1 in the table below), so MP3 holds IB_REG near 10.0 nA at typical.
 
 MP4 sets IB_DRV for edges centred in 1.65 to 4.5 us. On the uncascoded reference, IB_DRV scaled by
 0.887 centred the edges at a geometric mean near 2.73 us (MP4 of 3.81 um, run D). The cascode
-narrows IB_DRV's corner spread from 1.68:1 to 1.62:1, and MP4 of 3.88 um keeps the geometric mean
-of its slow_cold and fast_hot currents (8.41 nA) at that of run D (8.43 nA).
+narrows IB_DRV's corner spread from 1.68:1 to 1.60:1, and MP4 of 4.45 um keeps the geometric mean
+of its slow_cold and fast_hot currents at that of run D (9.49 nA against 9.50 nA).
 
 Figures
 -------
@@ -81,7 +81,8 @@ Runs:
 - A is commit 8080687 (the design before this change, with the reference bench).
 - B is commit bffd4a5 (this design).
 - D is commit 79c19c6 (the design of B with MP4 at 3.81 um).
-- C is commit c4fe9df (this design, with the cascode).
+- E is commit c4fe9df (the cascode, MP4 at 3.88 um).
+- C is commit da7563f (this design, the cascode with MP4 at 4.45 um).
 - V is a netlist variant on commit 8080687. The bsm_reference subcircuit in cells.spice of the run
   folder that ``signoff sim`` left for each bench and corner was replaced by the variant, and
   run.sp was rerun there by ``ngspice -b``.
@@ -181,8 +182,39 @@ the transition bench. Areas come from the floorplan rule below.
      - 2.75-2.78 / 3.82-3.95 / 1.86-1.87
      - 2.12
      - B
+   * - 8: as 7 with MP2 and MP1 cascoded by PMOS 2u/2u on a stacked diode, MP4 3.81 um
+     - not estimated
+     - not run
+     - not run
+     - not run / 6.73 / 11.95
+     - 1.78
+     - not run
+     - not run
+     - W
+   * - 9: as 7 with the NMOS cascode MNC on MN2, MP3 4.96 um, MP4 4.45 um (this design)
+     - 7,200
+     - 39.9
+     - 47.8
+     - 9.13 / 7.50 / 12.01
+     - 1.60
+     - 2.78-2.84 / 3.72-3.84 / 1.93-2.03
+     - 1.99
+     - C
+   * - 10: as 9 with MP4 3.88 um and 15 % of R1 in rhigh (21 legs of rppd, one rhigh leg of 143 um)
+     - 6,800
+     - not run
+     - not run
+     - not run / 6.20 / 10.98
+     - 1.77
+     - not run
+     - not run
+     - W
 
-Option 6 left IB_DRV 11 % low, so its edges are slower than a centred design would give.
+Option 6 left IB_DRV 11 % low, so its edges are slower than a centred design would give. The
+same variant as option 10 with R1 all rppd gave 6.61 and 10.70 nA (1.62:1), so 15 % of R1 in
+rhigh widens IB_DRV's corner spread by 9 %. It saves three of the 27 leg places of R1's array
+(about 11 % of R1's area), since the rhigh leg takes a place of its own. R1 therefore stays all
+rppd.
 
 rhigh (options 2 and 3) meets the area aim of R28 and R33 in the design review, but IB_DRV then
 spreads 2.9:1 and the slowest edge reaches 5.0 to 5.2 us at slow_cold. VQ also moves (0.683 V at
@@ -192,13 +224,66 @@ IB_DRV comes from it.
 
 A smaller ln(K_eff) (options 4 and 5) halves R1 at the same current, but the spread widens. The
 mirror's ratio error from its drain voltages counts twice as much against ln 2 as against ln 4,
-and today's IB_DRV already moves 3.4 % between 1.1 V and 1.32 V at typical (10.17 and 10.52 nA,
+and option 7's IB_DRV moved 3.4 % between 1.1 V and 1.32 V at typical (10.17 and 10.52 nA,
 reference bench, run A with ``--at vdd=1.1`` and ``--at vdd=1.32``).
 
 With rppd the area and the branch power trade against each other. The branch through R1 carries
 I = V_R / R1 with V_R near 54 mV at K_eff = 4, and rppd costs about 1,320 um2 per Mohm in
 0.68 um legs, so R1 near 3,000 um2 needs about 24 nA in that branch. Option 7 moves half of R1
 into the mirror instead, for about 4 nW more at typical.
+
+Supply sensitivity
+------------------
+
+The reference bench was run at typical with ``--at vdd=1.1`` and ``--at vdd=1.32``. VQ comes from
+the regulator of these commits, whose own line sensitivity is not part of this block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - IB_DRV at 1.1 / 1.32 V (nA)
+     - IB_DRV change
+     - IB_REG change
+     - VQ change (mV/V)
+     - Run
+   * - 7, no cascode, MP4 3.81 um
+     - 9.025 / 9.321
+     - 3.3 %
+     - 3.3 %
+     - 42.7
+     - D
+   * - 8, PMOS cascode only
+     - 8.521 / 8.893
+     - 4.4 %
+     - 4.4 %
+     - 52.8
+     - W
+   * - NMOS cascode of 1u/4u on a 1u/4u diode
+     - 7.801 / 7.825
+     - 0.31 %
+     - 0.36 %
+     - 6.3
+     - W
+   * - 9, NMOS cascode, MP4 3.88 um
+     - 8.067 / 8.095
+     - 0.34 %
+     - 0.40 %
+     - 7.9
+     - E
+   * - 9, NMOS cascode, MP4 4.45 um (this design)
+     - 9.111 / 9.142
+     - 0.35 %
+     - 0.39 %
+     - 8.0
+     - C
+
+The NMOS cascode of equal current density holds the unit drains at ngate, which is only 0.05 V
+above rtop at fast_hot (about 2 kT/q), so the units leave saturation and the branch falls 21 %
+there against 14 % at typical.
+The wide, short MNC over the narrow, long MN1C raises them to 0.144 V above rtop at fast_hot,
+0.177 V at typical and 0.202 V at slow_cold (mn2_vds_v, run C). At slow_cold and 1.1 V, pgate
+sits at 0.730 V and ncas at 0.441 V, so MNC and MP2 keep more than 0.3 V across them (run E).
 
 Mismatch, noise and start-up
 ----------------------------
@@ -209,24 +294,37 @@ Mismatch, noise and start-up
    * - Figure at typical
      - Option 1 (run A)
      - Option 7 (run B)
+     - Option 9 (run C)
    * - IB_DRV over 30 mismatch samples (nA)
      - 9.89 to 10.72, sigma 0.222
      - 9.81 to 10.61, sigma 0.177
+     - 8.68 to 9.44, sigma 0.192
    * - IB_REG over 30 mismatch samples (nA)
      - 9.87 to 10.89, sigma 0.258
      - 9.87 to 10.58, sigma 0.165
+     - 9.63 to 10.45, sigma 0.190
    * - Edges over 30 mismatch samples (us)
      - 2.42 to 3.40, sigma 0.221
      - 2.38 to 3.23, sigma 0.198
+     - 2.54 to 3.16
    * - IB_DRV noise at 10 kHz (pA/rtHz)
      - 0.181
      - 0.139
+     - 0.132
    * - IB_DRV noise, 100 Hz to 1 MHz, rms over DC (%)
      - 1.08
      - 1.13
+     - 1.69
    * - Macro power, power_split (nW)
      - 146.2
      - 148.7
+     - not run
+
+Runs A and B had the core before its starve mirrors grew to units of 1/16 um, and run C has the
+drawn core of today. The edges of run C are not comparable with A and B for that reason, and
+the noise figures include the core's own mirror diode, so they move with the core as well. On
+today's core, option 7 at commit 1c9af3c gave 0.139 pA/rtHz and 1.57 % (reference command at
+typical), so the cascode adds about 0.1 percentage point of rms noise at a lower branch current.
 
 The noise figures include the core's own mirror diode. The larger K side and the 4:1 mirror bring
 the reference's mismatch down, so the edges under mismatch span less than before.
@@ -236,9 +334,46 @@ now carries a quarter of the branch. These come from the reference bench's opera
 ngate printed, run as V on the netlists of options 1 and 7. MN1
 is then near the edge of saturation at 70 C, which the corner figures above already include.
 
-MS2 still copies a unit into the start node, which sits at 1.2 V, 1.1 V and 1.312 V at typical,
-slow_cold and fast_hot (run B), so MS1 is off once the reference runs. The startup row reads 1.000
-at all three corners on run B, and the slow copy, ramped over 10 ms, reaches 0.752 V at slow_cold.
+MS2 still copies a unit into the start node, which sits at 1.2 V, 1.1 V and 1.311 V at typical,
+slow_cold and fast_hot (run C), so MS1 is off once the reference runs. The startup row reads 1.000
+at all three corners on run B and on run C, where VQ settles at 0.733, 0.755 and 0.731 V after
+both ramps.
+
+Edges of this design
+--------------------
+
+The edges below are the transition and plain benches on the drawn core with 30 mismatch samples
+at each corner (run C). Each range spans the rising and falling 10-90 % transitions of all
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RF device (us)
+     - Plain device (us)
+     - VQ at plus and minus 3 sigma (V)
+   * - typical
+     - 2.537 to 3.165
+     - 2.435 to 3.044
+     - 0.693 to 0.774
+   * - slow_cold
+     - 3.257 to 4.264
+     - 3.150 to 4.135
+     - 0.716 to 0.796
+   * - fast_hot
+     - 1.826 to 2.224
+     - 1.744 to 2.120
+     - 0.692 to 0.772
+
+The worst spread of the RF device is 2.34:1 (4.264 us over 1.826 us), and its geometric mean of
+2.79 us sits 2.4 % above the middle of 1.65 to 4.5 us. The regulator on these commits is the
+one with the larger C_Q.
+
+Regulator options
+-----------------
+
+The regulator's options, with their runs, are recorded in this section.
 
 Floorplan
 ---------
@@ -253,7 +388,20 @@ The areas above follow one rule, taken from the kit's PCells:
   with a dummy at each end (70 um2 a place).
 - Wells, ties and wiring add 30 % to the MOS rows, and the start-up (C1 of 8 um by 8 um, MS3 60 um
   long) takes about 250 um2.
+- MN1C and MNC take one NMOS place each at the end of the row, beside MN1's side.
 
-For this design that is 18.4 um by 202 um of R1 (3,710 um2), 19 NMOS places (1,540 um2), 11 PMOS
-places (770 um2), 30 % on the MOS rows and the start-up, about 7,000 um2 in all. Option 1 by the
+For this design that is 18.4 um by 202 um of R1 (3,710 um2), 21 NMOS places (1,700 um2), 11 PMOS
+places (770 um2), 30 % on the MOS rows and the start-up, about 7,200 um2 in all. Option 1 by the
 same rule is about 8,700 um2, of which R1 is 7,150 um2.
+
+::
+
+   +--------------------+----------------------------------------+
+   |                    | PMOS row: d MP3 MP3 MP1 MP1 MP2 MP1    |
+   |                    |           MP1 MP4 MP4 d                |
+   |  R1: 25 legs of    +----------------------------------------+
+   |  rppd and 2        | NMOS row: d MN2 x8 MN1 MN2 x8 MN1C     |
+   |  dummies,          |           MNC d                        |
+   |  18.4 um by 202 um +----------------------------------------+
+   |                    | start-up: C1, MS1, MS2, MS3            |
+   +--------------------+----------------------------------------+
