@@ -290,7 +290,7 @@ def make_gate_edge(corners, init, commit, out):
 
 # REGULATOR LOOP
 LOOP_STATES = {"00": "DATA low", "01": "DATA high", "10": "DATA low, edge load",
-               "11": "DATA high, edge load"}
+               "11": "DATA high, edge load", "20": "DATA low, DC load", "21": "DATA high, DC load"}
 
 
 def loop_deck(text):
@@ -325,7 +325,7 @@ def worst_state(margins):
 def plot_loop(curves, margins, path, target, commit):
     figure, (gain_axes, phase_axes) = _axes(2, 1, sharex=True)
     styles = {"00": ("tab:blue", "-"), "01": ("tab:red", "-"), "10": ("tab:blue", "--"),
-              "11": ("tab:red", "--")}
+              "11": ("tab:red", "--"), "20": ("tab:blue", ":"), "21": ("tab:red", ":")}
     for state, (frequency, gain_db, phase) in curves.items():
         colour, line = styles[state]
         unity, margin = margins[state]
@@ -357,7 +357,8 @@ def make_loop(corners, init, commit, out):
     source = source_run("loop", corner)
     folder = WORK / "loop" / corner
     log = run_variant(source, folder, loop_deck((source / "run.sp").read_text()), init)
-    printed = read_values(log, ("phase_margin_deg", "unity_hz", "edge_load_ua"), "loop")
+    printed = read_values(log, ("phase_margin_deg", "unity_hz", "edge_load_ua", "dc_load_ua", "vq_drop_pct"),
+                          "loop")
     curves, margins = {}, {}
     for index, state in enumerate(LOOP_STATES):
         table = read_table(folder / f"loop_{state}.txt", "frequency", ("gain_db", "phase"))
@@ -369,7 +370,8 @@ def make_loop(corners, init, commit, out):
                                    f"table, {bench_margin:.2f} deg printed by the bench")
         print(f"loop {corner} {LOOP_STATES[state]}: unity {margins[state][0] / 1e3:.2f} kHz, "
               f"margin {margins[state][1]:.1f} deg (bench {bench_margin:.1f} deg)")
-    print(f"loop {corner}: edge load {printed['edge_load_ua'][-1]:.3f} uA, least margin "
+    print(f"loop {corner}: edge load {printed['edge_load_ua'][-1]:.3f} uA, DC load "
+          f"{printed['dc_load_ua'][-1]:.3f} uA, VQ drop there {max(printed['vq_drop_pct']):.3f} %, least margin "
           f"{margins[worst_state(margins)][1]:.1f} deg ({LOOP_STATES[worst_state(margins)]})")
     return plot_loop(curves, margins, out, "plots", commit)
 

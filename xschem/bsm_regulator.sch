@@ -14,32 +14,34 @@ as the reference's own R1. The drop is the PTAT voltage
 of R1 times a resistor ratio, so it does not move when
 the lv and hv devices move apart. VQ rises about 1 mV/K,
 which follows the starve current and narrows the spread
-of the gate edge. VQ sits about 30 mV above VREF, because
-the OTA runs unbalanced with DRIVE carrying only the
-pass device's share of the tail.} -700 340 0 0 0.25 0.25 {}
-T {The cross pair is a third of a diode load and
-lifts the OTA gain to about 4. Keep it well
-under one load, or the OTA latches.} 380 340 0 0 0.25 0.25 {}
-T {MPASS must carry 0.38 uA at slow_cold with the
-whole tail on DRIVE. It leaks about 5 nA at
-fast_hot and 1.32 V, so MBLEED sinks 9 nA
-there to hold VQ with no load.} 960 340 0 0 0.25 0.25 {}
-T {C_Q is 43 pF at slow_cold. It is thick oxide,
-because thin oxide leaks through the gate.} 1380 340 0 0 0.25 0.25 {}
+of the gate edge. VQ sits within a few mV of VREF.} -700 340 0 0 0.25 0.25 {}
+T {The mirror diode is on the VFB side, so GATE
+rises with VQ and drives MPASS directly, from
+near VDD down to about 0.55 V. CC splits the
+poles: GATE is dominant, and the pole at VQ
+stays above the unity gain frequency with no
+load. The tail is one 2.5 nA unit.} 380 340 0 0 0.25 0.25 {}
+T {MPASS carries 1.5 uA at slow_cold with GATE at
+0.68 V. The core's bias leg draws 9 to 17 nA
+from VQ, and MBLEED adds 7.5 nA. Both set the
+pole at VQ with no load, so they set the phase
+margin there.} 960 340 0 0 0.25 0.25 {}
+T {C_Q is about 28 pF at every corner, for a droop
+near 4% with C_G of 1.15 pF. CQ's m is the knob,
+with MCQ at twice that, MIM over MOS in one
+footprint. MCQ is thick oxide, because thin oxide
+leaks through the gate.} 1380 340 0 0 0.25 0.25 {}
 T {lv input, same
 device as MFB} 240 20 0 0 0.25 0.25 {}
-T {tail, 10 nA,
-same unit as MBIAS} 680 240 0 0 0.25 0.25 {}
+T {tail, 2.5 nA,
+one MBIAS finger} 680 240 0 0 0.25 0.25 {}
 T {lv input, 2u/8u
 for a 3 mV offset} 930 20 0 0 0.25 0.25 {}
-T {diode
-load} 310 -280 0 0 0.25 0.25 {}
+T {mirror
+output} 310 -280 0 0 0.25 0.25 {}
 T {diode
 load} 940 -280 0 0 0.25 0.25 {}
-T {cross
-pair} 615 -270 0 0 0.25 0.25 {}
-T {48 times a
-diode load} 1120 -250 0 0 0.25 0.25 {}
+T {pass} 1120 -250 0 0 0.25 0.25 {}
 T {bleed, 7.5 nA,
 same unit as MBIAS} 1120 245 0 0 0.25 0.25 {}
 T {C_Q, hv in
@@ -55,30 +57,21 @@ C {iopin.sym} 960 0 0 0 {name=p4 lab=VFB}
 C {iopin.sym} 1740 -100 0 0 {name=p5 lab=VQ}
 N -700 -400 1100 -400 {lab=VDD}
 N -700 300 1700 300 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MLOADA w=0.6u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MLOADA w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 -400 420 -300 {lab=VDD}
-N 380 -300 380 -240 {lab=DRIVE}
-N 380 -240 420 -240 {lab=DRIVE}
-N 420 -270 420 -30 {lab=DRIVE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 1 {name=MCROSSA w=0.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 560 -400 560 -300 {lab=VDD}
-N 560 -270 560 -220 {lab=DRIVE}
-N 560 -220 420 -220 {lab=DRIVE}
-N 600 -300 600 -190 {lab=SENSE}
-N 600 -190 880 -190 {lab=SENSE}
-C {lab_wire.sym} 860 -190 0 0 {name=l3 lab=SENSE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -300 0 0 {name=MCROSSB w=0.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 740 -400 740 -300 {lab=VDD}
-N 740 -270 740 -220 {lab=SENSE}
-N 740 -220 880 -220 {lab=SENSE}
-N 700 -300 700 -130 {lab=DRIVE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 1 {name=MLOADB w=0.6u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 380 -300 380 -350 {lab=MIRROR}
+N 380 -350 940 -350 {lab=MIRROR}
+N 940 -350 940 -300 {lab=MIRROR}
+N 940 -300 920 -300 {lab=MIRROR}
+N 420 -270 420 -30 {lab=GATE}
+C {lab_wire.sym} 660 -350 0 0 {name=l3 lab=MIRROR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 1 {name=MLOADB w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 880 -400 880 -300 {lab=VDD}
-N 920 -300 920 -240 {lab=SENSE}
-N 920 -240 880 -240 {lab=SENSE}
-N 880 -270 880 -30 {lab=SENSE}
-N 420 -130 1040 -130 {lab=DRIVE}
-C {lab_wire.sym} 1020 -130 0 0 {name=l4 lab=DRIVE}
+N 920 -300 920 -240 {lab=MIRROR}
+N 920 -240 880 -240 {lab=MIRROR}
+N 880 -270 880 -30 {lab=MIRROR}
+N 420 -130 1040 -130 {lab=GATE}
+C {lab_wire.sym} 1020 -130 0 0 {name=l4 lab=GATE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MREF w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 0 0 1 {name=l5 lab=VSS}
 N 420 30 420 60 {lab=TAIL}
@@ -88,23 +81,26 @@ N 920 0 960 0 {lab=VFB}
 N 880 30 880 60 {lab=TAIL}
 N 420 60 880 60 {lab=TAIL}
 C {lab_wire.sym} 600 60 0 0 {name=l7 lab=TAIL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 150 0 0 {name=MTAIL w=2u l=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 150 0 0 {name=MTAIL w=0.5u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 660 60 660 120 {lab=TAIL}
 C {lab_pin.sym} 620 150 0 0 {name=l8 lab=IB_REG}
 N 660 150 660 300 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 0 {name=MPASS w=28.8u l=1u ng=144 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 0 {name=MPASS w=10u l=0.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 -400 1100 -300 {lab=VDD}
-N 1040 -130 1040 -300 {lab=DRIVE}
-N 1040 -300 1060 -300 {lab=DRIVE}
+N 1040 -130 1040 -300 {lab=GATE}
+N 1040 -300 1060 -300 {lab=GATE}
 N 1100 -270 1100 170 {lab=VQ}
+C {sg13g2_pr/cap_cmim.sym} 980 -100 0 0 {name=CC model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+N 980 -70 1100 -70 {lab=VQ}
+T {CC, 5.4 pF} 880 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 200 0 0 {name=MBLEED w=1.5u l=16u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 200 0 0 {name=l9 lab=IB_REG}
 N 1100 200 1100 300 {lab=VSS}
 N 1100 -100 1740 -100 {lab=VQ}
-C {sg13g2_pr/cap_cmim.sym} 1420 0 0 0 {name=CQ model=cap_cmim w=20u l=20u m=21 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 0 0 0 {name=CQ model=cap_cmim w=20u l=20u m=14 spiceprefix=X}
 N 1420 -100 1420 -30 {lab=VQ}
 N 1420 30 1420 300 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MCQ w=10u l=20u ng=1 m=42 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MCQ w=10u l=20u ng=1 m=28 model=sg13_hv_nmos spiceprefix=X}
 N 1540 -100 1540 0 {lab=VQ}
 N 1580 -30 1580 300 {lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CWIRE model=cparasitic C=20f spiceprefix=X}
@@ -118,11 +114,11 @@ N -520 200 -400 200 {lab=IB_REG}
 N -560 200 -560 300 {lab=VSS}
 T {IB_REG diode,
 2.5 nA a finger} -700 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -380 200 0 0 {name=MVLEG w=2u l=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 200 0 0 {name=MVLEG w=1u l=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -360 200 -360 300 {lab=VSS}
-T {copy of IB_REG for VREF.
-L = 16u holds the copy
-within 4% under mismatch.} -340 240 0 0 0.25 0.25 {}
+T {half of IB_REG for VREF,
+5 nA. L = 16u holds the
+copy within 6% under mismatch.} -340 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 -300 0 1 {name=MVDIODE w=4u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -360 -400 -360 -300 {lab=VDD}
 N -360 -270 -360 170 {lab=VPB}
@@ -130,9 +126,9 @@ N -320 -300 -280 -300 {lab=VPB}
 N -300 -300 -300 -240 {lab=VPB}
 N -360 -240 -300 -240 {lab=VPB}
 C {lab_wire.sym} -360 -100 0 0 {name=l10 lab=VPB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -300 0 0 {name=MVSRC w=8u l=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -300 0 0 {name=MVSRC w=16u l=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -240 -400 -240 -300 {lab=VDD}
-T {1:2 into VREF, 20 nA.
+T {1:4 into VREF, 20 nA.
 4u/40u units match
 within 1%.} -150 -330 0 0 0.25 0.25 {}
 N -240 -270 -240 -60 {lab=VREF}
@@ -149,10 +145,10 @@ T {VSG 0.57 V. Near moderate
 inversion its VSG barely
 moves with temperature.
 Its well is on its source.} -150 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -240 70 0 0 {name=RV w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=67 m=1}
+C {sg13g2_pr/rppd.sym} -240 70 0 0 {name=RV w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=83 m=1}
 N -240 100 -240 300 {lab=VSS}
-T {68 legs of 200 um, 6.9 Mohm,
-0.14 V at 20 nA. Its length
+T {84 legs of 200 um, 8.7 Mohm,
+0.17 V at 20 nA. Its length
 sets VQ, 2 mV a leg.} -120 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 220 -60 0 0 {name=CV model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 220 -150 220 -90 {lab=VREF}
