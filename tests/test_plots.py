@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -177,6 +178,16 @@ def test_loop_deck_writes_each_state():
     text = plots.loop_deck(DECK)
     assert "let phase = 180/pi*cph(gain)\nset wr_singlescale\nset wr_vecnames\n" \
            "wrdata loop_{$load}{$level}.txt gain_db phase\n" in text
+
+
+def test_loop_states_follow_the_bench():
+    # signoff writes the deck into its run folder with each line's indent removed
+    source = (Path(__file__).parent.parent / "benches" / "loop.sp").read_text()
+    deck = "\n".join(line.strip() for line in source.splitlines())
+    loads = re.search(r"^foreach load ([\d ]+)$", deck, re.M).group(1).split()
+    levels = re.search(r"^foreach level ([\d ]+)$", deck, re.M).group(1).split()
+    assert list(plots.LOOP_STATES) == [load + level for load in loads for level in levels]
+    assert "wrdata loop_{$load}{$level}.txt gain_db phase" in plots.loop_deck(deck)
 
 
 def test_startup_deck_saves_both_supplies():

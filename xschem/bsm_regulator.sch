@@ -21,11 +21,11 @@ near VDD down to about 0.55 V. CC splits the
 poles: GATE is dominant, and the pole at VQ
 stays above the unity gain frequency with no
 load. The tail is one 2.5 nA unit.} 380 340 0 0 0.25 0.25 {}
-T {MPASS carries 1.5 uA at slow_cold with GATE at
-0.68 V. The core's bias leg draws 9 to 17 nA
-from VQ, and MBLEED adds 7.5 nA. Both set the
-pole at VQ with no load, so they set the phase
-margin there.} 960 340 0 0 0.25 0.25 {}
+T {MPASS is sized for 1.5 uA at slow_cold with GATE
+well above the OTA's lowest output. The core's
+bias leg draws 9 to 17 nA from VQ, and MBLEED
+adds 7.5 nA. Both set the pole at VQ with no
+load, so they set the phase margin there.} 960 340 0 0 0.25 0.25 {}
 T {C_Q is about 28 pF at every corner, for a droop
 near 4% with C_G of 1.15 pF. CQ's m is the knob,
 with MCQ at twice that, MIM over MOS in one

@@ -211,6 +211,81 @@ bench reads within 0.16 % of its ~1 ps reference (`make step-reference STEP_LEVE
 PROBE_CORNERS=fast_hot` on commit 1c1e351). doc/amplitude_bursts.rst keeps the burst-based
 statement of the core before R_FEED.
 
+## Regulator
+
+The regulator's OTA is a five-transistor stage whose current-mirror output drives the pass
+device's gate (GATE) directly, so the gate reaches from near VDD down to about 0.55 V and the pass
+current is no longer capped by the tail. The mirror diode sits on the VFB side. CC, a MIM
+capacitor from GATE to VQ, splits the poles: GATE is the dominant pole, and the pole at VQ (the
+pass transconductance over C_Q) stays above the unity-gain frequency with no load, where the pass
+carries only the core's bias leg and MBLEED. A load raises that pole, so the margin grows with it.
+VREF is unchanged in kind, the VSG of one lv PMOS plus a PTAT drop in rppd.
+
+| Device | Size | Use |
+|---|---|---|
+| MREF, MFB | lv NMOS, W/L = 2/8 um | input pair on VREF and VFB |
+| MLOADB, MLOADA | lv PMOS, W/L = 1/4 um | mirror, diode on the VFB side |
+| MTAIL | hv NMOS, W/L = 0.5/16 um | tail, one 2.5 nA finger of MBIAS |
+| MPASS | lv PMOS, W/L = 10/0.5 um, 10 fingers | pass device |
+| CC | MIM, 60 by 60 um (5.4 pF) | Miller capacitor, GATE to VQ |
+| MBLEED | hv NMOS, W/L = 1.5/16 um, 3 fingers | 7.5 nA on VQ |
+| CQ over MCQ | 14 MIM squares of 20 um over 28 hv NMOS of 10 by 20 um | C_Q |
+| MVLEG | hv NMOS, W/L = 1/16 um, 2 fingers | 5 nA from IB_REG |
+| MVDIODE, MVSRC | lv PMOS, units of W/L = 4/40 um, 1 to 4 | 20 nA into VREF |
+| MVREF, RV | lv PMOS W/L = 0.3/40 um, rppd of 84 legs of 200 um (8.7 Mohm) | VREF |
+
+C_Q's knob is CQ's m, with MCQ at twice that, so the MIM and the MOS share one footprint. 14
+squares give a droop of 4.06, 4.14 and 3.99 % at typical, slow_cold and fast_hot (transition
+bench), so C_Q is about 28 pF at every corner with C_G of 1.15 pF. MCQ's gate sits at VQ, near
+its threshold at slow_cold, where the MIM's cap corner moves the other way.
+
+The loop bench loads VQ with the slew current of a rising edge at its own corner and then with
+a DC load of twice that, at least 1.2 uA (twice the 0.58 uA of fast_hot), and prints the drop
+from the unloaded rail. These figures come from `signoff sim signoff/bsm868.toml BENCH --corner
+CORNER --samples 0` on commit f559cca, with the extracted core.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| VQ with no load, DATA low and high (V) | 0.741, 0.741 | 0.753, 0.753 | 0.744, 0.743 |
+| edge load (uA) | 0.407 | 0.304 | 0.581 |
+| vq_drop_pct at 1.2 uA, DATA low and high (%) | 0.48, 0.47 | 0.48, 0.48 | 0.56, 0.50 |
+| phase margin with no load (deg) | 66.7, 68.0 | 68.4, 68.2 | 66.4, 71.7 |
+| phase margin at the edge load and at 1.2 uA (deg) | 88.6 to 89.4 | 88.7 to 89.5 | 88.5 to 89.1 |
+| unity-gain frequency (kHz) | 1.13 to 1.23 | 0.90 to 0.96 | 1.42 to 1.61 |
+| ripple (mV p-p) | 3.74 | 4.55 | 2.68 |
+| VQ in the ripple bench's window (V) | 0.795 | 0.811 | 0.793 |
+| startup, rail ratio | 1.00 | 1.00 | 1.00 |
+| transition, rise and fall (us) | 2.82, 2.82 | 3.94, 4.03 | 1.93, 1.90 |
+
+Under 30 mismatch samples at typical (`signoff sim signoff/bsm868.toml transition --corner
+typical --samples 30 -j 2` on commit f559cca) VQ has a sigma of 17.7 mV, mean plus and minus 3
+sigma 0.685 to 0.792 V, against 12.8 mV before. The VREF leg of 5 nA is half the size it was, and
+the OTA's own offset now reaches VQ in full. Every edge lies between 2.41 and 3.35 us.
+
+Power at typical is 134.1 nW (power bench), of which the regulator draws 45.9 nW and the reference
+49.5 nW (power_split bench, through build/plots/bsm868.toml). The regulator's own branches are the
+5 nA leg, 20 nA into VREF, the 2.5 nA tail and the 7.5 nA bleed, 35 nA in all against 47.5 nA
+before.
+
+The loop is slow with no load (about 1 kHz), so a step of the supply's mean reaches VQ until the
+loop has moved GATE. The ripple bench starts its square wave at the lower supply level, so its
+mean steps up by 50 mV at the start, and VQ still stands 50 to 60 mV high in the window of 40 to
+60 us. The ripple row reads the slope of that recovery there, not the ripple itself. A gate
+drive that follows VDD, a current-mode drive or compensation into a cascode node, is the way to a
+fast line response.
+
+The line sensitivity is 52 mV/V from 1.1 to 1.32 V at typical (supply_compare bench, VQ from
+0.735 to 0.747 V). With a loop gain of 50 to 79 dB at 1 mHz (loop bench) it is VREF's, which follows
+the reference's output current.
+
+The drawn area is estimated from the devices at about 27,000 um2, of which RV is about 15,100 um2
+(84 legs at a 0.9 um pitch), C_Q about 6,200 um2 and CC about 3,800 um2. A floorplan in three rows:
+
+- RV as one array of 84 legs with a dummy leg at each end, about 78 um wide and 205 um tall.
+- C_Q as two rows of seven MIM squares over their hv MOS, about 154 by 44 um, and CC beside it.
+- The OTA, the VREF mirrors and MBIAS in one row of long-channel devices with dummies, about
+  150 by 15 um, with MPASS and MBLEED at the C_Q end.
+
 ## Layout
 
 bsm_core is drawn by layout/bsm_core.tcl with Magic's own device generators and wires placed by
