@@ -32,6 +32,11 @@ foreach level 0 1
     alter vdin dc = $&vdata
   end
   tran 5n 60u 0 20n
+
+  * rail shift from the operating point, over the whole run
+  meas tran vq_start find v(xdut.vq) at=0
+  meas tran vq_high max v(xdut.vq) from=0 to=60u
+  meas tran vq_low min v(xdut.vq) from=0 to=60u
   meas tran vq_max max v(xdut.vq) from=40u to=60u
   meas tran vq_min min v(xdut.vq) from=40u to=60u
   meas tran vdd_max max v(vdd) from=40u to=60u
@@ -39,6 +44,12 @@ foreach level 0 1
   let ripple = (vq_max - vq_min)*1e3
   echo "vq_v = $&vq_min"
   echo "rail_ripple_mvpp = $&ripple"
+  let shift = (vq_high - vq_start)*1e3
+  if vq_start - vq_low > vq_high - vq_start
+    let shift = (vq_start - vq_low)*1e3
+  end
+  echo "vq_start_v = $&vq_start"
+  echo "rail_shift_mv = $&shift"
 end
 .endc
 .end

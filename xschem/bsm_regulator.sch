@@ -56,43 +56,69 @@ C {iopin.sym} -700 120 0 1 {name=p3 lab=IB_REG}
 C {iopin.sym} 960 0 0 0 {name=p4 lab=VFB}
 C {iopin.sym} 1740 -100 0 0 {name=p5 lab=VQ}
 N -700 -400 1100 -400 {lab=VDD}
+N 1100 -400 1220 -400 {lab=VDD}
+N 1220 -400 1340 -400 {lab=VDD}
 N -700 300 1700 300 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MLOADA w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MLOADA w=1u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 -400 420 -300 {lab=VDD}
 N 380 -300 380 -350 {lab=MIRROR}
 N 380 -350 940 -350 {lab=MIRROR}
 N 940 -350 940 -300 {lab=MIRROR}
 N 940 -300 920 -300 {lab=MIRROR}
-N 420 -270 420 -30 {lab=GATE}
+N 420 -270 420 -30 {lab=MIRROR}
+N 380 -300 380 -240 {lab=MIRROR}
+N 380 -240 420 -240 {lab=MIRROR}
 C {lab_wire.sym} 660 -350 0 0 {name=l3 lab=MIRROR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 1 {name=MLOADB w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 1 {name=MLOADB w=1u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 880 -400 880 -300 {lab=VDD}
-N 920 -300 920 -240 {lab=MIRROR}
-N 920 -240 880 -240 {lab=MIRROR}
-N 880 -270 880 -30 {lab=MIRROR}
-N 420 -130 1040 -130 {lab=GATE}
-C {lab_wire.sym} 1020 -130 0 0 {name=l4 lab=GATE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MREF w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 -270 880 -30 {lab=DRIVE}
+N 760 -130 880 -130 {lab=DRIVE}
+C {lab_wire.sym} 840 -130 0 0 {name=l4 lab=DRIVE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MREF w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 0 0 1 {name=l5 lab=VSS}
 N 420 30 420 60 {lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 1 {name=MFB w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 1 {name=MFB w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=VSS}
 N 920 0 960 0 {lab=VFB}
 N 880 30 880 60 {lab=TAIL}
 N 420 60 880 60 {lab=TAIL}
 C {lab_wire.sym} 600 60 0 0 {name=l7 lab=TAIL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 150 0 0 {name=MTAIL w=0.5u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 150 0 0 {name=MTAIL w=0.15u l=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 660 60 660 120 {lab=TAIL}
 C {lab_pin.sym} 620 150 0 0 {name=l8 lab=IB_REG}
 N 660 150 660 300 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 0 {name=MPASS w=10u l=0.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 -400 1100 -300 {lab=VDD}
-N 1040 -130 1040 -300 {lab=GATE}
+C {lab_pin.sym} 1040 -300 0 0 {name=l13 lab=GATE}
 N 1040 -300 1060 -300 {lab=GATE}
 N 1100 -270 1100 170 {lab=VQ}
-C {sg13g2_pr/cap_cmim.sym} 980 -100 0 0 {name=CC model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
-N 980 -70 1100 -70 {lab=VQ}
-T {CC, 5.4 pF} 880 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 760 -100 0 0 {name=CD model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 -70 0 0 {name=l12 lab=VSS}
+T {CD, 1.35 pF} 640 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MDIODE w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1220 -400 1220 -300 {lab=VDD}
+N 1220 -270 1220 -240 {lab=GATE}
+N 1220 -240 1220 -60 {lab=GATE}
+N 1180 -300 1180 -240 {lab=GATE}
+N 1180 -240 1220 -240 {lab=GATE}
+C {lab_pin.sym} 1180 -300 0 0 {name=l14 lab=GATE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -30 0 0 {name=MSA w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -30 0 0 {name=l15 lab=VREF}
+C {lab_pin.sym} 1220 -30 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -30 0 1 {name=MSB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -30 0 1 {name=l17 lab=VFB}
+C {lab_pin.sym} 1340 -30 0 0 {name=l18 lab=VSS}
+N 1340 -400 1340 -60 {lab=VDD}
+N 1220 0 1220 40 {lab=STEER}
+N 1220 40 1280 40 {lab=STEER}
+N 1280 40 1340 40 {lab=STEER}
+N 1340 0 1340 40 {lab=STEER}
+C {lab_wire.sym} 1320 40 0 0 {name=l19 lab=STEER}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=MGM w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1280 40 1280 70 {lab=STEER}
+C {lab_pin.sym} 1240 100 0 0 {name=l20 lab=DRIVE}
+C {lab_pin.sym} 1280 100 0 1 {name=l21 lab=VSS}
+N 1280 130 1280 300 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 200 0 0 {name=MBLEED w=1.5u l=16u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 200 0 0 {name=l9 lab=IB_REG}
 N 1100 200 1100 300 {lab=VSS}
@@ -126,30 +152,43 @@ N -320 -300 -280 -300 {lab=VPB}
 N -300 -300 -300 -240 {lab=VPB}
 N -360 -240 -300 -240 {lab=VPB}
 C {lab_wire.sym} -360 -100 0 0 {name=l10 lab=VPB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -300 0 0 {name=MVSRC w=16u l=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -300 0 0 {name=MVSRC w=8u l=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -240 -400 -240 -300 {lab=VDD}
-T {1:4 into VREF, 20 nA.
-4u/40u units match
-within 1%.} -150 -330 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=MVTOP w=4u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 -300 0 0 {name=l22 lab=VPB}
+N -80 -400 -80 -300 {lab=VDD}
+N -80 -270 -80 -20 {lab=SCG}
+C {lab_wire.sym} -80 -200 0 0 {name=l23 lab=SCG}
+T {1:2 into VREF, 10 nA, and
+1:1 into SCG, 5 nA. 4u/40u
+units match within 1%.} -40 -350 0 0 0.25 0.25 {}
 N -240 -270 -240 -60 {lab=VREF}
 N -240 -150 340 -150 {lab=VREF}
 N 340 -150 340 0 {lab=VREF}
 N 340 0 380 0 {lab=VREF}
 C {lab_wire.sym} 100 -150 0 0 {name=l2 lab=VREF}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -60 0 0 {name=MVREF w=0.3u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -60 0 0 {name=MVREF w=0.3u l=80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -240 -30 -240 40 {lab=VPTAT}
 N -280 -60 -280 0 {lab=VPTAT}
 N -280 0 -240 0 {lab=VPTAT}
 C {lab_wire.sym} -240 20 0 0 {name=l11 lab=VPTAT}
-T {VSG 0.57 V. Near moderate
+T {VSG 0.56 V. Near moderate
 inversion its VSG barely
 moves with temperature.
-Its well is on its source.} -150 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -240 70 0 0 {name=RV w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=83 m=1}
+Its well is on its source.} -40 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 70 0 0 {name=MSCB w=0.3u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 70 0 0 {name=l24 lab=SCG}
+C {lab_pin.sym} -240 70 0 1 {name=l25 lab=VSS}
 N -240 100 -240 300 {lab=VSS}
-T {84 legs of 200 um, 8.7 Mohm,
-0.17 V at 20 nA. Its length
-sets VQ, 2 mV a leg.} -120 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 10 0 0 {name=MSCT w=3.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 10 0 1 {name=l26 lab=VSS}
+N -120 10 -120 -40 {lab=SCG}
+N -120 -40 -80 -40 {lab=SCG}
+N -80 40 -240 40 {lab=VPTAT}
+T {Self-cascode: VPTAT is Vt ln(1 + 3 S_T/S_B)
+with MSCT at 5 nA and MSCB at 15 nA, about
+0.18 V, set by ratios alone. MSCT's width
+sets VQ, about 2.5 mV for 0.1 um.} -60 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 220 -60 0 0 {name=CV model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 220 -150 220 -90 {lab=VREF}
 N 220 -30 220 300 {lab=VSS}
