@@ -8,39 +8,40 @@ T {BIAS AND REFERENCE} -700 -520 0 0 0.45 0.45 {}
 T {OTA} 380 -520 0 0 0.45 0.45 {}
 T {PASS DEVICE AND BLEED} 960 -520 0 0 0.45 0.45 {}
 T {OUTPUT CAPACITOR} 1380 -520 0 0 0.45 0.45 {}
-T {VREF is the VSG of one lv PMOS plus a PTAT drop: 20 nA,
-twice the reference current, in rppd of the same kind
-as the reference's own R1. The drop is the PTAT voltage
-of R1 times a resistor ratio, so it does not move when
-the lv and hv devices move apart. VQ rises about 1 mV/K,
-which follows the starve current and narrows the spread
-of the gate edge. VQ sits within a few mV of VREF.} -700 340 0 0 0.25 0.25 {}
-T {The mirror diode is on the VFB side, so GATE
-rises with VQ and drives MPASS directly, from
-near VDD down to about 0.55 V. CC splits the
-poles: GATE is dominant, and the pole at VQ
-stays above the unity gain frequency with no
-load. The tail is one 2.5 nA unit.} 380 340 0 0 0.25 0.25 {}
-T {MPASS is sized for 1.5 uA at slow_cold with GATE
-well above the OTA's lowest output. The core's
-bias leg draws 9 to 17 nA from VQ, and MBLEED
-adds 7.5 nA. Both set the pole at VQ with no
-load, so they set the phase margin there.} 960 340 0 0 0.25 0.25 {}
+T {VREF is the VSG of one lv PMOS at 10 nA plus VPTAT,
+the drop of a self-cascode (MSCT over MSCB). VPTAT is
+set by device and current ratios alone, so it does not
+follow the copied current's mismatch or the lv and hv
+devices moving apart. VQ rises about 0.6 mV/K, which
+follows the starve current and narrows the spread of
+the gate edge. VQ sits within a few mV of VREF.} -700 340 0 0 0.25 0.25 {}
+T {The OTA integrates the error on CD, so DRIVE
+sets MGM's current and VQ's DC level. MSA and
+MSB steer that current into MDIODE with VQ's
+error, which gives the loop a zero below its
+unity-gain frequency at every load. CD and the
+0.5 nA tail set the zero, and CD holds DRIVE
+to VSS, so a VDD step does not reach MGM.} 380 340 0 0 0.25 0.25 {}
+T {MPASS is ten MDIODE fingers, so its VSG is set
+by MDIODE's current and follows VDD. The core's
+bias leg draws 9 to 17 nA from VQ and MBLEED adds
+7.5 nA. Both set the loop gain with no load, so
+they set the phase margin there.} 960 340 0 0 0.25 0.25 {}
 T {C_Q is about 28 pF at every corner, for a droop
 near 4% with C_G of 1.15 pF. CQ's m is the knob,
 with MCQ at twice that, MIM over MOS in one
 footprint. MCQ is thick oxide, because thin oxide
 leaks through the gate.} 1380 340 0 0 0.25 0.25 {}
-T {lv input, same
+T {hv input, same
 device as MFB} 240 20 0 0 0.25 0.25 {}
-T {tail, 2.5 nA,
-one MBIAS finger} 680 240 0 0 0.25 0.25 {}
-T {lv input, 2u/8u
-for a 3 mV offset} 930 20 0 0 0.25 0.25 {}
-T {mirror
-output} 310 -280 0 0 0.25 0.25 {}
+T {tail, 0.5 nA, a fifth
+of an MBIAS finger} 680 240 0 0 0.25 0.25 {}
+T {hv input, 1u/16u, so
+TAIL sits near 0.25 V} 930 20 0 0 0.25 0.25 {}
 T {diode
-load} 940 -280 0 0 0.25 0.25 {}
+load} 310 -280 0 0 0.25 0.25 {}
+T {mirror
+output} 940 -280 0 0 0.25 0.25 {}
 T {pass} 1120 -250 0 0 0.25 0.25 {}
 T {bleed, 7.5 nA,
 same unit as MBIAS} 1120 245 0 0 0.25 0.25 {}
@@ -73,6 +74,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 1 {name=MLOADB w=1u l=8u ng=1 m=1 mode
 N 880 -400 880 -300 {lab=VDD}
 N 880 -270 880 -30 {lab=DRIVE}
 N 760 -130 880 -130 {lab=DRIVE}
+N 680 -130 760 -130 {lab=DRIVE}
 C {lab_wire.sym} 840 -130 0 0 {name=l4 lab=DRIVE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MREF w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 0 0 1 {name=l5 lab=VSS}
@@ -83,7 +85,7 @@ N 920 0 960 0 {lab=VFB}
 N 880 30 880 60 {lab=TAIL}
 N 420 60 880 60 {lab=TAIL}
 C {lab_wire.sym} 600 60 0 0 {name=l7 lab=TAIL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 150 0 0 {name=MTAIL w=0.15u l=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 150 0 0 {name=MTAIL w=0.5u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 660 60 660 120 {lab=TAIL}
 C {lab_pin.sym} 620 150 0 0 {name=l8 lab=IB_REG}
 N 660 150 660 300 {lab=VSS}
@@ -92,9 +94,31 @@ N 1100 -400 1100 -300 {lab=VDD}
 C {lab_pin.sym} 1040 -300 0 0 {name=l13 lab=GATE}
 N 1040 -300 1060 -300 {lab=GATE}
 N 1100 -270 1100 170 {lab=VQ}
-C {sg13g2_pr/cap_cmim.sym} 760 -100 0 0 {name=CD model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -100 0 0 {name=CD model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -70 0 0 {name=l12 lab=VSS}
-T {CD, 1.35 pF} 640 -110 0 0 0.25 0.25 {}
+T {CD, 1.73 pF} 790 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -250 0 0 {name=MSTP w=1u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -250 0 0 {name=l27 lab=VPB}
+N 560 -400 560 -250 {lab=VDD}
+N 560 -220 560 -160 {lab=START}
+C {lab_wire.sym} 600 -190 0 0 {name=l28 lab=START}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -130 0 0 {name=MSTN w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -130 0 0 {name=l29 lab=VQ}
+C {lab_pin.sym} 560 -130 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 560 -100 0 1 {name=l31 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -190 0 0 {name=MSTF w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 560 -190 640 -190 {lab=START}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=MSTQ w=4u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -300 0 0 {name=l32 lab=VPB}
+N 680 -400 680 -300 {lab=VDD}
+N 680 -270 680 -220 {lab=SUP}
+C {lab_wire.sym} 680 -240 0 0 {name=l34 lab=SUP}
+C {lab_pin.sym} 680 -190 0 1 {name=l33 lab=VSS}
+N 680 -160 680 -130 {lab=DRIVE}
+T {start-up: MSTQ charges CD through
+MSTF while VQ is under about 0.2 V.
+MSTF's gate is then at VSS, under
+its source, so it leaks nothing.} 440 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MDIODE w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -400 1220 -300 {lab=VDD}
 N 1220 -270 1220 -240 {lab=GATE}
@@ -154,13 +178,13 @@ N -360 -240 -300 -240 {lab=VPB}
 C {lab_wire.sym} -360 -100 0 0 {name=l10 lab=VPB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -300 0 0 {name=MVSRC w=8u l=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -240 -400 -240 -300 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=MVTOP w=4u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=MVTOP w=2u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -300 0 0 {name=l22 lab=VPB}
 N -80 -400 -80 -300 {lab=VDD}
 N -80 -270 -80 -20 {lab=SCG}
 C {lab_wire.sym} -80 -200 0 0 {name=l23 lab=SCG}
 T {1:2 into VREF, 10 nA, and
-1:1 into SCG, 5 nA. 4u/40u
+1:0.5 into SCG, 2.5 nA. 4u/40u
 units match within 1%.} -40 -350 0 0 0.25 0.25 {}
 N -240 -270 -240 -60 {lab=VREF}
 N -240 -150 340 -150 {lab=VREF}
@@ -180,15 +204,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -260 70 0 0 {name=MSCB w=0.3u l=40u ng=1 m=1 mode
 C {lab_pin.sym} -280 70 0 0 {name=l24 lab=SCG}
 C {lab_pin.sym} -240 70 0 1 {name=l25 lab=VSS}
 N -240 100 -240 300 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 10 0 0 {name=MSCT w=3.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 10 0 0 {name=MSCT w=3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 10 0 1 {name=l26 lab=VSS}
 N -120 10 -120 -40 {lab=SCG}
 N -120 -40 -80 -40 {lab=SCG}
 N -80 40 -240 40 {lab=VPTAT}
-T {Self-cascode: VPTAT is Vt ln(1 + 3 S_T/S_B)
-with MSCT at 5 nA and MSCB at 15 nA, about
+T {Self-cascode: VPTAT is near Vt ln(1 + 5 S_T/S_B)
+with MSCT at 2.5 nA and MSCB at 12.5 nA, about
 0.18 V, set by ratios alone. MSCT's width
-sets VQ, about 2.5 mV for 0.1 um.} -60 140 0 0 0.25 0.25 {}
+sets VQ, about 1.2 mV for 0.1 um.} -60 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 220 -60 0 0 {name=CV model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 220 -150 220 -90 {lab=VREF}
 N 220 -30 220 300 {lab=VSS}
