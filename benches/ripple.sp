@@ -34,9 +34,10 @@ foreach level 0 1
   tran 5n 60u 0 20n
 
   * rail shift from the operating point, over the whole run
-  meas tran vq_start find v(xdut.vq) at=0
-  meas tran vq_high max v(xdut.vq) from=0 to=60u
-  meas tran vq_low min v(xdut.vq) from=0 to=60u
+  * Taken from this run's own vector, because a failed meas would keep the last run's value.
+  let vq_start = v(xdut.vq)[0]
+  let vq_high = vecmax(v(xdut.vq))
+  let vq_low = vecmin(v(xdut.vq))
   meas tran vq_max max v(xdut.vq) from=40u to=60u
   meas tran vq_min min v(xdut.vq) from=40u to=60u
   meas tran vdd_max max v(vdd) from=40u to=60u
