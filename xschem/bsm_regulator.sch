@@ -12,9 +12,8 @@ T {VREF is the VSG of one lv PMOS at 10 nA plus VPTAT,
 the drop of a self-cascode (MSCT over MSCB). VPTAT is
 set by device and current ratios alone, so it does not
 follow the copied current's mismatch or the lv and hv
-devices moving apart. VQ rises about 0.6 mV/K, which
-follows the starve current and narrows the spread of
-the gate edge. VQ sits within a few mV of VREF.} -700 340 0 0 0.25 0.25 {}
+devices moving apart. VQ sits within a few mV of
+VREF.} -700 340 0 0 0.25 0.25 {}
 T {The OTA integrates the error on CD, so DRIVE
 sets MGM's current and VQ's DC level. MSA and
 MSB steer that current into MDIODE with VQ's
@@ -211,7 +210,7 @@ N -120 -40 -80 -40 {lab=SCG}
 N -80 40 -240 40 {lab=VPTAT}
 T {Self-cascode: VPTAT is near Vt ln(1 + 5 S_T/S_B)
 with MSCT at 2.5 nA and MSCB at 12.5 nA, about
-0.18 V, set by ratios alone. MSCT's width
+0.175 V at typical, set by ratios alone. MSCT's width
 sets VQ, about 1.2 mV for 0.1 um.} -60 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 220 -60 0 0 {name=CV model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 220 -150 220 -90 {lab=VREF}

@@ -213,78 +213,85 @@ statement of the core before R_FEED.
 
 ## Regulator
 
-The regulator's OTA is a five-transistor stage whose current-mirror output drives the pass
-device's gate (GATE) directly, so the gate reaches from near VDD down to about 0.55 V and the pass
-current is no longer capped by the tail. The mirror diode sits on the VFB side. CC, a MIM
-capacitor from GATE to VQ, splits the poles: GATE is the dominant pole, and the pole at VQ (the
-pass transconductance over C_Q) stays above the unity-gain frequency with no load, where the pass
-carries only the core's bias leg and MBLEED. A load raises that pole, so the margin grows with it.
-VREF is unchanged in kind, the VSG of one lv PMOS plus a PTAT drop in rppd.
+The pass device MPASS is a mirror of a PMOS diode MDIODE (ten fingers to one), so its VSG is set by
+a current and follows VDD at every frequency. MGM, a thick-oxide NMOS gated from DRIVE, sets that
+current from VSS, and the pair MSA and MSB steers it into MDIODE with the error between VREF and
+VQ. An OTA with an hv input pair integrates the same error on CD, a MIM capacitor from DRIVE to
+VSS, so DRIVE holds VQ's DC level and the pair gives the loop its proportional path. The loop is
+then an integrator at VQ with a zero below its unity-gain frequency at every load. Its gain
+through the pair grows with MGM's current, so the unity-gain frequency rises with the load and the
+margin with it. No capacitor ties a node that sets a current to VQ, so a step of VDD reaches
+neither MDIODE nor MGM.
+
+VREF is the VSG of one lv PMOS (MVREF, 10 nA) on VPTAT, the drop of a self-cascode of two lv NMOS
+(MSCT at 2.5 nA over MSCB at 12.5 nA). VPTAT is near Vt ln(1 + 5 S_T/S_B), 0.175 V at typical, set
+by device and current ratios alone, so it follows neither the copied current's mismatch nor the lv
+and hv devices moving apart. MSCT's width is the knob for VQ (about 1.2 mV for 0.1 um).
+
+A start-up path charges CD with 5 nA from MSTQ through MSTF while VQ is under about 0.2 V (MSTN
+and MSTP sense it). In operation MSTF's gate is at VSS, under its source on DRIVE, so it leaks
+nothing into the integrator.
 
 | Device | Size | Use |
 |---|---|---|
-| MREF, MFB | lv NMOS, W/L = 2/8 um | input pair on VREF and VFB |
-| MLOADB, MLOADA | lv PMOS, W/L = 1/4 um | mirror, diode on the VFB side |
-| MTAIL | hv NMOS, W/L = 0.5/16 um | tail, one 2.5 nA finger of MBIAS |
-| MPASS | lv PMOS, W/L = 10/0.5 um, 10 fingers | pass device |
-| CC | MIM, 60 by 60 um (5.4 pF) | Miller capacitor, GATE to VQ |
+| MREF, MFB | hv NMOS, W/L = 1/16 um | OTA input pair on VREF and VFB |
+| MLOADA, MLOADB | lv PMOS, W/L = 1/8 um | mirror, diode on the VREF side |
+| MTAIL | hv NMOS, W/L = 0.5/80 um | OTA tail, about 0.5 nA |
+| CD | MIM, 34 by 34 um (1.73 pF) | integrator on DRIVE |
+| MGM | hv NMOS, W/L = 1/8 um | sets the current into the pair |
+| MSA, MSB | hv NMOS, W/L = 4/2 um | steering pair on VREF and VFB |
+| MDIODE, MPASS | lv PMOS, W/L = 1/0.5 um, one and ten fingers | gate diode and pass device |
 | MBLEED | hv NMOS, W/L = 1.5/16 um, 3 fingers | 7.5 nA on VQ |
 | CQ over MCQ | 14 MIM squares of 20 um over 28 hv NMOS of 10 by 20 um | C_Q |
 | MVLEG | hv NMOS, W/L = 1/16 um, 2 fingers | 5 nA from IB_REG |
-| MVDIODE, MVSRC | lv PMOS, units of W/L = 4/40 um, 1 to 4 | 20 nA into VREF |
-| MVREF, RV | lv PMOS W/L = 0.3/40 um, rppd of 84 legs of 200 um (8.7 Mohm) | VREF |
+| MVDIODE, MVSRC, MVTOP | lv PMOS, units of W/L = 4/40 um, 1 to 2 and to 0.5 | 10 nA into VREF, 2.5 nA into SCG |
+| MVREF | lv PMOS, W/L = 0.3/80 um | VSG of VREF |
+| MSCT, MSCB | lv NMOS, W/L = 3/2 um and 0.3/40 um | self-cascode, VPTAT |
+| MSTP, MSTN, MSTQ, MSTF | lv, W/L = 1/40, 0.3/2, 4/40, 0.3/2 um | start-up |
 
-C_Q's knob is CQ's m, with MCQ at twice that, so the MIM and the MOS share one footprint. 14
-squares give a droop of 4.06, 4.14 and 3.99 % at typical, slow_cold and fast_hot (transition
-bench), so C_Q is about 28 pF at every corner with C_G of 1.15 pF. MCQ's gate sits at VQ, near
-its threshold at slow_cold, where the MIM's cap corner moves the other way.
-
-The loop bench loads VQ with the slew current of a rising edge at its own corner and then with
-a DC load of twice that, at least 1.2 uA (twice the 0.58 uA of fast_hot), and prints the drop
-from the unloaded rail. These figures come from `signoff sim signoff/bsm868.toml BENCH --corner
-CORNER --samples 0` on commit f559cca, with the extracted core.
+The figures below come from `signoff sim signoff/bsm868.toml BENCH --corner CORNER --samples 0`
+on commit 3e025b6, with the extracted core. The ripple rows, and the loop rows at typical and
+slow_cold, were run again on 1abdcb2, which changes only the ripple bench's rail shift reading. The loop bench loads VQ
+with the slew current of a rising edge at its own corner and then with 1.2 uA in DC.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| VQ with no load, DATA low and high (V) | 0.741, 0.741 | 0.753, 0.753 | 0.744, 0.743 |
-| edge load (uA) | 0.407 | 0.304 | 0.581 |
-| vq_drop_pct at 1.2 uA, DATA low and high (%) | 0.48, 0.47 | 0.48, 0.48 | 0.56, 0.50 |
-| phase margin with no load (deg) | 66.7, 68.0 | 68.4, 68.2 | 66.4, 71.7 |
-| phase margin at the edge load and at 1.2 uA (deg) | 88.6 to 89.4 | 88.7 to 89.5 | 88.5 to 89.1 |
-| unity-gain frequency (kHz) | 1.13 to 1.23 | 0.90 to 0.96 | 1.42 to 1.61 |
-| ripple (mV p-p) | 3.74 | 4.55 | 2.68 |
-| VQ in the ripple bench's window (V) | 0.795 | 0.811 | 0.793 |
-| startup, rail ratio | 1.00 | 1.00 | 1.00 |
-| transition, rise and fall (us) | 2.82, 2.82 | 3.94, 4.03 | 1.93, 1.90 |
+| VQ with no load (V) | 0.741 | 0.758 | 0.720 |
+| edge load (uA) | 0.407 | 0.305 | 0.574 |
+| vq_drop_pct at 1.2 uA, both DATA states (%) | 0.020 | 0.021 to 0.022 | 0.066 to 0.075 |
+| phase margin with no load, DATA low and high (deg) | 58.1, 60.6 | 59.9, 59.8 | 57.6, 66.9 |
+| phase margin at the edge load and at 1.2 uA (deg) | 88.9 to 90.4 | 89.0 to 90.9 | 88.8 to 90.0 |
+| unity-gain frequency, no load to 1.2 uA (kHz) | 1.8 to 73 | 1.5 to 70 | 2.2 to 70 |
+| ripple (mV p-p) | 0.37 | 0.32 | 0.57 |
+| rail_shift (mV) | 0.73 | 0.61 | 1.21 |
+| startup, rail ratio | 1.000 | 1.000 | 1.000 |
+| transition, both edges (us) | 2.76 to 2.80 | 3.90 to 4.03 | 1.83 to 1.85 |
+| droop (%) | 4.32 | 4.47 | 4.22 |
+| delta_c (fF) | 223.7 | 233.9 | 208.4 |
 
-Under 30 mismatch samples at typical (`signoff sim signoff/bsm868.toml transition --corner
-typical --samples 30 -j 2` on commit f559cca) VQ has a sigma of 17.7 mV, mean plus and minus 3
-sigma 0.685 to 0.792 V, against 12.8 mV before. The VREF leg of 5 nA is half the size it was, and
-the OTA's own offset now reaches VQ in full. Every edge lies between 2.41 and 3.35 us.
+The ripple bench's supply starts at its lower level, so its mean steps up 50 mV at the first edge.
+rail_shift is VQ's largest excursion over the whole run from its operating point. The same bench
+with the regulator of commit 5c56a54 gives 3.1 to 3.5 mV, and with that of f559cca, whose Miller
+capacitor held the pass gate to VQ, 60.7 mV at typical (both from a copy of the run deck with the
+regulator netlist swapped).
 
-Power at typical is 134.1 nW (power bench), of which the regulator draws 45.9 nW and the reference
-49.5 nW (power_split bench, through build/plots/bsm868.toml). The regulator's own branches are the
-5 nA leg, 20 nA into VREF, the 2.5 nA tail and the 7.5 nA bleed, 35 nA in all against 47.5 nA
-before.
+Under 30 mismatch samples at typical (`signoff sim signoff/bsm868.toml transition --corner typical
+--samples 30 -j 2` on commit 3e025b6) VQ has a sigma of 7.8 mV, mean plus and minus 3 sigma 0.720
+to 0.767 V, against 17.7 mV with RV. Every edge lies between 2.30 and 3.11 us.
 
-The loop is slow with no load (about 1 kHz), so a step of the supply's mean reaches VQ until the
-loop has moved GATE. The ripple bench starts its square wave at the lower supply level, so its
-mean steps up by 50 mV at the start, and VQ still stands 50 to 60 mV high in the window of 40 to
-60 us. The ripple row reads the slope of that recovery there, not the ripple itself. A gate
-drive that follows VDD, a current-mode drive or compensation into a cascode node, is the way to a
-fast line response.
+Power at typical is 132.0 nW (power bench), of which the regulator draws 44.8 nW and the reference
+49.5 nW (power_split bench, through build/plots/bsm868.toml, same commit). The regulator's own
+branches are the 5 nA leg, 10 nA into VREF, 2.5 nA into SCG, the 0.5 nA tail, 1.25 nA in MSTP,
+the 7.5 nA bleed and MGM's current, about 4 nA with no load, so about 31 nA in all.
 
-The line sensitivity is 52 mV/V from 1.1 to 1.32 V at typical (supply_compare bench, VQ from
-0.735 to 0.747 V). With a loop gain of 50 to 79 dB at 1 mHz (loop bench) it is VREF's, which follows
-the reference's output current.
+The drawn area is estimated from the devices at about 10,000 um2, against 27,000 um2 with RV
+and CC. C_Q is about 6,200 um2, and the devices fit a block of about 90 by 35 um, set by the 80 um
+channels of MVREF and MTAIL. A floorplan in two parts:
 
-The drawn area is estimated from the devices at about 27,000 um2, of which RV is about 15,100 um2
-(84 legs at a 0.9 um pitch), C_Q about 6,200 um2 and CC about 3,800 um2. A floorplan in three rows:
-
-- RV as one array of 84 legs with a dummy leg at each end, about 78 um wide and 205 um tall.
-- C_Q as two rows of seven MIM squares over their hv MOS, about 154 by 44 um, and CC beside it.
-- The OTA, the VREF mirrors and MBIAS in one row of long-channel devices with dummies, about
-  150 by 15 um, with MPASS and MBLEED at the C_Q end.
+- C_Q as two rows of seven MIM squares over their hv MOS, about 154 by 44 um.
+- The devices in rows of long-channel devices with dummies, about 90 by 35 um, the lv PMOS units
+  in one well. CD (34 by 34 um) and CV (10 by 10 um) sit side by side over this block, MIM over
+  MOS and never over another MIM.
 
 ## Layout
 
