@@ -32,6 +32,12 @@ foreach level 0 1
     alter vdin dc = $&vdata
   end
   tran 5n 60u 0 20n
+
+  * rail shift from the operating point, over the whole run
+  * Taken from this run's own vector, because a failed meas would keep the last run's value.
+  let vq_start = v(xdut.vq)[0]
+  let vq_high = vecmax(v(xdut.vq))
+  let vq_low = vecmin(v(xdut.vq))
   meas tran vq_max max v(xdut.vq) from=40u to=60u
   meas tran vq_min min v(xdut.vq) from=40u to=60u
   meas tran vdd_max max v(vdd) from=40u to=60u
@@ -39,6 +45,12 @@ foreach level 0 1
   let ripple = (vq_max - vq_min)*1e3
   echo "vq_v = $&vq_min"
   echo "rail_ripple_mvpp = $&ripple"
+  let shift = (vq_high - vq_start)*1e3
+  if vq_start - vq_low > vq_high - vq_start
+    let shift = (vq_start - vq_low)*1e3
+  end
+  echo "vq_start_v = $&vq_start"
+  echo "rail_shift_mv = $&shift"
 end
 .endc
 .end

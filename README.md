@@ -211,6 +211,88 @@ bench reads within 0.16 % of its ~1 ps reference (`make step-reference STEP_LEVE
 PROBE_CORNERS=fast_hot` on commit 1c1e351). doc/amplitude_bursts.rst keeps the burst-based
 statement of the core before R_FEED.
 
+## Regulator
+
+The pass device MPASS is a mirror of a PMOS diode MDIODE (ten fingers to one), so its VSG is set by
+a current and follows VDD at every frequency. MGM, a thick-oxide NMOS gated from DRIVE, sets that
+current from VSS, and the pair MSA and MSB steers it into MDIODE with the error between VREF and
+VQ. An OTA with an hv input pair integrates the same error on CD, a MIM capacitor from DRIVE to
+VSS, so DRIVE holds VQ's DC level and the pair gives the loop its proportional path. The loop is
+then an integrator at VQ with a zero below its unity-gain frequency at every load. Its gain
+through the pair grows with MGM's current, so the unity-gain frequency rises with the load and the
+margin with it. No capacitor ties a node that sets a current to VQ, so a step of VDD reaches
+neither MDIODE nor MGM.
+
+VREF is the VSG of one lv PMOS (MVREF, 10 nA) on VPTAT, the drop of a self-cascode of two lv NMOS
+(MSCT at 2.5 nA over MSCB at 12.5 nA). VPTAT is near Vt ln(1 + 5 S_T/S_B), 0.175 V at typical, set
+by device and current ratios alone, so it follows neither the copied current's mismatch nor the lv
+and hv devices moving apart. MSCT's width is the knob for VQ (about 1.2 mV for 0.1 um).
+
+A start-up path charges CD with 5 nA from MSTQ through MSTF while VQ is under about 0.2 V (MSTN
+and MSTP sense it). In operation MSTF's gate is at VSS, under its source on DRIVE, so it leaks
+nothing into the integrator.
+
+| Device | Size | Use |
+|---|---|---|
+| MREF, MFB | hv NMOS, W/L = 1/16 um | OTA input pair on VREF and VFB |
+| MLOADA, MLOADB | lv PMOS, W/L = 1/8 um | mirror, diode on the VREF side |
+| MTAIL | hv NMOS, W/L = 0.5/80 um | OTA tail, about 0.5 nA |
+| CD | MIM, 34 by 34 um (1.73 pF) | integrator on DRIVE |
+| MGM | hv NMOS, W/L = 1/8 um | sets the current into the pair |
+| MSA, MSB | hv NMOS, W/L = 4/2 um | steering pair on VREF and VFB |
+| MDIODE, MPASS | lv PMOS, W/L = 1/0.5 um, one and ten fingers | gate diode and pass device |
+| MBLEED | hv NMOS, W/L = 1.5/16 um, 3 fingers | 7.5 nA on VQ |
+| CQ over MCQ | 14 MIM squares of 20 um over 28 hv NMOS of 10 by 20 um | C_Q |
+| MVLEG | hv NMOS, W/L = 1/16 um, 2 fingers | 5 nA from IB_REG |
+| MVDIODE, MVSRC, MVTOP | lv PMOS, units of W/L = 4/40 um, 1 to 2 and to 0.5 | 10 nA into VREF, 2.5 nA into SCG |
+| MVREF | lv PMOS, W/L = 0.3/80 um | VSG of VREF |
+| MSCT, MSCB | lv NMOS, W/L = 3/2 um and 0.3/40 um | self-cascode, VPTAT |
+| MSTP, MSTN, MSTQ, MSTF | lv, W/L = 1/40, 0.3/2, 4/40, 0.3/2 um | start-up |
+
+The figures below come from `signoff sim signoff/bsm868.toml BENCH --corner CORNER --samples 0`
+on commit 3e025b6, with the extracted core. The ripple rows, and the loop rows at typical and
+slow_cold, were run again on 1abdcb2, which changes only the ripple bench's rail shift reading. The loop bench loads VQ
+with the slew current of a rising edge at its own corner and then with 1.2 uA in DC.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| VQ with no load (V) | 0.741 | 0.758 | 0.720 |
+| edge load (uA) | 0.407 | 0.305 | 0.574 |
+| vq_drop_pct at 1.2 uA, both DATA states (%) | 0.020 | 0.021 to 0.022 | 0.066 to 0.075 |
+| phase margin with no load, DATA low and high (deg) | 58.1, 60.6 | 59.9, 59.8 | 57.6, 66.9 |
+| phase margin at the edge load and at 1.2 uA (deg) | 88.9 to 90.4 | 89.0 to 90.9 | 88.8 to 90.0 |
+| unity-gain frequency, no load to 1.2 uA (kHz) | 1.8 to 73 | 1.5 to 70 | 2.2 to 70 |
+| ripple (mV p-p) | 0.37 | 0.32 | 0.57 |
+| rail_shift (mV) | 0.73 | 0.61 | 1.21 |
+| startup, rail ratio | 1.000 | 1.000 | 1.000 |
+| transition, both edges (us) | 2.76 to 2.80 | 3.90 to 4.03 | 1.83 to 1.85 |
+| droop (%) | 4.32 | 4.47 | 4.22 |
+| delta_c (fF) | 223.7 | 233.9 | 208.4 |
+
+The ripple bench's supply starts at its lower level, so its mean steps up 50 mV at the first edge.
+rail_shift is VQ's largest excursion over the whole run from its operating point. The same bench
+with the regulator of commit 5c56a54 gives 3.1 to 3.5 mV, and with that of f559cca, whose Miller
+capacitor held the pass gate to VQ, 60.7 mV at typical (both from a copy of the run deck with the
+regulator netlist swapped).
+
+Under 30 mismatch samples at typical (`signoff sim signoff/bsm868.toml transition --corner typical
+--samples 30 -j 2` on commit 3e025b6) VQ has a sigma of 7.8 mV, mean plus and minus 3 sigma 0.720
+to 0.767 V, against 17.7 mV with RV. Every edge lies between 2.30 and 3.11 us.
+
+Power at typical is 132.0 nW (power bench), of which the regulator draws 44.8 nW and the reference
+49.5 nW (power_split bench, through build/plots/bsm868.toml, same commit). The regulator's own
+branches are the 5 nA leg, 10 nA into VREF, 2.5 nA into SCG, the 0.5 nA tail, 1.25 nA in MSTP,
+the 7.5 nA bleed and MGM's current, about 4 nA with no load, so about 31 nA in all.
+
+The drawn area is estimated from the devices at about 10,000 um2, against 27,000 um2 with RV
+and CC. C_Q is about 6,200 um2, and the devices fit a block of about 90 by 35 um, set by the 80 um
+channels of MVREF and MTAIL. A floorplan in two parts:
+
+- C_Q as two rows of seven MIM squares over their hv MOS, about 154 by 44 um.
+- The devices in rows of long-channel devices with dummies, about 90 by 35 um, the lv PMOS units
+  in one well. CD (34 by 34 um) and CV (10 by 10 um) sit side by side over this block, MIM over
+  MOS and never over another MIM.
+
 ## Layout
 
 bsm_core is drawn by layout/bsm_core.tcl with Magic's own device generators and wires placed by
