@@ -13,15 +13,17 @@ transponders", Microelectronics Journal, 2005, Section 2.
 VDD ──┬───────────────────┬─────────────────────────────────────────────────────────────┐
       │                   │                                                             │
  bsm_reference ─IB_REG─► bsm_regulator ──VQ──► bsm_core                                 │
- beta multiplier,         lv PMOS VSG + PTAT    DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─FEED─ R_FEED ─G─┬─ C_IN ─ ANT
+ beta multiplier,         VSG on self-cascode   DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─FEED─ R_FEED ─G─┬─ C_IN ─ ANT
  start-up ─────IB_DRV──────────────────────────► starve mirrors     (PMOS well on VDD)           │               M1
-      │                   │ OTA, PMOS pass, C_Q                                                 C_FEED           VSS
+      │                   │ pass on a diode, C_Q                                                C_FEED           VSS
                                                                                                  VSS
 VSS ──┴───────────────────┴─────────────────────────────────────────────────────────────┘
 ```
 
-VQ rests on one lv PMOS source-gate voltage plus the reference's PTAT current in rppd, the
-resistor type of the beta multiplier, so it holds when the kit draws its lv and hv devices apart.
+VQ rests on one lv PMOS source-gate voltage over the PTAT drop of a self-cascode of two lv NMOS,
+which device and current ratios alone set, so the regulator holds no resistor. Its pass device is
+a mirror of a diode on VDD, so a step of VDD leaves the pass current where it was, and the loop
+holds VQ within 0.1 % under 1.2 uA of DC load (section "Regulator").
 M2 is a thick-oxide NMOS (sg13_hv_nmos, 0.3/2 um) gated from VDD beside an lv PMOS gated from VSS,
 and it feeds G through R_FEED (rhigh, about 180 kohm) with C_FEED (cmim, 54 fF) from its side to
 VSS. A reader keeps its carrier on while the tag answers, and G swings about 0.8 of ANT in the
