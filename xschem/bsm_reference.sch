@@ -113,7 +113,7 @@ C {sg13g2_pr/cap_cpara.sym} 860 -170 0 0 {name=C2 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 860 -140 0 1 {name=l11 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 1 {name=MP3 l=20u w=4.96u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1020 -400 1020 -300 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP4 l=20u w=4.45u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP4 l=20u w=4.27u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -400 1220 -300 {lab=VDD}
 N 1060 -300 1180 -300 {lab=pgate}
 C {lab_wire.sym} 1150 -300 0 0 {name=l10 lab=pgate}
