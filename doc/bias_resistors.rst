@@ -370,10 +370,77 @@ The worst spread of the RF device is 2.34:1 (4.264 us over 1.826 us), and its ge
 2.79 us sits 2.4 % above the middle of 1.65 to 4.5 us. The regulator on these commits is the
 one with the larger C_Q.
 
+With the regulator of commit 3e025b6 (below) the edges came out faster, so MP4 went to 4.27 um
+(commit d0c6c01). ``signoff sim signoff/bsm868.toml transition --corner slow_cold --samples 30``
+and ``signoff sim signoff/bsm868.toml plain --corner fast_hot --samples 30`` on that commit give a
+slowest edge of 4.214 us (RF device, slow_cold) and a fastest of 1.740 us (plain device,
+fast_hot), 6.4 % and 5.5 % inside 1.65 to 4.5 us, a spread of 2.42:1.
+
 Regulator options
 -----------------
 
-The regulator's options, with their runs, are recorded in this section.
+The regulator's resistor was RV, the PTAT drop under VREF's PMOS. Its options are below, each with
+the area of its PTAT part, the current of the VREF leg and VQ at typical, slow_cold and fast_hot.
+Runs marked scratch are ngspice on a copy of the loop bench's run folder with the regulator's
+netlist swapped, not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - PTAT part (um2)
+     - VREF leg (nA)
+     - VQ (V)
+     - Margin, no load (deg)
+     - Run
+   * - RV rppd 7.07 Mohm (68 legs), diode-loaded OTA
+     - about 12,000
+     - 30
+     - 0.740 / 0.753 / 0.744
+     - 64.0
+     - run M
+   * - RV rppd 8.7 Mohm (84 legs), OTA with Miller capacitor
+     - about 15,100
+     - 25
+     - 0.741 / 0.753 / 0.744
+     - 66.4
+     - f559cca
+   * - RV rhigh, 31 legs, 10 nA
+     - about 4,200
+     - 10
+     - 0.700 / 0.756 / 0.631
+     - not run
+     - scratch
+   * - RV rppd, 161 legs, 10 nA
+     - about 22,000
+     - 10
+     - 0.662 / 0.684 / 0.648
+     - not run
+     - scratch
+   * - self-cascode, lv 20/1 um over 0.5/16 um, 5 nA
+     - under 50
+     - 20
+     - 0.753 / 0.791 / 0.668
+     - not run
+     - scratch
+   * - self-cascode, 4/2 um over 0.3/40 um, MVREF 0.3/80 um
+     - under 50
+     - 20
+     - 0.747 / 0.763 / 0.730
+     - not run
+     - scratch
+   * - self-cascode, 3/2 um over 0.3/40 um, 2.5 nA on top (this design)
+     - about 100
+     - 17.5
+     - 0.741 / 0.758 / 0.720
+     - 57.6 to 60.6
+     - 3e025b6
+
+rhigh as RV misses on its spread, because the current through it comes from R1 in rppd and the
+ratio no longer cancels: VQ falls under 0.65 V at fast_hot. The self-cascode sets VPTAT by device
+and current ratios alone, so the regulator holds no resistor. Its estimated area drops from about
+27,000 um2 (with RV and a 5.4 pF Miller capacitor) to about 10,000 um2, of which C_Q is about
+6,200 um2 (README, section "Regulator").
 
 Floorplan
 ---------

@@ -550,3 +550,45 @@ Edges slowed by the filter
    past the specification's 5 us (``signoff sim signoff/bsm868.toml transition --corner
    slow_cold --samples 30`` on 1c1e351). No row runs mismatch at slow_cold yet. Not fixed here:
    the bias rework centres the edges.
+
+Bias under its own load
+-----------------------
+
+The entries below were met when the bias was reworked to carry the core's edge (design review,
+R25 to R27, R32 and R33).
+
+Pass current capped by the OTA's bias
+   The pass device was a mirror output of the diode-loaded OTA's load, so its current stopped at
+   about 48 times the OTA's tail of about 10 nA. VQ fell 3 % at 0.1 uA of DC load and collapsed at
+   0.4 uA (slow_cold) and 0.5 uA (typical, load bench on commit 0144bcb), while a rising edge
+   draws 0.30 to 0.58 uA. A first fix drove the pass gate from a five-transistor OTA with a 5.4 pF
+   Miller capacitor to VQ (commit f559cca). It held 1.2 uA within 0.56 %, but the capacitor held
+   the gate to VQ against a 2.5 nA tail, so a step of VDD went straight into the pass device's
+   VSG. At the start of the ripple bench, where VDD's mean steps up 50 mV, VQ rose 60.7 mV at
+   typical, and the ripple row passed only because its window fell on the slope. The pass device
+   is now a mirror of a PMOS diode on VDD, fed by a steering pair on a current that an integrator
+   on CD sets, so VDD steps leave VSG where it was. rail_shift, a row of the project, holds VQ's
+   largest excursion over the ripple run to 10 mV.
+
+PTAT resistor as large as the rest of the regulator
+   With the new OTA VREF needed 8.7 Mohm of rppd (84 legs of 200 um, about 15,100 um2). rhigh there
+   let VQ fall to 0.631 V at fast_hot, because its current comes from R1 in rppd and the two types
+   do not cancel. VPTAT now comes from a self-cascode of two lv NMOS (3/2 um at 2.5 nA over 0.3/40
+   um at 12.5 nA), which device and current ratios set. VQ's sigma under 30 mismatch samples fell
+   from 17.7 mV (with RV on a 5 nA leg) to 7.8 mV at typical.
+
+Edges at the window's ends under mismatch
+   The core's mirror units were 0.5/8 um (4 um2), so the diode and the leg each carried about
+   2 mV of sigma in VT at a gm/I near 21 per volt: 8.3 % sigma of the rising edge's starve current
+   and 6.5 % of the falling one, measured with mismatch switched off for those devices in a copy of
+   the transition run. Under 30 samples the edges spanned 1.728 us (plain device, fast_hot) to
+   5.033 us (RF device, slow_cold). The units are now 1/16 um at the same ratios, which cuts the
+   term to about 2.3 % and costs 2,005 um2 of core area. The reference's IB_DRV was then scaled to
+   centre the edges, and the slowest and fastest edges over both flavours and 30 samples at the
+   extremes are 4.214 and 1.740 us (commit d0c6c01), a spread of 2.42:1.
+
+A test fault lost with the cascode
+   The planted fault startup_wrong_line no longer applied once the reference's start-up injector
+   moved from ngate to the cascode gate line ncas. It was written again against the new sheet
+   (the injector on pgate), and under it the startup row reads 0 at typical and slow_cold.
+
