@@ -43,6 +43,7 @@ DRIVER_TOLERANCE = 0.1  # driver current at DRV, relative to |I| + DRIVER_FLOOR
 DRIVER_FLOOR = 20e-9
 DRAIN_SHIFT_LIMIT = 0.2  # starve device's pinch-off shift per volt on its drain, either sign
 DRV_IDEALITY = 1.0  # of the junctions on DRV, which the sweep reaches only at its ends
+LEAK_IDEALITY = (1.0, 2.0)  # of the other half's off switch, in its subthreshold
 DRIVER_AC_TOLERANCE = 0.05  # driver admittance at DRV against its R-C fit, relative
 TRIM_WINDOW = (0.8, 1.25)  # edge-trimmed starved current over the one fitted to the DC sweep
 
@@ -756,12 +757,21 @@ def half_driver(x, i_spec, i_sat, v_p_switch, i_spec_switch, u_t, shift=0.0, nod
     return (current, middle) if node else current
 
 
+def leak(v, i_leak, n, u_t):
+    """Subthreshold current of the other half's off switch, whose gate sits at the far rail, with
+    DRV beyond that rail by v."""
+    return i_leak * np.exp(np.minimum(np.asarray(v, dtype=float) / (n * u_t), 40.0))
+
+
 def driver_dc(x, half, u_t, shift=0.0):
-    """Current from the rail to DRV of one half of the driver and of its junction on DRV, which
-    conducts back to the rail once DRV is beyond it. half holds the DC fit."""
+    """Current from the rail to DRV of one half of the driver, of its junction on DRV, which
+    conducts back to the rail once DRV is beyond it, and of the other half's off switch, which
+    conducts once DRV is beyond the far rail at v_far. half holds the DC fit."""
+    x = np.asarray(x, dtype=float)
     current = half_driver(x, half["i_spec"], half["i_sat"], half["v_p_switch"], half["i_spec_switch"], u_t,
                           shift=shift, drain_shift=half["drain_shift"])
-    return current - junction(-np.asarray(x, dtype=float), half["i_s_drv"], DRV_IDEALITY, half["r_drv"], u_t)
+    current = current - junction(-x, half["i_s_drv"], DRV_IDEALITY, half["r_drv"], u_t)
+    return current + leak(x - half["v_far"], half["i_leak"], half["n_leak"], u_t)
 
 
 def m2_current(kind, params, v_g, v_drv, vdd, u_t):
@@ -857,11 +867,11 @@ def fit_driver_ac(frequency, admittance):
     return {"c_drv": float(c_drv), "r_switch": float(r), "c_starve": float(c_starve), "g_rest": float(g)}, error
 
 
-def fit_driver_dc(x, current, r_switch, u_t):
+def fit_driver_dc(x, current, r_switch, u_t, v_far):
     """Specific and saturated current of a starve device, the shift of its pinch-off per volt on
-    its drain, the pinch-off voltage of its switch and the junction on DRV, from the half's current
-    from the rail with DRV at x from the rail. The switch's specific current follows from its
-    resistance at rest."""
+    its drain, the pinch-off voltage of its switch, the junction on DRV and the other half's off
+    switch beyond the far rail at v_far, from the half's current from the rail with DRV at x from
+    the rail. The switch's specific current follows from its resistance at rest."""
     if least_squares is None:
         raise MeasurementError("scipy is missing: run through make, which puts build/venv on PATH")
     x, current = np.asarray(x, dtype=float), np.asarray(current, dtype=float)
@@ -873,7 +883,8 @@ def fit_driver_dc(x, current, r_switch, u_t):
         v_p_switch = p[2]
         return {"i_spec": np.exp(p[0]), "i_sat": np.exp(p[1]), "v_p_switch": v_p_switch,
                 "i_spec_switch": switch_spec(1 / r_switch, v_p_switch, u_t), "drain_shift": p[3],
-                "i_s_drv": np.exp(p[4]), "r_drv": np.exp(p[5])}
+                "i_s_drv": np.exp(p[4]), "r_drv": np.exp(p[5]), "i_leak": np.exp(p[6]), "n_leak": p[7],
+                "v_far": v_far}
 
     def relative(p):
         return (driver_dc(x, unpack(p), u_t) - current) / scale
@@ -881,13 +892,15 @@ def fit_driver_dc(x, current, r_switch, u_t):
     saturated = float(np.max(current))
     if saturated <= 0:
         raise MeasurementError("the driver sweep never conducts towards the rail")
-    lower = [np.log(1e-10), np.log(1e-10), -0.5, -DRAIN_SHIFT_LIMIT, np.log(1e-24), np.log(1.0)]
-    upper = [np.log(1e-2), np.log(1e-4), 1.0, DRAIN_SHIFT_LIMIT, np.log(1e-9), np.log(1e7)]
+    lower = [np.log(1e-10), np.log(1e-10), -0.5, -DRAIN_SHIFT_LIMIT, np.log(1e-24), np.log(1.0),
+             np.log(1e-24), LEAK_IDEALITY[0]]
+    upper = [np.log(1e-2), np.log(1e-4), 1.0, DRAIN_SHIFT_LIMIT, np.log(1e-9), np.log(1e7),
+             np.log(1e-6), LEAK_IDEALITY[1]]
     best = None
     for start in (-0.1, 0.1, 0.3):
         result = least_squares(relative, [np.log(2 * saturated), np.log(saturated), start, 0.0,
-                                          np.log(1e-18), np.log(1e4)],
-                               bounds=(lower, upper), x_scale=[1.0, 1.0, 0.1, 0.01, 1.0, 1.0])
+                                          np.log(1e-18), np.log(1e4), np.log(1e-15), 1.3],
+                               bounds=(lower, upper), x_scale=[1.0, 1.0, 0.1, 0.01, 1.0, 1.0, 1.0, 0.1])
         if best is None or result.cost < best.cost:
             best = result
     error = float(np.max(np.abs(relative(best.x))))
@@ -1142,7 +1155,7 @@ def fit_drive(m2, driver, vq, vdd, u_t, defaults):
         else:
             x, current = vq - run["v_drv"], -run["current"]
         inside = (x >= DRIVER_FIT_RANGE[0]) & (x <= DRIVER_FIT_RANGE[1])
-        dc, errors[f"driver_dc_{state}"] = fit_driver_dc(x[inside], current[inside], ac["r_switch"], u_t)
+        dc, errors[f"driver_dc_{state}"] = fit_driver_dc(x[inside], current[inside], ac["r_switch"], u_t, vq)
         sign = 1 if state == "low" else -1
         held = vq / 2 if state == "low" else vq - vq / 2
         order = np.argsort(x)
@@ -1152,6 +1165,7 @@ def fit_drive(m2, driver, vq, vdd, u_t, defaults):
                        f"c_starve_{edge}": ac["c_starve"], f"i_spec_switch_{edge}": dc["i_spec_switch"],
                        f"v_p_switch_{edge}": dc["v_p_switch"], f"drain_shift_{edge}": dc["drain_shift"],
                        f"i_s_drv_{edge}": dc["i_s_drv"], f"r_drv_{edge}": dc["r_drv"],
+                       f"i_leak_{edge}": dc["i_leak"], f"n_leak_{edge}": dc["n_leak"],
                        f"kick_{edge}": kick["kick"], f"t_kick_{edge}": kick["t_kick"]})
         errors[f"g_rest_{state}"] = ac["g_rest"]
         own.append(ac["c_drv"])

@@ -71,6 +71,10 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real i_s_drv_rise = 1e-18 from (0:inf);
     (* units = "Ohm", desc = "resistance that limits the forward current of the p+ on DRV" *)
     parameter real r_drv_rise = 1e4 from (0:inf);
+    (* units = "A", desc = "subthreshold current of the off NMOS switch with DRV below VSS, at zero overdrive" *)
+    parameter real i_leak_rise = 1e-18 from (0:inf);
+    (* units = "", desc = "slope factor of that subthreshold current" *)
+    parameter real n_leak_rise = 1.3 from [1:2];
     (* units = "", desc = "pinch-off shift of the PMOS starve device per volt on its drain, through BIAS_P" *)
     parameter real kick_rise = 0.05 from [0:inf);
     (* units = "s", desc = "time in which BIAS_P recovers from a kick" *)
@@ -91,6 +95,10 @@ module bsm868(ANT, DATA, VDD, VSS);
     parameter real i_s_drv_fall = 1e-18 from (0:inf);
     (* units = "Ohm", desc = "resistance that limits the forward current of the n+ on DRV" *)
     parameter real r_drv_fall = 1e4 from (0:inf);
+    (* units = "A", desc = "subthreshold current of the off PMOS switch with DRV above VQ, at zero overdrive" *)
+    parameter real i_leak_fall = 1e-18 from (0:inf);
+    (* units = "", desc = "slope factor of that subthreshold current" *)
+    parameter real n_leak_fall = 1.3 from [1:2];
     (* units = "", desc = "pinch-off shift of the NMOS starve device per volt on its drain, through IB_DRV" *)
     parameter real kick_fall = 0.05 from [0:inf);
     (* units = "s", desc = "time in which IB_DRV recovers from a kick" *)
@@ -259,6 +267,12 @@ module bsm868(ANT, DATA, VDD, VSS);
         // They conduct only with DRV beyond a rail. The p+ returns through VQ's load to VSS.
         I(VSS, DRV) <+ junction(V(VSS, DRV), i_s_drv_fall, 1, r_drv_fall, u_t);
         I(DRV, VSS) <+ junction(V(DRV, VSS) - vq, i_s_drv_rise, 1, r_drv_rise, u_t);
+
+        // OFF SWITCH BEYOND THE FAR RAIL
+        // With DRV beyond the rail that the off switch's gate sits at, DRV becomes that switch's
+        // source, and it conducts in subthreshold into its starve device.
+        I(DRV, VSS) <+ (1 - state) * i_leak_fall * limexp((V(DRV, VSS) - vq) / (n_leak_fall * u_t));
+        I(VSS, DRV) <+ state * i_leak_rise * limexp(-V(DRV, VSS) / (n_leak_rise * u_t));
 
         // GATE LINES OF THE STARVE DEVICES
         // BN and BP hold the shift of each starve device's pinch-off voltage. A jump of its drain

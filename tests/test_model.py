@@ -639,10 +639,40 @@ def test_driver_dc_adds_the_junction_beyond_the_rail():
     x = np.array([-0.8, -0.4, 0.0, 0.4])
     alone = model.half_driver(x, half["i_spec"], half["i_sat"], half["v_p_switch"], half["i_spec_switch"], U_T,
                               drain_shift=half["drain_shift"])
-    added = model.driver_dc(x, half, U_T) - alone
+    added = model.driver_dc(x, dict(half, i_leak=1e-30), U_T) - alone
     assert added == pytest.approx(-model.junction(-x, half["i_s_drv"], 1.0, half["r_drv"], U_T), rel=1e-9)
     # forward only with DRV beyond the rail, where it takes current back to the rail
     assert added[0] < -1e-6 and abs(added[3]) < 1e-15
+
+
+def test_leak_of_the_off_switch_grows_by_e_for_each_n_ut_beyond_the_far_rail():
+    assert model.leak(0.0, 3e-10, 1.2, U_T) == pytest.approx(3e-10)
+    assert model.leak(1.2 * U_T, 3e-10, 1.2, U_T) == pytest.approx(3e-10 * np.e)
+    assert model.leak(-0.7, 3e-10, 1.2, U_T) < 1e-19
+
+
+def test_driver_dc_adds_the_off_switch_beyond_the_far_rail():
+    x = np.array([0.0, 0.4, 0.74, 0.9])
+    added = model.driver_dc(x, KNOWN_HALF, U_T) - model.driver_dc(x, dict(KNOWN_HALF, i_leak=1e-30), U_T)
+    assert added[2] == pytest.approx(3e-10, rel=1e-6)
+    assert added[3] == pytest.approx(3e-10 * np.exp(0.16 / (1.2 * U_T)), rel=1e-6)
+    assert abs(added[0]) < 1e-18 and added[3] > 0
+
+
+def test_driver_dc_fit_recovers_the_off_switch():
+    x = np.arange(-0.8, 0.9, 0.02)
+    found, error = model.fit_driver_dc(x, model.driver_dc(x, KNOWN_HALF, U_T), 4.8e3, U_T, 0.74)
+    assert error < 0.01
+    assert found["n_leak"] == pytest.approx(1.2, abs=0.05)
+    assert model.leak(0.14, found["i_leak"], found["n_leak"], U_T) == pytest.approx(
+        model.leak(0.14, 3e-10, 1.2, U_T), rel=0.05)
+
+
+def test_driver_dc_without_the_off_switch_misses_the_sweep():
+    x = np.arange(-0.8, 0.9, 0.02)
+    current = model.driver_dc(x, KNOWN_HALF, U_T)
+    partial = model.driver_dc(x, dict(KNOWN_HALF, i_leak=1e-30), U_T)
+    assert np.max(np.abs(partial - current) / (np.abs(current) + model.DRIVER_FLOOR)) > model.DRIVER_TOLERANCE
 
 
 def test_driver_dc_without_its_junction_fails():
@@ -725,7 +755,7 @@ def test_junction_fit_of_a_current_it_cannot_follow_fails():
 
 FREQUENCY = np.logspace(6, np.log10(4e9), 18)
 KNOWN_HALF = {"i_spec": 0.68e-6, "i_sat": 0.26e-6, "v_p_switch": 0.07, "i_spec_switch": model.switch_spec(1 / 4.8e3, 0.07, U_T),
-              "drain_shift": 0.02, "i_s_drv": 1e-17, "r_drv": 2e4}
+              "drain_shift": 0.02, "i_s_drv": 1e-17, "r_drv": 2e4, "i_leak": 3e-10, "n_leak": 1.2, "v_far": 0.74}
 
 
 def driver_admittance(c_drv=0.9e-15, r=4.8e3, c_starve=69e-15, g=7.4e-6):
@@ -751,7 +781,7 @@ def test_driver_ac_fit_of_another_network_fails():
 def test_driver_dc_fit_recovers_a_known_half():
     x = np.arange(-0.8, 0.9, 0.02)
     current = model.driver_dc(x, KNOWN_HALF, U_T)
-    found, error = model.fit_driver_dc(x, current, 4.8e3, U_T)
+    found, error = model.fit_driver_dc(x, current, 4.8e3, U_T, 0.74)
     assert error < 0.01
     assert found["i_sat"] == pytest.approx(0.26e-6, rel=0.01)
     assert found["i_spec"] == pytest.approx(0.68e-6, rel=0.05)
@@ -764,7 +794,7 @@ def test_driver_dc_fit_recovers_a_known_half():
 def test_driver_dc_fit_of_a_falling_saturation_gives_a_negative_shift():
     x = np.arange(-0.8, 0.9, 0.02)
     half = dict(KNOWN_HALF, drain_shift=-0.02)
-    found, error = model.fit_driver_dc(x, model.driver_dc(x, half, U_T), 4.8e3, U_T)
+    found, error = model.fit_driver_dc(x, model.driver_dc(x, half, U_T), 4.8e3, U_T, 0.74)
     assert error < 0.01
     assert found["drain_shift"] == pytest.approx(-0.02, abs=2e-3)
 
@@ -786,14 +816,14 @@ def test_driver_dc_without_the_junction_or_the_shift_misses_the_sweep(left_out):
 ])
 def test_driver_dc_fit_of_a_garbled_sweep_fails(x, current):
     with pytest.raises(MeasurementError, match="driver sweep"):
-        model.fit_driver_dc(x, current, 4.8e3, U_T)
+        model.fit_driver_dc(x, current, 4.8e3, U_T, 0.74)
 
 
 def test_driver_dc_fit_of_a_shape_it_cannot_follow_fails():
     x = np.arange(-0.8, 0.9, 0.02)
     current = 0.26e-6 * np.sign(np.sin(10 * x))
     with pytest.raises(MeasurementError, match="driver fit is poor"):
-        model.fit_driver_dc(x, current, 4.8e3, U_T)
+        model.fit_driver_dc(x, current, 4.8e3, U_T, 0.74)
 
 
 def test_fixed_capacitance_of_none_and_of_a_negative_one():
@@ -947,8 +977,10 @@ def test_m2_with_a_negative_resistance_fails(tmp_path, monkeypatch):
 
 
 KICKS = {"low": (0.15, 1.1e-6), "high": (0.5, 0.95e-6)}
-DRV_JUNCTIONS = {"low": {"drain_shift": 0.01, "i_s_drv": 1e-17, "r_drv": 2e4},
-                 "high": {"drain_shift": -0.03, "i_s_drv": 4e-17, "r_drv": 5e4}}
+DRV_JUNCTIONS = {"low": {"drain_shift": 0.01, "i_s_drv": 1e-17, "r_drv": 2e4, "i_leak": 3e-10, "n_leak": 1.2,
+                         "v_far": 0.74},
+                 "high": {"drain_shift": -0.03, "i_s_drv": 4e-17, "r_drv": 5e4, "i_leak": 1.5e-10, "n_leak": 1.25,
+                          "v_far": 0.74}}
 
 
 def kick_current(x, half, kick, t_kick, time, drain_shift=0.0):
