@@ -587,6 +587,17 @@ Edges at the window's ends under mismatch
    centre the edges, and the slowest and fastest edges over both flavours and 30 samples at the
    extremes are 4.214 and 1.740 us (commit d0c6c01), a spread of 2.42:1.
 
+Driver fit lost again at fast_hot
+   With the new regulator VQ sits at 0.711 V at fast_hot, so the driver's DC sweep, which runs to
+   0.9 V from each rail, took DRV 0.19 V beyond the far rail. There the other half's off switch
+   conducts in subthreshold (DRV becomes its source): the pull-down's current rose from 321 to
+   361 nA between 0.8 and 0.88 V, and the fit missed by 13.7 % in CI's model bench. The model now
+   holds that switch's leak beyond the far rail in each state, fitted with a slope factor of 1.17
+   to 1.21, and the fit is at most 4.7 % off (``signoff sim signoff/bsm868.toml model`` at the
+   three corners on the commit that added it). The edge trims are 1.08 to 1.24 against the
+   bench's 1.25, and model_power is 2.6 to 4.3 %, up from 0.5 %, because the new regulator's own
+   branches follow its load, which the model's standing current does not.
+
 A test fault lost with the cascode
    The planted fault startup_wrong_line no longer applied once the reference's start-up injector
    moved from ngate to the cascode gate line ncas. It was written again against the new sheet
