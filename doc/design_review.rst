@@ -363,26 +363,43 @@ clean clone, named in the README.
      - The regulator's pass current stops at about 48 times the OTA's bias, so VQ falls 3 % at
        0.1 uA of DC load and collapses at 0.4 uA at slow_cold, while an edge draws 0.30 to 0.58 uA.
      - the regulator cannot carry its own load
-     - Open. The bias is reworked before it is drawn. This also blocks the larger M1 of R22,
-       whose edge draws 0.39 to 0.75 uA.
-     - none yet
+     - The pass device is a mirror (1:10) of a PMOS diode on VDD, fed by a steering pair on a
+       current that an integrator on CD sets, so its gate reaches its whole range and follows VDD.
+       The loop bench loads VQ with twice the edge current, at least 1.2 uA, and prints the drop
+       and the margin there. Rows regulator_drop (at most 1 %) and rail_shift (VQ's largest
+       excursion in the ripple run, at most 10 mV).
+     - Loop bench (``make plot-loop`` and ``signoff sim`` of loop on commit 3e025b6): drop 0.020,
+       0.022 and 0.075 % at 1.2 uA, margins 56.3 to 90.9 degrees. Load bench (``make plot-load``
+       on commit 0ad73ca): VQ within 0.08 % up to 1.2 uA at the three corners. rail_shift 0.61 to
+       1.21 mV. The loop is slow with no load (unity gain near 1.7 kHz), so VQ is still 30 mV low
+       12 us after a rising edge (``make plot-edge``).
    * - R26
      - The power bench does not check VQ, so a reference that never starts passes the power row.
      - a row that a dead bias passes
-     - Open, with the bias.
-     - none yet
+     - The power bench prints its figure only while VQ stays within 0.60 to 0.90 V over the whole
+       average. The planted fault dead_bias_power (the start-up injector on the wrong line)
+       leaves VQ at 28 mV, where the bench drew 0.85 nW and passed the power row before.
+     - dead_bias_power caught in CI.
    * - R27
      - Under 30-sample mismatch at the extreme corners the fastest edge is 1.548 us and the slowest
        4.508 us, 3 % and 10 % inside the window.
      - edges at the edge of the window under mismatch
-     - Open, with the bias.
-     - none yet
+     - The core's mirror units grew from 0.5/8 to 1/16 um at the same ratios (2,005 um2 more core
+       area), the reference's IB_DRV was scaled to centre the edges, and the transition and plain
+       benches run 30 samples at slow_cold and fast_hot too (rows transition_mismatch_extremes
+       and transition_plain_mismatch_extremes).
+     - ``signoff sim`` of transition at slow_cold and plain at fast_hot with 30 samples on commit
+       d0c6c01: slowest edge 4.214 us, fastest 1.740 us, 6.4 and 5.5 % inside 1.65 to 4.5 us, a
+       spread of 2.42:1 (Design failures, "Edges at the window's ends under mismatch").
    * - R28
      - The undrawn regulator and reference hold an estimated 29,000 um2 of rppd and C_Q, against
        the core's 3,696 um2.
      - area hidden in the bias
-     - Open, with the bias.
-     - none yet
+     - C_Q sized from the droop (about 28 pF of MIM over hv NMOS), RV replaced by a self-cascode,
+       R1 halved; both blocks are still to be drawn.
+     - Estimated areas about 10,000 um2 (regulator) and 7,200 um2 (reference), Bias resistors.
+       Open for the drawn areas (signoff/pending, R28), and the aim of 10,000 um2 together is
+       missed (bias_area_aim).
    * - R29
      - ``signoff run signoff/bsm868.toml`` outside make left both model rows unmeasured, because
        the command benches called python3 from PATH, which lacks scipy.
@@ -454,15 +471,22 @@ both on the core with R_FEED and C_FEED drawn (layout of commit 4680768), on 202
      - The droop of VQ over an edge is charge sharing between C_G and C_Q (2.70 to 2.74 % in run
        M), because a loop biased at nanoamps cannot answer within the edge.
      - the bias plan's premise is wrong
-     - Open, with the bias. The transition bench now prints each edge's charge from VQ (1.01 to
-       1.04 pC) and the slew current (0.29 to 0.55 uA) at every corner for the sizing of C_Q.
-     - none yet
+     - Row droop (at most 5 %) at every corner. C_Q is about 28 pF, MIM over hv NMOS (14 squares
+       of 20 um over 28 devices of 10 by 20 um); the edge alone allows about 20 pF and the droop
+       row about 24.5 pF, so the margin is kept.
+     - Droop 4.33, 4.48 and 4.24 % (``make plot-edge`` on commit 0ad73ca), 4.43 to 4.52 % over 30
+       samples at slow_cold (d0c6c01). Margin with no load 56.3 to 66.9 degrees at this C_Q, 72.1
+       degrees with 20 pF and 59.6 with 45 pF (README, section "Regulator").
    * - R33
      - The bias holds 12.3 Mohm of rppd, about 23,600 um of legs, and power, area and the edge
        window cannot all close with it.
      - area, power and edge window cannot all close with today's resistors
-     - Open, with the bias.
-     - none yet
+     - R1 stays rppd (2.6 Mohm, 25 legs) with K = 16 on a 4:1 mirror and an NMOS cascode; the
+       regulator holds no resistor. rhigh in R1 (options 2, 3 and 10) widened IB_DRV's spread to
+       1.77 to 2.91:1. The table of options is in Bias resistors.
+     - Bias resistors (runs named there). Power at typical 125.9 nW (power_split, ``make
+       plot-power`` on commit 0ad73ca), under today's 146.5 nW, against an aim of 100 nW
+       (power_aim).
    * - R34
      - The shunt resistance at 2.45 GHz with DATA high is 3.4 to 3.5 kohm (run M), under the
        10 kohm that the 868 MHz row asks, and a switch on G would cost the 868 MHz depth.
