@@ -302,13 +302,14 @@ coordinate: C_IN as one 23 by 23 um cmim with its bottom plate (Metal5) on ANT a
 bridged on TopMetal1 straight to G, M1 as 16 RF cells in a 4 by 4 array that share their guard
 rings, with gates strapped on Metal2 at both ends of every cell, the driver on the far side of
 the array, M2 above the pre-inverter with C_FEED over it and R_FEED running down to the gate
-straps, and the starve mirrors as columns of W/L = 0.5/8 um units with the diode among its
+straps, and the starve mirrors as columns of W/L = 1/16 um units with the diode among its
 outputs and a dummy at each end. MN_M2 is the kit's thick-oxide NMOS with its gate on the VDD
 rail, inside a P+ ring on VSS and an N-well ring on VDD that MP_M2's well joins. Magic's own
 rhigh leaves out nSD and EXTBlock, so R_FEED is the kit's KLayout PCell in five segments (b = 4),
 written by layout/pcell.py and read into Magic with `gds readonly true`. The core is clean in
-the kit's KLayout DRC deck, matches its schematic in LVS, and measures 3696 um2
-(bsm_core.area_um2). Extraction keeps M1 as 16 sg13_lv_nmos devices of W/L = 3/1 um with
+the kit's KLayout DRC deck, matches its schematic in LVS, and measures 100 by 57.02 um, 5,701.5
+um2 (bsm_core.area_um2), of which 2,005.5 um2 came with the larger mirror units that cut the
+edges' mismatch (Design failures, "Edges at the window's ends under mismatch"). Extraction keeps M1 as 16 sg13_lv_nmos devices of W/L = 3/1 um with
 rfmode=1, which signoff simulates as the RF device finger by finger. The extraction puts 85.1 fF
 between G and VSS (the schematic had estimated 30 fF), which is the main reason the plain device's
 depth at fast_hot is 186.2 fF rather than 204.8 fF. Of that, 74.2 fF is inside the kit's RF cells,
