@@ -12,8 +12,8 @@ The switch M2 feeds G through R_FEED, with C_FEED from M2's side (FEED) to VSS. 
 carrier on while the tag answers, and in the low state G carries about 0.8 of the swing at ANT
 (cw bench, run M).
 The filter keeps that swing off M2, whose channels and junctions would otherwise rectify it, and
-G's mean stays at its held level. The macro draws 147.5 nW at 1.2 V with alternating DATA at
-40 kbps (run M, section "Characteristics").
+G's mean stays at its held level. The macro draws 125.9 nW at 1.2 V with alternating DATA at
+40 kbps (run Q, section "Characteristics").
 
 The topology follows G. De Vita, F. Bellatalla and G. Iannaccone, "Ultra-low power PSK
 backscatter modulator for UHF and microwave RFID transponders", Microelectronics Journal, 2005,
@@ -27,9 +27,9 @@ Block diagram
    VDD ──┬───────────────────┬─────────────────────────────────────────────────────────────┐
          │                   │                                                             │
     bsm_reference ─IB_REG─► bsm_regulator ──VQ──► bsm_core                                 │
-    beta multiplier,         lv PMOS VSG + PTAT    DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─FEED─ R_FEED ─G─┬─ C_IN ─ ANT
+    beta multiplier,         VSG on self-cascode   DATA ► pre-inverter ► starved inverter ─DRV─ M2 ─FEED─ R_FEED ─G─┬─ C_IN ─ ANT
     start-up ─────IB_DRV──────────────────────────► starve mirrors     (PMOS well on VDD)           │               M1
-         │                   │ OTA, PMOS pass, C_Q                                                 C_FEED           VSS
+         │                   │ pass on a diode, C_Q                                                C_FEED           VSS
                                                                                                     VSS
    VSS ──┴───────────────────┴─────────────────────────────────────────────────────────────┘
 
@@ -39,16 +39,20 @@ Block diagram
    * - Block
      - Contents
    * - bsm_reference
-     - Beta-multiplier current reference with rppd, start-up, PTAT currents IB_REG and IB_DRV
+     - Beta-multiplier current reference (K = 16 on a 4:1 PMOS mirror, R1 of 2.6 Mohm rppd, an
+       NMOS cascode on the R1 branch), start-up, PTAT currents IB_REG and IB_DRV. Not drawn yet,
+       estimated at 7,200 um2
    * - bsm_regulator
-     - VREF from one lv PMOS source-gate voltage plus a PTAT drop in rppd, OTA, PMOS pass device
-       and the rail capacitor C_Q, giving VQ
+     - VREF from one lv PMOS source-gate voltage over the PTAT drop of a self-cascode, an OTA that
+       integrates the error on CD, a steering pair that feeds a PMOS diode on VDD, the pass device
+       as its 1:10 mirror, and the rail capacitor C_Q of about 28 pF (MIM over hv NMOS), giving VQ.
+       Not drawn yet, estimated at 10,000 um2
    * - bsm_core
      - Pre-inverter and current-starved inverter on VQ, M2 as a thick-oxide NMOS gated from VDD
        beside an lv PMOS gated from VSS, with MN_M2 inside a P+ ring on VSS and an N-well ring on
        VDD, R_FEED from FEED to G (rhigh, 0.5 um wide, five segments of 11.45 um), C_FEED from FEED
        to VSS (cmim, 6 by 6 um), M1 as 16 RF NMOS cells of W/L = 3/1 um, C_IN as one 23 by 23 um
-       cmim. Drawn in Magic, 3696 um2
+       cmim, starve mirrors of 1/16 um units. Drawn in Magic, 5,701.5 um2
 
 Pins
 ----
@@ -99,7 +103,7 @@ Operating conditions
    * - DATA rate
      -
      - 40 kbps
-     - 25 us bits. The gate edge takes 1.9 to 4.1 us (run M)
+     - 25 us bits. The gate edge takes 1.7 to 4.2 us over corners and mismatch (run Q)
 
 The stated ANT maximum comes from ``make cw-sweep`` on commit 9e15a60, which holds DATA in each
 state under a continuous carrier at typical, slow_cold and fast_hot. The backscattered difference
