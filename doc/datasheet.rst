@@ -486,24 +486,72 @@ Supply sensitivity
 
 The design's point is that the capacitance at ANT does not follow VDD. With the same M1 and C_IN
 and the gate driven from VDD by the kit buffer sg13g2_buf_1, as an inverter-output modulator would
-drive it, the high-state capacitance moves by 15.3 to 17.3 fF per volt of VDD. bsm868 moves by 1.3
-to 1.7 fF/V, ten to twelve times less, and what remains is the rail's own line sensitivity. These
-figures come from ``make supply-compare`` on commit 77f53c0, before R_FEED. In run M the depth
-moves by at most 0.17 % over 1.1 to 1.32 V.
+drive it, the high-state capacitance moves by 15.3 to 17.3 fF per volt of VDD. bsm868 moves by 0.24
+to 0.36 fF/V, 43 to 67 times less, and what remains is the rail's own line sensitivity: VQ moves by
+6.7 mV/V at typical. The cascode on the reference's R1 branch holds IB_REG within 0.4 % over 1.1 to
+1.32 V, where it moved 3.3 % before and took VQ with it by about 45 mV/V. These figures come from
+``make supply-compare`` on commit 0ad73ca. In run Q the depth moves by at most 0.038 % over 1.1 to
+1.32 V.
 
 .. image:: supply_sensitivity.png
+
+Quiet rail under load
+---------------------
+
+C_Q carries each edge's charge, because a loop biased at nanoamps cannot answer within a 2 to 4 us
+edge, so VQ falls by C_G / (C_G + C_Q) of its level on every rising edge: 4.33, 4.48 and 4.24 % at
+typical, slow_cold and fast_hot (run Q), and 4.43 to 4.52 % over 30 mismatch samples at slow_cold.
+The loop's unity-gain frequency is near 1.7 kHz with no load and rises with the load to about
+70 kHz at 1.2 uA, so VQ recovers over some 100 us and is still about 30 mV low when DATA falls
+12 us after the rise. In the high state G follows VQ, and 30 mV at 36 fF/V is about 1 fF of depth.
+
+In DC the regulator holds VQ within 0.02 % (typical and slow_cold) and 0.08 % (fast_hot) of its
+unloaded value at 1.2 uA, twice the largest slew current of a rising edge, and within 0.08 % up
+to 2 uA at every corner. The curves come from ``make plot-load`` on commit 0ad73ca, which loads VQ
+in DC with DATA held in each state.
+
+.. image:: load.png
 
 Power
 -----
 
-In run M the macro draws 147.5 nW at 40 kbps with alternating DATA at typical and 1.2 V, and
-111.9 and 213.4 nW at slow_cold and fast_hot on their own supplies (model bench). The reference and
+In run Q the macro draws 125.9 nW at 40 kbps with alternating DATA at typical and 1.2 V, and
+98.0 and 178.0 nW at slow_cold and fast_hot on their own supplies (model bench). The reference and
 the regulator draw a standing current, and the core's share is the starved inverter's bias and the
-charge of each edge. Each rising edge takes 1.01 to 1.04 pC from VQ, which the regulator passes
-from VDD, and the core idles at 8.6 to 17.3 nA from VQ. The split by block below comes from
-``make plots`` on commit 77f53c0, before R_FEED.
+charge of each edge. Each rising edge takes 0.95 to 1.02 pC from VQ, which the regulator passes
+from VDD, and the core idles at 7.7 to 14.6 nA from VQ. The split by block below comes from
+``make plot-power`` on commit 0ad73ca: at typical the reference draws 47.4 nW, the regulator
+43.1 nW and the core's driver 35.3 nW.
 
 .. image:: power_split.png
+
+Edges under mismatch
+--------------------
+
+The table gives the 10-90 % gate edges of both directions over 30 mismatch samples at each corner,
+with M1 as the RF device (transition bench) and as the plain device (plain bench), from run Q.
+The window that keeps 10 % inside the specification's 1.5 to 5 us is 1.65 to 4.5 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RF device (us)
+     - Plain device (us)
+   * - typical
+     - 2.52 to 3.02
+     - 2.43 to 2.91
+   * - slow_cold
+     - 3.28 to 4.21
+     - 3.18 to 4.10
+   * - fast_hot
+     - 1.82 to 2.07
+     - 1.74 to 1.98
+
+The slowest edge over all of them is 4.21 us and the fastest 1.74 us, a spread of 2.42:1. The
+starve mirrors' units of 1/16 um bring their share of the mismatch to about 2.3 % sigma; the
+corners' own spread, 2.11:1 before mismatch, comes mostly from the reference's current over
+process and temperature (Bias resistors).
 
 Noise
 -----
