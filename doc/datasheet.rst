@@ -506,8 +506,8 @@ The loop's unity-gain frequency is near 1.7 kHz with no load and rises with the 
 12 us after the rise. In the high state G follows VQ, and 30 mV at 36 fF/V is about 1 fF of depth.
 
 In DC the regulator holds VQ within 0.02 % (typical and slow_cold) and 0.08 % (fast_hot) of its
-unloaded value at 1.2 uA, twice the largest slew current of a rising edge, and within 0.08 % up
-to 2 uA at every corner. The curves come from ``make plot-load`` on commit 0ad73ca, which loads VQ
+unloaded value at 1.2 uA, twice the largest slew current of a rising edge. At 2 uA the drop is
+0.03, 0.34 and 0.09 %, the slow_cold one as the pass device nears the end of its range at 1.1 V. The curves come from ``make plot-load`` on commit 0ad73ca, which loads VQ
 in DC with DATA held in each state.
 
 .. image:: load.png
