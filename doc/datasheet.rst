@@ -507,8 +507,8 @@ The loop's unity-gain frequency is near 1.7 kHz with no load and rises with the 
 
 In DC the regulator holds VQ within 0.02 % (typical and slow_cold) and 0.08 % (fast_hot) of its
 unloaded value at 1.2 uA, twice the largest slew current of a rising edge. At 2 uA the drop is
-0.03, 0.34 and 0.09 % at typical, slow_cold and fast_hot. The curves come from ``make plot-load`` on commit 0ad73ca, which loads VQ
-in DC with DATA held in each state.
+0.03, 0.34 and 0.09 % at typical, slow_cold and fast_hot. The curves come from ``make
+plot-load`` on commit 0ad73ca, which loads VQ in DC with DATA held in each state.
 
 .. image:: load.png
 
