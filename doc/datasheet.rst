@@ -149,19 +149,19 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - Source
      - Run
    * - Delta-C, M1 as drawn (RF device), VDD 1.1 to 1.32 V
-     - 209.0 (fast_hot)
-     - 223.7
+     - 208.3 (fast_hot)
+     - 223.6
      - 234.1 (slow_cold)
      - fF
      - extracted core
-     - M
+     - Q
    * - Delta-C, M1 as the plain device
-     - 186.2 (fast_hot)
-     - 198.6
-     - 206.9 (slow_cold)
+     - 185.5 (fast_hot)
+     - 198.5
+     - 206.8 (slow_cold)
      - fF
      - extracted core
-     - M
+     - Q
    * - Delta-C of the model
      - 210.3 (fast_hot)
      - 225.0
@@ -191,152 +191,173 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - extracted core
      - M
    * - Delta-C over VDD 1.1 to 1.32 V, (largest - smallest) / smallest
-     - 0.15 (fast_hot)
-     - 0.16
-     - 0.17 (slow_cold)
+     - 0.024 (typical)
+     - 0.024
+     - 0.038 (fast_hot)
      - %
      - extracted core
-     - M
+     - Q
    * - Capacitance at ANT against VDD, DATA high
-     - 1.32 (fast_hot)
-     - 1.51
-     - 1.69 (slow_cold)
+     - 0.24 (typical)
+     - 0.24
+     - 0.36 (fast_hot)
      - fF/V
      - extracted core
-     - supply-compare on 77f53c0, before R_FEED
+     - supply-compare on 0ad73ca
    * - The same with G driven from VDD by sg13g2_buf_1, for comparison
      - 15.3 (fast_hot)
-     - 15.9
+     - 15.8
      - 17.3 (slow_cold)
      - fF/V
      - schematic
-     - supply-compare on 77f53c0, before R_FEED
+     - supply-compare on 0ad73ca
    * - Shunt resistance at ANT, DATA high (the worse state)
-     - 26.5 (fast_hot)
-     - 27.1
-     - 27.2 (typical, 1.32 V)
+     - 25.9 (fast_hot)
+     - 27.0
+     - 27.0 (typical, 1.32 V)
      - kohm
      - extracted core
-     - M
+     - Q
    * - Shunt resistance at ANT, DATA low
-     - 47.9 (fast_hot)
+     - 48.0 (fast_hot)
      - 67.4
      - 71.9 (slow_cold)
      - kohm
      - extracted core
-     - M
+     - Q
    * - Quiet rail VQ
-     - 0.740 (typical)
-     - 0.740
-     - 0.753 (slow_cold)
+     - 0.711 (fast_hot)
+     - 0.737
+     - 0.759 (slow_cold)
      - V
      - extracted core
-     - M
+     - Q
    * - VQ under mismatch, mean +/- 3 sigma of 30 samples
-     - 0.703
+     - 0.719
      -
-     - 0.770
+     - 0.756
      - V
      - extracted core
-     - M
+     - Q
    * - VQ ripple, VDD stepped 100 mV p-p at 1 MHz
-     - 0.15 (fast_hot)
-     - 0.59
-     - 0.59 (typical)
+     - 0.21 (slow_cold)
+     - 0.24
+     - 0.50 (fast_hot)
      - mV p-p
      - extracted core
-     - M
-   * - VQ droop on a rising gate edge
-     - 2.70 (slow_cold)
-     - 2.71
-     - 2.74 (fast_hot)
+     - Q
+   * - VQ's largest excursion when VDD's mean steps by 50 mV (ripple bench, rail_shift)
+     - 0.49 (slow_cold)
+     - 0.53
+     - 0.97 (fast_hot)
+     - mV
+     - extracted core
+     - Q
+   * - VQ's drop under 1.2 uA of DC load, both DATA states (regulator_drop)
+     - 0.020 (typical)
+     - 0.020
+     - 0.079 (fast_hot)
      - %
      - extracted core
-     - M
+     - Q
+   * - VQ against VDD, typical
+     -
+     - 6.7
+     -
+     - mV/V
+     - schematic bias
+     - supply-compare on 0ad73ca
+   * - VQ droop on a rising gate edge
+     - 4.24 (fast_hot)
+     - 4.33
+     - 4.48 (slow_cold)
+     - %
+     - extracted core
+     - Q
    * - Charge from VQ into the core over 10 us from a rising edge, above its idle current
-     - 1.01 (typical)
-     - 1.01
-     - 1.04 (slow_cold)
+     - 0.95 (fast_hot)
+     - 0.97
+     - 1.02 (slow_cold)
      - pC
      - extracted core
-     - M
+     - Q
    * - Core's VQ current during the slew of a rising edge, above its idle current
-     - 0.29 (slow_cold)
-     - 0.39
-     - 0.55 (fast_hot)
+     - 0.26 (slow_cold)
+     - 0.33
+     - 0.45 (fast_hot)
      - uA
      - extracted core
-     - M
+     - Q
    * - Peak of the core's VQ current within 0.1 us of a rising DATA edge, above its idle current
-     - 8.6 (slow_cold)
-     - 13.9
-     - 22.9 (fast_hot)
+     - 9.6 (slow_cold)
+     - 14.5
+     - 21.0 (fast_hot)
      - uA
      - extracted core
-     - M
+     - Q
    * - Core's idle current from VQ, DATA low
-     - 8.6 (slow_cold)
-     - 11.4
-     - 17.3 (fast_hot)
+     - 7.7 (slow_cold)
+     - 9.7
+     - 14.6 (fast_hot)
      - nA
      - extracted core
-     - M
+     - Q
    * - Regulator phase margin, both DATA states, unloaded and under the edge current
-     - 63.9 (typical)
-     - 63.9 to 89.7
-     - 91.1 (fast_hot)
+     - 55.7 (fast_hot)
+     - 56.3 to 90.4
+     - 90.9 (slow_cold)
      - deg
      - extracted core
-     - M
+     - Q
    * - Gate edge 10-90 %, rising and falling, RF device
-     - 1.94 (fast_hot)
-     - 2.92, 2.87
-     - 4.11 (slow_cold)
+     - 1.91 (fast_hot)
+     - 2.78, 2.83
+     - 3.91 (slow_cold)
      - us
      - extracted core
-     - M
+     - Q
    * - Gate edge 10-90 %, plain device
-     - 1.85 (fast_hot)
-     - 2.79, 2.76
-     - 3.98 (slow_cold)
+     - 1.83 (fast_hot)
+     - 2.68, 2.73
+     - 3.80 (slow_cold)
      - us
      - extracted core
-     - M
+     - Q
    * - Gate edge under mismatch, 30 samples, RF and plain device
-     - 2.51
+     - 1.74 (fast_hot)
      -
-     - 3.52
+     - 4.21 (slow_cold)
      - us
      - extracted core
-     - M
+     - Q
    * - Start-up, VQ after a 10 ms ramp over VQ after a 10 us ramp
      - 1.00
      - 1.00
      - 1.00
      -
      - extracted core
-     - M
+     - Q
    * - Start-up, VQ at 90 % after the 10 ms ramp starts
-     - 5.14 (fast_hot)
-     - 5.58
-     - 6.20 (slow_cold)
+     - 5.09 (fast_hot)
+     - 5.72
+     - 6.74 (slow_cold)
      - ms
      - extracted core
-     - plots on 77f53c0, before R_FEED
+     - plots on 0ad73ca
    * - Average power, 40 kbps alternating DATA, 1.2 V
      -
-     - 147.5
+     - 125.9
      -
      - nW
      - extracted core
-     - M
+     - Q
    * - Average power at each corner's supply
-     - 111.9 (slow_cold)
-     - 147.5
-     - 213.4 (fast_hot)
+     - 98.0 (slow_cold)
+     - 125.9
+     - 178.0 (fast_hot)
      - nW
      - extracted core
-     - M (model bench)
+     - Q (model bench)
    * - Bit errors, eight bits read by probe bursts
      -
      - 0
@@ -395,11 +416,11 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - M
    * - Area of bsm_core
      -
-     - 3696
+     - 5,701.5
      -
      - um2
      - layout
-     - M
+     - Q
 
 Curves
 ------
