@@ -126,15 +126,16 @@ high minus DATA low. Sources are the schematic, the extracted layout of bsm_core
 and regulator as schematics ("extracted core"), or the Verilog-A model fitted at the corner
 ("model").
 
-Run M is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
-commit 1c1e351 with an empty HOME, on 2026-12-25, which ended SIGNOFF PASS for bsm868 and for
-bsm_core. signoff's own table says "met on the schematic" for bsm868's rows because the reference
-and the regulator are schematics, while every run of bsm868 simulates bsm_core as extracted from
-its layout. The curves and the rows named after a make target come from that target's run on the
-commit given. Runs on commits 77f53c0 and 3df83fe were made before R_FEED and C_FEED were placed
-between M2 and G, and their rows are marked "before R_FEED". Runs on 77f53c0 also predate the
-thick-oxide MN_M2 and describe the core with a thin-oxide MN_M2 gated from VQ. None of these has
-been made again. The typical column is the value at the typical corner at 1.2 V. Where a bench
+Run Q is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
+commit QCOMMIT with an empty HOME, on 2026-12-26, which ended SIGNOFF PASS for bsm868 and for
+bsm_core, on the bias that holds its load (design review, R25 to R33). Run M is the same on
+commit 1c1e351, on the bias before it. signoff's own table says "met on the schematic" for
+bsm868's rows because the reference and the regulator are schematics, while every run of bsm868
+simulates bsm_core as extracted from its layout. The curves and the rows named after a make
+target come from that target's run on the commit given. Runs on commits 77f53c0 and 3df83fe were
+made before R_FEED and C_FEED were placed between M2 and G, and their rows are marked "before
+R_FEED". Runs on 77f53c0 also predate the thick-oxide MN_M2 and the present bias. None of these
+has been made again. The typical column is the value at the typical corner at 1.2 V. Where a bench
 sweeps VDD itself (deltac and plain), min and max are taken over the sweep as well.
 
 .. list-table::
