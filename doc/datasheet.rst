@@ -395,19 +395,19 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - extracted core
      - M
    * - VQ noise, 10 Hz to 1 MHz, either DATA state
-     - 586 (fast_hot)
-     - 659, 667
-     - 667 (typical)
+     - 254 (slow_cold)
+     - 282, 277
+     - 330 (fast_hot)
      - uV rms
      - extracted core, estimate from .noise
-     - noise on 77f53c0, before R_FEED
+     - noise on 27604ad
    * - Reflected-phase jitter from VQ noise, DATA high
-     - 0.0072 (fast_hot)
-     - 0.0083
-     - 0.0083 (typical)
+     - 0.0033 (slow_cold)
+     - 0.0035
+     - 0.0041 (fast_hot)
      - deg rms
      - extracted core, estimate from .noise
-     - noise on 77f53c0, before R_FEED
+     - noise on 27604ad
    * - Delta-C of bsm_core alone, VQ from the core's corner (0.75, 0.60, 0.60 V)
      - 204.0 (fast_hot)
      - 224.1
@@ -581,10 +581,11 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
 VQ is an estimate from .noise on the whole macro with DATA held in each state. The kit's rppd and
 rhigh resistors were checked first, each alone, and give 4kTR in .noise. Integrated from 10 Hz to
-1 MHz, VQ carries 586 to 667 uV rms. In the high state G follows VQ, and the capacitance at ANT
-moves by 29 to 43 fF per volt of G, so the reflected phase jitters by at most 0.0083 degrees rms.
-The same noise over the slew of G moves the edge by at most 4.1 ns rms, against edges of 1.8 to
-3.8 us. These figures come from ``make noise`` on commit 77f53c0, before R_FEED.
+1 MHz, VQ carries 254 to 330 uV rms, about half of the 586 to 667 uV rms of the bias before, whose
+regulator held 7 Mohm of rppd under VREF. In the high state G follows VQ, and the capacitance at
+ANT moves by 32 to 41 fF per volt of G, so the reflected phase jitters by at most 0.0041 degrees
+rms. The same noise over the slew of G moves the edge by at most 1.7 ns rms, against edges of 1.7
+to 4.2 us. These figures come from ``make noise`` on commit 27604ad.
 
 .. list-table:: Noise estimate from .noise, 10 Hz to 1 MHz
    :header-rows: 1
@@ -595,20 +596,20 @@ The same noise over the slew of G moves the edge by at most 4.1 ns rms, against 
      - Phase jitter (deg rms)
      - Edge jitter, falling edge (ns rms)
    * - typical
-     - 667 / 659
+     - 282 / 277
      - 36.5
-     - 0.0083
-     - 3.2
+     - 0.0035
+     - 1.4
    * - slow_cold
-     - 619 / 613
-     - 42.6
-     - 0.0081
-     - 4.1
+     - 256 / 254
+     - 41.4
+     - 0.0033
+     - 1.7
    * - fast_hot
-     - 586 / 621
-     - 29.4
-     - 0.0072
-     - 2.0
+     - 330 / 318
+     - 32.1
+     - 0.0041
+     - 1.1
 
 .. image:: vq_noise.png
 
