@@ -34,6 +34,10 @@ xdrv data din_r vdd 0 sg13g2_buf_1
 
 xdut ant data vdd 0 bsm_top
 
+* Under the carrier at fast_hot the time step collapsed at 2.79 us without a shunt on every
+* node, on the bias whose regulator integrates on CD. 1 Tohm draws under 1 pA from any node.
+.options rshunt=1e12
+
 .nodeset v(xdut.vq)=0.75 v(xdut.xreg.vref)=0.72
 .nodeset v(xdut.xref.ngate)=0.2 v(xdut.xref.pgate)={vdd-0.4} v(xdut.xref.rtop)=0.05 v(xdut.xref.start)={vdd}
 
