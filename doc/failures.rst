@@ -598,6 +598,14 @@ Driver fit lost again at fast_hot
    bench's 1.25, and model_power is 2.6 to 4.3 %, up from 0.5 %, because the new regulator's own
    branches follow its load, which the model's standing current does not.
 
+Time step collapsed under the carrier at fast_hot
+   ``make carrier`` on commit d0c6c01 stopped at fast_hot at 2.79 us, in the low state with
+   1.33 V peak at ANT, with "Timestep too small" on the antenna's sense branch. The same deck cut
+   to 3.3 us failed at the same instant again, and ran through with ``.options rshunt=1e12``
+   (892 s of CPU), which puts 1 Tohm from every node to ground, under 1 pA from any node against
+   the 0.5 nA of the smallest bias branch. A 5 ns largest step was not run to its end. The cw and
+   carrier benches now carry the shunt.
+
 A test fault lost with the cascode
    The planted fault startup_wrong_line no longer applied once the reference's start-up injector
    moved from ngate to the cascode gate line ncas. It was written again against the new sheet
