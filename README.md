@@ -138,7 +138,7 @@ the three corners with no stall, and its burst depth lies within 4.29 % of the p
 transistor points at every level (the worst at slow_cold, -7.5 dBm), so the 10 % miss of the
 earlier record has cleared now that the pattern bench paces its steps (doc/records.rst).
 
-doc/datasheet.rst has the characteristics at run M, the curves and the model's parameters.
+doc/datasheet.rst has the characteristics at run Q, the curves and the model's parameters.
 
 bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applies to it.
 
@@ -407,8 +407,9 @@ by three.
 | core_deltac | 2.3 |
 | model (fits, model runs and the transistor references) | 31.8 |
 
-The cw bench is the longest of a `signoff run`: its three corners take about 22 CPU minutes, and
-its time limit is 15 minutes a run. Run M took 1111 s of wall time on 8 cores that were also busy
+The cw bench is the longest of a `signoff run`. On the bias of run Q each run takes 8.7 to 9.7 CPU
+minutes (the carrier sweep's runs on commit d0c6c01, where the machine was busy), about 30 % more
+than the 437 s above, and its time limit is 20 minutes a run. Run M took 1111 s of wall time on 8 cores that were also busy
 with the carrier sweep, the carrier bit and the crossings.
 
 ## CI runs
