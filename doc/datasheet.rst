@@ -127,7 +127,7 @@ and regulator as schematics ("extracted core"), or the Verilog-A model fitted at
 ("model").
 
 Run Q is the ``signoff run`` of both configurations inside ``bash .ci/run`` on a clean clone of
-commit QCOMMIT with an empty HOME, on 2026-12-26, which ended SIGNOFF PASS for bsm868 and for
+commit 68c6df0 with an empty HOME, on 2026-12-26, which ended SIGNOFF PASS for bsm868 and for
 bsm_core, on the bias that holds its load (design review, R25 to R33). Run M is the same on
 commit 1c1e351, on the bias before it. signoff's own table says "met on the schematic" for
 bsm868's rows because the reference and the regulator are schematics, while every run of bsm868

@@ -40,80 +40,96 @@ on VDD, which bsm_core takes as a sixth pin, so that its junctions cannot pump V
 
 ## Results
 
-All figures below come from run M, the `signoff run` of both configurations inside `bash .ci/run`
-on a clean clone of commit 1c1e351 with an empty HOME, on 2026-12-25. It ended SIGNOFF PASS for
+All figures below come from run Q, the `signoff run` of both configurations inside `bash .ci/run`
+on a clean clone of commit 68c6df0 with an empty HOME, on 2026-12-26. It ended SIGNOFF PASS for
 bsm868 and for bsm_core. In bsm868 every bench runs with bsm_core extracted from its layout (each
 run's cells netlist says "bsm_core, extracted by Magic") and the reference and regulator as
 schematics. signoff's own table labels these rows "met on the schematic", because two of the cells
 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, res and cap wcs)
-and fast_hot (ff, 1.32 V, 70 C, bcs). Mismatch is 30 fixed-seed samples at typical. Where a bench
-sweeps VDD itself, the table gives the least figure of the sweep.
+and fast_hot (ff, 1.32 V, 70 C, bcs). Mismatch is 30 fixed-seed samples. Where a bench sweeps VDD
+itself, the table gives the least figure of the sweep.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| delta_c (fF) | at least 174 | 223.5 | 233.7 | 209.0 | extracted core, run M |
-| delta_c_plain, M1 as the plain device (fF) | at least 174 | 198.4 | 206.6 | 186.2 | extracted core, run M |
-| cw_depth, the depth under a continuous carrier at -20 dBm (fF) | at least 174 | 217.4 | 232.5 | 188.9 | extracted core, run M |
-| cw_settle, G's mean between the last two 20-cycle windows (mV) | at most 1 | 0.010 | 0.012 | 0.008 | extracted core, run M |
-| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 26.9 | 26.6 | 26.5 | extracted core, run M |
-| delta_c_supply (%) | at most 5 | 0.16 | 0.17 | 0.15 | extracted core, run M |
-| ripple (mV p-p) | at most 10 (stretch 5) | 0.59 | 0.56 | 0.28 | extracted core, run M |
-| regulator_pm, both DATA states, unloaded and under the edge current (deg) | at least 45 | 64.0 to 89.7 | 64.9 to 89.3 | 80.7 to 91.1 | extracted core, run M |
-| transition, rise and fall (us) | 1.5 to 5 | 2.92, 2.87 | 4.07, 4.11 | 1.99, 1.94 | extracted core, run M |
-| transition_plain, rise and fall (us) | 1.5 to 5 | 2.79, 2.76 | 3.94, 3.98 | 1.89, 1.85 | extracted core, run M |
-| transition_mismatch, every edge (us) | 1.5 to 5 | 2.62 to 3.52 | | | extracted core, run M |
-| transition_plain_mismatch, every edge (us) | 1.5 to 5 | 2.51 to 3.38 | | | extracted core, run M |
-| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.703 to 0.770 | | | extracted core, run M |
-| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run M |
-| power (nW) | at most 250 | 147.5 | | | extracted core, run M |
-| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run M |
-| pattern_depth, the depth that the decoder reads at -20 dBm (fF) | at least 174 | 217.4 | 232.4 | 190.0 | extracted core, run M |
-| model_delta_c, RF and plain device (%) | at most 5 | 0.58, 0.54 | 0.65, 0.61 | 0.46, 0.40 | model against extracted core, run M |
-| model_delta_c_depth, the model's own delta-C (fF) | at least 174 | 225.0 | 235.3 | 210.3 | model, run M |
-| model_power, the model's power at 40 kbps against the transistors' (%) | at most 5 | 0.52 | 0.18 | 0.23 | model against extracted core, run M |
-| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 224.1 (VQ 0.75 V) | 224.5 (VQ 0.60 V) | 204.0 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run M |
+| delta_c (fF) | at least 174 | 223.6 | 234.0 | 208.3 | extracted core, run Q |
+| delta_c_plain, M1 as the plain device (fF) | at least 174 | 198.5 | 206.8 | 185.5 | extracted core, run Q |
+| cw_depth, the depth under a continuous carrier at -20 dBm (fF) | at least 174 | 217.3 | 232.7 | 188.0 | extracted core, run Q |
+| cw_settle, G's mean between the last two 20-cycle windows (mV) | at most 1 | 0.011 | 0.014 | 0.010 | extracted core, run Q |
+| shunt_r, worse state (kohm) | at least 10 (stretch 20) | 27.0 | 26.8 | 25.9 | extracted core, run Q |
+| delta_c_supply (%) | at most 5 | 0.024 | 0.024 | 0.038 | extracted core, run Q |
+| ripple (mV p-p) | at most 10 (stretch 5) | 0.24 | 0.22 | 0.50 | extracted core, run Q |
+| rail_shift, VQ's largest excursion in the ripple run (mV) | at most 10 | 0.53 | 0.49 | 0.97 | extracted core, run Q |
+| regulator_pm, both DATA states, no load, edge load and DC load (deg) | at least 45 | 56.3 to 90.4 | 58.2 to 90.9 | 55.7 to 90.1 | extracted core, run Q |
+| regulator_drop, VQ's drop at 1.2 uA of DC load (%) | at most 1 | 0.020 | 0.021 | 0.079 | extracted core, run Q |
+| transition, rise and fall (us) | 1.5 to 5 | 2.78, 2.83 | 3.67, 3.91 | 1.96, 1.91 | extracted core, run Q |
+| transition_plain, rise and fall (us) | 1.5 to 5 | 2.68, 2.73 | 3.57, 3.80 | 1.88, 1.83 | extracted core, run Q |
+| transition_mismatch and _extremes, every edge (us) | 1.5 to 5 | 2.52 to 3.02 | 3.28 to 4.21 | 1.82 to 2.07 | extracted core, run Q |
+| transition_plain_mismatch and _extremes, every edge (us) | 1.5 to 5 | 2.43 to 2.91 | 3.18 to 4.10 | 1.74 to 1.98 | extracted core, run Q |
+| droop, VQ's fall over a rising edge (%) | at most 5 | 4.33 | 4.48 | 4.24 | extracted core, run Q |
+| rail_mismatch, mean +/- 3 sigma (V) | 0.60 to 0.90 | 0.719 to 0.756 | | | extracted core, run Q |
+| startup, rail ratio | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | extracted core, run Q |
+| power (nW) | at most 250 | 125.9 | | | extracted core, run Q |
+| pattern, bit errors | 0 | 0 | 0 | 0 | extracted core, run Q |
+| pattern_depth, the depth that the decoder reads at -20 dBm (fF) | at least 174 | 216.7 | 231.8 | 188.7 | extracted core, run Q |
+| model_delta_c, RF and plain device (%) | at most 5 | 0.66, 0.63 | 0.77, 0.74 | 0.46, 0.39 | model against extracted core, run Q |
+| model_delta_c_depth, the model's own delta-C (fF) | at least 174 | 225.1 | 235.8 | 209.3 | model, run Q |
+| model_power, the model's power at 40 kbps against the transistors' (%) | at most 5 | 4.33 | 2.56 | 3.28 | model against extracted core, run Q |
+| bsm_core delta_c, the core alone with VQ from the corner (fF) | at least 174 | 224.1 (VQ 0.75 V) | 224.5 (VQ 0.60 V) | 204.0 (VQ 0.60 V) | extracted core, signoff/bsm_core.toml, run Q |
 
-cw_depth, cw_settle, pattern_depth and model_power are the project's own rows. cw_depth holds the
-depth that a reader sees, with DATA held and the carrier left on until G's mean has settled, read
-from the phasors of V and I at ANT over the last 20 of 1085 cycles (section "Largest ANT
-amplitude"). cw_settle shows that the carrier ran long enough. pattern_depth holds the depth of
-the pattern bench's probe bursts. model_power compares the model's average supply power at
-40 kbps with the power bench's method on the transistors at the same corner (147.5, 111.9 and
-213.4 nW on the transistors).
+cw_depth, cw_settle, pattern_depth, model_power, rail_shift, regulator_drop, droop and the
+mismatch rows at the extremes are the project's own rows. cw_depth holds the depth that a reader
+sees, with DATA held and the carrier left on until G's mean has settled, read from the phasors of
+V and I at ANT over the last 20 of 1085 cycles (section "Largest ANT amplitude"). cw_settle shows
+that the carrier ran long enough. pattern_depth holds the depth of the pattern bench's probe
+bursts. model_power compares the model's average supply power at 40 kbps with the power bench's
+method on the transistors at the same corner (125.9, 98.0 and 178.0 nW on the transistors).
+regulator_drop loads VQ in DC with twice the slew current of a rising edge at its corner, at
+least 1.2 uA, and rail_shift holds VQ when VDD's mean steps by 50 mV at the start of the ripple
+bench, as it does when a reader modulates.
 
-The pattern bench paces its time step inside each burst, and its depth lies within 0.21 % of the
-same bench at steps of about 1 ps at -20 and -5 dBm and the three corners (Design failures, "Burst
-capacitance depends on the time step"). The cw bench reads within 0.23 % of a 5 ps step at its
-10 ps step at -20 dBm.
+Two of the model's figures sit close to their bars, and are findings: model_power is 4.33 % at
+typical against 5 %, because the new regulator's own branches follow its load and the model's
+standing current does not, and the model bench's edge trim, the factor on the driver's DC
+current that its edges need, reaches 1.236 (rising, typical) and 1.238 (falling, plain device, fast_hot)
+against the bench's window of 0.8 to 1.25 (Design failures, "Driver fit lost again at fast_hot").
 
-VQ is 0.740, 0.753 and 0.744 V at typical, slow_cold and fast_hot (transition bench). Each rising
-edge draws 1.01, 1.04 and 1.04 pC from VQ. The core's VQ current jumps by 13.9, 8.6 and 22.9 uA
-for under 0.1 us at each DATA edge, while the pre-inverter and the switch change state, and then
-the starved slew draws 0.39, 0.29 and 0.55 uA above the core's idle 11.4, 8.6 and 17.3 nA. The
-droop of VQ over a rising edge is 2.71, 2.70 and 2.74 %. The loop bench loads VQ with the slew
-current at its own corner, 0.41, 0.30 and 0.58 uA, and the regulator does not hold VQ at that
-load (signoff/pending, R25). The core alone is clean in DRC, matches in LVS and has an area of
-3696 um2.
+The pattern bench paces its time step inside each burst, and its depth lay within 0.21 % of the
+same bench at steps of about 1 ps at -20 and -5 dBm and the three corners on commit 1c1e351
+(Design failures, "Burst capacitance depends on the time step"). The cw bench reads within
+0.23 % of a 5 ps step at its 10 ps step at -20 dBm on the same commit.
 
-R_FEED and C_FEED slowed the edges by about 10 %: the typical rise went from 2.62 us (run K, doc/runs.rst) to
-2.92 us and the slow_cold fall from 3.79 to 4.11 us. The slowest edge under mismatch at typical
-is 3.52 us. The bias rework that centres the edges (R27) starts from these figures.
+VQ is 0.737, 0.759 and 0.711 V at typical, slow_cold and fast_hot (transition bench), and moves by
+6.7 mV/V of VDD at typical (`make supply-compare`), so the high-state capacitance at ANT moves by
+0.24 to 0.36 fF/V, against 15.3 to 17.3 fF/V with the gate driven from VDD. Each rising edge
+draws 0.97, 1.02 and 0.95 pC from VQ. The core's VQ current jumps by 14.5, 9.6 and 21.0 uA for
+under 0.1 us at each DATA edge, while the pre-inverter and the switch change state, and then the
+starved slew draws 0.33, 0.26 and 0.45 uA above the core's idle 9.7, 7.7 and 14.6 nA. C_Q carries
+the edge, and VQ falls by 4.33, 4.48 and 4.24 %. The loop is slow with no load (unity gain near
+1.7 kHz), so VQ is still about 30 mV low when DATA falls 12 us later (`make plot-edge`). The
+regulator holds VQ within 0.08 % up to 1.2 uA of DC load at every corner (`make plot-load`), and
+its own branches draw about 31 nA. The core alone is clean in DRC, matches in LVS and has an area
+of 5,701.5 um2.
 
-The deltac bench also reads ANT at 2.45 GHz, with no row: the depth is 222.9, 232.9 and 209.4 fF
+Every edge over both M1 flavours, the three corners and 30 mismatch samples at each lies between
+1.74 us (plain device, fast_hot) and 4.21 us (RF device, slow_cold), 5.5 % and 6.4 % inside 1.65
+to 4.5 us, a spread of 2.42:1. Run M's edges spanned 1.73 to 5.03 us under the same mismatch.
+
+The deltac bench also reads ANT at 2.45 GHz, with no row: the depth is 222.8, 233.2 and 208.3 fF
 at typical, slow_cold and fast_hot (the reference paper gives 130 fF there), but with DATA high
 the shunt resistance is only 3.4 to 3.5 kohm (9.3 to 10.9 kohm with DATA low), under the 10 kohm
 that the 868 MHz row asks (R34). The datasheet's section "2.45 GHz" has the table.
 
-Four planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
+Five planted faults were caught in the same run. bypass_pre_inverter drives the starved inverter
 from DATA in the schematic and the layout alike and fails pattern_typical. startup_wrong_line
-wires the start-up injector to the PMOS gate line and fails startup. cin_plates_swapped wires
-C_IN's top plate to ANT and fails LVS of the core. c_in_drawn_small draws C_IN as a 17 um
-square in the schematic and the layout alike, which takes the model's own delta-C under 174 fF and
-fails model_delta_c_depth. The model is refitted to the slipped circuit, so its agreement with the
-transistors stays within 5 % and only the row on its own depth can catch the slip.
+wires the start-up injector to the PMOS gate line and fails startup, and dead_bias_power is the
+same slip under the power bench, which no longer prints a power while VQ lies outside 0.60 to
+0.90 V. cin_plates_swapped wires C_IN's top plate to ANT and fails LVS of the core.
+c_in_drawn_small draws C_IN as a 17 um square in the schematic and the layout alike, which takes
+the model's own delta-C under 174 fF and fails model_delta_c_depth.
 
 The specification's crossings, the four lv/hv skews, 30 draws of the kit's process statistics and
-the three-corner probe sweep were run by `make crossings` on commit 1c1e351 and are recorded in
+the three-corner probe sweep were last run by `make crossings` on commit 1c1e351, on the bias
+before this one, and are recorded in
 doc/crossings.rst, with no miss. The rail lies between 0.632 V (lv ff with hv ss, slow_cold) and
 0.868 V (lv ss with hv ff, fast_hot), the edges between 1.87 and 4.07 us, and the margins between
 59.8 and 91.1 degrees. Over the 30 draws VQ has a sigma of 12.8 mV (mean plus and minus 3 sigma
