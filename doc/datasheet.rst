@@ -164,33 +164,33 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - extracted core
      - Q
    * - Delta-C of the model
-     - 210.3 (fast_hot)
-     - 225.0
-     - 235.3 (slow_cold)
+     - 209.3 (fast_hot)
+     - 225.1
+     - 235.8 (slow_cold)
      - fF
      - model
-     - M
+     - Q
    * - Model's delta-C against the transistors', RF and plain device
-     - 0.40 (fast_hot)
-     - 0.58, 0.54
-     - 0.65 (slow_cold)
+     - 0.39 (fast_hot)
+     - 0.66, 0.63
+     - 0.77 (slow_cold)
      - %
      - model
-     - M
+     - Q
    * - Depth under a continuous carrier at -20 dBm, DATA held in each state (cw_depth)
-     - 188.9 (fast_hot)
-     - 217.4
-     - 232.5 (slow_cold)
+     - 188.0 (fast_hot)
+     - 217.3
+     - 232.7 (slow_cold)
      - fF
      - extracted core
-     - M
+     - Q
    * - Change of G's mean between the last two 20-cycle windows, DATA low and high (cw_settle)
-     - 0.0015 (slow_cold)
-     - 0.0030, 0.0096
-     - 0.0124 (slow_cold)
+     - 0.0017 (slow_cold)
+     - 0.0034, 0.011
+     - 0.0136 (slow_cold)
      - mV
      - extracted core
-     - M
+     - Q
    * - Delta-C over VDD 1.1 to 1.32 V, (largest - smallest) / smallest
      - 0.024 (typical)
      - 0.024
@@ -365,21 +365,21 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - 0
      -
      - extracted core
-     - M
+     - Q
    * - Depth that the decoder reads at -20 dBm (pattern_depth)
-     - 190.0 (fast_hot)
-     - 217.4
-     - 232.4 (slow_cold)
+     - 188.7 (fast_hot)
+     - 216.7
+     - 231.8 (slow_cold)
      - fF
      - extracted core
-     - M
+     - Q
    * - Model's average power at 40 kbps against the transistors'
-     - 0.18 (slow_cold)
-     - 0.52
-     - 0.52 (typical)
+     - 2.56 (slow_cold)
+     - 4.33
+     - 4.33 (typical)
      - %
      - model
-     - M
+     - Q
    * - Largest ANT amplitude under a continuous carrier, least over both DATA states
      -
      -
@@ -388,12 +388,12 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - extracted core
      - carrier sweep on 9e15a60
    * - Phase split of the reflection between the two states
-     - 158.8 (fast_hot)
-     - 175.1
-     - 178.2 (slow_cold)
+     - 158.2 (fast_hot)
+     - 174.8
+     - 178.4 (slow_cold)
      - deg
      - extracted core
-     - M
+     - Q
    * - VQ noise, 10 Hz to 1 MHz, either DATA state
      - 254 (slow_cold)
      - 282, 277
@@ -414,7 +414,7 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - 224.5 (slow_cold)
      - fF
      - extracted core
-     - M
+     - Q
    * - Area of bsm_core
      -
      - 5,701.5
