@@ -483,7 +483,7 @@ is a series resistance, whose parallel equivalent falls with the square of the f
 eight times from 868 MHz to 2.45 GHz. A 2.45 GHz mode needs less series resistance in M1 before it
 can meet the shunt row that 868 MHz meets.
 
-.. list-table:: At 2.45 GHz, run M
+.. list-table:: At 2.45 GHz, run Q
    :header-rows: 1
 
    * - Corner
@@ -491,17 +491,17 @@ can meet the shunt row that 868 MHz meets.
      - Shunt resistance, DATA low (kohm)
      - Shunt resistance, DATA high (kohm)
    * - typical
-     - 222.9
+     - 222.8
      - 10.8
-     - 3.54
+     - 3.53
    * - slow_cold
-     - 232.9
+     - 233.2
      - 10.9
-     - 3.45
+     - 3.48
    * - fast_hot
-     - 209.4
+     - 208.3
      - 9.29
-     - 3.54
+     - 3.43
 
 Supply sensitivity
 ------------------
@@ -639,10 +639,11 @@ DC sweep, admittance and current after a DATA step, and the gate edges, VQ and t
 the whole macro. It then runs the compiled model at the same corner and prints its delta-C and its
 average power at 40 kbps beside the transistors'.
 
-In run M the model's delta-C is within 0.40 to 0.65 % of the transistors' at every corner, in both
-flavours, against the specification's 5 %, and its power at 40 kbps within 0.18 to 0.52 % of the
-transistors' (147.5, 111.9 and 213.4 nW at typical, slow_cold and fast_hot), against the project's
-5 %. The tables below are from run H, before the model gained the driver's end states, M2's two
+In run Q the model's delta-C is within 0.39 to 0.77 % of the transistors' at every corner, in both
+flavours, against the specification's 5 %, and its power at 40 kbps within 2.56 to 4.33 % of the
+transistors' (125.9, 98.0 and 178.0 nW at typical, slow_cold and fast_hot), against the project's
+5 %. In run M, on the bias before, the power was within 0.18 to 0.52 %: the new regulator's own
+branches follow its load, which the model's standing current does not. The tables below are from run H, before the model gained the driver's end states, M2's two
 halves, the junctions and the carrier filter. They have not been made again, except for the rows
 of r_feed and c_feed, which come from run M's model bench.
 
@@ -882,7 +883,8 @@ failures, "Burst capacitance depends on the time step").
 Layout
 ------
 
-bsm_core measures 3696 um2 (run M). C_IN's bottom plate (Metal5) is on ANT and its top plate is
+bsm_core measures 5,701.5 um2 (run Q), 2,005.5 um2 more than in run M, since the starve mirrors'
+units grew from 0.5/8 to 1/16 um. C_IN's bottom plate (Metal5) is on ANT and its top plate is
 bridged on TopMetal1 to G. M1 is a 4 by 4 array of RF cells sharing their guard rings, with gates
 strapped at both ends, and the driver and the starve mirrors sit on the far side of the array. M2
 is placed above the pre-inverter, away from C_IN and ANT. The carrier filter is placed with it,
@@ -893,8 +895,9 @@ would inject towards the wells on VQ. The reference and the regulator are schema
 
 The extracted core of run M has 85.1 fF from G to VSS. Of that, 74.2 fF is inside the kit's 16 RF
 cells and 3.1 fF on the edges of C_IN's top plate, measured by extracting the cells alone, placed
-as in the core, and C_IN without its bridge, and our own wiring adds the remaining 7.7 fF. The
-layout has not changed since commit 4680768, on which those shares were taken.
+as in the core, and C_IN without its bridge, and our own wiring adds the remaining 7.7 fF. Those
+shares were taken on commit 4680768. The layout around G has not changed since, and the deltac
+bench's depth in run Q is within 0.7 fF of run M's.
 
 .. image:: bsm_core_layout.png
 
