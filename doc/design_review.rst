@@ -379,7 +379,7 @@ clean clone, named in the README.
      - The power bench prints its figure only while VQ stays within 0.60 to 0.90 V over the whole
        average. The planted fault dead_bias_power (the start-up injector on the wrong line)
        leaves VQ at 28 mV, where the bench drew 0.85 nW and passed the power row before.
-     - dead_bias_power caught in CI.
+     - dead_bias_power caught in run Q (README, section "Results").
    * - R27
      - Under 30-sample mismatch at the extreme corners the fastest edge is 1.548 us and the slowest
        4.508 us, 3 % and 10 % inside the window.
