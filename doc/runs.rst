@@ -92,3 +92,18 @@ Run P, ``bash .ci/run`` with an empty HOME on a fresh clone of commit 1077aad (m
 documents were corrected) on 2026-12-25, passed in 643 s of wall time with 660 Python tests,
 SIGNOFF PASS for both configurations and all four planted faults caught. Only this record and
 the README's CI section changed after it.
+
+``bash .ci/run`` with an empty HOME on a clean clone of commit a29aa99 (the new bias) on
+2026-12-26 failed after 1276 s, on bsm868. The model bench stopped at fast_hot ("driver fit is
+poor: 13.7 %"), so three model rows had no value and the planted fault c_in_drawn_small could
+catch nothing, and the cw bench ran past its 15-minute limit at every corner, on a machine that
+also ran the carrier bit, the carrier sweep and the probe sweep (load average 11 to 13). The fit
+was mended (Design failures, "Driver fit lost again at fast_hot"), and the cw bench's limit is
+now 20 minutes for its 8.7 to 9.7 CPU minutes.
+
+Run Q, ``bash .ci/run`` with an empty HOME on a clean clone of commit 68c6df0 on 2026-12-26,
+passed in 1108 s of wall time with 687 Python tests, SIGNOFF PASS for both configurations and all
+five planted faults caught. The machine also ran the carrier bit at both extremes and the probe
+sweep, so the wall time is longer than on an idle machine. Only documents and signoff/pending
+changed after it.
+

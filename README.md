@@ -431,9 +431,8 @@ with the carrier sweep, the carrier bit and the crossings.
 ## CI runs
 
 `bash .ci/run` installs the system packages, checks the tools and calls `make check`. Its last
-run here, run O under `env -i` (PATH, PDK_ROOT, PYTHON_EXE and an empty HOME) on a clean clone of
-commit c0ece08, passed in 605 s of wall time (10.1 minutes) on an idle machine with 8 cores, with
-660 Python tests, SIGNOFF PASS for both configurations and all four planted faults caught. Run P,
-`bash .ci/run` with an empty HOME on a fresh clone of commit 1077aad, passed in 643 s, and only
-this section and doc/runs.rst changed after it. The history of CI runs, with the failure on
-commit 28e00b5 and its cause, is in doc/runs.rst.
+run here, run Q with an empty HOME on a clean clone of commit 68c6df0, passed in 1108 s of wall
+time (18.5 minutes) on 8 cores that were also running the carrier bit and the probe sweep, with
+687 Python tests, SIGNOFF PASS for both configurations and all five planted faults caught. Only
+documents and signoff/pending changed after it. Run O, on an idle machine and the bias before,
+took 605 s. The history of CI runs is in doc/runs.rst.
