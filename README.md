@@ -311,6 +311,25 @@ channels of MVREF and MTAIL. A floorplan in two parts:
   in one well. CD (34 by 34 um) and CV (10 by 10 um) sit side by side over this block, MIM over
   MOS and never over another MIM.
 
+## Reference
+
+bsm_reference is a subthreshold beta multiplier: MN1 (one unit of lv NMOS 1u/40u) carries a
+quarter of the branch through R1, whose side holds 16 units, so the density ratio is 16 on a 4:1
+PMOS mirror and R1 is 2.6 Mohm of rppd in 25 legs of 200 um, half of the bias before. An NMOS
+cascode (MNC 4u/1u on the diode MN1C) holds the 16 units' drains, so IB_DRV and IB_REG move by
+0.35 and 0.39 % over VDD 1.1 to 1.32 V, where they moved 3.3 % before. IB_REG is 10.0 nA and IB_DRV
+8.8 nA at typical (7.2 to 11.6 nA over the corners), each set by its output PMOS's width (MP3
+4.96 um, MP4 4.27 um, the latter centring the edges), and the reference draws 47.4 nW at typical
+(`signoff sim build/plots/bsm868.toml reference` on the circuits of run Q). The options tried for R1 and the branch currents, with their area, power and
+edge spread, are in doc/bias_resistors.rst.
+
+Its drawn area is estimated at about 7,200 um2: R1 as one array of 27 legs (two dummies) at a
+0.68 um pitch, 18.4 by 202 um, beside a row of 21 NMOS places (2 um pitch, dummies at both ends),
+a row of 11 PMOS places in one N-well (3.3 um pitch) and the start-up, with 30 % added to the MOS
+rows for wells, ties and wiring. With the regulator's 10,000 um2 the bias comes to about
+17,200 um2, against 29,000 um2 estimated for the bias before and an aim of 10,000 um2
+(signoff/pending, bias_area_aim).
+
 ## Layout
 
 bsm_core is drawn by layout/bsm_core.tcl with Magic's own device generators and wires placed by
