@@ -90,8 +90,9 @@ bench, as it does when a reader modulates.
 Two of the model's figures sit close to their bars, and are findings: model_power is 4.33 % at
 typical against 5 %, because the new regulator's own branches follow its load and the model's
 standing current does not, and the model bench's edge trim, the factor on the driver's DC
-current that its edges need, reaches 1.236 (rising, typical) and 1.238 (falling, plain device, fast_hot)
-against the bench's window of 0.8 to 1.25 (Design failures, "Driver fit lost again at fast_hot").
+current that its edges need, reaches 1.236 (rising, typical) and 1.238 (falling, plain device,
+fast_hot) against the bench's window of 0.8 to 1.25 (Design failures, "Driver fit lost again at
+fast_hot").
 
 The pattern bench paces its time step inside each burst, and its depth lay within 0.21 % of the
 same bench at steps of about 1 ps at -20 and -5 dBm and the three corners on commit 1c1e351
