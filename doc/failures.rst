@@ -606,6 +606,14 @@ Time step collapsed under the carrier at fast_hot
    the 0.5 nA of the smallest bias branch. A 5 ns largest step was not run to its end. The cw and
    carrier benches now carry the shunt.
 
+Regulator at the lv/hv skews
+   The crossings on commit d0c6c01 put VQ at 0.621 V with lv ff and hv ss at slow_cold and at
+   0.890 V with lv ss and hv ff at fast_hot, against 0.632 and 0.868 V with the bias before. At
+   lv ff with hv ss, slow_cold, the regulator does not carry the loop bench's 1.2 uA of DC load
+   (VQ -0.28 V), so that loop run measures no margin. The steering pair, MGM and the OTA's input
+   pair are hv NMOS, which that skew makes slow at 1.1 V, but the cause has not been analysed.
+   Not fixed yet (signoff/pending, regulator_skew).
+
 A test fault lost with the cascode
    The planted fault startup_wrong_line no longer applied once the reference's start-up injector
    moved from ngate to the cascode gate line ncas. It was written again against the new sheet
