@@ -372,7 +372,9 @@ clean clone, named in the README.
        0.022 and 0.075 % at 1.2 uA, margins 56.3 to 90.9 degrees. Load bench (``make plot-load``
        on commit 0ad73ca): VQ within 0.08 % up to 1.2 uA at the three corners. rail_shift 0.61 to
        1.21 mV. The loop is slow with no load (unity gain near 1.7 kHz), so VQ is still 30 mV low
-       12 us after a rising edge (``make plot-edge``).
+       12 us after a rising edge (``make plot-edge``). Open at one skew: with lv ff and hv ss at
+       slow_cold VQ collapses under 1.2 uA (crossings on d0c6c01, signoff/pending,
+       regulator_skew).
    * - R26
      - The power bench does not check VQ, so a reference that never starts passes the power row.
      - a row that a dead bias passes
