@@ -226,6 +226,16 @@ at ANT, FEED's 2.5 and 3.3 mV, and DRV stays on its rail within 4.9 mV in the hi
 bit 8.1 mV (fast_hot) and 3.4 mV (slow_cold) under its start. At fast_hot the regulator has not
 recovered within the bit (R25).
 
+On the new bias, `make carrier` at slow_cold (commit d0c6c01, 5441 s of CPU with the failed
+fast_hot run) gives 1.348 V peak at ANT in the low state and 0.790 V in the high state, G's mean
+6.1 mV under VSS in the low state and FEED's 3.4 mV, and DRV within 1.1 mV of VQ in the high state.
+VQ starts the bit at 0.7590 V, dips to 0.7260 V on the edge (the droop of C_Q, now about 28 pF)
+and ends the bit at 0.7300 V, 29 mV under its start, because the loop with no load recovers over
+some 100 us. At the stated level M1's thin oxide sees at most 1.17 V there, MN_M2's thick oxide
+1.13 V and R_FEED 1.26 V end to end. At fast_hot the same run stopped at 2.79 us with a collapsed
+time step (Design failures, "Time step collapsed under the carrier at fast_hot"), and the run
+again with the shunt on every node had not finished when these records were written.
+
 The pattern bench's own probe sweep (`make probe-sweep`, run inside `make crossings` on commit
 1c1e351) reads the bursts, which end before G's mean can move. It finds the backscattered
 difference falling from -7.5 to -5 dBm at every corner and bits read right up to 0 dBm (2.74 to
