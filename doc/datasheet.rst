@@ -105,7 +105,8 @@ Operating conditions
      - 40 kbps
      - 25 us bits. The gate edge takes 1.7 to 4.2 us over corners and mismatch (run Q)
 
-The stated ANT maximum comes from ``make cw-sweep`` on commit 9e15a60, which holds DATA in each
+The stated ANT maximum comes from ``make cw-sweep`` on commit 9e15a60, on the bias before run Q
+(the sweep on the new bias had not ended when this sheet was written), which holds DATA in each
 state under a continuous carrier at typical, slow_cold and fast_hot. The backscattered difference
 stops rising at -7 dBm at slow_cold (275.8 against 276.2 uW at -7.5 dBm), so -7.5 dBm is the
 stated level, and the least ANT peak there is 0.891 V, in the high state at slow_cold (1.446 V in
