@@ -610,9 +610,11 @@ Regulator at the lv/hv skews
    The crossings on commit d0c6c01 put VQ at 0.621 V with lv ff and hv ss at slow_cold and at
    0.890 V with lv ss and hv ff at fast_hot, against 0.632 and 0.868 V with the bias before. At
    lv ff with hv ss, slow_cold, the regulator does not carry the loop bench's 1.2 uA of DC load
-   (VQ -0.28 V), so that loop run measures no margin. The steering pair, MGM and the OTA's input
-   pair are hv NMOS, which that skew makes slow at 1.1 V, but the cause has not been analysed.
-   Not fixed yet (signoff/pending, regulator_skew).
+   (VQ -0.28 V), so that loop run measures no margin. An operating point at 1.2 uA, in a copy of
+   that loop run, puts DRIVE at VDD, MGM's drain (STEER) at 11 mV and the pass gate at 0.807 V,
+   only 0.29 V under VDD: the hv steering pair, gated at VREF of 0.62 V, barely conducts at hv ss
+   and 0 C, so the current that MGM could sink never reaches the pass device's diode. Not fixed
+   yet (signoff/pending, regulator_skew).
 
 A test fault lost with the cascode
    The planted fault startup_wrong_line no longer applied once the reference's start-up injector

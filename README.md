@@ -136,7 +136,9 @@ ran is met, and two are findings. The rail lies between 0.621 V (lv ff with hv s
 0.890 V (lv ss with hv ff, fast_hot), 3.5 % and 1.2 % inside the rail window of 0.60 to 0.90 V,
 where the bias before gave 0.632 to 0.868 V. And at lv ff with hv ss, slow_cold, the regulator
 does not hold the loop bench's 1.2 uA of DC load: VQ falls to -0.28 V, so that run measured no
-margin and the record lists it as failed (signoff/pending, regulator_skew). The edges lie between
+margin and the record lists it as failed (signoff/pending, regulator_skew). An operating point
+there puts MGM's drain at 11 mV with DRIVE at VDD: the hv steering pair, gated at VREF of 0.62 V,
+barely conducts at hv ss and 0 C (Design failures, "Regulator at the lv/hv skews"). The edges lie between
 1.84 and 3.88 us, the margins that ran between 55.6 and 90.8 degrees, and over the 30 draws VQ has
 a sigma of 12.6 mV (mean plus and minus 3 sigma 0.696 to 0.772 V). The least depth is 181.8 fF, on
 the plain device with lv ss and hv ff at fast_hot, 4 % over the specification's 174 fF and under
