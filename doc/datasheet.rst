@@ -97,7 +97,7 @@ Operating conditions
      -
    * - ANT amplitude
      -
-     - 0.891 V peak
+     - 0.961 V peak
      - High state, under a continuous carrier (carrier sweep, three corners). Short of the 1.0 V
        asked
    * - DATA rate
@@ -105,8 +105,10 @@ Operating conditions
      - 40 kbps
      - 25 us bits. The gate edge takes 1.7 to 4.2 us over corners and mismatch (run Q)
 
-The stated ANT maximum comes from ``make cw-sweep`` on commit 9e15a60, on the bias before run Q
-(the sweep on the new bias had not ended when this sheet was written), which holds DATA in each
+On the bias of run Q the carrier sweep (``make cw-sweep``'s sweep on commit 68c6df0, from -20 dBm)
+states 0.961 V peak at -7 dBm (slow_cold, DATA high), limited at -6.5 dBm by G's mean (21.1 mV
+from VSS) and a flat backscattered difference at slow_cold. The rest of this paragraph is the
+statement on the bias before. It comes from ``make cw-sweep`` on commit 9e15a60, which holds DATA in each
 state under a continuous carrier at typical, slow_cold and fast_hot. The backscattered difference
 stops rising at -7 dBm at slow_cold (275.8 against 276.2 uW at -7.5 dBm), so -7.5 dBm is the
 stated level, and the least ANT peak there is 0.891 V, in the high state at slow_cold (1.446 V in
@@ -384,10 +386,10 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
    * - Largest ANT amplitude under a continuous carrier, least over both DATA states
      -
      -
-     - 0.891 (slow_cold)
+     - 0.961 (slow_cold)
      - V peak
      - extracted core
-     - carrier sweep on 9e15a60
+     - carrier sweep on 68c6df0
    * - Phase split of the reflection between the two states
      - 158.2 (fast_hot)
      - 174.8

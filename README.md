@@ -33,7 +33,7 @@ on VDD, which bsm_core takes as a sixth pin, so that its junctions cannot pump V
 
 | Pin | Direction | Level |
 |---|---|---|
-| ANT | inout | RF, up to 0.891 V peak in the high state and 1.446 V in the low state under a continuous carrier, on the bias before run Q (section "Largest ANT amplitude") |
+| ANT | inout | RF, up to 0.961 V peak in the high state and 1.527 V in the low state under a continuous carrier (section "Largest ANT amplitude") |
 | DATA | input | 0 or VDD, from the tag's logic. High puts G at VQ (high capacitance) |
 | VDD | supply | 1.1 to 1.32 V, rectified and noisy |
 | VSS | ground | 0 V, substrate |
@@ -167,10 +167,13 @@ bsm868 contains no logic, so no RTL bench, synthesis flow or timing slack applie
 
 ## Largest ANT amplitude
 
-The statement below was made on the bias before run Q. On the new bias the carrier sweep (commit
-68c6df0, from -20 dBm) had finished its 2.5 dB steps when this was written: -5 dBm fails at all
-three corners, and at -7.5 dBm the least ANT peak is 0.885 V (slow_cold, high state). Its 0.5 dB
-steps between them had not ended, so the maximum is not restated yet.
+On the new bias the carrier sweep (the sweep of `make cw-sweep` on commit 68c6df0, run from -20 dBm
+rather than -30 dBm to save time) states 0.961 V peak at ANT, at -7 dBm, set by slow_cold with
+DATA high, up from 0.891 V on the bias before and still short of the 1.0 V asked
+(signoff/pending, ant_maximum). At -6.5 dBm, the lowest failing level, G's mean in the low state
+leaves VSS by 21.1 mV at slow_cold and the backscattered difference stops rising there (275.2
+against 279.2 uW). The depth at the stated level is 117.5, 123.6 and 104.9 fF at typical,
+slow_cold and fast_hot. The table and the text below are the statement on the bias before run Q.
 
 The largest amplitude that bsm868 accepts at ANT under a reader's continuous carrier is 0.891 V
 peak, the high state's ANT peak at slow_cold at -7.5 dBm of available power. It comes from
