@@ -173,7 +173,8 @@ DATA high, up from 0.891 V on the bias before and still short of the 1.0 V asked
 (signoff/pending, ant_maximum). At -6.5 dBm, the lowest failing level, G's mean in the low state
 leaves VSS by 21.1 mV at slow_cold and the backscattered difference stops rising there (275.2
 against 279.2 uW). The depth at the stated level is 117.5, 123.6 and 104.9 fF at typical,
-slow_cold and fast_hot. The table and the text below are the statement on the bias before run Q.
+slow_cold and fast_hot. At fast_hot the depth is 188.0 fF at -20 dBm and 173.9 fF at -17.5 dBm
+(0.443 V at ANT), so the aim of 174 fF up to 0.5 V is still missed there (cw_depth_aim). The table and the text below are the statement on the bias before run Q.
 
 The largest amplitude that bsm868 accepts at ANT under a reader's continuous carrier is 0.891 V
 peak, the high state's ANT peak at slow_cold at -7.5 dBm of available power. It comes from
