@@ -107,3 +107,9 @@ five planted faults caught. The machine also ran the carrier bit at both extreme
 sweep, so the wall time is longer than on an idle machine. Only documents and signoff/pending
 changed after it.
 
+Run R, ``bash .ci/run`` with an empty HOME on a fresh clone of commit 1bb6072 (main with the
+records of the new bias) on 2026-12-26, passed in 785 s of wall time with 687 Python tests,
+SIGNOFF PASS for both configurations and all five planted faults caught, while the carrier bit at
+fast_hot ran beside it. After it only signoff/pending's cw_depth_aim row, the README and this
+record changed.
+
