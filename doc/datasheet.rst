@@ -243,14 +243,14 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - V
      - extracted core
      - Q
-   * - VQ ripple, VDD stepped 100 mV p-p at 1 MHz
+   * - VQ ripple, VDD stepped 100 mV p-p at 1 MHz, p-p from 40 to 60 us after the first edge
      - 0.21 (slow_cold)
      - 0.24
      - 0.50 (fast_hot)
      - mV p-p
      - extracted core
      - Q
-   * - VQ's largest excursion when VDD's mean steps by 50 mV (ripple bench, rail_shift)
+   * - VQ's largest excursion over the first 60 us of the ripple bench's square wave (rail_shift)
      - 0.49 (slow_cold)
      - 0.53
      - 0.97 (fast_hot)
@@ -425,6 +425,9 @@ sweeps VDD itself (deltac and plain), min and max are taken over the sweep as we
      - um2
      - layout
      - Q
+
+VQ is still rising at 60 us, because the square wave's edges lift VREF, so these rows do not give
+the shift that VQ settles to while the square wave runs.
 
 Curves
 ------

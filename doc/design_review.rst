@@ -496,6 +496,12 @@ both on the core with R_FEED and C_FEED drawn (layout of commit 4680768), on 202
      - Open, for the 2.45 GHz variant: M1 at a shorter L with the area and C_IN that hold the
        depth, and no switch on G.
      - none yet
+   * - R35
+     - The ripple and rail_shift rows read the first 60 us, while the square wave's edges
+       lift VREF and VQ.
+     - a row's window hides a slow walk
+     - Datasheet and README name each window.
+     - No run of the settled shift.
 
 MP_M2's drain now sits on FEED, and its drain-to-well junction saw at most 1.38 V in the carrier
 bit at fast_hot, against the 12 V of BVPNW (SG13G2 Process Specification, section 2.2, parameter

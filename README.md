@@ -57,8 +57,8 @@ itself, the table gives the least figure of the sweep.
 | cw_settle, G's mean between the last two 20-cycle windows (mV) | at most 1 | 0.011 | 0.014 | 0.010 | extracted core, run Q |
 | shunt_r, worse state (kohm) | at least 10 (stretch 20) | 27.0 | 26.8 | 25.9 | extracted core, run Q |
 | delta_c_supply (%) | at most 5 | 0.024 | 0.024 | 0.038 | extracted core, run Q |
-| ripple (mV p-p) | at most 10 (stretch 5) | 0.24 | 0.22 | 0.50 | extracted core, run Q |
-| rail_shift, VQ's largest excursion in the ripple run (mV) | at most 10 | 0.53 | 0.49 | 0.97 | extracted core, run Q |
+| ripple, VQ's p-p from 40 to 60 us after the first edge (mV) | at most 10 (stretch 5) | 0.24 | 0.22 | 0.50 | extracted core, run Q |
+| rail_shift, VQ's largest excursion over the first 60 us of the ripple bench's square wave (mV) | at most 10 | 0.53 | 0.49 | 0.97 | extracted core, run Q |
 | regulator_pm, both DATA states, no load, edge load and DC load (deg) | at least 45 | 56.3 to 90.4 | 58.2 to 90.9 | 55.7 to 90.1 | extracted core, run Q |
 | regulator_drop, VQ's drop at 1.2 uA of DC load (%) | at most 1 | 0.020 | 0.021 | 0.079 | extracted core, run Q |
 | transition, rise and fall (us) | 1.5 to 5 | 2.78, 2.83 | 3.67, 3.91 | 1.96, 1.91 | extracted core, run Q |
@@ -84,8 +84,11 @@ that the carrier ran long enough. pattern_depth holds the depth of the pattern b
 bursts. model_power compares the model's average supply power at 40 kbps with the power bench's
 method on the transistors at the same corner (125.9, 98.0 and 178.0 nW on the transistors).
 regulator_drop loads VQ in DC with twice the slew current of a rising edge at its corner, at
-least 1.2 uA, and rail_shift holds VQ when VDD's mean steps by 50 mV at the start of the ripple
-bench, as it does when a reader modulates.
+least 1.2 uA. The ripple bench runs for 60 us, and its supply's mean steps up by 50 mV at the
+first edge, as it does when a reader modulates. ripple is VQ's p-p from 40 to 60 us after that
+edge, and rail_shift is VQ's largest excursion from its operating point over the whole 60 us. VQ is
+still rising at 60 us, because the square wave's edges lift VREF, so these rows do not give the
+shift that VQ settles to while the square wave runs.
 
 Two of the model's figures sit close to their bars, and are findings: model_power is 4.33 % at
 typical against 5 %, because the new regulator's own branches follow its load and the model's
@@ -306,18 +309,18 @@ with the slew current of a rising edge at its own corner and then with 1.2 uA in
 | phase margin with no load, DATA low and high (deg) | 58.1, 60.6 | 59.9, 59.8 | 57.6, 66.9 |
 | phase margin at the edge load and at 1.2 uA (deg) | 88.9 to 90.4 | 89.0 to 90.9 | 88.8 to 90.0 |
 | unity-gain frequency, no load to 1.2 uA (kHz) | 1.8 to 73 | 1.5 to 70 | 2.2 to 70 |
-| ripple (mV p-p) | 0.37 | 0.32 | 0.57 |
-| rail_shift (mV) | 0.73 | 0.61 | 1.21 |
+| ripple, 40 to 60 us (mV p-p) | 0.37 | 0.32 | 0.57 |
+| rail_shift, first 60 us (mV) | 0.73 | 0.61 | 1.21 |
 | startup, rail ratio | 1.000 | 1.000 | 1.000 |
 | transition, both edges (us) | 2.76 to 2.80 | 3.90 to 4.03 | 1.83 to 1.85 |
 | droop (%) | 4.32 | 4.47 | 4.22 |
 | delta_c (fF) | 223.7 | 233.9 | 208.4 |
 
 The ripple bench's supply starts at its lower level, so its mean steps up 50 mV at the first edge.
-rail_shift is VQ's largest excursion over the whole run from its operating point. The same bench
-with the regulator of commit 5c56a54 gives 3.1 to 3.5 mV, and with that of f559cca, whose Miller
-capacitor held the pass gate to VQ, 60.7 mV at typical (both from a copy of the run deck with the
-regulator netlist swapped).
+rail_shift is VQ's largest excursion from its operating point over the bench's 60 us run (section
+"Results" gives both windows). The same bench with the regulator of commit 5c56a54 gives 3.1 to
+3.5 mV, and with that of f559cca, whose Miller capacitor held the pass gate to VQ, 60.7 mV at
+typical (both from a copy of the run deck with the regulator netlist swapped).
 
 Under 30 mismatch samples at typical (`signoff sim signoff/bsm868.toml transition --corner typical
 --samples 30 -j 2` on commit 3e025b6) VQ has a sigma of 7.8 mV, mean plus and minus 3 sigma 0.720
