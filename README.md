@@ -316,11 +316,10 @@ with the slew current of a rising edge at its own corner and then with 1.2 uA in
 | droop (%) | 4.32 | 4.47 | 4.22 |
 | delta_c (fF) | 223.7 | 233.9 | 208.4 |
 
-The ripple bench's supply starts at its lower level, so its mean steps up 50 mV at the first edge.
-rail_shift is VQ's largest excursion from its operating point over the bench's 60 us run (section
-"Results" gives both windows). The same bench with the regulator of commit 5c56a54 gives 3.1 to
-3.5 mV, and with that of f559cca, whose Miller capacitor held the pass gate to VQ, 60.7 mV at
-typical (both from a copy of the run deck with the regulator netlist swapped).
+The ripple bench's windows and its 50 mV step of VDD's mean are given under Results. The same
+bench with the regulator of commit 5c56a54 gives a rail_shift of 3.1 to 3.5 mV, and with that of
+f559cca, whose Miller capacitor held the pass gate to VQ, 60.7 mV at typical (both from a copy of
+the run deck with the regulator netlist swapped).
 
 Under 30 mismatch samples at typical (`signoff sim signoff/bsm868.toml transition --corner typical
 --samples 30 -j 2` on commit 3e025b6) VQ has a sigma of 7.8 mV, mean plus and minus 3 sigma 0.720
@@ -481,5 +480,6 @@ with the carrier sweep, the carrier bit and the crossings.
 `bash .ci/run` installs the system packages, checks the tools and calls `make check`. Its last
 run here, run S with an empty HOME on a fresh clone of commit 8424555, passed in 951 s of wall
 time (15.9 minutes) with 687 Python tests, SIGNOFF PASS for both configurations and all five
-planted faults caught. Only this record changed after it. Run Q on commit 68c6df0, whose figures
-the Results table gives, passed in 1108 s on a busier machine. The history of CI runs is in doc/runs.rst.
+planted faults caught. Only documents changed after it. Run Q on commit 68c6df0, whose figures
+the Results table gives, passed in 1108 s on a busier machine. The history of CI runs is in
+doc/runs.rst.
