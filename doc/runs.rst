@@ -117,3 +117,8 @@ Run S, ``bash .ci/run`` under ``env -i`` with an empty HOME on a fresh clone of 
 (the windows of the ripple and rail_shift rows named in the documents) on 2026-12-26, passed in
 951 s of wall time with 687 Python tests, SIGNOFF PASS for both configurations and all five
 planted faults caught. Only documents changed after it.
+
+Run T, the same command on a fresh clone of commit a206915 (main after run S's documents) on
+2026-12-26, passed in 949 s of wall time with 687 Python tests, SIGNOFF PASS for both
+configurations and all five planted faults caught. Only this record and the README changed after
+it.

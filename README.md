@@ -478,8 +478,8 @@ with the carrier sweep, the carrier bit and the crossings.
 ## CI runs
 
 `bash .ci/run` installs the system packages, checks the tools and calls `make check`. Its last
-run here, run S with an empty HOME on a fresh clone of commit 8424555, passed in 951 s of wall
-time (15.9 minutes) with 687 Python tests, SIGNOFF PASS for both configurations and all five
-planted faults caught. Only documents changed after it. Run Q on commit 68c6df0, whose figures
+run here, run T with an empty HOME on a fresh clone of commit a206915, passed in 949 s of wall
+time (15.8 minutes) with 687 Python tests, SIGNOFF PASS for both configurations and all five
+planted faults caught. Only this record changed after it. Run Q on commit 68c6df0, whose figures
 the Results table gives, passed in 1108 s on a busier machine. The history of CI runs is in
 doc/runs.rst.
